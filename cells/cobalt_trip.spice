@@ -1,0 +1,25 @@
+* ---------------------------------------------------------------------------
+* cobalt_trip.spice: top cell of the thermal-shutdown macro
+* ---------------------------------------------------------------------------
+* Only connects the five blocks. The cparasitic elements are estimated wire
+* loads of the nets that run between blocks, and go once the core is drawn
+* and extracted.
+
+.subckt cobalt_trip VDD VSS VREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 TEST OTS
+
+* blocks
+xvtoi   VDD VSS VREF PG PC PG                          ct_vtoi
+xmirror VDD PG PC VB IB_CAS                            ct_mirror
+xsense  VB COL IB_CAS VSS                              ct_sense
+xstring VB HYS TEST TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDD VSS ct_string
+xoutput VDD VSS PG PC COL TEST HYS OTS                 ct_output
+
+* wire loads
+xwpg  PG     VSS cparasitic c=60f                      ; gate line to every PMOS copy
+xwpc  PC     VSS cparasitic c=60f                      ; cascode line, same route
+xwvb  VB     VSS cparasitic c=30f                      ; mirror to string and sense bases
+xwcol COL    VSS cparasitic c=25f                      ; sense to output
+xwhys HYS    VSS cparasitic c=25f                      ; output back to the string
+xwib  IB_CAS VSS cparasitic c=15f                      ; mirror to sense cascode bias
+
+.ends cobalt_trip

@@ -1,0 +1,51 @@
+# ---------------------------------------------------------------------------
+# trim.py: production trim of TRIM[4:0] at one insertion
+# ---------------------------------------------------------------------------
+
+from .search import SearchError, decide
+
+BITS           = 5
+CENTRE_CODE    = 16
+INSERTION_C    = 125.0
+INSERTION_VDD  = 3.3
+TARGET_C       = 150.0
+
+
+class TrimError(RuntimeError):
+    pass
+
+
+def successive_approximation(trips, bits=BITS):
+    """Highest code at which the part trips, found one bit at a time from the MSB.
+
+    The trip rises with the code, so every code below a tripping one trips
+    too. A code of 0 is returned unchecked when no trial code trips.
+    """
+    code = 0
+    for bit in reversed(range(bits)):
+        trial = code | (1 << bit)
+        if trips(trial):
+            code = trial
+    return code
+
+
+def test_mode_comparison(run_step):
+    """Turn a test-mode step runner into the tester's trips(code).
+
+    run_step(code, temperature, attempt) starts untripped at the insertion
+    and returns an Outcome. TEST holds HYS high, so each comparison stands
+    alone and needs no state from the one before.
+    """
+    def trips(code):
+        try:
+            outcome = decide(lambda temperature, attempt: run_step(code, temperature, attempt),
+                             INSERTION_C)
+        except SearchError as error:
+            raise TrimError(f"code {code}: {error}") from error
+        if outcome.edges > 1:
+            raise TrimError(f"code {code}: {outcome.edges} OTS edges at the insertion")
+        if outcome.edges != outcome.level:
+            raise TrimError(f"code {code}: OTS ends at {outcome.level} with {outcome.edges} edges")
+        return outcome.level == 1
+
+    return trips
