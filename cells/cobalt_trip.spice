@@ -8,7 +8,7 @@
 .subckt cobalt_trip VDD VSS VREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 TEST OTS
 
 * blocks
-xvtoi   VDD VSS VREF PG PC PG                          ct_vtoi
+xvtoi   VDD VSS VREF X X PG PC PG                      ct_vtoi
 xmirror VDD PG PC VB IB_CAS                            ct_mirror
 xsense  VB COL IB_CAS VSS                              ct_sense
 xstring VB HYS TEST TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDD VSS ct_string

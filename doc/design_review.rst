@@ -1,0 +1,115 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst: review findings and their coverage
+.. ---------------------------------------------------------------------------
+
+=======================================
+cobalt-trip design review
+=======================================
+
+1. Plan review
+==============
+
+The plan was reviewed before design work by reviewers with no part in it,
+from the specification, the plan, the limits and the kit's model cards, by
+hand calculation. No circuit was simulated in that review. The table below
+gives each finding, its severity, the fix carried into the design and the
+test or run that covers it. Where the covering part is not built yet, the
+row says so and the part stands in the pending list (``signoff/pending``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 35 35
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - VBE slope taken 12 to 15% low, so the test step, hysteresis and trim
+       range come out short
+     - serious
+     - R2, the LSB and the test segment are sized from VBE(T) as the sense
+       bench measures it (the LSB target is 1.25 C, R2 is VBE(130 C) minus
+       VBE(150 C))
+     - ``sense`` bench (VBE at 125, 130, 150, 170 C), ``string`` bench,
+       ``trim`` bench (test_step_c, hysteresis_c), ``trim_range`` rows
+   * - Half-LSB offset of the test step had the wrong sign, so the trimmed
+       trip lands about 1.2 C low
+     - serious
+     - Test step is 25 C plus half an LSB
+     - Known-die test of the trim procedure in ``tests/``, whose answer
+       differs by one code between the two rules; ``trip_trimmed`` rows
+   * - Hysteresis switch had two opposite polarities (oscillation between
+       130 and 150 C, or a trim 14 C high)
+     - serious
+     - HYS = NAND(N1, not TEST) with the collector's polarity, HYS high
+       closes the R2 switch, OTS buffered from N1
+     - ``function`` bench (exactly one OTS edge at each threshold),
+       ``trim`` bench (test_step_c)
+   * - V-to-I op-amp out of headroom at ss, 2.7 V, so I1 follows VDD
+     - serious
+     - Single PMOS tail and second-stage load on PG, input pair in its own
+       n-well, follower body moved to its source where needed
+     - ``vtoi`` bench (out_margin_v row at every corner), crossing runs at
+       ss, 2.7 V, -40 and 150 C, ``trip_supply_shift``
+   * - Model's bistable state switched at its fold, not at VB = VBE
+     - serious
+     - V_w of at most 30 uV or the fold offset added back
+     - Not built yet: the Verilog-A model and its unit test stand in the
+       pending list
+   * - Sense VCE bounded only at the trip, 0.1 V from BVCEO when cold
+     - serious
+     - Cascode gate bias from a long diode, VCE about 0.46 V at the trip
+       and about 0.63 V at -40 C
+     - ``sense`` bench (vce_cold_v row at -40 C, 3.6 V, code 31)
+   * - Ripple bench could pass with the macro in the wrong state
+     - serious
+     - Untripped start, settling before the window, edges counted only in
+       the window, OTS low at both ends
+     - ``ripple`` bench with its control run at trip + 2 C
+   * - Sign-off CPU time did not fit a 2-core CI
+     - serious
+     - Shared runs, bracketed searches, trim_range starting each code from
+       the previous trip
+     - CPU and wall time recorded beside the results table of the README
+   * - Power-up between release and trip came up untripped
+     - minor
+     - Power-up hold in ct_output keeps COL low until bias and VB have
+       settled
+     - ``function`` bench (powerup_mid_high, own row ``powerup_mid_state``)
+   * - npn13G2 self-heating network stalls when cold
+     - minor
+     - Sense devices use selft=0 (self-heating at most 6 mK)
+     - ``powerup`` and ``startup`` benches at -40 C
+   * - sg13_hv gates see 3.6 V, above the 27 C rating
+     - minor
+     - Gate lengths of at least 0.6 um (NMOS) and 0.5 um (PMOS), exception
+       to be stated in the datasheet
+     - Not built yet: the datasheet stands in the pending list
+
+2. Second plan review
+=====================
+
+A second reading of the plan found two more cases, again without
+simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 35 35
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - VREF arrives 100 us after VDD, and a start-up that fires once on the
+       VDD ramp leaves the loop dead with no thermal protection
+     - serious
+     - The ct_vtoi start-up stays active until reference current flows, and
+       the power-up hold keeps OTS high while only start-up current flows
+     - ``startup_vref`` bench, own rows ``startup_late_reference`` and
+       ``startup_late_reference_ots`` at -40 and 170 C
+   * - Nothing measured the sense VCE in the function and start-up benches,
+       so a cascode bias 0.6 V high would pass every row
+     - serious
+     - Peak VCE recorded and limited to 1.2 V
+     - Own rows ``function_vce_peak``, ``powerup_vce_peak`` and
+       ``startup_vce_peak`` (3.6 V at -40 and 170 C in the fast corner)
