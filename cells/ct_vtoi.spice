@@ -100,7 +100,7 @@ xdc PC PC rc4 VDD sg13_hv_pmos w=1u l=1u        ; 2.5 times the PC unit's curren
 xcd det VDD cap_cmim w=8.2u l=8.2u              ; 0.1 pF, det follows the VDD ramp so the start-up is armed at once
 xdp det PG VDD VDD sg13_hv_pmos w=2.5u l=2u     ; PG unit, holds det high once the start-up current flows
 xdx det X VSS VSS sg13_hv_nmos w=0.5u l=4u      ; long, leaks little into det while X is low
-xsl PG VDD su VSS sg13_hv_nmos w=0.3u l=600u    ; limiter, copied by the power-up hold in ct_output
+xsl PG VDD su VSS sg13_hv_nmos w=0.3u l=600u    ; limiter, 0.06 to 0.28 uA over corner and supply
 xss su det VSS VSS sg13_hv_nmos w=0.5u l=10u    ; switch, narrow and long, 60 pA off at ff and 170 C
 
 .ends ct_vtoi
