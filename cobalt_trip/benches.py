@@ -1,14 +1,305 @@
-import os, sys, shutil
-out = "/tmp/ct_python_runs/envdump"
-os.makedirs(out, exist_ok=True)
-with open(os.path.join(out, "env.txt"), "w") as f:
-    for k, v in sorted(os.environ.items()):
-        if k.startswith("SIGNOFF") or k in ("PDK_ROOT", "PWD"):
-            f.write(f"{k}={v}\n")
-    f.write("cwd=" + os.getcwd() + "\n")
-for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-    p = os.environ.get(k)
-    if p and os.path.exists(p):
-        shutil.copy(p, os.path.join(out, k))
-print("works = 0")
-sys.exit(1)
+# ---------------------------------------------------------------------------
+# benches.py: whole-macro command benches for signoff
+# ---------------------------------------------------------------------------
+
+import os
+import sys
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import deck, measure
+from .deck import Setting
+from .macro import CONFIRM_OFFSET, Macro
+from .measure import MeasureError
+from .search import NotBracketed, SearchError
+from .spice import SpiceError
+from .trim import (CENTRE_CODE, INSERTION_C, INSERTION_VDD, TARGET_C, TrimError,
+                   successive_approximation, test_mode_comparison)
+
+NOTE = ("note: the npn13G2 and rppd models are used above their characterised "
+        "range (-40 to 125 C) near 150 to 170 C")
+
+TRIM_WINDOW     = 40e-6    # s, one tester comparison
+LSB_C           = 1.25     # C, design step between codes
+TEST_STEP_C     = 25.625   # C, design test step, 25 C plus half an LSB
+HYSTERESIS_C    = 20.0     # C, design hysteresis
+TRIP_BRACKET    = 25.0     # C either side of the design trip
+RELEASE_C       = 130.0    # C, design release
+TRIMMED_BRACKET = 5.0      # C either side of the target after trim
+RELEASE_BRACKET = 3.0      # C either side of the design hysteresis
+CODE_BRACKET    = 1.0      # C either side of a trip estimated from the code
+TEST_BRACKET    = 1.5      # C either side of the design test step
+SUPPLY_BRACKET  = 0.8      # C either side of the 3.3 V trip
+NEAR_MOVES      = 3        # bracket moves allowed around an estimate
+MIN_HYSTERESIS  = 10.0     # C, least release distance that counts as working
+POWERUP_C       = 27.0
+RIPPLE_OFFSET   = 2.0      # C below the trimmed trip
+SUPPLIES        = (2.7, 3.3, 3.6)
+CODE_STEP_LOW   = 0.4      # C, bracket of the next code's trip above the last one
+CODE_STEP_HIGH  = 2.0      # C
+CODE_MOVES      = 4
+
+ENVIRONMENT = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+
+
+class BenchError(RuntimeError):
+    """A figure that the bench owes could not be measured."""
+
+
+@dataclass
+class Environment:
+    header:  Path
+    netlist: Path
+    folder:  Path
+    top:     Path
+    vdd:     float
+
+
+def environment(root):
+    missing = [name for name in ENVIRONMENT if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"environment lacks {', '.join(missing)}")
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except ValueError:
+        raise BenchError(f"SIGNOFF_VDD is not a number: {os.environ['SIGNOFF_VDD']!r}") from None
+    # the tests point COBALT_TRIP_TOP at the behavioural stand-in
+    top = Path(os.environ.get("COBALT_TRIP_TOP", root / "cells" / "cobalt_trip.spice"))
+    return Environment(Path(os.environ["SIGNOFF_HEADER"]).resolve(),
+                       Path(os.environ["SIGNOFF_NETLIST"]).resolve(),
+                       Path(os.environ["SIGNOFF_DIR"]).resolve(),
+                       top.resolve(), vdd)
+
+
+# ---------------------------------------------------------------------------
+# Shared steps
+# ---------------------------------------------------------------------------
+
+def run_trim(macro):
+    """The tester's SAR at the insertion, TEST high, one transient a code."""
+    def run_step(code):
+        return macro.outcome(INSERTION_C, Setting(code=code, test=True, vdd=INSERTION_VDD),
+                             tripped=False, stop=TRIM_WINDOW)
+    return successive_approximation(test_mode_comparison(run_step))
+
+
+def design_trip(macro, setting):
+    return macro.trip(setting, TARGET_C - TRIP_BRACKET, TARGET_C + TRIP_BRACKET).temperature
+
+
+def near_trip(macro, setting, estimate, half_width):
+    return macro.trip(setting, estimate - half_width, estimate + half_width,
+                      widen=NEAR_MOVES).temperature
+
+
+# ---------------------------------------------------------------------------
+# function: trip, release and power-up at code 16
+# ---------------------------------------------------------------------------
+
+def function(macro, env, figures):
+    setting = Setting(code=CENTRE_CODE, vdd=env.vdd)
+    powered_low = macro.powerup(POWERUP_C, setting) == 0
+
+    try:
+        trip = design_trip(macro, setting)
+        release = macro.release(setting, RELEASE_C - TRIP_BRACKET,
+                                RELEASE_C + TRIP_BRACKET).temperature
+    except NotBracketed as error:
+        figures["works"] = 0
+        figures["vce_peak_v"] = macro.vce_peak
+        raise BenchError(f"threshold not found: {error}") from error
+
+    # confirming runs
+    confirmed = [
+        macro.confirm(trip + CONFIRM_OFFSET, setting, tripped=False, edges=1, level=1),
+        macro.confirm(trip - CONFIRM_OFFSET, setting, tripped=False, edges=0, level=0),
+        macro.confirm(release - CONFIRM_OFFSET, setting, tripped=True, edges=1, level=0),
+        macro.confirm(release + CONFIRM_OFFSET, setting, tripped=True, edges=0, level=1),
+    ]
+    works = powered_low and release <= trip - MIN_HYSTERESIS and all(confirmed)
+    middle_high = macro.powerup(0.5 * (trip + release), setting) == 1
+
+    figures["works"] = int(works)
+    figures["trip_c"] = trip
+    figures["release_c"] = release
+    figures["hysteresis_c"] = trip - release
+    figures["vce_peak_v"] = macro.vce_peak
+    figures["powerup_mid_high"] = int(middle_high)
+    figures["powerup_27c_low"] = int(powered_low)
+    figures["confirmed"] = sum(confirmed)
+
+
+# ---------------------------------------------------------------------------
+# trim: the production procedure, then the trimmed trip at the row's supply
+# ---------------------------------------------------------------------------
+
+def trim(macro, env, figures):
+    code = run_trim(macro)
+    figures["code"] = code
+
+    trimmed = Setting(code=code, vdd=env.vdd)
+    trip = near_trip(macro, trimmed, TARGET_C, TRIMMED_BRACKET)
+    release = macro.release(trimmed, trip - HYSTERESIS_C - RELEASE_BRACKET,
+                            trip - HYSTERESIS_C + RELEASE_BRACKET, widen=NEAR_MOVES).temperature
+
+    # code 16, normal and test mode
+    centre = Setting(code=CENTRE_CODE, vdd=env.vdd)
+    if code == CENTRE_CODE:
+        untrimmed = trip
+    else:
+        untrimmed = near_trip(macro, centre, trip + (CENTRE_CODE - code) * LSB_C, CODE_BRACKET)
+    if abs(env.vdd - INSERTION_VDD) < 1e-9:
+        normal = untrimmed
+    else:
+        normal = near_trip(macro, Setting(code=CENTRE_CODE, vdd=INSERTION_VDD), untrimmed,
+                           SUPPLY_BRACKET)
+    tested = near_trip(macro, Setting(code=CENTRE_CODE, test=True, vdd=INSERTION_VDD),
+                       normal - TEST_STEP_C, TEST_BRACKET)
+
+    figures["trip_error_c"] = trip - TARGET_C
+    figures["hysteresis_c"] = trip - release
+    figures["untrimmed_trip_c"] = untrimmed
+    figures["test_step_c"] = normal - tested
+    figures["trip_c"] = trip
+    figures["release_c"] = release
+
+
+# ---------------------------------------------------------------------------
+# supply: trip at code 16 over the supply range
+# ---------------------------------------------------------------------------
+
+def supply(macro, env, figures):
+    nominal = design_trip(macro, Setting(code=CENTRE_CODE, vdd=INSERTION_VDD))
+    trips = {INSERTION_VDD: nominal}
+    for vdd in SUPPLIES:
+        if vdd not in trips:
+            trips[vdd] = near_trip(macro, Setting(code=CENTRE_CODE, vdd=vdd), nominal,
+                                   SUPPLY_BRACKET)
+    for vdd in SUPPLIES:
+        figures[f"trip_{int(vdd)}v{round(10 * vdd) % 10}_c"] = trips[vdd]
+    figures["trip_shift_c"] = max(trips.values()) - min(trips.values())
+
+
+# ---------------------------------------------------------------------------
+# trim_range: rising trip at every code
+# ---------------------------------------------------------------------------
+
+def code_steps(trips):
+    steps = [upper - lower for lower, upper in zip(trips, trips[1:])]
+    if not steps:
+        raise BenchError("fewer than two codes")
+    return max(steps), min(steps)
+
+
+def trim_range(macro, env, figures):
+    trips = [macro.trip(Setting(code=0, vdd=env.vdd), RELEASE_C - TRIP_BRACKET,
+                        RELEASE_C + TRIP_BRACKET).temperature]
+    for code in range(1, 1 << deck.BITS):
+        last = trips[-1]
+        trips.append(macro.trip(Setting(code=code, vdd=env.vdd), last + CODE_STEP_LOW,
+                                last + CODE_STEP_HIGH, widen=CODE_MOVES).temperature)
+    step_max, step_min = code_steps(trips)
+    figures["down_c"] = trips[CENTRE_CODE] - trips[0]
+    figures["up_c"] = trips[-1] - trips[CENTRE_CODE]
+    figures["step_max_c"] = step_max
+    figures["step_min_c"] = step_min
+    figures["trip_code0_c"] = trips[0]
+    figures["trip_code31_c"] = trips[-1]
+
+
+# ---------------------------------------------------------------------------
+# ripple: supply ripple just below the trimmed trip
+# ---------------------------------------------------------------------------
+
+def ripple_edges(time, ots, vdd):
+    """OTS edges inside the burst; OTS must be clearly low at both of its ends."""
+    start = deck.RIPPLE_START
+    stop = deck.RIPPLE_START + deck.RIPPLE_LENGTH
+    for moment in (start, stop):
+        value = float(np.interp(moment, time, ots))
+        if measure.level(value, vdd) != 0:
+            raise BenchError(f"OTS is high ({value:.3g} V) at {moment * 1e6:g} us, "
+                             "so the part is not in the untripped state the burst must test")
+    return len(measure.edges(time, ots, measure.EDGE_LOW * vdd, measure.EDGE_HIGH * vdd,
+                             start, stop))
+
+
+def ripple(macro, env, figures):
+    code = run_trim(macro)
+    trimmed = Setting(code=code, vdd=env.vdd)
+    trip = design_trip(macro, trimmed)
+    figures["code"] = code
+    figures["trip_c"] = trip
+
+    time, ots = macro.ripple(trip - RIPPLE_OFFSET, trimmed)
+    figures["edges"] = ripple_edges(time, ots, env.vdd)
+
+    time, ots = macro.ripple(trip + RIPPLE_OFFSET, trimmed)
+    control = measure.count_edges(time, ots, env.vdd)
+    figures["control_edges"] = control
+    if control != 1:
+        raise BenchError(f"the control run at trip + {RIPPLE_OFFSET:g} C shows {control} "
+                         "OTS edges, not one")
+
+
+BENCHES = {
+    "function":   function,
+    "trim":       trim,
+    "supply":     supply,
+    "trim_range": trim_range,
+    "ripple":     ripple,
+}
+
+
+# ---------------------------------------------------------------------------
+# Command line
+# ---------------------------------------------------------------------------
+
+def format_figure(value):
+    if isinstance(value, (bool, int)):
+        return str(int(value))
+    return f"{value:.4f}"
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: python3 -m cobalt_trip.benches {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    name = argv[1]
+    root = Path.cwd()
+    figures = {}
+    status = 0
+    transients = None
+    started = time.process_time()
+
+    try:
+        env = environment(root)
+        macro = Macro(env.folder, env.header, env.netlist, env.top, title=f"cobalt_trip {name} bench")
+        try:
+            BENCHES[name](macro, env, figures)
+        finally:
+            transients = macro.transients
+            retries = macro.step_retries
+            macro.close()
+    except (BenchError, SpiceError, SearchError, MeasureError, TrimError,
+            FileNotFoundError) as error:
+        print(f"{name}: {type(error).__name__}: {error}", file=sys.stderr)
+        status = 1
+
+    print(NOTE)
+    for figure, value in figures.items():
+        print(f"{figure} = {format_figure(value)}")
+    if transients is not None:
+        print(f"transients = {transients}")
+        print(f"step_retries = {retries}")
+        seconds = time.process_time() - started
+        print(f"{name}: {transients} transients in {seconds:.1f} s of CPU", file=sys.stderr)
+    sys.stdout.flush()
+    return status
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -18,7 +18,7 @@ class Undecided(MeasureError):
     """A level that is neither clearly high nor clearly low."""
 
 
-def _waveform(time, signal):
+def waveform(time, signal):
     time = np.asarray(time, dtype=float)
     signal = np.asarray(signal, dtype=float)
     if time.ndim != 1 or time.shape != signal.shape or time.size < 2:
@@ -51,7 +51,7 @@ def level(value, supply):
 # Edges
 # ---------------------------------------------------------------------------
 
-def _crossing(time, signal, index, threshold):
+def crossing(time, signal, index, threshold):
     t0, t1 = time[index - 1], time[index]
     v0, v1 = signal[index - 1], signal[index]
     if v1 == v0:
@@ -67,7 +67,7 @@ def edges(time, signal, low, high, start=None, stop=None):
     inside the band is no edge. The signal must be outside the band at
     start, because its state there would otherwise be a guess.
     """
-    time, signal = _waveform(time, signal)
+    time, signal = waveform(time, signal)
     if not low < high:
         raise MeasureError("the low threshold must lie below the high threshold")
     start = time[0] if start is None else start
@@ -91,10 +91,10 @@ def edges(time, signal, low, high, start=None, stop=None):
     for index in range(max(first, 1), last):
         if state == 0 and signal[index] >= high:
             state = 1
-            found.append((_crossing(time, signal, index, high), +1))
+            found.append((crossing(time, signal, index, high), +1))
         elif state == 1 and signal[index] <= low:
             state = 0
-            found.append((_crossing(time, signal, index, low), -1))
+            found.append((crossing(time, signal, index, low), -1))
     return [(moment, direction) for moment, direction in found if start <= moment <= stop]
 
 
@@ -108,7 +108,7 @@ def count_edges(time, signal, supply, start=None, stop=None):
 
 def ramp_end(time, stimulus, tolerance=1e-3):
     """Time from which the stimulus stays within tolerance of its final value."""
-    time, stimulus = _waveform(time, stimulus)
+    time, stimulus = waveform(time, stimulus)
     final = stimulus[-1]
     if final == 0:
         raise MeasureError("stimulus ends at zero, so it has no relative band")
@@ -120,12 +120,12 @@ def ramp_end(time, stimulus, tolerance=1e-3):
     if index >= time.size - 1:
         raise MeasureError("stimulus is still ramping at the end of the record")
     edge = final - band if stimulus[index - 1] < final else final + band
-    return _crossing(time, stimulus, index, edge)
+    return crossing(time, stimulus, index, edge)
 
 
 def settling_time(time, signal, start, tolerance):
     """Time after start at which the signal is last outside tolerance of its final value."""
-    time, signal = _waveform(time, signal)
+    time, signal = waveform(time, signal)
     if not time[0] <= start < time[-1]:
         raise MeasureError(f"start {start:.4g} s lies outside the record")
     final = signal[-1]
@@ -137,12 +137,12 @@ def settling_time(time, signal, start, tolerance):
         return 0.0
     index = outside[-1] + 1
     edge = final - band if signal[index - 1] < final else final + band
-    return _crossing(time, signal, index, edge) - start
+    return crossing(time, signal, index, edge) - start
 
 
 def still_moving(time, signal, start, tolerance, tail=0.1):
     """True when the last part of the record after start drifts by half the band or more."""
-    time, signal = _waveform(time, signal)
+    time, signal = waveform(time, signal)
     begin = time[-1] - tail * (time[-1] - start)
     window = signal[time >= begin]
     if window.size < 2:
@@ -152,7 +152,7 @@ def still_moving(time, signal, start, tolerance, tail=0.1):
 
 def last_above(time, signal, threshold, start):
     """Time after start at which the signal last falls through threshold, 0 if never above."""
-    time, signal = _waveform(time, signal)
+    time, signal = waveform(time, signal)
     if not time[0] <= start < time[-1]:
         raise MeasureError(f"start {start:.4g} s lies outside the record")
     above = np.nonzero((signal > threshold) & (time >= start))[0]
@@ -161,4 +161,4 @@ def last_above(time, signal, threshold, start):
     index = above[-1] + 1
     if index >= time.size:
         raise MeasureError("signal is above the threshold at the end of the record")
-    return _crossing(time, signal, index, threshold) - start
+    return crossing(time, signal, index, threshold) - start

@@ -7,12 +7,16 @@ from dataclasses import dataclass, field
 
 from .measure import Undecided
 
-RESOLUTION = 0.05    # C
+RESOLUTION = 0.1     # C
 ATTEMPTS   = 2       # a first window, then one longer window
 
 
 class SearchError(RuntimeError):
     pass
+
+
+class NotBracketed(SearchError):
+    """The threshold lies outside the bracket after every allowed move."""
 
 
 @dataclass
@@ -70,14 +74,14 @@ def find_threshold(step, low, high, start, resolution=RESOLUTION, widen=0):
     high_known = False
     while _checked(step, low, start, steps) != 0:
         if moves == widen:
-            raise SearchError(f"OTS is already high at the low end {low:.3f} C")
+            raise NotBracketed(f"OTS is already high at the low end {low:.3f} C")
         moves += 1
         high, low, high_known = low, low - width, True
     while not high_known:
         if _checked(step, high, start, steps) == 1:
             break
         if moves == widen:
-            raise SearchError(f"OTS is still low at the high end {high:.3f} C")
+            raise NotBracketed(f"OTS is still low at the high end {high:.3f} C")
         moves += 1
         low, high = high, high + width
 

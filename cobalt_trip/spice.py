@@ -31,6 +31,10 @@ class SpiceError(RuntimeError):
     pass
 
 
+class TimestepError(SpiceError):
+    """A transient that stopped on 'timestep too small'."""
+
+
 # ---------------------------------------------------------------------------
 # Run folder
 # ---------------------------------------------------------------------------
@@ -53,7 +57,8 @@ def check_output(lines):
     for line in lines:
         for pattern, reason in FAILURES:
             if pattern.search(line):
-                raise SpiceError(f"{reason}: {line.strip()}")
+                kind = TimestepError if reason == "timestep too small" else SpiceError
+                raise kind(f"{reason}: {line.strip()}")
 
 
 # ---------------------------------------------------------------------------
@@ -169,14 +174,14 @@ class Session:
 
     def transient(self, temperature, stop, max_step, vectors):
         """Run one transient at a fixed temperature and return its vectors."""
-        self.command(f"option temp={temperature:.6g}")
-        lines = self.command(f"tran {max_step:.6g} {stop:.6g} 0 {max_step:.6g}")
+        self.command(f"option temp={temperature:.10g}")
         self.transients += 1
+        lines = self.command(f"tran {max_step:.6g} {stop:.6g} 0 {max_step:.6g}")
 
         # the temperature is set again after every reset, so confirm it
         said = [float(match.group(1)) for line in lines
                 for match in [re.search(r"analysis at TEMP\s*=\s*(\S+)", line)] if match]
-        if not said or abs(said[-1] - temperature) > 1e-6:
+        if not said or abs(said[-1] - temperature) > 1e-5:
             raise SpiceError(f"transient did not run at {temperature} C")
 
         data = {"time": self.vector("time")}

@@ -2,7 +2,7 @@
 # trim.py: production trim of TRIM[4:0] at one insertion
 # ---------------------------------------------------------------------------
 
-from .search import SearchError, decide
+from .measure import Undecided
 
 BITS           = 5
 CENTRE_CODE    = 16
@@ -32,16 +32,16 @@ def successive_approximation(trips, bits=BITS):
 def test_mode_comparison(run_step):
     """Turn a test-mode step runner into the tester's trips(code).
 
-    run_step(code, temperature, attempt) starts untripped at the insertion
-    and returns an Outcome. TEST holds HYS high, so each comparison stands
-    alone and needs no state from the one before.
+    run_step(code) runs one transient from untripped at the insertion and
+    returns an Outcome. TEST holds HYS high, so each comparison stands alone.
+    A tester reads OTS once, so a level that is neither clearly high nor
+    clearly low is an error here and is not retried.
     """
     def trips(code):
         try:
-            outcome = decide(lambda temperature, attempt: run_step(code, temperature, attempt),
-                             INSERTION_C)
-        except SearchError as error:
-            raise TrimError(f"code {code}: {error}") from error
+            outcome = run_step(code)
+        except Undecided as error:
+            raise TrimError(f"code {code}: OTS undecided at the insertion: {error}") from error
         if outcome.edges > 1:
             raise TrimError(f"code {code}: {outcome.edges} OTS edges at the insertion")
         if outcome.edges != outcome.level:

@@ -1,0 +1,144 @@
+# ---------------------------------------------------------------------------
+# deck.py: the one ngspice deck of a bench run
+# ---------------------------------------------------------------------------
+
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+BITS             = 5
+RAMP_TIME        = 10e-6    # s, power-up ramp of VDD
+RIPPLE_START     = 10e-6    # s, after several VB time constants
+RIPPLE_LENGTH    = 2e-6     # s
+RIPPLE_AMPLITUDE = 0.05     # V, 100 mVpp
+RIPPLE_FREQUENCY = 10e6     # Hz
+RIPPLE_POINTS    = 40       # PWL points a period
+PARKED           = 1.0      # s, delay that moves the ripple past any run
+TRIPPED_COL      = 0.5      # V, collector of a tripped part
+
+VECTORS = ("v(ots)", "v(vdd)", "v(xdut.xsense.nc)")
+
+
+@dataclass(frozen=True)
+class Setting:
+    code:   int   = 16
+    test:   bool  = False
+    vdd:    float = 3.3
+    ramp:   bool  = False
+    ripple: bool  = False
+
+    def __post_init__(self):
+        if not 0 <= self.code < 1 << BITS:
+            raise ValueError(f"trim code {self.code} out of range")
+        if self.ramp and self.ripple:
+            raise ValueError("a power-up run carries no ripple")
+
+
+# ---------------------------------------------------------------------------
+# Parameters of one step
+# ---------------------------------------------------------------------------
+
+def state_values(tripped, setting):
+    """.ic values of COL, N1 and HYS for a part held tripped or untripped.
+
+    A power-up run starts from VDD at zero, where every node sits at zero.
+    In test mode HYS is high whatever N1 is.
+    """
+    vdd = setting.vdd
+    if setting.ramp:
+        return {"col0": 0.0, "n1_0": 0.0, "hys0": 0.0}
+    if tripped:
+        return {"col0": TRIPPED_COL, "n1_0": vdd, "hys0": vdd if setting.test else 0.0}
+    return {"col0": vdd, "n1_0": 0.0, "hys0": vdd}
+
+
+def parameters(tripped, setting):
+    values = {"vdd": setting.vdd}
+    for bit in range(BITS):
+        values[f"bit{bit}"] = float((setting.code >> bit) & 1)
+    values["bit_test"] = float(setting.test)
+    values["ramp"] = float(setting.ramp)
+    values["ripple_delay"] = 0.0 if setting.ripple else PARKED
+    values.update(state_values(tripped, setting))
+    return values
+
+
+# ---------------------------------------------------------------------------
+# Ripple waveform
+# ---------------------------------------------------------------------------
+
+def ripple_points():
+    """(time, volts) of the ripple burst, whole periods so it ends at zero."""
+    periods = round(RIPPLE_LENGTH * RIPPLE_FREQUENCY)
+    count = periods * RIPPLE_POINTS
+    points = [(0.0, 0.0)]
+    for index in range(count + 1):
+        phase = 2 * math.pi * index / RIPPLE_POINTS
+        points.append((RIPPLE_START + index / (RIPPLE_POINTS * RIPPLE_FREQUENCY),
+                       RIPPLE_AMPLITUDE * math.sin(phase)))
+    return points
+
+
+def _pwl(points):
+    pairs = [f"{time:.6e} {0.0 if abs(value) < 1e-12 else value:.6e}" for time, value in points]
+    lines, line = [], "+"
+    for pair in pairs:
+        if len(line) + len(pair) > 100:
+            lines.append(line)
+            line = "+"
+        line += " " + pair
+    lines.append(line)
+    return "\n".join(lines)
+
+
+# ---------------------------------------------------------------------------
+# Deck text
+# ---------------------------------------------------------------------------
+
+def deck_text(title, header, netlist, top):
+    setting = Setting()
+    initial = parameters(False, setting)
+    params = " ".join(f"{name}={value:g}" for name, value in initial.items() if name != "vdd")
+    drivers = []
+    for bit in reversed(range(BITS)):
+        drivers.append(f"et{bit}  drive{bit} 0 vdd 0 {{bit{bit}}}")
+        drivers.append(f"rt{bit}  drive{bit} trim{bit} 1k")
+    return f"""{title}
+.include {Path(header).resolve()}
+.include {Path(netlist).resolve()}
+.include {Path(top).resolve()}
+
+.param {params}
+
+* supply, with the power-up ramp and the ripple burst
+vsup  vdd_dc 0 pwl(0 {{vdd*(1-ramp)}} {RAMP_TIME:g} {{vdd}})
+erip  vdd vdd_dc ripple 0 1
+vrip  ripple 0 pwl(
+{_pwl(ripple_points())}
++ ) td={{ripple_delay}}
+
+* reference behind the bandgap's source impedance
+vref  vref 0 1.2
+rref  vref vref_pin 10k
+
+* trim register outputs, VDD-domain drivers
+{chr(10).join(drivers)}
+ettst drivet 0 vdd 0 {{bit_test}}
+rttst drivet test 1k
+
+cots  ots 0 0.5p
+xdut  vdd 0 vref_pin trim4 trim3 trim2 trim1 trim0 test ots cobalt_trip
+
+.ic v(xdut.col)={{col0}} v(xdut.xoutput.n1)={{n1_0}} v(xdut.hys)={{hys0}}
+.save {' '.join(VECTORS)}
+.end
+"""
+
+
+def write_deck(folder, title, header, netlist, top, name="cobalt_trip_bench.sp"):
+    for path in (header, netlist, top):
+        if not Path(path).is_file():
+            raise FileNotFoundError(f"deck input {path} is missing")
+    path = Path(folder) / name
+    path.write_text(deck_text(title, header, netlist, top))
+    return path

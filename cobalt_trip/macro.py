@@ -1,0 +1,114 @@
+# ---------------------------------------------------------------------------
+# macro.py: the macro in one ngspice session, step by step
+# ---------------------------------------------------------------------------
+
+import dataclasses
+
+import numpy as np
+
+from . import deck, measure
+from .search import Outcome, SearchError, decide, find_threshold
+from .spice import Session, TimestepError
+
+MAX_STEPS      = (0.1e-6, 0.05e-6, 0.02e-6)   # s, then finer after 'timestep too small'
+WINDOWS        = (30e-6, 120e-6)              # s, first window and the one retry
+POWERUP_STOP   = (60e-6, 120e-6)              # s
+RIPPLE_STOP    = 15e-6                        # s
+CONFIRM_OFFSET = 0.5                          # C
+SENSE_NODE     = "v(xdut.xsense.nc)"
+
+
+class Macro:
+    """cobalt_trip loaded once, with every step altered, reset and simulated."""
+
+    def __init__(self, folder, header, netlist, top, title="cobalt_trip bench"):
+        path = deck.write_deck(folder, title, header, netlist, top)
+        self.session = Session(folder, path)
+        self.vce_peak = -np.inf
+        self.step_retries = 0
+
+    @property
+    def transients(self):
+        return self.session.transients
+
+    def close(self):
+        self.session.close()
+
+    # -----------------------------------------------------------------------
+    # One transient
+    # -----------------------------------------------------------------------
+
+    def run(self, temperature, setting, tripped, stop):
+        # Near the trip the SG13G2 models can stop on 'timestep too small' at
+        # 0.1 us; the same step is run again with a finer limit before it counts.
+        for max_step in MAX_STEPS:
+            self.session.alter(deck.parameters(tripped, setting))
+            try:
+                data = self.session.transient(temperature, stop, max_step, deck.VECTORS)
+                break
+            except TimestepError:
+                if max_step == MAX_STEPS[-1]:
+                    raise
+                self.step_retries += 1
+        self.vce_peak = max(self.vce_peak, float(np.max(data[SENSE_NODE])))
+        return data
+
+    def outcome(self, temperature, setting, tripped, attempt=0, stop=None):
+        """Final OTS level and its edges over one step; Undecided if OTS is mid-level."""
+        data = self.run(temperature, setting, tripped, stop or WINDOWS[attempt])
+        time, ots = data["time"], data["v(ots)"]
+        found = measure.edges(time, ots, measure.EDGE_LOW * setting.vdd,
+                              measure.EDGE_HIGH * setting.vdd)
+        final = measure.level(ots[-1], setting.vdd)
+        return Outcome(final, len(found), {"edges": found})
+
+    def stepper(self, setting, tripped):
+        return lambda temperature, attempt: self.outcome(temperature, setting, tripped, attempt)
+
+    # -----------------------------------------------------------------------
+    # Thresholds
+    # -----------------------------------------------------------------------
+
+    def trip(self, setting, low, high, widen=1):
+        """Rising trip, every step from untripped."""
+        return find_threshold(self.stepper(setting, False), low, high, start=0, widen=widen)
+
+    def release(self, setting, low, high, widen=1):
+        """Falling release, every step from tripped."""
+        return find_threshold(self.stepper(setting, True), low, high, start=1, widen=widen)
+
+    def confirm(self, temperature, setting, tripped, edges, level):
+        """True when one step shows the given edge count and final level.
+
+        More than one edge is an oscillation and voids the run.
+        """
+        outcome = decide(self.stepper(setting, tripped), temperature)
+        if outcome.edges > 1:
+            raise SearchError(f"{outcome.edges} OTS edges at {temperature:.3f} C")
+        return outcome.edges == edges and outcome.level == level
+
+    # -----------------------------------------------------------------------
+    # Power-up
+    # -----------------------------------------------------------------------
+
+    def powerup(self, temperature, setting):
+        """OTS level at the end of a VDD ramp from zero."""
+        ramped = dataclasses.replace(setting, ramp=True, ripple=False)
+        for attempt, stop in enumerate(POWERUP_STOP):
+            data = self.run(temperature, ramped, False, stop)
+            try:
+                return measure.level(data["v(ots)"][-1], setting.vdd)
+            except measure.Undecided as error:
+                if attempt == len(POWERUP_STOP) - 1:
+                    raise SearchError(f"OTS undecided after power-up at {temperature:.3f} C: "
+                                      f"{error}") from error
+
+    # -----------------------------------------------------------------------
+    # Ripple
+    # -----------------------------------------------------------------------
+
+    def ripple(self, temperature, setting):
+        """Time and OTS of a run with the ripple burst, from untripped."""
+        burst = dataclasses.replace(setting, ramp=False, ripple=True)
+        data = self.run(temperature, burst, False, RIPPLE_STOP)
+        return data["time"], data["v(ots)"]

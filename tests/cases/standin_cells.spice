@@ -1,0 +1,1 @@
+* stand-in leaf cells: the behavioural top cell holds everything
