@@ -38,7 +38,7 @@ bsink col 0 i = 1u*v(level)*tanh(max(v(col), 0)/0.5)
 * HYS drives the gate of the string's R2 switch, COL carries its wire.
 .subckt output_load col hys ots
 vchannel channel 0     0.45
-xswitch  channel hys   channel 0 sg13_hv_nmos w=40u l=0.6u ng=4
+xswitch  channel hys   channel 0 sg13_hv_nmos w=5u l=0.6u
 ccol     col     0     25f
 cots     ots     0     0.5p
 .ends output_load

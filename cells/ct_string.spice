@@ -4,9 +4,9 @@
 * All resistors are rppd, 2 um wide like R_vi, so VB is VREF times a ratio of
 * like resistors. At 27 C the rppd here is 129.2 Ohm per um plus 35 Ohm of
 * heads. Every switched segment is drawn longer by its switch's Ron at the
-* trip (71 Ohm at tt, 3.3 V, 150 C, which is 69 Ohm of rppd at 27 C), so a
-* segment changes VB by exactly its weight whether its switch is open or
-* closed.
+* trip (at tt, 3.3 V, 150 C: 71 Ohm for a trim or test switch, 590 Ohm for
+* the smaller R2 switch), so a segment changes VB by exactly its weight
+* whether its switch is open or closed.
 
 .subckt ct_string VB HYS TEST TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDD VSS
 
@@ -23,8 +23,10 @@ xr1i r1h r1i VSS rppd w=2u l=164.7u             ; R1 unit
 xr1j r1i nh  VSS rppd w=2u l=164.7u             ; R1 unit
 
 * hysteresis, shorted while HYS is high
-xr2 nh nt VSS rppd w=2u l=124.1u                ; 16.0 kOhm = VBE(130 C) - VBE(150 C) at 2 uA, plus Ron
-xsh nh HYS nt VSS sg13_hv_nmos w=40u l=0.6u ng=4 ; 71 Ohm at the trip, under 100 Ohm at ss, 2.7 V
+* Keep the R2 switch small. Its gate is the only one that moves, and the
+* charge it dumps at each trip pulls VB down before R2 can raise it.
+xr2 nh nt VSS rppd w=2u l=128.0u                ; 16.0 kOhm = VBE(130 C) - VBE(150 C) at 2 uA, plus Ron
+xsh nh HYS nt VSS sg13_hv_nmos w=5u l=0.6u      ; 590 Ohm at the trip, small gate so HYS edges inject little charge
 
 * test segment, open while TEST is high
 xrt nt n4 VSS rppd w=2u l=158.5u                ; 20.45 kOhm = VBE(124.4 C) - VBE(150 C) at 2 uA, plus Ron
