@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 
-.PHONY: setup function test pytest signoff pending bench clean
+.PHONY: setup function test pytest signoff pending bench plots crossings clean
 
 # set-up
 setup:
@@ -14,7 +14,7 @@ setup:
 
 # main job: trip and release at typical
 function: setup
-	signoff sim signoff/cobalt_trip.toml function --corner $(CORNER)
+	signoff sim signoff/cobalt_trip.toml function --corner $(CORNER) --samples 0
 
 # one bench at one corner, e.g. make bench BENCH=trim CORNER=slow
 bench: setup
@@ -33,6 +33,21 @@ signoff: pending
 	  /usr/bin/time -f "cpu_s = %U user + %S system, wall_s = %e" signoff run $$config; \
 	  echo "wall time $$(( $$(date +%s) - start )) s"; \
 	done
+
+# datasheet curves, committed as doc/*.png
+plots: setup
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	signoff sim signoff/cobalt_trip.toml trim_range --corner tt --out build/plots/trim_range
+	$(PYTHON) -m cobalt_trip.plot trim_range build/plots/trim_range/spec/trim_range/tt/trim_range.csv \
+	  doc/trim_range_tt.png "tt, 3.3 V"
+	signoff sim signoff/cobalt_trip.toml powerup --corner slow --at temp=-40 --out build/plots/powerup
+	$(PYTHON) -m cobalt_trip.plot powerup build/plots/powerup/spec/powerup/slow_temp_-40.0/settle.dat \
+	  doc/powerup_slow.png "slow, -40 C"
+
+# benches at the corner crossings, recorded in runs/crossings.md
+crossings: setup
+	$(PYTHON) -m cobalt_trip.crossings build/crossings
+	mkdir -p runs && cp build/crossings/crossings.md runs/crossings.md
 
 pending:
 	@echo "== signoff/pending (open items)"; cat signoff/pending

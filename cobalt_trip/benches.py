@@ -201,6 +201,10 @@ def trim_range(macro, env, figures):
         last = trips[-1]
         trips.append(macro.trip(Setting(code=code, vdd=env.vdd), last + CODE_STEP_LOW,
                                 last + CODE_STEP_HIGH, widen=CODE_MOVES).temperature)
+    with open(env.folder / "trim_range.csv", "w") as table:
+        table.write("code,trip_c\n")
+        table.writelines(f"{code},{trip:.4f}\n" for code, trip in enumerate(trips))
+
     step_max, step_min = code_steps(trips)
     figures["down_c"] = trips[CENTRE_CODE] - trips[0]
     figures["up_c"] = trips[-1] - trips[CENTRE_CODE]
