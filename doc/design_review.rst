@@ -58,8 +58,9 @@ row says so and the part stands in the pending list (``signoff/pending``).
        pending list
    * - Sense VCE bounded only at the trip, 0.1 V from BVCEO when cold
      - serious
-     - Cascode gate bias from a long diode, VCE about 0.46 V at the trip
-       and about 0.63 V at -40 C
+     - Cascode gate bias from a long diode whose VGS rises with
+       temperature, so the VCE stays near 0.6 V when cold (0.61 to 0.63 V
+       at -40 C, 3.6 V and code 31 in ``signoff run`` on commit e4ffda0)
      - ``sense`` bench (vce_cold_v row at -40 C, 3.6 V, code 31)
    * - Ripple bench could pass with the macro in the wrong state
      - serious
@@ -90,7 +91,8 @@ row says so and the part stands in the pending list (``signoff/pending``).
 =====================
 
 A second reading of the plan found two more cases, again without
-simulation.
+simulation. Both held for the plan and are fixed in the circuit. The
+figures quoted are from ``signoff run`` on commit e4ffda0 (schematic).
 
 .. list-table::
    :header-rows: 1
@@ -106,10 +108,12 @@ simulation.
      - The ct_vtoi start-up stays active until reference current flows, and
        the power-up hold keeps OTS high while only start-up current flows
      - ``startup_vref`` bench, own rows ``startup_late_reference`` and
-       ``startup_late_reference_ots`` at -40 and 170 C
+       ``startup_late_reference_ots`` at -40 and 170 C (settling 1.5 to
+       7.3 us after VREF, OTS held high at every corner)
    * - Nothing measured the sense VCE in the function and start-up benches,
        so a cascode bias 0.6 V high would pass every row
      - serious
      - Peak VCE recorded and limited to 1.2 V
      - Own rows ``function_vce_peak``, ``powerup_vce_peak`` and
-       ``startup_vce_peak`` (3.6 V at -40 and 170 C in the fast corner)
+       ``startup_vce_peak`` (3.6 V at -40 and 170 C in the fast corner),
+       largest VCE 0.64 V

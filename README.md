@@ -111,6 +111,14 @@ plan's budget is under 60 CPU minutes in all and about 1 s a transient, so
 the run sits at that limit. On a 2-core machine the same CPU time comes to
 about 30 minutes of wall time, an estimate that was not run.
 
+The benches were also run once outside CI at five corner crossings (slow
+transistors and passives at 2.7 V and 170 C, fast at 2.7 V and 170 C, fast
+at 3.6 V and -40 C, and each transistor corner with the other corner's
+passives), with `make crossings` on commit e4ffda0's circuits. Every run
+finished and the function bench worked at each crossing. The trimmed trip
+lay between -1.13 and +0.43 C of 150 C and the hysteresis between 19.48 and
+20.23 C (schematic). The recorded table is runs/crossings.md.
+
 The two curves below were made by `make plots` with `signoff sim` on the
 same circuits (schematic). The first is the rising trip at every code from
 the trim_range bench at tt and 3.3 V. The second is a power-up at the slow
