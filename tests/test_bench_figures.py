@@ -65,14 +65,18 @@ def ladder(steps, start=130.0):
     return trips
 
 
+def folder_env(folder):
+    return Environment(header=None, netlist=None, folder=folder, top=None, vdd=3.3)
+
+
 @pytest.mark.parametrize("big, small", [(3, 27), (27, 3)])
-def test_trim_range_picks_the_largest_and_smallest_step(big, small):
+def test_trim_range_picks_the_largest_and_smallest_step(big, small, tmp_path):
     steps = [1.25] * 31
     steps[big] = 1.45
     steps[small] = 0.95
     trips = ladder(steps)
     figures = {}
-    benches.trim_range(Trips(lambda setting: trips[setting.code]), ENV, figures)
+    benches.trim_range(Trips(lambda setting: trips[setting.code]), folder_env(tmp_path), figures)
     assert figures["step_max_c"] == pytest.approx(1.45)
     assert figures["step_min_c"] == pytest.approx(0.95)
     assert figures["down_c"] == pytest.approx(trips[16] - trips[0])
@@ -80,11 +84,16 @@ def test_trim_range_picks_the_largest_and_smallest_step(big, small):
     assert figures["trip_code0_c"] == trips[0]
     assert figures["trip_code31_c"] == trips[31]
 
+    rows = (tmp_path / "trim_range.csv").read_text().splitlines()
+    assert rows[0] == "code,trip_c"
+    assert len(rows) == 33
+    assert rows[big + 2] == f"{big + 1},{trips[big + 1]:.4f}"
 
-def test_trim_range_brackets_each_code_above_the_last_trip():
+
+def test_trim_range_brackets_each_code_above_the_last_trip(tmp_path):
     trips = ladder([1.25] * 31, start=131.0)
     macro = Trips(lambda setting: trips[setting.code])
-    benches.trim_range(macro, ENV, {})
+    benches.trim_range(macro, folder_env(tmp_path), {})
     assert [setting.code for setting, _, _ in macro.brackets] == list(range(32))
     for (setting, low, high), last in zip(macro.brackets[1:], trips):
         assert last < low < high < last + 2.5
