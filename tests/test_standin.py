@@ -8,6 +8,7 @@ import sys
 
 import pytest
 
+from cobalt_trip.crossings import figures as read_figures
 from cobalt_trip.deck import Setting
 from cobalt_trip.macro import Macro
 from conftest import CASES, ROOT
@@ -31,12 +32,7 @@ def bench(name, folder, vdd=3.3, top=TOP, cells=CELLS, **die):
     (folder / "run").mkdir(exist_ok=True)
     done = subprocess.run([sys.executable, "-m", "cobalt_trip.benches", name], cwd=ROOT, env=env,
                           capture_output=True, text=True, timeout=300)
-    figures = {}
-    for line in done.stdout.splitlines():
-        if " = " in line:
-            figure, value = line.split(" = ")
-            figures[figure] = float(value)
-    return done, figures
+    return done, read_figures(done.stdout)
 
 
 # ---------------------------------------------------------------------------
