@@ -19,13 +19,22 @@ def successive_approximation(trips, bits=BITS):
     """Highest code at which the part trips, found one bit at a time from the MSB.
 
     The trip rises with the code, so every code below a tripping one trips
-    too. A code of 0 is returned unchecked when no trial code trips.
+    too. A die whose trip is not bracketed by the trim range is rejected:
+    one that ends at code 0 gets one more comparison there, and one that
+    trips at the top code may belong above it.
     """
+    top = (1 << bits) - 1
     code = 0
     for bit in reversed(range(bits)):
         trial = code | (1 << bit)
         if trips(trial):
             code = trial
+
+    # rails
+    if code == top:
+        raise TrimError(f"trips at code {top}, so its trip lies above the trim range")
+    if code == 0 and not trips(0):
+        raise TrimError("trips at no code, so its trip lies below the trim range")
     return code
 
 

@@ -70,9 +70,43 @@ def test_sar_matches_a_search_over_every_code(trip_at_zero):
     assert abs(die.normal_trip(code) - 150.0) <= 0.625 + 1e-9
 
 
-def test_die_out_of_range_ends_at_a_rail():
-    assert trimmed_code(Die(trip_at_zero=100.0, lsb=1.25, test_step=25.625)) == 31
-    assert trimmed_code(Die(trip_at_zero=160.0, lsb=1.25, test_step=25.625)) == 0
+# ---------------------------------------------------------------------------
+# Rails
+# ---------------------------------------------------------------------------
+# With a 25.625 C test step, code c trips at the insertion when
+# trip_at_zero + 1.25 c <= 150.625 C.
+
+@pytest.mark.parametrize("trip_at_zero", [100.0, 111.875])
+def test_die_that_trips_at_the_top_code_is_rejected(trip_at_zero):
+    die = Die(trip_at_zero=trip_at_zero, lsb=1.25, test_step=25.625)
+    with pytest.raises(TrimError, match="above the trim range"):
+        trimmed_code(die)
+
+
+def test_die_just_inside_the_top_rail_trims_to_30():
+    die = Die(trip_at_zero=113.0, lsb=1.25, test_step=25.625)
+    assert trimmed_code(die) == 30
+    assert die.codes == [16, 24, 28, 30, 31]
+
+
+@pytest.mark.parametrize("trip_at_zero", [160.0, 150.7])
+def test_die_that_trips_at_no_code_is_rejected(trip_at_zero):
+    die = Die(trip_at_zero=trip_at_zero, lsb=1.25, test_step=25.625)
+    with pytest.raises(TrimError, match="below the trim range"):
+        trimmed_code(die)
+    assert die.codes == [16, 8, 4, 2, 1, 0]
+
+
+def test_die_just_inside_the_bottom_rail_trims_to_0():
+    die = Die(trip_at_zero=150.5, lsb=1.25, test_step=25.625)
+    assert trimmed_code(die) == 0
+    assert die.codes == [16, 8, 4, 2, 1, 0]
+
+
+def test_die_at_code_1_needs_no_extra_comparison():
+    die = Die(trip_at_zero=149.0, lsb=1.25, test_step=25.625)
+    assert trimmed_code(die) == 1
+    assert die.codes == [16, 8, 4, 2, 1]
 
 
 # ---------------------------------------------------------------------------
