@@ -5,23 +5,36 @@
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
+DRAWN   := ct_sense ct_string ct_mirror
+GDS     := $(DRAWN:%=build/gds/%.gds)
 
-.PHONY: setup function test pytest signoff pending bench plots crossings clean
+.PHONY: setup function test pytest signoff pending bench layout extracted plots crossings clean
 
 # set-up
 setup:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy klayout
 
 # main job: trip and release at typical
-function: setup
+function: setup extracted
 	signoff sim signoff/cobalt_trip.toml function --corner $(CORNER) --samples 0
 
 # one bench at one corner, e.g. make bench BENCH=trim CORNER=slow
-bench: setup
+bench: setup extracted
 	signoff sim signoff/cobalt_trip.toml $(BENCH) --corner $(CORNER)
 
+# drawn core, GDS into build/gds
+layout: $(GDS)
+
+$(GDS) &: layout/core.py
+	$(PYTHON) layout/core.py build/gds
+
+# extracted sense netlist with selft=0 back on its npn13G2
+extracted: layout
+	signoff extract signoff/ct_sense.toml ct_sense
+	$(PYTHON) -m cobalt_trip.extracted build/extracted/ct_sense.spice build/extracted/own/ct_sense.spice
+
 # tests: Python first, then the whole sign-off of every configuration
-test: setup pytest signoff
+test: setup pytest extracted signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -43,6 +56,10 @@ plots: setup
 	signoff sim signoff/cobalt_trip.toml powerup --corner slow --at temp=-40 --out build/plots/powerup
 	$(PYTHON) -m cobalt_trip.plot powerup build/plots/powerup/spec/powerup/slow_temp_-40.0/settle.dat \
 	  doc/powerup_slow.png "slow, -40 C"
+	$(MAKE) layout
+	for cell in $(DRAWN); do \
+	  $(PYTHON) -m cobalt_trip.plot layout build/gds/$$cell.gds doc/layout_$$cell.png $$cell || exit 1; \
+	done
 
 # benches at the corner crossings, recorded in runs/crossings.md
 crossings: setup

@@ -9,10 +9,14 @@
 .subckt ct_sense VB COL IB_CAS VSS
 
 * sense devices, 0.5 uA each at the trip
-xq1 nc VB VSS VSS npn13G2 Nx=1 selft=0          ; smallest emitter, 0.5 uA sits at the VBE the string is sized for
-xq2 nc VB VSS VSS npn13G2 Nx=1 selft=0          ; second of four
-xq3 nc VB VSS VSS npn13G2 Nx=1 selft=0          ; third of four
-xq4 nc VB VSS VSS npn13G2 Nx=1 selft=0          ; fourth of four
+* le and we give the emitter window of the kit's npn13G2 cell as drawn
+* (0.07 x 0.90 um) in place of the model's defaults (0.12 x 0.96 um). The
+* model scales with Nx alone, and VBE at 2 uA and 150 C stayed 457.54 mV at
+* tt (sense_block bench, schematic, run before and after the change).
+xq1 nc VB VSS VSS npn13G2 Nx=1 le=0.9u we=0.07u selft=0 ; smallest emitter, 0.5 uA sits at the VBE the string is sized for
+xq2 nc VB VSS VSS npn13G2 Nx=1 le=0.9u we=0.07u selft=0 ; second of four
+xq3 nc VB VSS VSS npn13G2 Nx=1 le=0.9u we=0.07u selft=0 ; third of four
+xq4 nc VB VSS VSS npn13G2 Nx=1 le=0.9u we=0.07u selft=0 ; fourth of four
 
 * cascode
 xmc1 COL IB_CAS nc VSS sg13_hv_nmos w=5u l=1u       ; weak inversion at 0.5 uA, keeps VCE near 0.46 V at the trip

@@ -61,12 +61,41 @@ def powerup(settle, path, label):
     _save(plt, figure, path, f"the powerup bench, {label}")
 
 
-PLOTS = {"trim_range": trim_range, "powerup": powerup}
+# ---------------------------------------------------------------------------
+# Drawn block
+# ---------------------------------------------------------------------------
+
+LAYER_PROPERTIES = "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
+
+
+def layout(gds, path, label):
+    import os
+
+    import klayout.db as db
+    import klayout.lay as lay
+
+    gds = Path(gds)
+    if not gds.is_file():
+        raise FileNotFoundError(f"{gds} is missing")
+    source = db.Layout()
+    source.read(str(gds))
+    if len(source.top_cells()) != 1:
+        raise ValueError(f"{gds} has {len(source.top_cells())} top cells, not one")
+
+    view = lay.LayoutView()
+    view.load_layout(str(gds))
+    view.load_layer_props(str(Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / LAYER_PROPERTIES))
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image_with_options(str(path), 600, 600, 0, 0, 0, db.DBox(), False)
+
+
+PLOTS = {"trim_range": trim_range, "powerup": powerup, "layout": layout}
 
 
 def main(argv):
     if len(argv) != 5 or argv[1] not in PLOTS:
-        print("usage: python3 -m cobalt_trip.plot {trim_range,powerup} INPUT OUTPUT LABEL",
+        print("usage: python3 -m cobalt_trip.plot {trim_range,powerup,layout} INPUT OUTPUT LABEL",
               file=sys.stderr)
         return 2
     PLOTS[argv[1]](Path(argv[2]), Path(argv[3]), argv[4])

@@ -27,3 +27,28 @@ def test_trim_curve_refuses_a_garbled_trip(tmp_path):
 def test_powerup_curve_needs_its_file(tmp_path):
     with pytest.raises(PostError):
         plot.powerup(tmp_path / "settle.dat", tmp_path / "out.png", "test")
+
+
+def test_layout_picture_needs_its_gds(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        plot.layout(tmp_path / "ct_sense.gds", tmp_path / "out.png", "test")
+
+
+def test_layout_picture_of_a_small_cell(tmp_path):
+    import klayout.db as db
+    drawn = db.Layout()
+    cell = drawn.create_cell("ct_test")
+    cell.shapes(drawn.layer(8, 0)).insert(db.Box(0, 0, 4000, 1000))
+    drawn.write(str(tmp_path / "ct_test.gds"))
+    plot.layout(tmp_path / "ct_test.gds", tmp_path / "out.png", "test")
+    assert (tmp_path / "out.png").read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+def test_layout_picture_refuses_two_top_cells(tmp_path):
+    import klayout.db as db
+    drawn = db.Layout()
+    drawn.create_cell("first")
+    drawn.create_cell("second")
+    drawn.write(str(tmp_path / "two.gds"))
+    with pytest.raises(ValueError):
+        plot.layout(tmp_path / "two.gds", tmp_path / "out.png", "test")
