@@ -20,7 +20,7 @@ xref cref vbase 0 0 npn13G2 Nx=1 le=0.9u we=0.07u selft=0
 .control
 set noaskquit
 
-dc vbase 0.25 0.65 0.2m
+dc vbase 0.25 0.95 0.2m
 meas dc vbe find v(vbase) when i(vcol)=-2u
 meas dc vce find v(xdut.nc) when i(vcol)=-2u
 meas dc vbe_ref find v(vbase) when i(vref)=-0.5u

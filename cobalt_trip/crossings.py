@@ -14,6 +14,8 @@ CELLS = ("ct_vtoi", "ct_mirror", "ct_sense", "ct_string", "ct_output")
 PROCESSES = ("tt", "ss", "ff")
 PASSIVES = ("typ", "wcs", "bcs")
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
+# ngspice's own error lines, not a figure whose name holds the word
+SIMULATOR_ERROR = re.compile(r"^\s*error\b|timestep too small", re.IGNORECASE | re.MULTILINE)
 
 
 @dataclass(frozen=True)
@@ -80,6 +82,10 @@ def figures(text):
     return found
 
 
+def simulation_failed(text):
+    return SIMULATOR_ERROR.search(text) is not None
+
+
 # ---------------------------------------------------------------------------
 # Runs
 # ---------------------------------------------------------------------------
@@ -118,8 +124,11 @@ def run_deck(root, crossing, bench, folder):
     result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True,
                             text=True)
     (folder / "run.log").write_text(result.stdout + result.stderr)
-    failed = result.returncode != 0 or re.search(r"error|too small", result.stdout, re.I)
+    # ngspice writes a failed measure to stderr, and a deck that prints no
+    # figure has missed what it owes
     found = figures(result.stdout)
+    failed = (result.returncode != 0 or simulation_failed(result.stdout + result.stderr)
+              or not found)
     if bench in POSTS and not failed:
         environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=f"{crossing.vdd:g}")
         post = subprocess.run([sys.executable, "-m", "cobalt_trip.post", POSTS[bench]], cwd=root,

@@ -4,7 +4,7 @@
 
 import pytest
 
-from cobalt_trip.crossings import Crossing, figures, header_text
+from cobalt_trip.crossings import Crossing, figures, header_text, simulation_failed
 
 
 def test_header_takes_transistors_and_passives_apart():
@@ -26,3 +26,13 @@ def test_header_refuses_unknown_corners():
 def test_figures_reads_numbers_and_skips_words():
     text = "note: models used above range\ntrip_c = 150.25\nworks = 1\nname = text\n"
     assert figures(text) == {"trip_c": 150.25, "works": 1.0}
+
+
+def test_simulator_errors_are_failures():
+    assert simulation_failed("vb = 0.45\nError: no such vector v(vb)\n")
+    assert simulation_failed("doAnalyses: TRAN:  Timestep too small; time = 1e-06\n")
+    assert simulation_failed("vbe_mv = 457.5\nError: measure  vbe  find(AT) : out of interval\n")
+
+
+def test_a_figure_named_error_is_no_failure():
+    assert not simulation_failed("trim_error_pct = 1.1326\nrelease_error_c = 0.2\n")
