@@ -117,3 +117,53 @@ figures quoted are from ``signoff run`` on commit e4ffda0 (schematic).
      - Own rows ``function_vce_peak``, ``powerup_vce_peak`` and
        ``startup_vce_peak`` (3.6 V at -40 and 170 C in the fast corner),
        largest VCE 0.64 V
+
+3. Review of the first cut
+==========================
+
+The first cut, signed off on the schematic, was read again against the
+specification. Three findings came out of that reading. The figures quoted
+are from ``signoff run`` on commit 3165163 (extracted core) unless the row
+names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 35 35
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - No statement of which devices carry mismatch, and no check that the
+       kit's draws are centred or that cap_cmim varies at all
+     - serious
+     - A pair of each device kind in the ``mismatch`` bench, with rows of
+       the project's own printing the sigma of each pair over the 20
+       samples. Every kind carries mismatch in the kit (one-device sigmas
+       of 2.36% for the PG unit, 6.6% for the NMOS, 2.42 mV for the
+       npn13G2, 0.25% for the rppd bar and 0.028% for the cap_cmim). The
+       rppd draws sit about half a sigma high, which is common to every
+       rppd and leaves VB in place
+     - Own rows ``mismatch_pmos_pg``, ``mismatch_nmos``, ``mismatch_npn``,
+       ``mismatch_rppd``, ``mismatch_rppd_mean`` and ``mismatch_cmim``; the
+       statement in the README; ``trip_trimmed_mismatch`` and
+       ``hysteresis_mismatch`` on the extracted core
+   * - The stability and output block benches were never run at the corner
+       crossings
+     - moderate
+     - Every block bench, stability, output and the three drawn-block
+       benches among them, runs once at each of the five crossings with
+       ``make crossings``
+     - ``runs/crossings.md`` (``make crossings`` on commit a823711,
+       schematic): all 62 runs finished, phase margin at least 77.9
+       degrees, the output block's logic and hold correct at every
+       crossing. The run found the sense block bench's sweep too short at
+       -40 C, which was mended (design note 3.5)
+   * - The successive approximation returned code 0 unchecked when no code
+       tripped, and code 31 when every one did, so an untrimmable die was
+       shipped as trimmed
+     - serious
+     - One more comparison at code 0 for a die that ends there, and
+       rejection of a die that trips at code 31, each with a clear error
+     - Known-die tests in ``tests/test_trim.py``: rejection at each rail,
+       and a die just inside each rail that still trims (codes 0 and 30)

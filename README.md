@@ -59,80 +59,182 @@ The pins of the macro are listed below.
 ## 2 Results
 
 The table below is the spec/table.md of `signoff run signoff/cobalt_trip.toml`
-on commit e4ffda0 (2026-12-25). Every figure comes from the schematic: the
-blocks were simulated from their SPICE netlists with estimated wire loads,
-and no layout was drawn or extracted. The npn13G2 and rppd models are used
-above their characterised range (-40 to 125 C) near 150 to 170 C, so every
-trip and release figure relies on the models' extrapolation there. Rows of
-the model are not measured because the model is not built yet.
+on commit 3165163 (2026-12-25), with a column added that says what each
+figure was simulated on. "Extracted core" means that ct_sense, ct_string
+and ct_mirror were simulated from their drawn layouts, extracted by Magic
+with wiring capacitance, while ct_vtoi, ct_output and the top cell were
+simulated from their SPICE netlists with estimated wire loads between the
+blocks. The sign-off prints "met on the schematic" for such rows because
+the top cell is not drawn. The npn13G2 and rppd models are used above
+their characterised range (-40 to 125 C) near 150 to 170 C, so every trip
+and release figure relies on the models' extrapolation there. Rows of the
+model are not measured because the model is not built yet.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Trips and releases with hysteresis at code 16, typical | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Trips and releases with hysteresis at code 16, every corner | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Trips and releases with hysteresis at code 16, under mismatch | at least 1 | 1 |  | tt sample 1 | 1 | 1 | met on the schematic |
-| Trip after trim minus 150 C, every corner, 2.7 to 3.6 V | at least -3, at most 3 | -1.1328 | C | fast vdd=2.7 | -1.1328 | 0.3516 | met on the schematic |
-| Trip after trim minus 150 C, under mismatch, 2.7 and 3.6 V | at least -3, at most 3 | -1.0547 | C | tt vdd=2.7 sample 5 | -1.0547 | 1.0547 | met on the schematic |
-| Trip minus release after trim, every corner, 2.7 to 3.6 V | at least 17, at most 23 | 19.672 | C | fast vdd=2.7 | 19.672 | 20.234 | met on the schematic |
-| Trip minus release after trim, under mismatch, 2.7 and 3.6 V | at least 17, at most 23 | 19.109 | C | tt vdd=2.7 sample 16 | 19.109 | 20.891 | met on the schematic |
-| Trip after trim within 2 C, every corner, 2.7 to 3.6 V | at least -2, at most 2 | -1.1328 | C | fast vdd=2.7 | -1.1328 | 0.3516 | met on the schematic (stretch) |
-| Trip at code 16 before trim, every corner | no limit | 149.73 | C | tt vdd=2.7 | 146.4 | 155.26 | measured on the schematic (stretch) |
-| Trip at code 16 before trim, mean and 3 sigma under mismatch | no limit | 137.9 | C | tt vdd=2.7, 3sigma of 20 samples | 137.9 | 160.82 | measured on the schematic (stretch) |
-| Trip shift across 2.7 to 3.6 V, every corner | at most 1 | 0.175 | C | tt | 0.15 | 0.175 | met on the schematic |
-| Trip at code 16 minus trip at code 0, every corner | at least 16 | 19.7 | C | fast | 19.7 | 19.9 | met on the schematic |
-| Trip at code 31 minus trip at code 16, every corner | at least 16 | 18.15 | C | tt | 18.15 | 18.15 | met on the schematic |
-| Largest trip change between adjacent codes, every corner | at most 1.5 | 1.25 | C | tt | 1.25 | 1.25 | met on the schematic |
-| Supply current from a transient, typical, 3.3 V, 27 C | at most 25 | 8.4759 | uA | tt | 8.4759 | 8.4759 | met on the schematic |
-| Output edges in 2 us of 100 mVpp 10 MHz ripple at 2 C below the trimmed trip, every corner | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Output settled low after the end of a 10 us supply ramp at -40 C, every corner | at most 50 | 25.857 | us | slow temp=-40 | 11.261 | 25.857 | met on the schematic |
-| Reference current within 1% after the end of the supply ramp, every corner | at most 25 | 17.701 | us | slow ramp_us=10 temp=-40 | 0 | 17.701 | met on the schematic |
-| Phase margin of the V-to-I loop, every corner | at least 45 | 77.969 | deg | fast temp=170 | 77.969 | 94.157 | met on the schematic |
-| Model trip minus transistor trip, magnitude, code 16, every corner | at most 1 |  | C |  |  |  | not measured |
-| Model release minus transistor release, magnitude, code 16, every corner | at most 1 |  | C |  |  |  | not measured |
-| Model trim yield within 3 C over 1,000 dice | at least 99 |  | % |  |  |  | not measured (stretch) |
-| Area of the sense block | no limit |  | um2 |  |  |  | not measured (stretch) |
-| Area of the trimmed string | no limit |  | um2 |  |  |  | not measured (stretch) |
-| Area of the mirror | no limit |  | um2 |  |  |  | not measured (stretch) |
-| Sense device VCE after power-up at -40 C, 3.6 V, code 31, every corner | at most 1 | 0.6299 | V | fast | 0.60556 | 0.6299 | met on the schematic |
-| Largest sense device VCE in the confirming runs, every corner (BVCEO is 1.4 V minimum) | at most 1.2 | 0.6417 | V | fast | 0.607 | 0.6417 | met on the schematic |
-| Largest sense device VCE during a 10 us power-up at -40 C, every corner | at most 1.2 | 0.62823 | V | fast temp=-40 | 0.59813 | 0.62823 | met on the schematic |
-| Largest sense device VCE during the supply ramps, every corner | at most 1.2 | 0.64025 | V | fast ramp_us=1000 temp=-40 | 0.48465 | 0.64025 | met on the schematic |
-| Power-up between release and trip leaves OTS high, every corner | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Reference current within 1% after VREF arrives 100 us after VDD, every corner | at most 25 | 7.3046 | us | slow temp=170 | 1.5304 | 7.3046 | met on the schematic |
-| OTS held high until VREF arrives 100 us after VDD, every corner | at least 1 | 1 |  | tt temp=-40 | 1 | 1 | met on the schematic |
-| Op-amp output headroom to VDD at the follower's gate, every corner | at least 0.25 | 0.48888 | V | slow temp=-40 | 0.48888 | 1.6417 | met on the schematic |
-| Reference current I1, every corner | no limit | 1.9999 | uA | tt | 1.8359 | 2.1541 | measured on the schematic (stretch) |
-| Largest VB step between adjacent codes at 2 uA, every corner | no limit | 2.0494 | mV | tt | 1.8617 | 2.246 | measured on the schematic (stretch) |
-| Power-up hold keeps OTS high while only the V-to-I start-up current flows, every corner | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | From | Status |
+|---|---|---|---|---|---|---|---|---|
+| Trips and releases with hysteresis at code 16, typical | at least 1 | 1 |  | tt | 1 | 1 | extracted core | met |
+| Trips and releases with hysteresis at code 16, every corner | at least 1 | 1 |  | tt | 1 | 1 | extracted core | met |
+| Trips and releases with hysteresis at code 16, under mismatch | at least 1 | 1 |  | tt sample 1 | 1 | 1 | extracted core | met |
+| Trip after trim minus 150 C, every corner, 2.7 to 3.6 V | at least -3, at most 3 | -1.0547 | C | fast vdd=2.7 | -1.0547 | 0.1172 | extracted core | met |
+| Trip after trim minus 150 C, under mismatch, 2.7 and 3.6 V | at least -3, at most 3 | -1.1328 | C | tt vdd=2.7 sample 16 | -1.1328 | 1.0547 | extracted core | met |
+| Trip minus release after trim, every corner, 2.7 to 3.6 V | at least 17, at most 23 | 19.672 | C | fast vdd=2.7 | 19.672 | 20.234 | extracted core | met |
+| Trip minus release after trim, under mismatch, 2.7 and 3.6 V | at least 17, at most 23 | 19.016 | C | tt vdd=2.7 sample 14 | 19.016 | 20.609 | extracted core | met |
+| Trip after trim within 2 C, every corner, 2.7 to 3.6 V | at least -2, at most 2 | -1.0547 | C | fast vdd=2.7 | -1.0547 | 0.1172 | extracted core | met (stretch) |
+| Trip at code 16 before trim, every corner | no limit | 149.96 | C | tt vdd=2.7 | 146.54 | 155.73 | extracted core | measured (stretch) |
+| Trip at code 16 before trim, mean and 3 sigma under mismatch | no limit | 137.93 | C | tt vdd=2.7, 3sigma of 20 samples | 137.93 | 160.91 | extracted core | measured (stretch) |
+| Trip shift across 2.7 to 3.6 V, every corner | at most 1 | 0.175 | C | tt | 0.15 | 0.175 | extracted core | met |
+| Trip at code 16 minus trip at code 0, every corner | at least 16 | 19.7 | C | fast | 19.7 | 19.9 | extracted core | met |
+| Trip at code 31 minus trip at code 16, every corner | at least 16 | 18.15 | C | tt | 18.15 | 18.15 | extracted core | met |
+| Largest trip change between adjacent codes, every corner | at most 1.5 | 1.25 | C | tt | 1.25 | 1.25 | extracted core | met |
+| Supply current from a transient, typical, 3.3 V, 27 C | at most 25 | 8.4759 | uA | tt | 8.4759 | 8.4759 | extracted core | met |
+| Output edges in 2 us of 100 mVpp 10 MHz ripple at 2 C below the trimmed trip, every corner | at most 0 | 0 |  | tt | 0 | 0 | extracted core | met |
+| Output settled low after the end of a 10 us supply ramp at -40 C, every corner | at most 50 | 25.792 | us | slow temp=-40 | 11.211 | 25.792 | extracted core | met |
+| Reference current within 1% after the end of the supply ramp, every corner | at most 25 | 17.627 | us | slow ramp_us=10 temp=-40 | 0 | 17.627 | extracted core | met |
+| Phase margin of the V-to-I loop, every corner | at least 45 | 77.966 | deg | fast temp=170 | 77.966 | 94.149 | extracted mirror, schematic V-to-I | met |
+| Model trip minus transistor trip, magnitude, code 16, every corner | at most 1 |  | C |  |  |  | none | not measured |
+| Model release minus transistor release, magnitude, code 16, every corner | at most 1 |  | C |  |  |  | none | not measured |
+| Model trim yield within 3 C over 1,000 dice | at least 99 |  | % |  |  |  | none | not measured (stretch) |
+| Area of the sense block | no limit | 622.93 | um2 | the bounding box of ct_sense | 622.93 | 622.93 | drawn GDS | measured (stretch) |
+| Area of the trimmed string | no limit | 13147 | um2 | the bounding box of ct_string | 13147 | 13147 | drawn GDS | measured (stretch) |
+| Area of the mirror | no limit | 2855.2 | um2 | the bounding box of ct_mirror | 2855.2 | 2855.2 | drawn GDS | measured (stretch) |
+| Sense device VCE after power-up at -40 C, 3.6 V, code 31, every corner | at most 1 | 0.65142 | V | fast | 0.62813 | 0.65142 | extracted core | met |
+| Largest sense device VCE in the confirming runs, every corner (BVCEO is 1.4 V minimum) | at most 1.2 | 0.6336 | V | fast | 0.5991 | 0.6336 | extracted core | met |
+| Largest sense device VCE during a 10 us power-up at -40 C, every corner | at most 1.2 | 0.66804 | V | fast temp=-40 | 0.61486 | 0.66804 | extracted core | met |
+| Largest sense device VCE during the supply ramps, every corner | at most 1.2 | 0.66801 | V | fast ramp_us=10 temp=-40 | 0.48498 | 0.66801 | extracted core | met |
+| Power-up between release and trip leaves OTS high, every corner | at least 1 | 1 |  | tt | 1 | 1 | extracted core | met |
+| Reference current within 1% after VREF arrives 100 us after VDD, every corner | at most 25 | 7.3088 | us | slow temp=170 | 1.5317 | 7.3088 | extracted core | met |
+| OTS held high until VREF arrives 100 us after VDD, every corner | at least 1 | 1 |  | tt temp=-40 | 1 | 1 | extracted core | met |
+| Op-amp output headroom to VDD at the follower's gate, every corner | at least 0.25 | 0.48888 | V | slow temp=-40 | 0.48888 | 1.6417 | extracted mirror, schematic V-to-I | met |
+| Reference current I1, every corner | no limit | 1.9999 | uA | tt | 1.8359 | 2.154 | extracted mirror, schematic V-to-I | measured (stretch) |
+| Largest VB step between adjacent codes at 2 uA, every corner | no limit | 2.0495 | mV | tt | 1.8613 | 2.2461 | extracted string | measured (stretch) |
+| Power-up hold keeps OTS high while only the V-to-I start-up current flows, every corner | at least 1 | 1 |  | tt | 1 | 1 | schematic output block | met |
 
-That run took 3,594 s of CPU (3,571 s user and 23 s system) and 531 s of
-wall time on 8 cores, measured with /usr/bin/time around `signoff run`. The
-plan's budget is under 60 CPU minutes in all and about 1 s a transient, so
-the run sits at that limit. On a 2-core machine the same CPU time comes to
-about 30 minutes of wall time, an estimate that was not run.
+That run took 5,997 s of user CPU and 24 s of system CPU, and 895 s of wall
+time on 8 cores, measured with /usr/bin/time around `signoff run`. This is
+over the plan's budget of 60 CPU minutes. The extracted ct_string, with 100
+devices and 573 coupling capacitors, doubles the cost of a whole-macro
+transient (the function bench at tt took 44 s of CPU against 22 s with the
+string's schematic). A run of that bench with the couplings under 1 fF
+left out (88% of the string's capacitance kept) took 24 s and gave the
+same trip and release to 0.001 C, but the sign-off keeps Magic's whole
+netlist. On a 2-core machine the same CPU time comes to about 50 minutes of
+wall time, an estimate that was not run.
 
-The benches were also run once outside CI at five corner crossings (slow
-transistors and passives at 2.7 V and 170 C, fast at 2.7 V and 170 C, fast
-at 3.6 V and -40 C, and each transistor corner with the other corner's
-passives), with `make crossings` on commit e4ffda0's circuits. Every run
-finished and the function bench worked at each crossing. The trimmed trip
-lay between -1.13 and +0.43 C of 150 C and the hysteresis between 19.48 and
-20.23 C (schematic). The recorded table is runs/crossings.md.
+### 2.1 Drawn core
 
-The two curves below were made by `make plots` with `signoff sim` on the
-same circuits (schematic). The first is the rising trip at every code from
-the trim_range bench at tt and 3.3 V. The second is a power-up at the slow
-corner and -40 C, where the hold keeps OTS high until the bias is up and
-then releases it 25.9 us after the ramp ends.
+The three blocks of the core are drawn by `layout/core.py` through
+klayout.db, which places the kit's PCells and the npn13G2 cell of the
+kit's sg13g2_pr.gds and draws every wire and via by coordinates. Each block
+has a sign-off configuration of its own (kind analog, the three locked
+corners) with a bench that instantiates only that block. The results below
+are from `signoff run signoff/ct_sense.toml` (and ct_string, ct_mirror) on
+commit 3165163, each ending in SIGNOFF PASS with zero DRC errors and an
+LVS match. Every figure is from the extracted block.
+
+| Block | Layout | Rows of the block alone | Worst figure | Area |
+|---|---|---|---|---|
+| ct_sense | four npn13G2 at a 7.1 um pitch, their four cascodes and the bias diode above them, 0.15 pF cap_cmim, ptap1 ring | VBE at 2 uA and 150 C, 440 to 475 mV; block VBE minus one npn13G2 at 0.5 uA, within 3 mV | 469.01 mV (slow); -0.006 mV | 622.93 um2 |
+| ct_string | one row of 72 straight 2 um rppd bars at a 2.9 um pitch, dummy bars at both ends, R1 split across both ends with R2, the test segment and the trim segments between its halves; switches and TEST inverter below, 2 pF cap_cmim beside | VB at code 16, 415 to 510 mV; R2 step, 29 to 36 mV; test step, 37 to 45.5 mV; VB, R2 and test steps in mean LSBs; trim bit weights within 4% | 425.56 mV (fast); 35.43 mV (slow); 44.62 mV (slow); 2.54% (slow) | 13,147 um2 |
+| ct_mirror | common-centroid row of PG units D A B B A C A B B A D (A input, B I1, C IB_CAS, D dummy), PC units above in the same order, 2 pF and 1 pF cap_cmim over and beside the array | I1 over input current, 0.99 to 1.01 over VB from 0.3 to 0.7 V; IB_CAS 0.49 to 0.51 uA | 1.0009 (fast); 0.50025 uA (fast) | 2,855.2 um2 |
+
+Magic's netlist of ct_sense loses the npn13G2 switch selft=0, and the
+macro's operating point then fails. The macro is therefore signed off on
+that netlist with selft=0 put back on its four npn13G2 (`make extracted`,
+design note 4.1), through the configuration's `extracted` key. The block's
+own configuration simulates Magic's netlist as it is.
+
+A script of the project's own (`cobalt_trip/rules.py`) measures two kit
+rules on each drawn GDS, and rows of the project's own hold every count to
+zero. LU.b asks that every part of an N+ area outside an n-well lies within
+20 um of a substrate tie. The wide-metal rules ask for 0.22 um on Metal1
+beside a line wider than 0.3 um and 0.24 um on Metal2 to Metal5 beside a
+line wider than 0.39 um (runs above 1 um), 0.6 um where width and run pass
+10 um, and 5 um on TopMetal2 beside a line wider than 5 um over a run above
+50 um. Every count was 0 in the run above. No block has TopMetal2, which
+the script notes. ct_mirror has no N+ in the substrate, so its LU.b count
+says little.
+
+One planted layout fault stands in signoff/ct_string.toml. Its patch
+leaves out the via that joins the TRIM3 to TRIM2 junction of the string to
+its Metal2 drop, and LVS of ct_string must catch it (it did, in the run
+above).
+
+![Layout of ct_sense](doc/layout_ct_sense.png)
+
+![Layout of ct_string](doc/layout_ct_string.png)
+
+![Layout of ct_mirror](doc/layout_ct_mirror.png)
+
+### 2.2 Mismatch
+
+The mismatch bench (`benches/mismatch.sp`) simulates one pair of each
+device kind as the macro uses it, and rows of the project's own print the
+sigma of each pair's difference over the 20 fixed-seed samples of the
+sign-off. No device is treated as matched. The table gives what the kit
+varies, the sigma of one device seen in the run above (the pair's sigma
+over the square root of 2), the sigma assigned, and the effect on the
+trimmed trip by hand analysis.
+
+| Device | What the kit varies | Sigma seen, one device | Sigma assigned | Effect on the trimmed trip |
+|---|---|---|---|---|
+| sg13_hv_pmos 2.5/2 um (PG unit), 0.5 uA | threshold and mobility, scaled with 1/sqrt(WL) | 2.36% of current | the kit's | I1 error between the four-unit groups of about 1.7% moves VB by about 8 mV (5 C) before trim. After trim it is left only in the test step and in R2's step, about 0.45 C on the trip and 0.35 C on the hysteresis |
+| sg13_hv_nmos 2/2 um (op-amp load), 0.5 uA | threshold and mobility, scaled with 1/sqrt(WL) | 6.6% of current | the kit's | about 3.7 mV of op-amp offset at the input, 0.3% of I1, so 0.9 C before trim and under 0.1 C after |
+| npn13G2, 0.5 uA | emitter area, a fixed 10% a device | 2.42 mV of VBE | the kit's | four devices in parallel give 1.2 mV (0.8 C) before trim. Trim removes it but for its change between 125 and 150 C, under 0.05 C |
+| rppd 2/30.7 um (string bar) | sheet resistance, width and length of each device | 0.25% | the kit's | 0.03 C through the test segment (five bars) and 0.03 C on the hysteresis (R2, four bars) |
+| cap_cmim 36.5 x 36.5 um (2 pF) | area of each device | 0.028% | the kit's | none, because no capacitor carries DC current |
+
+Every kind carries mismatch in the kit, so no sigma had to be assigned. The
+kit's rppd draws use gauss(1, 1), so each of sheet resistance, width and
+length is drawn about a mean of one sigma. The mean of the 20 samples was
+4.0076 kOhm against 4.0022 kOhm without mismatch (+0.13%), and a
+300-sample `signoff sim` of the same bench gave 4.0071 kOhm with a sample
+sigma of 0.22%, so every rppd sits about half its own sigma high. The
+shift is common to every rppd, so VB, which is VREF times a ratio of rppd,
+does not move. The kit varies no temperature coefficient. The rppd TC1 of
+neighbouring bars is estimated to match within 2 ppm/K (an estimate, with
+no figure from the kit), which over the 25 C from the insertion to the
+trip is 0.005% of VB, 0.02 mV or 0.015 C.
+
+The whole-macro rows under mismatch (trip_trimmed_mismatch and
+hysteresis_mismatch, 20 samples at 2.7 and 3.6 V on the extracted core)
+hold every device's draw at once. The trimmed trip lay between -1.13 and
++1.05 C of 150 C and the hysteresis between 19.02 and 20.61 C. The
+untrimmed trip at code 16 had a mean of 149.4 C and a 3 sigma of 11.5 C.
+
+### 2.3 Corner crossings
+
+Every block bench, and the function and trim benches of the macro, ran
+once outside CI at five corner crossings with `make crossings` on the
+circuits of commit a823711: slow transistors and passives at 2.7 V and
+170 C, fast at 2.7 V and 170 C, fast at 3.6 V and -40 C, and each
+transistor corner with the other corner's passives. These runs are on the
+schematic of every block, with the drawn blocks' schematics in place of
+their layouts. All 62 runs finished with every figure that their bench
+owes. The macro worked at every crossing, the trimmed trip lay between
+-1.06 and -0.04 C of 150 C and the hysteresis between 19.48 and 20.23 C. The
+V-to-I phase margin was at least 77.9 degrees, the output block held OTS on
+start-up current alone at every crossing, and the drawn-block benches kept
+their own rows (largest trim bit weight error 3.28%, mirror ratio 1.000 to
+1.001, block VBE within 0.011 mV of a lone npn13G2). The recorded table is
+runs/crossings.md.
+
+### 2.4 Curves
+
+The curves below were made by `make plots` with `signoff sim` on commit
+3165163 (extracted core). The first is the rising trip at every code from
+the trim_range bench at tt and 3.3 V (19.8 C down from code 16 to code 0,
+18.15 C up to code 31, every step 1.25 C or less). The second is a power-up
+at the slow corner and -40 C, where the hold keeps OTS high until the bias
+is up and then releases it 25.8 us after the ramp ends.
 
 ![Trip against trim code](doc/trim_range_tt.png)
 
 ![Power-up at the slow corner](doc/powerup_slow.png)
 
 The open items are listed in `signoff/pending`. They are the two model rows
-and the parts that are not built yet: the Verilog-A model, the trim yield
-sweep, the drawn core with its DRC, LVS and extraction, the own rule
-script, the planted faults and the datasheet.
+and the parts that are not built yet: the Verilog-A model, its thermal
+cycle, the trim yield sweep, the two planted circuit faults and the
+datasheet.
 
 ## 3 Use
 
@@ -146,12 +248,17 @@ make test
 ```
 
 `make bench BENCH=trim CORNER=slow` runs one bench at one corner, and
-`make pending` prints the open items. CI runs `.ci/run`, which installs what
-it needs and calls `make test`.
+`make pending` prints the open items. `make layout` draws the core into
+build/gds, and `make extracted` writes the ct_sense netlist that the macro
+is signed off on. `make plots` remakes the curves and the layout pictures
+in doc/, and `make crossings` the corner-crossing record. CI runs
+`.ci/run`, which installs what it needs and calls `make test`.
 
 The sign-off command `signoff` is a required tool and comes with the
-machine image, as do ngspice 45 (with libngspice) and the IHP SG13G2 PDK
-under `$PDK_ROOT`. Only a last line of SIGNOFF PASS is signed off. While
+machine image, as do ngspice 45 (with libngspice), Magic, KLayout and the
+IHP SG13G2 PDK under `$PDK_ROOT`. The layout script and the rule script use
+the klayout Python package, which `make setup` installs from PyPI where it
+is missing. Only a last line of SIGNOFF PASS is signed off. While
 items stand in `signoff/pending` the expected verdict is SIGNOFF OPEN, and
 SIGNOFF FAIL fails CI.
 
@@ -161,7 +268,8 @@ SIGNOFF FAIL fails CI.
 |---|---|
 | cells/ | block subcircuits and the top cell |
 | benches/ | ngspice testbenches |
-| cobalt_trip/ | trim procedure, bisection, edge counting and settling (Python) |
-| signoff/ | sign-off configuration, locked limits and the pending list |
-| tests/ | Python tests, with their inputs in tests/cases/ |
-| doc/ | design review table and design notes |
+| layout/ | drawn core (klayout.db script) |
+| cobalt_trip/ | trim procedure, bisection, edge counting, settling, rule script and plots (Python) |
+| signoff/ | sign-off configurations, locked limits and the pending list |
+| tests/ | Python tests, with their inputs in tests/cases/ and planted faults in tests/faults/ |
+| doc/ | design review table, design notes, curves and layout pictures |
