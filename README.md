@@ -64,8 +64,8 @@ figure was simulated on. "Extracted core" means that ct_sense, ct_string
 and ct_mirror were simulated from their drawn layouts, extracted by Magic
 with wiring capacitance, while ct_vtoi, ct_output and the top cell were
 simulated from their SPICE netlists with estimated wire loads between the
-blocks. The sign-off prints "met on the schematic" for such rows because
-the top cell is not drawn. The npn13G2 and rppd models are used above
+blocks. The sign-off prints "met on the schematic" for a row whose bench
+holds any block as a schematic, which is every whole-macro row here. The npn13G2 and rppd models are used above
 their characterised range (-40 to 125 C) near 150 to 170 C, so every trip
 and release figure relies on the models' extrapolation there. Rows of the
 model are not measured because the model is not built yet.
@@ -119,6 +119,13 @@ left out (88% of the string's capacitance kept) took 24 s and gave the
 same trip and release to 0.001 C, but the sign-off keeps Magic's whole
 netlist. On a 2-core machine the same CPU time comes to about 50 minutes of
 wall time, an estimate that was not run.
+
+The whole of `.ci/run` was then run on a clean clone of commit f480027 with
+an empty HOME on the same 8-core machine. It exited 0 in 1,024 s of wall
+time and 6,453 s of CPU (6,422 s user and 31 s system). pytest passed 233
+tests, `signoff run signoff/cobalt_trip.toml` gave SIGNOFF OPEN with 40 of
+42 items met in 990 s of wall time and the same table as above, and the
+three block configurations gave SIGNOFF PASS in 5 to 8 s each.
 
 ### 2.1 Drawn core
 
