@@ -146,7 +146,7 @@ def contact_row(cell, left, right, y):
 
 
 def gate_contact(cell, poly_left, poly_right, edge, direction):
-    """Poly landing beyond the active edge with a contact row and its Metal1.
+    """Poly landing beyond the active edge with a contact row on it.
 
     direction is -1 below the active, +1 above. Returns the contact row's y.
     """
