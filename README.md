@@ -113,11 +113,12 @@ That run took 5,997 s of user CPU and 24 s of system CPU, and 895 s of wall
 time on 8 cores, measured with /usr/bin/time around `signoff run`. This is
 over the plan's budget of 60 CPU minutes. The extracted ct_string, with 100
 devices and 573 coupling capacitors, doubles the cost of a whole-macro
-transient (the function bench at tt took 44 s of CPU against 22 s with the
-string's schematic). A run of that bench with the couplings under 1 fF
-left out (88% of the string's capacitance kept) took 24 s and gave the
+transient. The function bench at tt took 44 s of CPU in the run above,
+against 22 s in a hand run with the string's schematic and the other two
+blocks extracted. A hand run of that bench with the string's couplings
+under 1 fF left out (88% of its capacitance kept) took 24 s and gave the
 same trip and release to 0.001 C, but the sign-off keeps Magic's whole
-netlist. On a 2-core machine the same CPU time comes to about 50 minutes of
+netlist. Neither hand run is kept. On a 2-core machine the same CPU time comes to about 50 minutes of
 wall time, an estimate that was not run.
 
 The whole of `.ci/run` was then run on a clean clone of commit f480027 with
