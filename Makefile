@@ -7,19 +7,22 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 DRAWN   := ct_sense ct_string ct_mirror
 GDS     := $(DRAWN:%=build/gds/%.gds)
+MODEL   := build/model/cobalt_trip.osdi
+YIELD   := build/yield/spec/yield/tt
 
-.PHONY: setup function test pytest signoff pending bench layout extracted plots crossings clean
+.PHONY: setup function test pytest signoff pending bench layout extracted model yield plots \
+        crossings clean
 
 # set-up
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy klayout
 
 # main job: trip and release at typical
-function: setup extracted
+function: setup extracted model
 	signoff sim signoff/cobalt_trip.toml function --corner $(CORNER) --samples 0
 
 # one bench at one corner, e.g. make bench BENCH=trim CORNER=slow
-bench: setup extracted
+bench: setup extracted model
 	signoff sim signoff/cobalt_trip.toml $(BENCH) --corner $(CORNER)
 
 # drawn core, GDS into build/gds
@@ -33,8 +36,15 @@ extracted: layout
 	signoff extract signoff/ct_sense.toml ct_sense
 	$(PYTHON) -m cobalt_trip.extracted build/extracted/ct_sense.spice build/extracted/own/ct_sense.spice
 
+# Verilog-A model for every core, never tuned to this host
+model: $(MODEL)
+
+$(MODEL): model/cobalt_trip.va
+	mkdir -p $(dir $@)
+	openvaf --target_cpu generic $< -o $@
+
 # tests: Python first, then the whole sign-off of every configuration
-test: setup pytest extracted signoff
+test: setup model pytest extracted signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -47,15 +57,25 @@ signoff: pending
 	  echo "wall time $$(( $$(date +%s) - start )) s"; \
 	done
 
+# trim yield of the model over 1,000 dice, recorded in runs/yield.md
+yield: setup extracted model
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	signoff sim signoff/cobalt_trip.toml yield --corner tt --out build/yield
+	$(PYTHON) -m cobalt_trip.record $(YIELD) runs/yield.md
+	$(PYTHON) -m cobalt_trip.plot dice $(YIELD)/yield.csv doc/yield_histogram.png "model, tt"
+
 # datasheet curves, committed as doc/*.png
-plots: setup
+plots: setup extracted model
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	signoff sim signoff/cobalt_trip.toml trim_range --corner tt --out build/plots/trim_range
 	$(PYTHON) -m cobalt_trip.plot trim_range build/plots/trim_range/spec/trim_range/tt/trim_range.csv \
-	  doc/trim_range_tt.png "tt, 3.3 V"
+	  doc/trim_range_tt.png "tt, 3.3 V, extracted core"
 	signoff sim signoff/cobalt_trip.toml powerup --corner slow --at temp=-40 --out build/plots/powerup
 	$(PYTHON) -m cobalt_trip.plot powerup build/plots/powerup/spec/powerup/slow_temp_-40.0/settle.dat \
-	  doc/powerup_slow.png "slow, -40 C"
+	  doc/powerup_slow.png "slow, -40 C, extracted core"
+	signoff sim signoff/cobalt_trip.toml thermal --corner tt --out build/plots/thermal
+	$(PYTHON) -m cobalt_trip.plot thermal build/plots/thermal/spec/thermal/tt/thermal.csv \
+	  doc/thermal_cycle.png "model, tt"
 	$(MAKE) layout
 	for cell in $(DRAWN); do \
 	  $(PYTHON) -m cobalt_trip.plot layout build/gds/$$cell.gds doc/layout_$$cell.png $$cell || exit 1; \

@@ -162,3 +162,46 @@ def last_above(time, signal, threshold, start):
     if index >= time.size:
         raise MeasureError("signal is above the threshold at the end of the record")
     return crossing(time, signal, index, threshold) - start
+
+
+# ---------------------------------------------------------------------------
+# Thermal shutdown cycle
+# ---------------------------------------------------------------------------
+
+def cycle_extremes(time, temperature, ots, supply):
+    """Peaks, troughs and periods of a shutdown cycle driven by OTS.
+
+    A peak is the highest die temperature between the edges either side of
+    an OTS rise, and a trough the lowest between the edges either side of a
+    fall, so an extreme a little before or after its edge is still found. A
+    period is the time between two rises. OTS must start low and its edges
+    alternate.
+    """
+    time, temperature = waveform(time, temperature)
+    time, ots = waveform(time, ots)
+    found = edges(time, ots, EDGE_LOW * supply, EDGE_HIGH * supply)
+    if not found or found[0][1] != +1:
+        raise MeasureError("OTS does not start low and rise, so no shutdown was seen")
+    if any(first[1] == second[1] for first, second in zip(found, found[1:])):
+        raise MeasureError("OTS edges do not alternate")
+    rises = [moment for moment, direction in found if direction > 0]
+    if len(rises) < 2:
+        raise MeasureError("fewer than two shutdowns, so there is no whole cycle")
+
+    def extreme(start, stop, pick):
+        inside = (time >= start) & (time <= stop)
+        if not np.any(inside):
+            raise MeasureError(f"no sample between {start:.4g} and {stop:.4g} s")
+        return float(pick(temperature[inside]))
+
+    # extremes between the neighbouring edges, whole cycles only
+    peaks, troughs = [], []
+    for index in range(len(found) - 1):
+        moment, direction = found[index]
+        before = found[index - 1][0] if index > 0 else time[0]
+        after = found[index + 1][0]
+        if direction > 0:
+            peaks.append(extreme(before, after, np.max))
+        else:
+            troughs.append(extreme(before, after, np.min))
+    return peaks, troughs, list(np.diff(rises))

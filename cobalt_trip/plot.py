@@ -21,7 +21,7 @@ def _figure():
 
 def _save(plt, figure, path, source):
     figure.tight_layout()
-    figure.savefig(path, metadata={"Description": f"{GENERATOR} from {source}, schematic"})
+    figure.savefig(path, metadata={"Description": f"{GENERATOR} from {source}"})
     plt.close(figure)
 
 
@@ -38,7 +38,7 @@ def trim_range(table, path, label):
     axes.axhline(150.0, color="grey", linewidth=0.8)
     axes.set_xlabel("TRIM code")
     axes.set_ylabel("rising trip (C)")
-    axes.set_title(f"Trip against trim code, {label}, schematic", fontsize=9)
+    axes.set_title(f"Trip against trim code, {label}", fontsize=9)
     axes.grid(True, linewidth=0.3)
     _save(plt, figure, path, f"the trim_range bench, {label}")
 
@@ -55,10 +55,54 @@ def powerup(settle, path, label):
         axes.plot(time, columns[name], label=name)
     axes.set_xlabel("time (us)")
     axes.set_ylabel("V")
-    axes.set_title(f"Power-up, 10 us ramp, {label}, schematic", fontsize=9)
+    axes.set_title(f"Power-up, 10 us ramp, {label}", fontsize=9)
     axes.legend(fontsize=8)
     axes.grid(True, linewidth=0.3)
     _save(plt, figure, path, f"the powerup bench, {label}")
+
+
+# ---------------------------------------------------------------------------
+# Thermal shutdown cycle
+# ---------------------------------------------------------------------------
+
+def thermal(table, path, label):
+    data = np.genfromtxt(table, delimiter=",", names=True)
+    if data.size < 100 or not all(np.all(np.isfinite(data[name])) for name in data.dtype.names):
+        raise ValueError(f"{table} does not hold a finite cycle record")
+    plt, (figure, axes) = _figure()
+    axes.plot(data["time_ms"], data["tdie_c"], linewidth=1.0, label="die (C)")
+    level = axes.twinx()
+    level.plot(data["time_ms"], data["ots_v"], color="tab:red", linewidth=0.8, label="OTS (V)")
+    axes.set_xlabel("time (ms)")
+    axes.set_ylabel("die temperature (C)")
+    level.set_ylabel("OTS (V)")
+    axes.set_title(f"Shutdown cycle of a 3 W stage on 20 K/W, {label}", fontsize=9)
+    axes.grid(True, linewidth=0.3)
+    _save(plt, figure, path, f"the thermal bench, {label}")
+
+
+# ---------------------------------------------------------------------------
+# Trim yield
+# ---------------------------------------------------------------------------
+
+def dice(table, path, label):
+    data = np.genfromtxt(table, delimiter=",", names=True, dtype=None, encoding="utf-8")
+    if data.size < 2 or "trimmed_trip_c" not in data.dtype.names:
+        raise ValueError(f"{table} does not hold a die table")
+    trips = np.asarray(data["trimmed_trip_c"], dtype=float)
+    trimmed = trips[np.isfinite(trips)]
+    if trimmed.size == 0:
+        raise ValueError(f"{table} holds no trimmed die")
+    plt, (figure, axes) = _figure()
+    axes.hist(trimmed - 150.0, bins=np.arange(-4.0, 4.01, 0.25))
+    for edge in (-3.0, 3.0):
+        axes.axvline(edge, color="grey", linewidth=0.8)
+    axes.set_xlabel("trimmed trip minus 150 C (C)")
+    axes.set_ylabel("dice")
+    axes.set_title(f"Trimmed trip of {data.size} dice, {trips.size - trimmed.size} untrimmed, "
+                   f"{label}", fontsize=9)
+    axes.grid(True, linewidth=0.3)
+    _save(plt, figure, path, f"the yield bench, {label}")
 
 
 # ---------------------------------------------------------------------------
@@ -90,12 +134,13 @@ def layout(gds, path, label):
     view.save_image_with_options(str(path), 600, 600, 0, 0, 0, db.DBox(), False)
 
 
-PLOTS = {"trim_range": trim_range, "powerup": powerup, "layout": layout}
+PLOTS = {"trim_range": trim_range, "powerup": powerup, "thermal": thermal, "dice": dice,
+         "layout": layout}
 
 
 def main(argv):
     if len(argv) != 5 or argv[1] not in PLOTS:
-        print("usage: python3 -m cobalt_trip.plot {trim_range,powerup,layout} INPUT OUTPUT LABEL",
+        print(f"usage: python3 -m cobalt_trip.plot {{{','.join(PLOTS)}}} INPUT OUTPUT LABEL",
               file=sys.stderr)
         return 2
     PLOTS[argv[1]](Path(argv[2]), Path(argv[3]), argv[4])

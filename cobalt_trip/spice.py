@@ -24,6 +24,7 @@ FAILURES = (
     (re.compile(r"is not available", re.IGNORECASE), "missing vector"),
     (re.compile(r"could not find", re.IGNORECASE), "missing model or subcircuit"),
     (re.compile(r"unknown (subckt|model|parameter)", re.IGNORECASE), "unknown name"),
+    (re.compile(r"unrecognized parameter", re.IGNORECASE), "unknown model parameter"),
 )
 
 
@@ -88,6 +89,7 @@ class _Library:
     def __init__(self):
         self.lines = []
         self.exited = None
+        self.osdi = set()
         self.handle = ctypes.CDLL(LIBRARY)
         self.handle.ngSpice_Command.argtypes = [ctypes.c_char_p]
         self.handle.ngSpice_Command.restype = ctypes.c_int
@@ -133,7 +135,7 @@ class Session:
     first initialised, so the folder is entered before that happens.
     """
 
-    def __init__(self, folder, deck, log_name="ngspice.log", pdk_root=None):
+    def __init__(self, folder, deck, log_name="ngspice.log", pdk_root=None, osdi=()):
         self.folder = Path(folder).resolve()
         self.folder.mkdir(parents=True, exist_ok=True)
         write_spiceinit(self.folder, pdk_root)
@@ -141,6 +143,15 @@ class Session:
         self.log = open(self.folder / log_name, "a")
         self.library = _shared_library()
         self.transients = 0
+
+        # models of the project's own, loaded once for the life of the library
+        for path in osdi:
+            path = Path(path).resolve()
+            if not path.is_file():
+                raise SpiceError(f"compiled model {path} is missing")
+            if path not in self.library.osdi:
+                self.command(f"osdi {path}")
+                self.library.osdi.add(path)
         self.command(f"source {Path(deck).resolve()}")
 
     def command(self, text):
@@ -172,17 +183,35 @@ class Session:
             raise SpiceError(f"vector {name} is empty or not real")
         return np.ctypeslib.as_array(info.v_realdata, (info.v_length,)).copy()
 
-    def transient(self, temperature, stop, max_step, vectors):
-        """Run one transient at a fixed temperature and return its vectors."""
+    def value(self, name):
+        """One real number, such as a node voltage after an operating point."""
+        pointer = self.library.handle.ngGet_Vec_Info(name.encode())
+        if not pointer:
+            raise SpiceError(f"no vector {name}")
+        info = pointer.contents
+        if info.v_length < 1 or not info.v_realdata:
+            raise SpiceError(f"vector {name} is empty or not real")
+        value = float(info.v_realdata[info.v_length - 1])
+        if not np.isfinite(value):
+            raise SpiceError(f"vector {name} ends in {value}")
+        return value
+
+    def analysis(self, temperature, text):
+        """Run one analysis at a fixed temperature and return what it printed."""
         self.command(f"option temp={temperature:.10g}")
-        self.transients += 1
-        lines = self.command(f"tran {max_step:.6g} {stop:.6g} 0 {max_step:.6g}")
+        lines = self.command(text)
 
         # the temperature is set again after every reset, so confirm it
         said = [float(match.group(1)) for line in lines
                 for match in [re.search(r"analysis at TEMP\s*=\s*(\S+)", line)] if match]
         if not said or abs(said[-1] - temperature) > 1e-5:
-            raise SpiceError(f"transient did not run at {temperature} C")
+            raise SpiceError(f"'{text}' did not run at {temperature} C")
+        return lines
+
+    def transient(self, temperature, stop, max_step, vectors):
+        """Run one transient at a fixed temperature and return its vectors."""
+        self.transients += 1
+        self.analysis(temperature, f"tran {max_step:.6g} {stop:.6g} 0 {max_step:.6g}")
 
         data = {"time": self.vector("time")}
         if abs(data["time"][-1] - stop) > 1e-6 * stop:

@@ -153,3 +153,64 @@ def test_last_fall_below_a_threshold():
     assert measure.last_above(time, signal, 0.1 * VDD, 10e-6) == pytest.approx(15e-6 + 18e-9, abs=1e-10)
     with pytest.raises(MeasureError):
         measure.last_above(time, VDD - signal, 0.1 * VDD, 10e-6)
+
+
+# ---------------------------------------------------------------------------
+# Thermal shutdown cycle
+# ---------------------------------------------------------------------------
+
+def sawtooth_cycle(peaks, troughs, supply=3.3):
+    """Die temperature and OTS of cycles with the given peaks and troughs.
+
+    The die heats from 105 C to the first peak, then cools to each trough and
+    heats to the next peak; OTS is high while it cools.
+    """
+    corners = [(0.0, 105.0)]
+    moment = 0.0
+    for index, peak in enumerate(peaks):
+        moment += 10.0
+        corners.append((moment, peak))
+        if index < len(troughs):
+            moment += 10.0
+            corners.append((moment, troughs[index]))
+    corner_times, corner_values = zip(*corners)
+    time = np.linspace(0.0, corner_times[-1] + 1.0, 20001)
+    temperature = np.interp(time, corner_times, corner_values)
+    ots = np.zeros_like(time)
+    for start, stop in zip(corner_times[1::2], list(corner_times[2::2]) + [time[-1] + 1]):
+        ots[(time >= start + 0.01) & (time < stop + 0.01)] = supply
+    return time, temperature, ots
+
+
+def test_cycle_peaks_troughs_and_periods_of_known_cycles():
+    time, temperature, ots = sawtooth_cycle([150.0, 150.6, 149.7], [130.0, 129.2])
+    peaks, troughs, periods = measure.cycle_extremes(time, temperature, ots, 3.3)
+    assert peaks == pytest.approx([150.0, 150.6], abs=0.01)
+    assert troughs == pytest.approx([130.0, 129.2], abs=0.01)
+    assert periods == pytest.approx([20.0, 20.0], abs=0.01)
+
+
+def test_cycle_extremes_in_the_other_order():
+    time, temperature, ots = sawtooth_cycle([150.6, 150.0, 149.7], [129.2, 130.0])
+    peaks, troughs, _ = measure.cycle_extremes(time, temperature, ots, 3.3)
+    assert max(peaks) == pytest.approx(150.6, abs=0.01)
+    assert min(troughs) == pytest.approx(129.2, abs=0.01)
+
+
+def test_cycle_with_inverted_ots_fails():
+    time, temperature, ots = sawtooth_cycle([150.0, 150.0, 150.0], [130.0, 130.0])
+    with pytest.raises(MeasureError):
+        measure.cycle_extremes(time, temperature, 3.3 - ots, 3.3)
+
+
+def test_cycle_with_one_shutdown_only_fails():
+    time, temperature, ots = sawtooth_cycle([150.0], [])
+    with pytest.raises(MeasureError):
+        measure.cycle_extremes(time, temperature, ots, 3.3)
+
+
+def test_cycle_with_a_garbled_temperature_fails():
+    time, temperature, ots = sawtooth_cycle([150.0, 150.0, 150.0], [130.0, 130.0])
+    temperature[500] = np.nan
+    with pytest.raises(MeasureError):
+        measure.cycle_extremes(time, temperature, ots, 3.3)
