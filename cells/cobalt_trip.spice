@@ -2,8 +2,9 @@
 * cobalt_trip.spice: top cell of the thermal-shutdown macro
 * ---------------------------------------------------------------------------
 * Only connects the five blocks. The cparasitic elements are estimated wire
-* loads of the nets that run between blocks, and go once the core is drawn
-* and extracted.
+* loads of the nets that run between blocks. They stay while the top level
+* is not drawn, because the extraction of a drawn block covers only its own
+* wiring.
 
 .subckt cobalt_trip VDD VSS VREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 TEST OTS
 

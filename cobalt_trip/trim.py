@@ -32,9 +32,9 @@ def successive_approximation(trips, bits=BITS):
 
     # rails
     if code == top:
-        raise TrimError(f"trips at code {top}, so its trip lies above the trim range")
+        raise TrimError(f"trips at code {top}, so its trip is too low to trim and its code would lie above {top}")
     if code == 0 and not trips(0):
-        raise TrimError("trips at no code, so its trip lies below the trim range")
+        raise TrimError("trips at no code, so its trip is too high to trim and its code would lie below 0")
     return code
 
 

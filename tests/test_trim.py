@@ -79,7 +79,7 @@ def test_sar_matches_a_search_over_every_code(trip_at_zero):
 @pytest.mark.parametrize("trip_at_zero", [100.0, 111.875])
 def test_die_that_trips_at_the_top_code_is_rejected(trip_at_zero):
     die = Die(trip_at_zero=trip_at_zero, lsb=1.25, test_step=25.625)
-    with pytest.raises(TrimError, match="above the trim range"):
+    with pytest.raises(TrimError, match="too low to trim"):
         trimmed_code(die)
 
 
@@ -92,7 +92,7 @@ def test_die_just_inside_the_top_rail_trims_to_30():
 @pytest.mark.parametrize("trip_at_zero", [160.0, 150.7])
 def test_die_that_trips_at_no_code_is_rejected(trip_at_zero):
     die = Die(trip_at_zero=trip_at_zero, lsb=1.25, test_step=25.625)
-    with pytest.raises(TrimError, match="below the trim range"):
+    with pytest.raises(TrimError, match="too high to trim"):
         trimmed_code(die)
     assert die.codes == [16, 8, 4, 2, 1, 0]
 

@@ -239,10 +239,56 @@ is up and then releases it 25.8 us after the ramp ends.
 
 ![Power-up at the slow corner](doc/powerup_slow.png)
 
-The open items are listed in `signoff/pending`. They are the two model rows
-and the parts that are not built yet: the Verilog-A model, its thermal
-cycle, the trim yield sweep, the two planted circuit faults and the
-datasheet.
+### 2.5 Model
+
+`model/cobalt_trip.va` is a Verilog-A model of the macro without events,
+compiled by OpenVAF (`make model`) into build/ and loaded into ngspice as
+an OSDI device. Its pins are those of the macro plus TDIE, a voltage equal
+to the die temperature in C. It computes VBE at I_load from a fitted
+VBE(T), VB from VREF, I1 per volt, the string's resistances and the trim
+code, and holds the state in a continuous bistable variable s with
+tau ds/dt = L((VB + s dV_hyst - VBE)/V_w) - s. OTS carries VDD times s.
+V_w is 1 uV, and the fold offset V_w (1 + ln(dV_hyst/V_w)) is added back so
+that the trip lies at VB = VBE and the release at VB + dV_hyst = VBE. The
+model's own test (`tests/test_model.py`) checks both within 0.05 C of the
+fitted equations.
+
+The model bench fits the model at each corner from fresh block runs at 110,
+125, 140, 155 and 170 C: I1 and I_load from the V-to-I converter, the
+mirror and the collector load after a supply ramp, VBE and the base current
+of the sense block at I_load, and the string's resistance at code 16 with
+R2 open and closed, with TEST high, and at codes 0 and 31. It then finds
+the model's trip and release at code 16 by the same bisection as the
+transistors, and the transistors' in the same run. The figures below are
+from `signoff sim signoff/cobalt_trip.toml model --corner X` on commit
+2025db9 (model fitted to the extracted core, transistors on the extracted
+core).
+
+| Corner | Model trip (C) | Transistor trip (C) | Model release (C) | Transistor release (C) | Trip error (C) | Release error (C) |
+|---|---|---|---|---|---|---|
+| tt | 149.85 | 150.15 | 130.05 | 130.15 | 0.29 | 0.10 |
+| slow | 155.22 | 155.62 | 135.42 | 135.71 | 0.39 | 0.29 |
+| fast | 146.44 | 146.63 | 126.63 | 126.73 | 0.20 | 0.10 |
+
+The thermal bench trims the model at 125 C, then puts it on a die thermal
+network of 20 K/W and 1 mJ/K at a 105 C ambient with a 3 W power stage that
+OTS switches off. At tt it ran four shutdown cycles of 28.4 ms, with peaks
+within 0.02 C of the model's trip and troughs within 0.10 C of its release
+(`signoff sim ... thermal --corner tt` on commit 2025db9).
+
+![Shutdown cycle on the model](doc/thermal_cycle.png)
+
+The yield bench draws 1,000 dice with a fixed seed, each with a process
+point between the corners and its own mismatch, from the spread that the
+trim bench measured on commit 3165163. It trims each die on the model with
+the production procedure and measures its trip. `make yield` records the
+run in runs/yield.md, every die included, and draws the histogram below.
+99.9% of the dice were trimmed within 3 C of 150 C and 99.1% within 2 C,
+and one die was rejected because OTS was undecided at one comparison.
+
+![Trimmed trip of 1,000 dice](doc/yield_histogram.png)
+
+The open items are listed in `signoff/pending`.
 
 ## 3 Use
 
@@ -257,14 +303,17 @@ make test
 
 `make bench BENCH=trim CORNER=slow` runs one bench at one corner, and
 `make pending` prints the open items. `make layout` draws the core into
-build/gds, and `make extracted` writes the ct_sense netlist that the macro
-is signed off on. `make plots` remakes the curves and the layout pictures
-in doc/, and `make crossings` the corner-crossing record. CI runs
-`.ci/run`, which installs what it needs and calls `make test`.
+build/gds, `make extracted` writes the ct_sense netlist that the macro is
+signed off on, and `make model` compiles the Verilog-A model. `make yield`
+runs the 1,000-die trim yield on the model and records it in
+runs/yield.md. `make plots` remakes the curves and the layout pictures in
+doc/, and `make crossings` the corner-crossing record. CI runs `.ci/run`,
+which installs what it needs and calls `make test`. The datasheet is
+doc/datasheet.rst.
 
 The sign-off command `signoff` is a required tool and comes with the
-machine image, as do ngspice 45 (with libngspice), Magic, KLayout and the
-IHP SG13G2 PDK under `$PDK_ROOT`. The layout script and the rule script use
+machine image, as do ngspice 45 (with libngspice), OpenVAF, Magic, KLayout
+and the IHP SG13G2 PDK under `$PDK_ROOT`. The layout script and the rule script use
 the klayout Python package, which `make setup` installs from PyPI where it
 is missing. Only a last line of SIGNOFF PASS is signed off. While
 items stand in `signoff/pending` the expected verdict is SIGNOFF OPEN, and
@@ -277,7 +326,9 @@ SIGNOFF FAIL fails CI.
 | cells/ | block subcircuits and the top cell |
 | benches/ | ngspice testbenches |
 | layout/ | drawn core (klayout.db script) |
-| cobalt_trip/ | trim procedure, bisection, edge counting, settling, rule script and plots (Python) |
+| model/ | Verilog-A model of the macro |
+| cobalt_trip/ | trim procedure, bisection, edge counting, settling, model fit and benches, rule script, yield record and plots (Python) |
+| runs/ | recorded sweeps: corner crossings and the trim yield |
 | signoff/ | sign-off configurations, locked limits and the pending list |
 | tests/ | Python tests, with their inputs in tests/cases/ and planted faults in tests/faults/ |
-| doc/ | design review table, design notes, curves and layout pictures |
+| doc/ | datasheet, design review table, design notes, curves and layout pictures |
