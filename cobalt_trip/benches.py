@@ -90,6 +90,10 @@ def design_trip(macro, setting):
     return macro.trip(setting, TARGET_C - TRIP_BRACKET, TARGET_C + TRIP_BRACKET).temperature
 
 
+def design_release(macro, setting):
+    return macro.release(setting, RELEASE_C - TRIP_BRACKET, RELEASE_C + TRIP_BRACKET).temperature
+
+
 def near_trip(macro, setting, estimate, half_width):
     return macro.trip(setting, estimate - half_width, estimate + half_width,
                       widen=NEAR_MOVES).temperature
@@ -105,8 +109,7 @@ def function(macro, env, figures):
 
     try:
         trip = design_trip(macro, setting)
-        release = macro.release(setting, RELEASE_C - TRIP_BRACKET,
-                                RELEASE_C + TRIP_BRACKET).temperature
+        release = design_release(macro, setting)
     except NotBracketed as error:
         figures["works"] = 0
         figures["vce_peak_v"] = macro.vce_peak
@@ -268,6 +271,12 @@ def format_figure(value):
     return f"{value:.4f}"
 
 
+def print_figures(figures):
+    print(NOTE)
+    for figure, value in figures.items():
+        print(f"{figure} = {format_figure(value)}")
+
+
 def main(argv):
     if len(argv) != 2 or argv[1] not in BENCHES:
         print(f"usage: python3 -m cobalt_trip.benches {{{','.join(BENCHES)}}}", file=sys.stderr)
@@ -293,9 +302,7 @@ def main(argv):
         print(f"{name}: {type(error).__name__}: {error}", file=sys.stderr)
         status = 1
 
-    print(NOTE)
-    for figure, value in figures.items():
-        print(f"{figure} = {format_figure(value)}")
+    print_figures(figures)
     if transients is not None:
         print(f"transients = {transients}")
         print(f"step_retries = {retries}")

@@ -79,16 +79,21 @@ def ripple_points():
     return points
 
 
-def _pwl(points):
-    pairs = [f"{time:.6e} {0.0 if abs(value) < 1e-12 else value:.6e}" for time, value in points]
-    lines, line = [], "+"
-    for pair in pairs:
-        if len(line) + len(pair) > 100:
+def continued(words, first="+", width=100):
+    """Words on SPICE lines of at most width characters, continued with '+'."""
+    lines, line = [], first
+    for word in words:
+        if len(line) + len(word) > width and line != first:
             lines.append(line)
             line = "+"
-        line += " " + pair
+        line += " " + word
     lines.append(line)
     return "\n".join(lines)
+
+
+def _pwl(points):
+    return continued(f"{time:.6e} {0.0 if abs(value) < 1e-12 else value:.6e}"
+                     for time, value in points)
 
 
 # ---------------------------------------------------------------------------

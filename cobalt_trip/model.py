@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .deck import BITS
+from .deck import BITS, continued
 from .macro import MAX_STEPS, Macro
 from .search import RESOLUTION, find_threshold
 from .spice import Session, SpiceError, TimestepError
@@ -65,14 +65,7 @@ class Parameters:
                 values.append(f"{item.name}={{{item.name}}}")
             else:
                 values.append(f"{item.name}={getattr(self, item.name):.10g}")
-        lines, line = [], f".model {name} {MODULE}"
-        for value in values:
-            if len(line) + len(value) > 90:
-                lines.append(line)
-                line = "+"
-            line += " " + value
-        lines.append(line)
-        return "\n".join(lines)
+        return continued(values, first=f".model {name} {MODULE}", width=90)
 
 
 def vbe(parameters, temperature):

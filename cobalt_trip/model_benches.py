@@ -9,8 +9,8 @@ from pathlib import Path
 import numpy as np
 
 from . import measure, model
-from .benches import (NOTE, RELEASE_C, TRIP_BRACKET, BenchError, design_trip,
-                      environment, format_figure, run_trim)
+from .benches import (BenchError, design_release, design_trip, environment, print_figures,
+                      run_trim)
 from .deck import BITS, Setting
 from .macro import Macro
 from .measure import MeasureError
@@ -68,28 +68,23 @@ def model_bench(env, osdi, figures, counts):
     parameters = fitted(env, figures)
     setting = Setting(code=CENTRE_CODE, vdd=env.vdd)
 
-    # model, by the transistors' bisection
-    session = Model(env.folder / "model", parameters, osdi)
-    try:
-        model_trip = design_trip(session, setting)
-        model_release = session.release(setting, RELEASE_C - TRIP_BRACKET,
-                                         RELEASE_C + TRIP_BRACKET).temperature
-        counts["model_transients"] = session.transients
-    finally:
-        session.close()
+    # the model by the transistors' bisection, then the transistors
+    thresholds = {}
+    for name, opened in (("model", lambda: Model(env.folder / "model", parameters, osdi)),
+                         ("transistors", lambda: Macro(env.folder, env.header, env.netlist,
+                                                       env.top, title="cobalt_trip model bench"))):
+        stepper = opened()
+        try:
+            thresholds[name] = (design_trip(stepper, setting), design_release(stepper, setting))
+            counts[f"{name}_transients"] = stepper.transients
+        finally:
+            stepper.close()
+    model_trip, model_release = thresholds["model"]
+    trip, release = thresholds["transistors"]
+
     figures["model_trip_c"] = model_trip
     figures["model_release_c"] = model_release
     figures["hysteresis_c"] = model_trip - model_release
-
-    # transistors
-    macro = Macro(env.folder, env.header, env.netlist, env.top, title="cobalt_trip model bench")
-    try:
-        trip = design_trip(macro, setting)
-        release = macro.release(setting, RELEASE_C - TRIP_BRACKET,
-                                RELEASE_C + TRIP_BRACKET).temperature
-        counts["transients"] = macro.transients
-    finally:
-        macro.close()
     figures["trip_c"] = trip
     figures["release_c"] = release
     figures["trip_error_c"] = abs(model_trip - trip)
@@ -315,9 +310,7 @@ def main(argv):
         print(f"{name}: {type(error).__name__}: {error}", file=sys.stderr)
         status = 1
 
-    print(NOTE)
-    for figure, value in figures.items():
-        print(f"{figure} = {format_figure(value)}")
+    print_figures(figures)
     for figure, value in counts.items():
         print(f"{figure} = {value}")
     seconds = time.process_time() - started

@@ -174,24 +174,21 @@ class Session:
             self.command(f"alterparam {name}={value:.12g}")
         self.command("reset")
 
-    def vector(self, name):
+    def _real(self, name, least):
         pointer = self.library.handle.ngGet_Vec_Info(name.encode())
         if not pointer:
             raise SpiceError(f"no vector {name}")
         info = pointer.contents
-        if info.v_length < 2 or not info.v_realdata:
+        if info.v_length < least or not info.v_realdata:
             raise SpiceError(f"vector {name} is empty or not real")
         return np.ctypeslib.as_array(info.v_realdata, (info.v_length,)).copy()
 
+    def vector(self, name):
+        return self._real(name, 2)
+
     def value(self, name):
         """One real number, such as a node voltage after an operating point."""
-        pointer = self.library.handle.ngGet_Vec_Info(name.encode())
-        if not pointer:
-            raise SpiceError(f"no vector {name}")
-        info = pointer.contents
-        if info.v_length < 1 or not info.v_realdata:
-            raise SpiceError(f"vector {name} is empty or not real")
-        value = float(info.v_realdata[info.v_length - 1])
+        value = float(self._real(name, 1)[-1])
         if not np.isfinite(value):
             raise SpiceError(f"vector {name} ends in {value}")
         return value
