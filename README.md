@@ -288,6 +288,23 @@ and one die was rejected because OTS was undecided at one comparison.
 
 ![Trimmed trip of 1,000 dice](doc/yield_histogram.png)
 
+### 2.6 Planted faults
+
+Two circuit faults stand in signoff/cobalt_trip.toml, each a patch that the
+sign-off applies to a copy of the project. r2_at_test_resistance sizes the
+four R2 bars for the test segment's 20.45 kOhm instead of 16.0 kOhm, alike
+in the schematic and the layout, so the hysteresis at code 16 rises to
+about 25.6 C. The model inherits it through its fitted R2, and the row
+model_hysteresis (17 to 23 C) must catch it. A hand run of the model bench
+at tt on a patched copy gave a model hysteresis of 25.37 C, with the model
+still within 0.3 C of the transistors. miller_cap_tenth types the length
+of the V-to-I Miller capacitor as 1.83 um instead of 18.3 um, and
+vi_phase_margin must catch it. On a patched copy the margin fell to 29.5 to
+44.6 degrees at the nine points of the stability bench (`signoff run
+--only faults`, run by hand). A capacitor at a fifth of its size left 52.9
+degrees and was not caught, so the tenth was kept. The layout fault of
+section 2.1 is the third.
+
 The open items are listed in `signoff/pending`.
 
 ## 3 Use
