@@ -1,0 +1,1117 @@
+.. ---------------------------------------------------------------------------
+.. datasheet.rst: cobalt-trip thermal-shutdown macro datasheet
+.. ---------------------------------------------------------------------------
+
+=======================================
+cobalt-trip thermal-shutdown macro
+=======================================
+
+1. Description
+==============
+
+cobalt-trip is a trimmed thermal-shutdown hard macro for IHP SG13G2. It runs
+from a 3.3 V rail (2.7 to 3.6 V) over a die temperature of -40 to 170 C. OTS
+goes high when the die passes 150 C and low again once the die has cooled by
+20 C. One production trim at 125 C sets the trip. Every device is a kit
+device: sg13_hv MOS, npn13G2, rppd and cap_cmim.
+
+A V-to-I converter copies the chip's 1.2 V reference onto an rppd resistor.
+A cascoded PMOS mirror copies that 2 uA into the rppd string (I1) and into
+the collector load of the sense devices (I_load). The base voltage VB is
+therefore VREF times a ratio of like resistors, and does not move with
+temperature. Four npn13G2 devices in parallel turn on when their falling VBE
+at I_load meets VB. The collector then falls, OTS goes high, and HYS opens
+the switch across R2. VB rises by I1 x R2 and holds the trip until the die
+has cooled by about 20 C.
+
+The macro holds no clocked logic. TRIM4 to TRIM0 and TEST are static
+VDD-domain levels from the integrating chip's trim register, and OTS is an
+asynchronous level.
+
+1.1 Block diagram
+-----------------
+
+VDD and VSS reach every block and are left out of the diagram.
+
+::
+
+             +-----------+  PG, PC  +-----------+   I1
+   VREF ---->|  ct_vtoi  |----+---->| ct_mirror |----------+
+             +-----------+    |     +-----------+          |
+                              |           |                | VB
+                              |         IB_CAS             v
+                              |           v          +-------------+
+                              |     +-----------+ VB |             |<-- TRIM[4:0]
+                              |     | ct_sense  |<---|  ct_string  |
+                              |     +-----------+    |             |<-- TEST
+                              |           |          +-------------+
+                              |          COL                ^
+                              |           v                 | HYS
+                              |     +-----------+           |
+                              +---->| ct_output |-----------+
+                                    +-----------+<-- TEST
+                                          |
+                                          +--> OTS
+
+The blocks are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 86
+
+   * - Block
+     - Contents
+   * - ct_vtoi
+     - Two-stage Miller op-amp, NMOS follower, R_vi (600 kOhm of 2 um
+       rppd), PC bias and a level-sensing start-up
+   * - ct_mirror
+     - Cascoded sg13_hv PMOS mirror with a wide-swing input at PG, 2 pF and
+       1 pF cap_cmim bypass to VDD
+   * - ct_sense
+     - Four npn13G2 in parallel, their NMOS cascode and its gate bias
+   * - ct_string
+     - R1, R2 with its switch, the test segment, five binary trim segments
+       with their switches, 2 pF VB filter
+   * - ct_output
+     - Collector load, COL to N1 gate, HYS = NAND(N1, not TEST),
+       slew-limited OTS driver and the power-up hold
+
+1.2 Operating modes
+-------------------
+
+In normal operation (TEST low) R2 is shorted while OTS is low, so the trip
+lies at the lower VB. Once OTS is high, R2 is in the string and the release
+lies about 20 C below the trip.
+
+With TEST high, the test segment is added to the string and HYS is held
+high, so R2 stays shorted. The trip then falls by 25 C plus half an LSB and
+the comparison has no hysteresis and no memory. OTS is buffered from N1
+and not from HYS, so OTS shows the comparison in test mode too. TEST must
+be low in the application.
+
+At power-up ct_output holds the collector low until the bias is up, so OTS
+starts high. If the die is below the release, OTS falls once the hold
+ends. Between the release and the trip, and above the trip, OTS stays high.
+
+2. Pins
+=======
+
+The pins of the macro are given below. The transistor-level subcircuit is
+``cobalt_trip VDD VSS VREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 TEST OTS``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - Pin
+     - Direction
+     - Description
+   * - VDD
+     - supply
+     - 2.7 to 3.6 V
+   * - VSS
+     - ground
+     - Ground and substrate
+   * - VREF
+     - input
+     - 1.200 V from the chip's bandgap, gate input, source impedance up to
+       10 kOhm
+   * - TRIM4 to TRIM0
+     - input
+     - Trim code, static VDD-domain levels. The trip rises with the code,
+       and 16 is the centre. Each pin drives the gate of a trim switch.
+   * - TEST
+     - input
+     - Static VDD-domain level. High lowers the trip by 25 C plus half an
+       LSB and holds the R2 switch closed. Low in the application.
+   * - OTS
+     - output
+     - High above the trip, low below the release, VDD-domain CMOS into
+       0.5 pF
+
+3. Electrical characteristics
+=============================
+
+3.1 Operating conditions
+------------------------
+
+The conditions under which the macro is specified are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Quantity
+     - Value
+   * - Supply VDD
+     - 2.7 to 3.6 V
+   * - Die temperature
+     - -40 to 170 C
+   * - VREF
+     - 1.200 V behind up to 10 kOhm (the macro benches use 10 kOhm)
+   * - TRIM4 to TRIM0, TEST
+     - Static levels at VDD or VSS (the macro benches drive them through
+       1 kOhm)
+   * - OTS load
+     - 0.5 pF (as simulated)
+
+The sg13_hv gates see up to 3.6 V at the top of the supply range. The kit
+rates the HV-NMOS and HV-PMOS at a gate-source voltage of at most 3.3 V at
+27 C, for a drawn gate length of at least 0.6 um (NMOS) and 0.5 um (PMOS)
+(SG13G2 Process Specification, Rev. 1.2, sections 2.4 and 2.5). The
+exception is accepted because the thick oxide is the kit's only MOS for a
+3.3 V supply (same document, section 1), and the specification of the
+macro requires the 2.7 to 3.6 V rail. Every sg13_hv device in the macro has
+at least those gate lengths. The process specification gives no figure for
+gate stress above 3.3 V or above 27 C, so the gate-oxide life at 3.6 V and
+up to 170 C is not characterised. The integrating chip must carry this
+exception in its own reliability assessment. The drain-source breakdown of
+at least 5.3 V (same sections) is not approached.
+
+VB is VREF times a ratio of rppd, so a VREF error moves VB in proportion.
+The trim removes a static VREF error that is present at the insertion. A
+change of VREF between 125 C and the trip, or with the supply, is not
+trimmed out and moves the trip by about 0.25 C per mV of VREF (hand
+estimate from VB at code 16 and the VBE slope of the sense bench).
+
+3.2 Conditions of the figures
+-----------------------------
+
+Every trip and release figure relies on the npn13G2 and rppd models above
+their characterised range. The kit extracts its temperature coefficients
+for -40 to 125 C (SG13G2 Process Specification, Rev. 1.2, section 1.2).
+The trip lies near 150 C, and the fast corner and the top of the range
+reach 170 C, so the models are extrapolated there.
+
+The corners are given below. Trip and release are found by bisection on
+temperature, so for those figures a corner sets the process, passive and
+HBT models and, where the row names none, the supply.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 18 12 16 42
+
+   * - Corner
+     - MOS
+     - VDD
+     - Temperature
+     - Passives and HBT
+   * - tt
+     - tt
+     - 3.3 V
+     - 27 C
+     - typical
+   * - slow
+     - ss
+     - 2.7 V
+     - -40 C
+     - wcs
+   * - fast
+     - ff
+     - 3.6 V
+     - 170 C
+     - bcs
+
+Each figure below names the netlist it was simulated on and the run that
+made it. "Extracted core" means that ct_sense, ct_string and ct_mirror were
+simulated from their drawn layouts, extracted by Magic with wiring
+capacitance, while ct_vtoi, ct_output and the top cell were simulated from
+their SPICE netlists with estimated wire loads between the blocks. The
+sign-off tool prints such a row as met on the schematic, because the bench
+holds a block as a schematic. The runs are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Run
+     - What was run
+   * - Sign-off
+     - ``signoff run signoff/cobalt_trip.toml`` on commit 3165163, 20
+       fixed-seed mismatch samples where a row asks for them. The CI run on
+       commit f480027 gave the same table.
+   * - Block sign-off
+     - ``signoff run`` of signoff/ct_sense.toml, ct_string.toml and
+       ct_mirror.toml on commit 3165163, each on its extracted block, each
+       ending in SIGNOFF PASS with zero DRC errors and an LVS match
+   * - Crossings
+     - ``make crossings`` on the circuits of commit a823711, schematic of
+       every block, recorded in runs/crossings.md
+   * - Curves
+     - ``make plots`` on commit f6439c3, whose circuits and layout are
+       those of commit 3165163. Its trim and power-up curves come from
+       ``signoff sim`` on the extracted core, its thermal cycle from the
+       thermal bench on the model at tt, and its layout pictures from the
+       drawn GDS.
+   * - Model
+     - ``signoff sim`` of the model and thermal benches at tt, slow and
+       fast on commit 5bf7653. Each run fits the model afresh to the
+       extracted core at its corner.
+   * - Yield
+     - ``make yield`` on commit 5bf7653, the yield bench at tt, recorded
+       in runs/yield.md with every die
+
+3.3 Trip and hysteresis
+-----------------------
+
+The trimmed trip and hysteresis are given below, with the untrimmed figures
+at code 16 beside them. The trim bench runs the trim procedure of section 4
+at 125 C and 3.3 V and then finds the trip and release at the row's supply.
+The untrimmed hysteresis comes from the function bench of the same run,
+which works at code 16 and the corner's supply.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 20 17 17 10 11 11
+
+   * - Parameter
+     - Condition
+     - After trim
+     - Before trim, code 16
+     - Limit, after trim
+     - Netlist
+     - Run
+   * - Trip
+     - All corners at 2.7, 3.3 and 3.6 V
+     - 148.95 to 150.12 C (-1.05 to +0.12 C from 150 C)
+     - 146.54 to 155.73 C
+     - 150 C ± 3 C (stretch ± 2 C)
+     - extracted core
+     - Sign-off
+   * - Trip
+     - 20 mismatch samples, tt, 2.7 and 3.6 V
+     - -1.13 to +1.05 C from 150 C
+     - mean 149.4 C, 3 sigma 11.5 C
+     - 150 C ± 3 C
+     - extracted core
+     - Sign-off
+   * - Hysteresis (trip minus release)
+     - All corners at 2.7, 3.3 and 3.6 V
+     - 19.67 to 20.23 C
+     - 19.90 to 20.00 C
+     - 17 to 23 C
+     - extracted core
+     - Sign-off
+   * - Hysteresis
+     - 20 mismatch samples, tt
+     - 19.02 to 20.61 C (2.7 and 3.6 V)
+     - 19.02 to 20.68 C (3.3 V)
+     - 17 to 23 C
+     - extracted core
+     - Sign-off
+   * - Trip
+     - Five corner crossings (section 3.6)
+     - -1.06 to -0.04 C from 150 C
+     - 146.4 to 155.8 C
+     - 150 C ± 3 C
+     - schematic
+     - Crossings
+   * - Hysteresis
+     - Five corner crossings
+     - 19.48 to 20.23 C
+     - 19.61 to 20.20 C
+     - 17 to 23 C
+     - schematic
+     - Crossings
+
+The trim procedure chose code 11 at slow, 16 at tt and 18 at fast in the
+sign-off run, and codes 11 to 19 at the crossings.
+
+3.4 Supply, trim range and current
+----------------------------------
+
+The supply dependence, the trim range and the supply current are given
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 30 16 12 13 11
+
+   * - Parameter
+     - Condition
+     - Value
+     - Limit
+     - Netlist
+     - Run
+   * - Trip shift with supply
+     - Code 16, 2.7 to 3.6 V, all corners
+     - 0.15 to 0.175 C
+     - at most 1 C
+     - extracted core
+     - Sign-off
+   * - Trim range below code 16
+     - Trip at code 16 minus trip at code 0, all corners
+     - 19.7 to 19.9 C
+     - at least 16 C
+     - extracted core
+     - Sign-off
+   * - Trim range above code 16
+     - Trip at code 31 minus trip at code 16, all corners
+     - 18.15 C
+     - at least 16 C
+     - extracted core
+     - Sign-off
+   * - Trim step
+     - Largest trip change between adjacent codes, all corners
+     - 1.25 C
+     - at most 1.5 C
+     - extracted core
+     - Sign-off
+   * - Trim step in VB
+     - Largest VB change between adjacent codes at 2 uA, all corners
+     - 1.86 to 2.25 mV
+     - none
+     - extracted string
+     - Sign-off
+   * - Test step
+     - Trip at code 16 with TEST low minus trip with TEST high, 3.3 V, all
+       corners (design 25.625 C)
+     - 25.30 to 25.58 C
+     - none
+     - extracted core
+     - Sign-off
+   * - Supply current
+     - tt, 3.3 V, 27 C, code 16, OTS low, mean over 100 to 120 us of a
+       transient after a 10 us ramp
+     - 8.48 uA
+     - at most 25 uA
+     - extracted core
+     - Sign-off
+   * - Reference current I1
+     - All corners
+     - 1.84 to 2.15 uA (2.00 uA at tt)
+     - none
+     - extracted mirror, schematic V-to-I
+     - Sign-off
+
+3.5 Ripple, power-up and start-up
+---------------------------------
+
+The dynamic figures are given below. The ripple bench trims the part, finds
+its trip, starts untripped 2 C below it, lets VB settle for 10 us and then
+applies the ripple. A control run 2 C above the trip must show exactly one
+OTS edge, or the bench fails.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 30 16 12 13 11
+
+   * - Parameter
+     - Condition
+     - Value
+     - Limit
+     - Netlist
+     - Run
+   * - Ripple immunity
+     - OTS edges during 2 us of 100 mVpp 10 MHz on VDD, 2 C below the
+       trimmed trip, all corners
+     - 0
+     - 0
+     - extracted core
+     - Sign-off
+   * - Power-up settling
+     - OTS settled low after the end of a 10 us VDD ramp, -40 C, all
+       corners
+     - 11.2 to 25.8 us (15.8 us at tt)
+     - at most 50 us
+     - extracted core
+     - Sign-off
+   * - Bias start-up
+     - I1 within 1% after the end of a 10 us or 1 ms VDD ramp, -40 and
+       170 C, all corners
+     - at most 17.6 us (slow, 10 us ramp, -40 C). Settled by the end of
+       every 1 ms ramp.
+     - at most 25 us
+     - extracted core
+     - Sign-off
+   * - Late reference
+     - I1 within 1% after VREF arrives 100 us after VDD, -40 and 170 C,
+       all corners
+     - 1.53 to 7.31 us
+     - at most 25 us
+     - extracted core
+     - Sign-off
+   * - OTS with a late reference
+     - OTS held high until VREF arrives, -40 and 170 C, all corners
+     - held
+     - must hold
+     - extracted core
+     - Sign-off
+   * - Power-up inside the hysteresis
+     - OTS after power-up midway between release and trip, all corners
+     - high
+     - must be high
+     - extracted core
+     - Sign-off
+   * - Hold on start-up current
+     - Output block with only the V-to-I start-up current flowing, all
+       corners
+     - OTS held high
+     - must hold
+     - schematic output block
+     - Sign-off
+   * - V-to-I phase margin
+     - -40, 27 and 170 C, all corners
+     - 77.97 to 94.15 degrees
+     - at least 45 degrees
+     - extracted mirror, schematic V-to-I
+     - Sign-off
+   * - Op-amp output headroom
+     - To VDD at the follower's gate, -40, 150 and 170 C, all corners
+     - at least 0.489 V (slow, -40 C)
+     - at least 0.25 V
+     - extracted mirror, schematic V-to-I
+     - Sign-off
+
+No response time to a temperature step is given, because every benched
+transient runs at a fixed temperature.
+
+3.6 Corner crossings
+--------------------
+
+Every block bench, and the function and trim benches of the macro, were run
+at five crossings beyond the three corners: slow transistors and passives
+at 2.7 V and 170 C, fast at 2.7 V and 170 C, fast at 3.6 V and -40 C, and
+each transistor corner with the other corner's passives. These runs are on
+the schematic of every block. All 62 runs gave every figure that their
+bench owes, and the macro worked at every crossing. The V-to-I phase margin
+was at least 77.9 degrees, and the output block held OTS on start-up
+current alone. The trip and hysteresis are in section 3.3.
+
+3.7 Sense device stress
+-----------------------
+
+The npn13G2 collector-emitter voltage is held by the cascode. Its largest
+values are given below, against a BVCEO of at least 1.4 V (SG13G2 Process
+Specification, Rev. 1.2, section 3.1). The limits are the project's own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 18 14 13 11
+
+   * - Condition
+     - Largest VCE
+     - Limit
+     - Netlist
+     - Run
+   * - Confirming runs around the trip and release, all corners
+     - 0.634 V
+     - at most 1.2 V
+     - extracted core
+     - Sign-off
+   * - 10 us power-up at -40 C, all corners
+     - 0.668 V
+     - at most 1.2 V
+     - extracted core
+     - Sign-off
+   * - 10 us and 1 ms supply ramps at -40 and 170 C, all corners
+     - 0.668 V
+     - at most 1.2 V
+     - extracted core
+     - Sign-off
+   * - Settled after power-up at -40 C, 3.6 V, code 31, all corners
+     - 0.651 V
+     - at most 1.0 V
+     - extracted core
+     - Sign-off
+
+3.8 Model agreement, thermal cycle and yield
+--------------------------------------------
+
+The Verilog-A model of section 7 is compared with the transistors, run in
+a die thermal network, and used for the trim yield. The model bench fits
+the model to fresh block runs at each corner and then compares its trip
+and release at code 16 with the transistor macro's, both found by the same
+bisection to 0.1 C. The thermal bench trims the model by the procedure of
+section 4 and drives TDIE from a thermal network of 20 K/W and 1 mJ/K at a
+105 C ambient, heated by a 3 W power stage that is cut while OTS is high.
+The yield bench passes 1,000 dice, each with its own process and mismatch
+draw, through the trim procedure on the model in one ngspice session. The
+figures are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 32 16 12 8 10
+
+   * - Parameter
+     - Condition
+     - Value
+     - Limit
+     - Netlist
+     - Run
+   * - Model trip minus transistor trip, magnitude
+     - Code 16, all corners
+     - 0.20 to 0.39 C (0.29 C at tt)
+     - at most 1 C
+     - model against extracted core
+     - Model
+   * - Model release minus transistor release, magnitude
+     - Code 16, all corners
+     - 0.10 to 0.29 C (0.10 C at tt)
+     - at most 1 C
+     - model against extracted core
+     - Model
+   * - Model hysteresis
+     - Code 16, all corners
+     - 19.80 C
+     - 17 to 23 C
+     - model
+     - Model
+   * - Peak die temperature minus the model's trip, magnitude
+     - Thermal cycle at the trimmed code, all corners, four cycles
+     - at most 0.017 C
+     - at most 1 C
+     - model
+     - Model
+   * - Trough die temperature minus the model's release, magnitude
+     - Thermal cycle at the trimmed code, all corners, four cycles
+     - at most 0.106 C
+     - at most 1 C
+     - model
+     - Model
+   * - Cycle period
+     - Thermal cycle, all corners
+     - 28.3 to 28.7 ms
+     - none
+     - model
+     - Model
+   * - Trim yield within ± 3 C
+     - 1,000 dice at tt, each with its own process and mismatch draw
+     - 99.9% (99.1% within ± 2 C), one die rejected
+     - at least 99% (stretch)
+     - model
+     - Yield
+   * - Trimmed trip error, mean and sigma
+     - The same 1,000 dice, the rejected die left out
+     - -0.34 C and 0.66 C, from -2.66 to +1.90 C
+     - none
+     - model
+     - Yield
+
+The model trips 0.2 to 0.4 C below the transistors at every corner. The
+base current of the sense devices is kept in the model as a share of I1
+(0.14% at fast to 0.45% at slow), because it lowers VB by about 1 mV at tt,
+which is 0.7 C on both the trip and the release. The larger base current
+of the saturated sense devices while deeply tripped (design note 2.7) is
+not modelled, because the release already agrees within 0.29 C.
+
+The die draws of the yield bench come from the trim bench of the Sign-off
+run. A die's process point is drawn with the slow and fast corners taken as
+3 sigma, and its mismatch from the sigmas of the 20 samples at tt and
+3.6 V (3.81 C on the untrimmed trip, 0.37 C on the hysteresis and 0.55 C on
+the test step). The one rejected die left OTS between 10% and 90% of VDD
+at one comparison, which the procedure of section 4 treats as a failed
+insertion. runs/yield.md lists every die.
+
+4. Trim procedure
+=================
+
+The trim is one insertion at 125 C and 3.3 V. With TEST high the trip is
+25 C plus half an LSB lower, so a part that is trimmed to trip at 125 C in
+test mode trips at 150 C in normal operation. The tester searches TRIM4 to
+TRIM0 for the highest code at which OTS is high, one bit at a time from the
+MSB. Because TEST holds the R2 switch closed, each comparison stands alone
+and no earlier code is remembered.
+
+4.1 Conditions
+--------------
+
+The insertion conditions are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Quantity
+     - Value
+   * - Die temperature
+     - 125 C
+   * - VDD
+     - 3.3 V
+   * - VREF
+     - The chip's own bandgap, as in the application
+   * - TEST
+     - High for the whole search
+   * - Time per comparison
+     - 40 us from writing the code to reading OTS
+   * - OTS reading
+     - One logic reading per code
+
+Power the die and wait at least 50 us, the power-up settling limit of
+section 3.5, before the first comparison.
+
+An error in the die temperature at the insertion moves the trimmed trip by
+the same amount and in the same direction, because the trim sets the code
+whose test-mode trip lies at the temperature that the die is at.
+
+4.2 Search
+----------
+
+The search takes these steps:
+
+#. Set the code to 0.
+#. For each bit from TRIM4 down to TRIM0, write the code with that bit set,
+   wait 40 us and read OTS. If OTS is high, keep the bit.
+#. If the code is now 31, reject the die.
+#. If the code is now 0, write code 0, wait 40 us and read OTS once more.
+   If OTS is low, reject the die.
+#. Otherwise write the code into the trim register and set TEST low.
+
+A die takes five comparisons, or six when the search ends at code 0. The
+first comparison is always at code 16.
+
+Keeping the highest code that trips places the test-mode trip up to one
+LSB under 125 C. The extra half LSB in the test step centres the result, so
+the trimmed trip lies within half an LSB (0.625 C) of 150 C, plus the error
+of the test step and the supply shift. The sign-off run gave -1.05 to
++0.12 C (section 3.3).
+
+4.3 Rejection
+-------------
+
+Code 31 is the rail above. A die that still trips there has a trip too low
+for the trim to raise to 150 C, and its right code would lie above 31, so
+it is rejected. A die that does not trip even at code 0 has a trip too high
+for the trim to lower, and is rejected too. From the trim range of section
+3.4, a die can be trimmed when its trip at code 16 lies between about
+132.5 C and 170.3 C (hand estimate). The untrimmed spread of section 3.3
+lies inside that window.
+
+The procedure treats a reading that is not a clear logic level (between
+10% and 90% of VDD) as a failed insertion, and does not retry it. In
+simulation, a comparison with more than one OTS edge, or with an edge count
+that does not match the final level, fails the same way.
+
+4.4 Verification
+----------------
+
+The procedure is cobalt_trip/trim.py. Its tests in tests/ use known dice
+on both sides of each rail and between codes, and a garbled reading, which
+must fail. On the transistors, the trim bench runs each comparison as one
+40 us transient at 125 C and 3.3 V, which starts untripped with the new
+code applied. A change from a tripped code to the next was not simulated.
+
+5. Typical curves
+=================
+
+The curves below show the trim range, power-up, the thermal cycle and the
+trim yield. Each caption names its run and netlist.
+
+.. figure:: trim_range_tt.png
+   :alt: Rising trip against trim code at tt and 3.3 V
+
+   Rising trip at every trim code, tt, 3.3 V, from the trim_range bench
+   (Curves run, extracted core). The trip falls by 19.8 C from code 16 to
+   code 0 and rises by 18.15 C to code 31, and no step exceeds 1.25 C.
+
+.. figure:: powerup_slow.png
+   :alt: VDD and OTS during a 10 us supply ramp at the slow corner and -40 C
+
+   VDD and OTS during a 10 us supply ramp at the slow corner and -40 C,
+   from the powerup bench (Curves run, extracted core). The hold keeps OTS
+   high until the bias is up and releases it 25.8 us after the ramp ends.
+
+.. figure:: thermal_cycle.png
+   :alt: Die temperature and OTS in a thermal-RC shutdown cycle
+
+   Die temperature and OTS in a thermal-RC shutdown cycle, from the thermal
+   bench on the Verilog-A model at tt, trimmed to code 16 (Curves run,
+   model). Each peak lies within 0.02 C of the model's trip and each
+   trough within 0.11 C of its release.
+
+.. figure:: yield_histogram.png
+   :alt: Histogram of the trimmed trip over 1,000 dice
+
+   Trimmed trip of 1,000 dice through the trim procedure, from the yield
+   bench on the Verilog-A model at tt (Yield run, model). 999 dice were
+   trimmed, and the lines mark ± 3 C.
+
+The layout pictures below were made by ``make plots`` from the GDS that
+layout/core.py writes, and are not simulations. Each block passed DRC and LVS in the Block sign-off run.
+
+.. figure:: layout_ct_sense.png
+   :alt: Layout of ct_sense
+
+   ct_sense: four npn13G2 at a 7.1 um pitch, their cascodes and the bias
+   diode above them, 0.15 pF cap_cmim and a ptap1 ring (drawn GDS, Curves
+   run).
+
+.. figure:: layout_ct_string.png
+   :alt: Layout of ct_string
+
+   ct_string: one row of 72 rppd bars, 2 um wide at a 2.9 um pitch, with
+   dummy bars at both ends. R1 is split across both ends, with R2, the test
+   segment and the trim segments between its halves. The switches and the
+   TEST inverter lie below, and the 2 pF cap_cmim beside (drawn GDS, Curves
+   run).
+
+.. figure:: layout_ct_mirror.png
+   :alt: Layout of ct_mirror
+
+   ct_mirror: common-centroid row of PG units D A B B A C A B B A D (A
+   input, B I1, C IB_CAS, D dummy), PC units above in the same order, 2 pF
+   and 1 pF cap_cmim over and beside the array (drawn GDS, Curves run).
+
+6. Mismatch
+===========
+
+Every device kind in the macro carries mismatch in the kit, so the project
+assigns no sigma of its own. No device is treated as matched, and every
+matched device is a repeated instance, because copies made with m share one
+draw. The table below gives what the kit varies and the sigma of one device
+seen by the mismatch bench (the sigma of a pair's difference over the
+square root of 2, from 20 fixed-seed samples of the Sign-off run, on
+device pairs as schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 34 18 18
+
+   * - Device
+     - What the kit varies
+     - Sigma seen, one device
+     - Sigma assigned
+   * - sg13_hv_pmos 2.5/2 um (PG unit), 0.5 uA
+     - Threshold and mobility, scaled with 1/sqrt(WL)
+     - 2.36% of current
+     - the kit's
+   * - sg13_hv_nmos 2/2 um (op-amp load), 0.5 uA
+     - Threshold and mobility, scaled with 1/sqrt(WL)
+     - 6.6% of current
+     - the kit's
+   * - npn13G2, 0.5 uA
+     - Emitter area, a fixed 10% a device
+     - 2.42 mV of VBE
+     - the kit's
+   * - rppd 2/30.7 um (string bar)
+     - Sheet resistance, width and length of each device
+     - 0.25%
+     - the kit's
+   * - cap_cmim 36.5 x 36.5 um (2 pF)
+     - Area of each device
+     - 0.028%
+     - the kit's
+
+The effects below are by hand analysis. Before trim, the I1 error of about
+1.7% between the groups of PG units moves VB by about 8 mV (5 C), the
+op-amp load pair gives about 3.7 mV of offset (0.9 C), and the four sense
+devices give 1.2 mV (0.8 C). The trim removes all three at the insertion.
+The PG error remains in the test step and in R2's step, about 0.45 C on
+the trip and 0.35 C on the hysteresis. The op-amp offset leaves under
+0.1 C and the sense devices under 0.05 C. The rppd bars add 0.03 C through
+the test segment and 0.03 C on the hysteresis. The cap_cmim carries no DC
+current and has no effect.
+
+The kit draws its rppd parameters about a mean of one sigma rather than
+zero. The 20 samples gave a mean of 4.0076 kOhm for one bar against
+4.0022 kOhm without mismatch (+0.13%), and a 300-sample ``signoff sim`` of
+the same bench gave 4.0071 kOhm. The shift is common to every rppd, so VB,
+a ratio of rppd, does not move. The kit varies no temperature coefficient.
+The rppd TC1 of neighbouring bars is estimated to match within 2 ppm/K
+(an estimate, the kit gives no figure), which over the 25 C from the
+insertion to the trip is about 0.015 C.
+
+The whole-macro rows under mismatch hold every device's draw at once, and
+are in section 3.3.
+
+7. Model
+========
+
+The Verilog-A model, model/cobalt_trip.va, lets an integrator simulate the
+shutdown loop of a chip in ngspice. It has no events. Its state s lies
+between 0 and 1 and obeys the equation below, where L is a logistic
+function, VB follows the code and TEST, dV_hyst is the step that R2 adds,
+and VBE(T) is the sense devices' VBE at the die temperature. OTS is VDD
+times s. The model may still change, so its parameters are given by name,
+unit and meaning only.
+
+::
+
+   tau ds/dt = L((VB + s dV_hyst - VBE(T)) / V_w) - s
+
+A lone state of this kind leaves its branch V_w (1 + ln(dV_hyst/V_w))
+beyond VB = VBE, so that offset is added back on each branch. V_w is
+1 uV, near the transistors' own input window, so in test mode, where R2
+stays shorted and the state has no hysteresis, OTS is mid-level only within
+a few uV of VB = VBE. The model's own test checks its trip and release
+against VB = VBE within 0.05 C. The model's bench fits it to the block
+benches at each corner, and section 3.8 gives its agreement with the
+transistors.
+
+7.1 Pins
+--------
+
+The model's pins follow the macro's and add TDIE, so the instance line is
+``Nname VDD VSS VREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 TEST OTS TDIE card``.
+The pins are listed below in that order.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Pin
+     - Behaviour in the model
+   * - VDD
+     - Supply. Draws the current idd and sets the OTS high level.
+   * - VSS
+     - Reference of every other pin, TDIE included
+   * - VREF
+     - Sensed, draws no current. I1 is proportional to it.
+   * - TRIM4 to TRIM0
+     - Sensed, draw no current, decoded around VDD/2
+   * - TEST
+     - Sensed, draws no current, decoded around VDD/2
+   * - OTS
+     - VDD times s, through r_out
+   * - TDIE
+     - Sensed, draws no current. Its voltage in volts is the die
+       temperature in C.
+
+TDIE takes the die temperature from the circuit and not from the
+simulator's temperature, so a thermal RC network can drive it. In that
+network a resistance in ohms is a thermal resistance in K/W, a capacitance
+in farads is a heat capacity in J/K, and a current in amperes is a power in
+watts.
+
+7.2 Parameters
+--------------
+
+The parameters of the .model card are given below. The defaults in the
+model file are the fit at tt, and a deck for another corner should carry
+that corner's fitted values from the second table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 76
+
+   * - Name
+     - Unit
+     - Meaning
+   * - t_ref
+     - C
+     - Temperature at which VBE and the string are fitted
+   * - vbe_ref
+     - V
+     - VBE of the sense devices at I_load and t_ref
+   * - vg
+     - V
+     - Extrapolated band-gap voltage of VBE(T)
+   * - eta
+     -
+     - Curvature of VBE(T)
+   * - g1
+     - S
+     - I1 per volt of VREF at t_ref
+   * - tc_g1
+     - 1/K
+     - Temperature coefficient of g1
+   * - ib_ratio
+     -
+     - Sense base current at the trip over I1, taken from the string
+   * - r16
+     - Ohm
+     - String below VB at code 16, TEST low, R2 shorted, at t_ref
+   * - r_lsb
+     - Ohm
+     - String change of one code
+   * - r_hys
+     - Ohm
+     - R2
+   * - r_test
+     - Ohm
+     - Test segment
+   * - tc_r
+     - 1/K
+     - Temperature coefficient of the string
+   * - dvbe
+     - V
+     - Offset added to VBE, one die's draw
+   * - k_hys
+     -
+     - Scale of R2, one die's draw
+   * - k_test
+     -
+     - Scale of the test segment, one die's draw
+   * - v_w
+     - V
+     - Width of the logistic comparison
+   * - tau
+     - s
+     - Time constant of the state
+   * - r_out
+     - Ohm
+     - OTS source resistance
+   * - v_logic
+     - V
+     - Width of the TRIM and TEST decode
+   * - idd
+     - A
+     - Supply current
+
+The model bench fitted the values below (Model run, fitted to the
+extracted core). vg and eta are fitting constants of VBE(T) over 110 to
+170 C, not the device's band gap. The VBE fit was within 33 uV at every
+fit temperature.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 24 24 24
+
+   * - Name
+     - Unit
+     - tt
+     - slow
+     - fast
+   * - vbe_ref
+     - mV
+     - 456.53
+     - 464.37
+     - 451.73
+   * - vg
+     - V
+     - 0.9055
+     - 0.9014
+     - 0.9094
+   * - eta
+     -
+     - 6.551
+     - 6.657
+     - 6.444
+   * - g1
+     - uS
+     - 1.6238
+     - 1.4766
+     - 1.8039
+   * - tc_g1
+     - ppm/K
+     - -244
+     - -246
+     - -243
+   * - ib_ratio
+     - %
+     - 0.253
+     - 0.447
+     - 0.138
+   * - r16
+     - kOhm
+     - 235.03
+     - 258.46
+     - 211.69
+   * - r_lsb
+     - Ohm
+     - 1026.3
+     - 1126.9
+     - 924.7
+   * - r_hys
+     - kOhm
+     - 16.448
+     - 18.001
+     - 14.829
+   * - r_test
+     - kOhm
+     - 20.979
+     - 23.059
+     - 18.895
+   * - tc_r
+     - ppm/K
+     - 251
+     - 254
+     - 250
+
+7.3 Use in ngspice
+------------------
+
+The model is compiled with OpenVAF::
+
+   openvaf --target_cpu generic model/cobalt_trip.va -o build/model/cobalt_trip.osdi
+
+The compiled file is loaded with ``osdi build/model/cobalt_trip.osdi`` in
+.spiceinit, or with ``pre_osdi`` in a .control block as below, so that it is
+loaded before the circuit is read. The instance is an N element, and its
+.model card has the type cobalt_trip_model. The deck below runs a shutdown
+cycle of a die that dissipates 1.5 W through 50 K/W from a 125 C ambient.
+The thermal values are only an example.
+
+::
+
+   thermal shutdown cycle with the cobalt-trip model
+
+   * model card, with the corner's fitted parameters
+   .model tsd cobalt_trip_model
+
+   * supply, reference and the trimmed code
+   vdd   vdd   0     3.3
+   vref  vref  0     1.2
+   vt4   trim4 0     3.3
+   vt3   trim3 0     0
+   vt2   trim2 0     0
+   vt1   trim1 0     0
+   vt0   trim0 0     0
+   vtest test  0     0
+
+   * die: 1 V is 1 C, 1 A is 1 W, 1 Ohm is 1 K/W, 1 F is 1 J/K
+   vamb  amb   0     125
+   rth   tdie  amb   50
+   cth   tdie  0     2m
+   bpwr  0     tdie  i = 1.5 * (1 - v(ots) / 3.3)
+
+   n1 vdd 0 vref trim4 trim3 trim2 trim1 trim0 test ots tdie tsd
+
+   .ic v(tdie)=125 v(ots)=0
+   .control
+   pre_osdi build/model/cobalt_trip.osdi
+   tran 1m 1
+   plot v(tdie) v(ots)
+   .endc
+   .end
+
+7.4 What the model leaves out
+-----------------------------
+
+The model does not contain these parts of the macro:
+
+- The power-up hold. The model has no bias start-up, and OTS at time zero
+  is whatever the operating point or a .ic gives, so a deck should set
+  v(ots) with .ic.
+- A real supply current. The model draws the constant idd whatever the
+  temperature, the output state or the supply.
+- Any supply response. VB does not depend on VDD, so the model shows no
+  supply shift of the trip and no response to ripple.
+- The slew-limited OTS driver. OTS moves with tau and r_out.
+- Mismatch, except through dvbe, k_hys and k_test on each instance.
+
+The model is fitted to the same npn13G2 and rppd models as the transistor
+benches, so above 125 C it inherits their extrapolation (section 3.2).
+
+8. Area
+=======
+
+The areas of the drawn blocks are given below. Each is the bounding box of
+the block's GDS from layout/core.py, from the Sign-off run. ct_vtoi and
+ct_output are not drawn, so the area of the macro is not known yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Block
+     - Area
+     - Note
+   * - ct_sense
+     - 622.93 um2
+     - drawn
+   * - ct_string
+     - 13,147 um2
+     - drawn
+   * - ct_mirror
+     - 2,855.2 um2
+     - drawn
+   * - ct_vtoi
+     - not drawn
+     - contains R_vi, 600 kOhm of 2 um rppd
+   * - ct_output
+     - not drawn
+     -
+   * - Drawn blocks together
+     - 16,625 um2
+     - sum of the three bounding boxes, without wiring between blocks

@@ -305,7 +305,7 @@ vi_phase_margin must catch it. On a patched copy the margin fell to 29.5 to
 degrees and was not caught, so the tenth was kept. The layout fault of
 section 2.1 is the third.
 
-The open items are listed in `signoff/pending`.
+`signoff/pending` lists the open items, and holds none at this commit.
 
 ## 3 Use
 
