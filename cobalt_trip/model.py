@@ -11,7 +11,7 @@ import numpy as np
 from .deck import BITS, continued
 from .macro import MAX_STEPS, Macro
 from .search import RESOLUTION, find_threshold
-from .spice import Session, SpiceError, TimestepError
+from .spice import Session, TimestepError
 
 MODULE          = "cobalt_trip_model"
 T_REF           = 150.0                     # C, centre of the fit
