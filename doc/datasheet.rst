@@ -228,8 +228,9 @@ holds a block as a schematic. The runs are listed below.
      - What was run
    * - Sign-off
      - ``signoff run signoff/cobalt_trip.toml`` on commit 3165163, 20
-       fixed-seed mismatch samples where a row asks for them. The CI run on
-       commit f480027 gave the same table.
+       fixed-seed mismatch samples where a row asks for them. The CI runs
+       on commits f480027 and 86a4ff6 gave the same figures, and the second
+       ended in SIGNOFF PASS with the model rows met as in section 3.8.
    * - Block sign-off
      - ``signoff run`` of signoff/ct_sense.toml, ct_string.toml and
        ct_mirror.toml on commit 3165163, each on its extracted block, each

@@ -59,16 +59,21 @@ The pins of the macro are listed below.
 ## 2 Results
 
 The table below is the spec/table.md of `signoff run signoff/cobalt_trip.toml`
-on commit 3165163 (2026-12-25), with a column added that says what each
-figure was simulated on. "Extracted core" means that ct_sense, ct_string
-and ct_mirror were simulated from their drawn layouts, extracted by Magic
-with wiring capacitance, while ct_vtoi, ct_output and the top cell were
-simulated from their SPICE netlists with estimated wire loads between the
-blocks. The sign-off prints "met on the schematic" for a row whose bench
-holds any block as a schematic, which is every whole-macro row here. The npn13G2 and rppd models are used above
-their characterised range (-40 to 125 C) near 150 to 170 C, so every trip
-and release figure relies on the models' extrapolation there. Rows of the
-model are not measured because the model is not built yet.
+in the CI run on a clean clone of commit 86a4ff6 (2026-12-25), with a
+column added that says what each figure was simulated on. The run ended in
+SIGNOFF PASS with all 45 spec items met and both planted circuit faults
+caught. "Extracted core" means that ct_sense, ct_string and ct_mirror were
+simulated from their drawn layouts, extracted by Magic with wiring
+capacitance, while ct_vtoi, ct_output and the top cell were simulated from
+their SPICE netlists with estimated wire loads between the blocks. "Model"
+means the Verilog-A model of section 2.5, fitted in the same run to the
+blocks on the extracted core. "Device pairs" are the kit devices of the
+mismatch bench, and "drawn GDS" rows are measured on the layout. The
+sign-off prints "met on the schematic" for a row whose bench holds any block
+as a schematic, which is every whole-macro and model row here. The npn13G2
+and rppd models are used above their characterised range (-40 to 125 C)
+near 150 to 170 C, so every trip and release figure, the model's included,
+relies on the models' extrapolation there.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | From | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -91,12 +96,16 @@ model are not measured because the model is not built yet.
 | Output settled low after the end of a 10 us supply ramp at -40 C, every corner | at most 50 | 25.792 | us | slow temp=-40 | 11.211 | 25.792 | extracted core | met |
 | Reference current within 1% after the end of the supply ramp, every corner | at most 25 | 17.627 | us | slow ramp_us=10 temp=-40 | 0 | 17.627 | extracted core | met |
 | Phase margin of the V-to-I loop, every corner | at least 45 | 77.966 | deg | fast temp=170 | 77.966 | 94.149 | extracted mirror, schematic V-to-I | met |
-| Model trip minus transistor trip, magnitude, code 16, every corner | at most 1 |  | C |  |  |  | none | not measured |
-| Model release minus transistor release, magnitude, code 16, every corner | at most 1 |  | C |  |  |  | none | not measured |
-| Model trim yield within 3 C over 1,000 dice | at least 99 |  | % |  |  |  | none | not measured (stretch) |
+| Model trip minus transistor trip, magnitude, code 16, every corner | at most 1 | 0.3906 | C | slow | 0.1953 | 0.3906 | model against extracted core | met |
+| Model release minus transistor release, magnitude, code 16, every corner | at most 1 | 0.293 | C | slow | 0.0977 | 0.293 | model against extracted core | met |
+| Model trim yield within 3 C over 1,000 dice | at least 99 | 99.9 | % | tt | 99.9 | 99.9 | model | met (stretch) |
 | Area of the sense block | no limit | 622.93 | um2 | the bounding box of ct_sense | 622.93 | 622.93 | drawn GDS | measured (stretch) |
 | Area of the trimmed string | no limit | 13147 | um2 | the bounding box of ct_string | 13147 | 13147 | drawn GDS | measured (stretch) |
 | Area of the mirror | no limit | 2855.2 | um2 | the bounding box of ct_mirror | 2855.2 | 2855.2 | drawn GDS | measured (stretch) |
+| Model trip minus model release at code 16, fitted to the blocks, every corner | at least 17, at most 23 | 19.805 | C | tt | 19.805 | 19.805 | model | met |
+| Peak die temperature of the model's shutdown cycle minus its trip, magnitude, every corner | at most 1 | 0.0174 | C | tt | 0.014 | 0.0174 | model | met |
+| Trough die temperature of the model's shutdown cycle minus its release, magnitude, every corner | at most 1 | 0.1055 | C | slow | 0.0246 | 0.1055 | model | met |
+| Period of the model's shutdown cycle, 3 W on 20 K/W and 1 mJ/K from 105 C | no limit | 28.445 | ms | tt | 28.321 | 28.729 | model | measured (stretch) |
 | Sense device VCE after power-up at -40 C, 3.6 V, code 31, every corner | at most 1 | 0.65142 | V | fast | 0.62813 | 0.65142 | extracted core | met |
 | Largest sense device VCE in the confirming runs, every corner (BVCEO is 1.4 V minimum) | at most 1.2 | 0.6336 | V | fast | 0.5991 | 0.6336 | extracted core | met |
 | Largest sense device VCE during a 10 us power-up at -40 C, every corner | at most 1.2 | 0.66804 | V | fast temp=-40 | 0.61486 | 0.66804 | extracted core | met |
@@ -108,25 +117,47 @@ model are not measured because the model is not built yet.
 | Reference current I1, every corner | no limit | 1.9999 | uA | tt | 1.8359 | 2.154 | extracted mirror, schematic V-to-I | measured (stretch) |
 | Largest VB step between adjacent codes at 2 uA, every corner | no limit | 2.0495 | mV | tt | 1.8613 | 2.2461 | extracted string | measured (stretch) |
 | Power-up hold keeps OTS high while only the V-to-I start-up current flows, every corner | at least 1 | 1 |  | tt | 1 | 1 | schematic output block | met |
+| Current difference of two mirror PG units at 0.5 uA, sigma | no limit | 3.3333 | % | tt, sigma of 20 samples | 3.3333 | 3.3333 | device pairs | measured (stretch) |
+| Current difference of two hv NMOS (2/2 um) at 0.5 uA, sigma | no limit | 9.3803 | % | tt, sigma of 20 samples | 9.3803 | 9.3803 | device pairs | measured (stretch) |
+| VBE difference of two npn13G2 at 0.5 uA, sigma | no limit | 3.4258 | mV | tt, sigma of 20 samples | 3.4258 | 3.4258 | device pairs | measured (stretch) |
+| Resistance difference of two 2 um rppd units, sigma | no limit | 0.35505 | % | tt, sigma of 20 samples | 0.35505 | 0.35505 | device pairs | measured (stretch) |
+| Resistance of one 2 um rppd unit, mean of the mismatch draws | no limit | 4.0076 | kOhm | tt, mean of 20 samples | 4.0076 | 4.0076 | device pairs | measured (stretch) |
+| Capacitance difference of two 2 pF cap_cmim, sigma | no limit | 0.03982 | % | tt, sigma of 20 samples | 0.03982 | 0.03982 | device pairs | measured (stretch) |
+| N+ pieces in the substrate farther than 20 um from a P+ tie (LU.b), ct_sense, own script on the drawn GDS | at most 0 | 0 |  | tt | 0 | 0 | drawn GDS | met |
+| Metal1 spaces under 0.22 um beside a line wider than 0.3 um over a run above 1 um, ct_sense, own script on the drawn GDS | at most 0 | 0 |  | tt | 0 | 0 | drawn GDS | met |
+| Metal2 to Metal5 spaces under 0.24 um beside a line wider than 0.39 um over a run above 1 um, ct_sense, own script on the drawn GDS | at most 0 | 0 |  | tt | 0 | 0 | drawn GDS | met |
+| Metal1 to Metal5 spaces under 0.6 um where width and run pass 10 um, ct_sense, own script on the drawn GDS | at most 0 | 0 |  | tt | 0 | 0 | drawn GDS | met |
+| TopMetal2 spaces under 5 um beside a line wider than 5 um over a run above 50 um, ct_sense, own script on the drawn GDS | at most 0 | 0 |  | tt | 0 | 0 | drawn GDS | met |
+| N+ pieces in the substrate farther than 20 um from a P+ tie (LU.b), ct_string, own script on the drawn GDS | at most 0 | 0 |  | tt | 0 | 0 | drawn GDS | met |
+| Metal1 spaces under 0.22 um beside a line wider than 0.3 um over a run above 1 um, ct_string, own script on the drawn GDS | at most 0 | 0 |  | tt | 0 | 0 | drawn GDS | met |
+| Metal2 to Metal5 spaces under 0.24 um beside a line wider than 0.39 um over a run above 1 um, ct_string, own script on the drawn GDS | at most 0 | 0 |  | tt | 0 | 0 | drawn GDS | met |
+| Metal1 to Metal5 spaces under 0.6 um where width and run pass 10 um, ct_string, own script on the drawn GDS | at most 0 | 0 |  | tt | 0 | 0 | drawn GDS | met |
+| TopMetal2 spaces under 5 um beside a line wider than 5 um over a run above 50 um, ct_string, own script on the drawn GDS | at most 0 | 0 |  | tt | 0 | 0 | drawn GDS | met |
+| N+ pieces in the substrate farther than 20 um from a P+ tie (LU.b), ct_mirror, own script on the drawn GDS | at most 0 | 0 |  | tt | 0 | 0 | drawn GDS | met |
+| Metal1 spaces under 0.22 um beside a line wider than 0.3 um over a run above 1 um, ct_mirror, own script on the drawn GDS | at most 0 | 0 |  | tt | 0 | 0 | drawn GDS | met |
+| Metal2 to Metal5 spaces under 0.24 um beside a line wider than 0.39 um over a run above 1 um, ct_mirror, own script on the drawn GDS | at most 0 | 0 |  | tt | 0 | 0 | drawn GDS | met |
+| Metal1 to Metal5 spaces under 0.6 um where width and run pass 10 um, ct_mirror, own script on the drawn GDS | at most 0 | 0 |  | tt | 0 | 0 | drawn GDS | met |
+| TopMetal2 spaces under 5 um beside a line wider than 5 um over a run above 50 um, ct_mirror, own script on the drawn GDS | at most 0 | 0 |  | tt | 0 | 0 | drawn GDS | met |
 
-That run took 5,997 s of user CPU and 24 s of system CPU, and 895 s of wall
-time on 8 cores, measured with /usr/bin/time around `signoff run`. This is
-over the plan's budget of 60 CPU minutes. The extracted ct_string, with 100
-devices and 573 coupling capacitors, doubles the cost of a whole-macro
-transient. The function bench at tt took 44 s of CPU in the run above,
-against 22 s in a hand run with the string's schematic and the other two
-blocks extracted. A hand run of that bench with the string's couplings
-under 1 fF left out (88% of its capacitance kept) took 24 s and gave the
-same trip and release to 0.001 C, but the sign-off keeps Magic's whole
-netlist. Neither hand run is kept. On a 2-core machine the same CPU time comes to about 50 minutes of
-wall time, an estimate that was not run.
+The whole of `.ci/run` on that clone, with an empty HOME on the same 8-core
+machine, exited 0 in 1,127 s of wall time and 7,318 s of CPU (7,269 s user
+and 49 s system), measured with /usr/bin/time. pytest passed 266 tests. The
+macro's `signoff run` took 1,092 s of wall time and 7,251 s of CPU, of
+which the faults check took 58 s, and the three block configurations gave
+SIGNOFF PASS in 5 to 9 s each. The macro's sign-off took 884 s of CPU more
+than in the CI run of commit f480027, with the model, thermal and yield
+benches and the two circuit faults new in it. Its CPU time is over the
+plan's budget of 60 CPU minutes. The extracted ct_string, with 100 devices and
+573 coupling capacitors, doubles the cost of a whole-macro transient (the
+function bench at tt took 44 s of CPU on the extracted core in the sign-off
+run of commit 3165163, against 22 s in a hand run with the string's
+schematic, not kept). On a 2-core machine the same CPU time comes to about 60
+minutes of wall time, an estimate that was not run.
 
-The whole of `.ci/run` was then run on a clean clone of commit f480027 with
-an empty HOME on the same 8-core machine. It exited 0 in 1,024 s of wall
-time and 6,453 s of CPU (6,422 s user and 31 s system). pytest passed 233
-tests, `signoff run signoff/cobalt_trip.toml` gave SIGNOFF OPEN with 40 of
-42 items met in 990 s of wall time and the same table as above, and the
-three block configurations gave SIGNOFF PASS in 5 to 8 s each.
+A `signoff run --only faults` on this configuration, made by hand while the
+faults were written, first reran the whole spec check on a clean copy and
+took 49 minutes of wall time on 2 cores. The full run above took 58 s for
+the same check.
 
 ### 2.1 Drawn core
 
@@ -137,7 +168,8 @@ has a sign-off configuration of its own (kind analog, the three locked
 corners) with a bench that instantiates only that block. The results below
 are from `signoff run signoff/ct_sense.toml` (and ct_string, ct_mirror) on
 commit 3165163, each ending in SIGNOFF PASS with zero DRC errors and an
-LVS match. Every figure is from the extracted block.
+LVS match. Every figure is from the extracted block. The CI run of commit 86a4ff6
+gave the same verdicts and areas.
 
 | Block | Layout | Rows of the block alone | Worst figure | Area |
 |---|---|---|---|---|
@@ -229,7 +261,8 @@ runs/crossings.md.
 ### 2.4 Curves
 
 The curves below were made by `make plots` with `signoff sim` on commit
-3165163 (extracted core). The first is the rising trip at every code from
+f6439c3, whose circuits and layout are those of commit 3165163 (extracted
+core). The first is the rising trip at every code from
 the trim_range bench at tt and 3.3 V (19.8 C down from code 16 to code 0,
 18.15 C up to code 31, every step 1.25 C or less). The second is a power-up
 at the slow corner and -40 C, where the hold keeps OTS high until the bias
@@ -259,10 +292,10 @@ mirror and the collector load after a supply ramp, VBE and the base current
 of the sense block at I_load, and the string's resistance at code 16 with
 R2 open and closed, with TEST high, and at codes 0 and 31. It then finds
 the model's trip and release at code 16 by the same bisection as the
-transistors, and the transistors' in the same run. The figures below are
-from `signoff sim signoff/cobalt_trip.toml model --corner X` on commit
-2025db9 (model fitted to the extracted core, transistors on the extracted
-core).
+transistors, and the transistors' in the same run. The figures below are from `signoff sim signoff/cobalt_trip.toml model
+--corner X` on commit 5bf7653, and the CI run of commit 86a4ff6 gave the
+same figures (model fitted to the extracted core, transistors on the
+extracted core).
 
 | Corner | Model trip (C) | Transistor trip (C) | Model release (C) | Transistor release (C) | Trip error (C) | Release error (C) |
 |---|---|---|---|---|---|---|
@@ -274,7 +307,9 @@ The thermal bench trims the model at 125 C, then puts it on a die thermal
 network of 20 K/W and 1 mJ/K at a 105 C ambient with a 3 W power stage that
 OTS switches off. At tt it ran four shutdown cycles of 28.4 ms, with peaks
 within 0.02 C of the model's trip and troughs within 0.10 C of its release
-(`signoff sim ... thermal --corner tt` on commit 2025db9).
+(`signoff sim ... thermal --corner tt` on commit 5bf7653). At slow and
+fast it trimmed the model to codes 12 and 19, and every peak and trough lay
+within 0.11 C of the model's trip and release (the same runs and CI).
 
 ![Shutdown cycle on the model](doc/thermal_cycle.png)
 
