@@ -277,39 +277,48 @@ def print_figures(figures):
         print(f"{figure} = {format_figure(value)}")
 
 
+ERRORS = (BenchError, SpiceError, SearchError, MeasureError, TrimError, FileNotFoundError)
+
+
+def run(name, body, errors=ERRORS):
+    """Run a bench body, print what it measured and return the exit status.
+
+    body(figures, counts) fills both; counts are printed as they are.
+    """
+    figures, counts = {}, {}
+    status = 0
+    started = time.process_time()
+    try:
+        body(figures, counts)
+    except errors as error:
+        print(f"{name}: {type(error).__name__}: {error}", file=sys.stderr)
+        status = 1
+
+    print_figures(figures)
+    for count, value in counts.items():
+        print(f"{count} = {value}")
+    print(f"{name}: {time.process_time() - started:.1f} s of CPU", file=sys.stderr)
+    sys.stdout.flush()
+    return status
+
+
 def main(argv):
     if len(argv) != 2 or argv[1] not in BENCHES:
         print(f"usage: python3 -m cobalt_trip.benches {{{','.join(BENCHES)}}}", file=sys.stderr)
         return 2
     name = argv[1]
-    root = Path.cwd()
-    figures = {}
-    status = 0
-    transients = None
-    started = time.process_time()
 
-    try:
-        env = environment(root)
+    def body(figures, counts):
+        env = environment(Path.cwd())
         macro = Macro(env.folder, env.header, env.netlist, env.top, title=f"cobalt_trip {name} bench")
         try:
             BENCHES[name](macro, env, figures)
         finally:
-            transients = macro.transients
-            retries = macro.step_retries
+            counts["transients"] = macro.transients
+            counts["step_retries"] = macro.step_retries
             macro.close()
-    except (BenchError, SpiceError, SearchError, MeasureError, TrimError,
-            FileNotFoundError) as error:
-        print(f"{name}: {type(error).__name__}: {error}", file=sys.stderr)
-        status = 1
 
-    print_figures(figures)
-    if transients is not None:
-        print(f"transients = {transients}")
-        print(f"step_retries = {retries}")
-        seconds = time.process_time() - started
-        print(f"{name}: {transients} transients in {seconds:.1f} s of CPU", file=sys.stderr)
-    sys.stdout.flush()
-    return status
+    return run(name, body)
 
 
 if __name__ == "__main__":

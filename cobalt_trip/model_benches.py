@@ -3,20 +3,19 @@
 # ---------------------------------------------------------------------------
 
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
 
 from . import measure, model
-from .benches import (BenchError, design_release, design_trip, environment, print_figures,
+from .benches import (ERRORS, BenchError, design_release, design_trip, environment, run,
                       run_trim)
 from .deck import BITS, Setting
 from .macro import Macro
 from .measure import MeasureError
 from .model import FitError, Model
 from .search import NotBracketed, SearchError
-from .spice import Session, SpiceError
+from .spice import Session
 from .trim import CENTRE_CODE, INSERTION_VDD, TARGET_C, TrimError
 
 MODEL_RESOLUTION = 0.01     # C, the model's own thresholds
@@ -296,27 +295,13 @@ def main(argv):
               file=sys.stderr)
         return 2
     name, osdi = argv[1], Path(argv[2]).resolve()
-    figures, counts = {}, {}
-    status = 0
-    started = time.process_time()
 
-    try:
+    def body(figures, counts):
         if not osdi.is_file():
             raise BenchError(f"compiled model {osdi} is missing (make model)")
-        env = environment(Path.cwd())
-        BENCHES[name](env, osdi, figures, counts)
-    except (BenchError, SpiceError, SearchError, MeasureError, TrimError, FitError,
-            FileNotFoundError) as error:
-        print(f"{name}: {type(error).__name__}: {error}", file=sys.stderr)
-        status = 1
+        BENCHES[name](environment(Path.cwd()), osdi, figures, counts)
 
-    print_figures(figures)
-    for figure, value in counts.items():
-        print(f"{figure} = {value}")
-    seconds = time.process_time() - started
-    print(f"{name}: {seconds:.1f} s of CPU", file=sys.stderr)
-    sys.stdout.flush()
-    return status
+    return run(name, body, ERRORS + (FitError,))
 
 
 if __name__ == "__main__":

@@ -140,3 +140,16 @@ def test_yield_histogram_refuses_a_table_without_trips(tmp_path):
     table.write_text("die,code\n0,16\n1,17\n")
     with pytest.raises(ValueError):
         plot.dice(table, tmp_path / "out.png", "test")
+
+
+# ---------------------------------------------------------------------------
+# Command line
+# ---------------------------------------------------------------------------
+
+def test_missing_compiled_model_fails(tmp_path, capsys):
+    assert model_benches.main(["model_benches", "model", str(tmp_path / "none.osdi")]) == 1
+    assert "compiled model" in capsys.readouterr().err
+
+
+def test_unknown_bench_is_a_usage_error(tmp_path):
+    assert model_benches.main(["model_benches", "nokit", str(tmp_path / "none.osdi")]) == 2
