@@ -152,4 +152,4 @@ def test_missing_compiled_model_fails(tmp_path, capsys):
 
 
 def test_unknown_bench_is_a_usage_error(tmp_path):
-    assert model_benches.main(["model_benches", "nokit", str(tmp_path / "none.osdi")]) == 2
+    assert model_benches.main(["model_benches", "transient", str(tmp_path / "none.osdi")]) == 2
