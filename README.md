@@ -141,7 +141,9 @@ relies on the models' extrapolation there.
 
 The whole of `.ci/run` on that clone, with an empty HOME on the same 8-core
 machine, exited 0 in 1,127 s of wall time and 7,318 s of CPU (7,269 s user
-and 49 s system), measured with /usr/bin/time. pytest passed 266 tests. The
+and 49 s system), measured with /usr/bin/time. A second CI run, on commit 9b1b19a
+after the bench command lines were merged into one runner, gave the same
+table and exited 0 in 1,111 s of wall time and 7,210 s of CPU. pytest passed 266 tests. The
 macro's `signoff run` took 1,092 s of wall time and 7,251 s of CPU, of
 which the faults check took 58 s, and the three block configurations gave
 SIGNOFF PASS in 5 to 9 s each. The macro's sign-off took 884 s of CPU more
