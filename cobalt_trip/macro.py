@@ -7,7 +7,7 @@ import dataclasses
 import numpy as np
 
 from . import deck, measure
-from .search import Outcome, SearchError, decide, find_threshold
+from .search import RESOLUTION, Outcome, SearchError, decide, find_threshold
 from .spice import Session, TimestepError
 
 MAX_STEPS      = (0.1e-6, 0.05e-6, 0.02e-6)   # s, then finer after 'timestep too small'
@@ -38,19 +38,27 @@ class Macro:
     # One transient
     # -----------------------------------------------------------------------
 
+    vectors = deck.VECTORS
+
+    def step_values(self, temperature, setting, tripped):
+        return deck.parameters(tripped, setting)
+
+    def note(self, data):
+        self.vce_peak = max(self.vce_peak, float(np.max(data[SENSE_NODE])))
+
     def run(self, temperature, setting, tripped, stop):
         # Near the trip the SG13G2 models can stop on 'timestep too small' at
         # 0.1 us; the same step is run again with a finer limit before it counts.
         for max_step in MAX_STEPS:
-            self.session.alter(deck.parameters(tripped, setting))
+            self.session.alter(self.step_values(temperature, setting, tripped))
             try:
-                data = self.session.transient(temperature, stop, max_step, deck.VECTORS)
+                data = self.session.transient(temperature, stop, max_step, self.vectors)
                 break
             except TimestepError:
                 if max_step == MAX_STEPS[-1]:
                     raise
                 self.step_retries += 1
-        self.vce_peak = max(self.vce_peak, float(np.max(data[SENSE_NODE])))
+        self.note(data)
         return data
 
     def outcome(self, temperature, setting, tripped, attempt=0, stop=None):
@@ -69,13 +77,15 @@ class Macro:
     # Thresholds
     # -----------------------------------------------------------------------
 
-    def trip(self, setting, low, high, widen=1):
+    def trip(self, setting, low, high, widen=1, resolution=RESOLUTION):
         """Rising trip, every step from untripped."""
-        return find_threshold(self.stepper(setting, False), low, high, start=0, widen=widen)
+        return find_threshold(self.stepper(setting, False), low, high, start=0, widen=widen,
+                              resolution=resolution)
 
-    def release(self, setting, low, high, widen=1):
+    def release(self, setting, low, high, widen=1, resolution=RESOLUTION):
         """Falling release, every step from tripped."""
-        return find_threshold(self.stepper(setting, True), low, high, start=1, widen=widen)
+        return find_threshold(self.stepper(setting, True), low, high, start=1, widen=widen,
+                              resolution=resolution)
 
     def confirm(self, temperature, setting, tripped, edges, level):
         """True when one step shows the given edge count and final level.

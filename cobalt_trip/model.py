@@ -9,9 +9,8 @@ from pathlib import Path
 import numpy as np
 
 from .deck import BITS, continued
-from .macro import MAX_STEPS, Macro
-from .search import RESOLUTION, find_threshold
-from .spice import Session, TimestepError
+from .macro import Macro
+from .spice import Session
 
 MODULE          = "cobalt_trip_model"
 T_REF           = 150.0                     # C, centre of the fit
@@ -364,23 +363,13 @@ class Model(Macro):
         self.step_retries = 0
         self.die = {}
 
-    def run(self, temperature, setting, tripped, stop):
-        for max_step in MAX_STEPS:
-            self.session.alter(model_values(temperature, setting, tripped, self.die))
-            try:
-                return self.session.transient(temperature, stop, max_step, ("v(ots)",))
-            except TimestepError:
-                if max_step == MAX_STEPS[-1]:
-                    raise
-                self.step_retries += 1
+    vectors = ("v(ots)",)
 
-    def trip(self, setting, low, high, widen=1, resolution=RESOLUTION):
-        return find_threshold(self.stepper(setting, False), low, high, start=0, widen=widen,
-                              resolution=resolution)
+    def step_values(self, temperature, setting, tripped):
+        return model_values(temperature, setting, tripped, self.die)
 
-    def release(self, setting, low, high, widen=1, resolution=RESOLUTION):
-        return find_threshold(self.stepper(setting, True), low, high, start=1, widen=widen,
-                              resolution=resolution)
+    def note(self, data):
+        pass
 
 
 def with_die(parameters, **offsets):
