@@ -28,8 +28,8 @@ bench: setup extracted model
 # drawn core, GDS into build/gds
 layout: $(GDS)
 
-$(GDS) &: layout/core.py
-	$(PYTHON) layout/core.py build/gds
+$(GDS) &: $(wildcard layout/*.py)
+	$(PYTHON) layout/cobalt_trip.py build/gds
 
 # extracted sense netlist with selft=0 back on its npn13G2
 extracted: layout

@@ -1,0 +1,128 @@
+# ---------------------------------------------------------------------------
+# ct_sense.py: drawn sense block
+# ---------------------------------------------------------------------------
+
+from common import (box, contact_row, gate_contact, label, metal_boxes, mos, pcell, place,
+                    primitive, stack, top_via, via, wire)
+
+
+def draw(layout):
+    PITCH      = 7.1              # um, pSD of neighbouring npn13G2 cells 0.4 um apart
+    NPN_HALF   = 3.35             # um, half width of the kit cell
+    NPN_LOW    = -3.33            # um, kit cell bottom
+    NPN_HIGH   = 3.78             # um, kit cell top
+    BASE_Y     = -1.14            # um, base strip centre in the kit cell
+    COLLECT_Y  = 1.13             # um, collector strip centre
+    EMITTER_H  = 1.0              # um, Metal2 band over the emitter pads
+
+    CASCODE_W  = 5.0              # um
+    CASCODE_L  = 1.0              # um
+    CASCODE_Y  = 5.0              # um, lower edge of the cascode actives
+    DIODE_W    = 0.5              # um
+    DIODE_L    = 10.0             # um
+    CAP_SIDE   = 10.0             # um, 0.15 pF
+
+    top = layout.create_cell("ct_sense")
+    npn = primitive(layout, "npn13G2")
+    cascode = pcell(layout, "nmosHV", w=f"{CASCODE_W}u", l=f"{CASCODE_L}u", ng="1")
+    diode = pcell(layout, "nmosHV", w=f"{DIODE_W}u", l=f"{DIODE_L}u", ng="1")
+    cascode_activ = CASCODE_L + 0.68
+    diode_activ = DIODE_L + 0.68
+
+    centres = [index * PITCH for index in range(4)]
+    first, last = centres[0], centres[-1]
+
+    # ------------------------------------------------------------------
+    # Sense devices
+    # ------------------------------------------------------------------
+    for x in centres:
+        place(top, npn, x, 0)
+
+
+    # bases and collectors on Metal1, emitters on a Metal2 band
+    box(top, "Metal1", first - 0.975, BASE_Y - 0.12, last + 0.975, BASE_Y + 0.12)
+    box(top, "Metal1", first - 0.925, COLLECT_Y - 0.12, last + 0.925, COLLECT_Y + 0.12)
+    box(top, "Metal2", first - 0.925, -EMITTER_H / 2, last + 0.925, EMITTER_H / 2)
+
+    # ------------------------------------------------------------------
+    # Cascodes over the sense devices, gate bias diode above them
+    # ------------------------------------------------------------------
+    col_y = CASCODE_Y + 1.0
+    gate_y = None
+    for x in centres:
+        left = x - cascode_activ / 2
+        place(top, cascode, left, CASCODE_Y)
+        source = left + 0.15
+        drain = left + cascode_activ - 0.15
+        box(top, "Metal1", source - 0.08, COLLECT_Y, source + 0.08, CASCODE_Y + 0.1)
+        via(top, drain, col_y, "Metal1", "Metal2")
+        gate_y = gate_contact(top, left + 0.34, left + 0.34 + CASCODE_L, CASCODE_Y + CASCODE_W, +1)
+    box(top, "Metal2", first - 1.0, col_y - 0.15, last + 1.0, col_y + 0.15)
+
+    diode_left = first - cascode_activ / 2
+    diode_low = gate_y + 0.52
+    place(top, diode, diode_left, diode_low)
+    # the diode's poly landing overlaps the cascode landings, so its contacts
+    # sit only between them to keep clear of theirs
+    box(top, "GatPoly", diode_left + 0.34, diode_low - 0.67, diode_left + 0.34 + DIODE_L, diode_low - 0.18)
+    contact_row(top, centres[0] + 1.0, centres[1] - 1.0, gate_y)
+
+    # gate line: cascode gates, diode gate and diode drain
+    last_gate = last - cascode_activ / 2 + 0.34 + CASCODE_L
+    box(top, "Metal1", diode_left + 0.07, gate_y - 0.13, last_gate, gate_y + 0.13)
+    box(top, "Metal1", diode_left + 0.07, gate_y, diode_left + 0.23, diode_low + 0.1)
+
+    # one thick-oxide region over every NMOS
+    box(top, "ThickGateOx", first - cascode_activ / 2 - 0.27, CASCODE_Y - 0.52,
+        last + cascode_activ / 2 + 0.27, diode_low + DIODE_W + 0.52)
+
+    # ------------------------------------------------------------------
+    # Substrate ring on VSS
+    # ------------------------------------------------------------------
+    ring_left = first - NPN_HALF - 2.0
+    ring_right = last + NPN_HALF + 2.0
+    ring_low = NPN_LOW - 2.0
+    ring_high = diode_low + DIODE_W + 1.5
+    across = pcell(layout, "ptap1", w=f"{ring_right - ring_left:.2f}u", l="1u")
+    side = pcell(layout, "ptap1", w="1u", l=f"{ring_high - ring_low - 1.0:.2f}u")
+    place(top, across, ring_left, ring_low)
+    place(top, across, ring_left, ring_high)
+    place(top, side, ring_left, ring_low + 1.0)
+    place(top, side, ring_right - 1.0, ring_low + 1.0)
+
+    # the tap PCells stop their Metal1 short of their ends, so fill the corners
+    for x in (ring_left, ring_right - 1.0):
+        for y in (ring_low + 1.0, ring_high):
+            box(top, "Metal1", x + 0.08, y - 0.5, x + 0.92, y + 0.5)
+
+    # diode source up to the ring, emitter band out to both sides
+    diode_source = diode_left + diode_activ - 0.15
+    box(top, "Metal1", diode_source - 0.08, diode_low - 0.1, diode_source + 0.08, ring_high + 0.5)
+    for x in (ring_left + 0.5, ring_right - 0.5):
+        box(top, "Metal2", min(x, first), -EMITTER_H / 2, max(x, last), EMITTER_H / 2)
+        via(top, x, 0, "Metal1", "Metal2", rows=2)
+
+    # ------------------------------------------------------------------
+    # Gate hold cap over the sense devices, bottom plate on VSS
+    # ------------------------------------------------------------------
+    cap = pcell(layout, "cmim", w=f"{CAP_SIDE}u", l=f"{CAP_SIDE}u")
+    exit_x = (centres[2] + centres[3]) / 2
+    cap_left = exit_x - CAP_SIDE / 2
+    cap_low = -3.0
+    place(top, cap, cap_left, cap_low)
+    stack(top, exit_x, 0, "Metal2", "Metal5")
+
+    # top plate up past the bottom plate, then down to the gate line
+    exit_y = cap_low + CAP_SIDE + 0.6 + 1.2
+    top_via(top, exit_x, exit_y)
+    box(top, "TopMetal1", exit_x - 0.82, cap_low + CAP_SIDE - 1.0, exit_x + 0.82, exit_y)
+    stack(top, exit_x, exit_y, "Metal2", "Metal5")
+    wire(top, "Metal2", [(exit_x, exit_y), (exit_x, gate_y)], 0.3)
+    via(top, exit_x, gate_y, "Metal1", "Metal2")
+
+    # ports
+    label(top, "Metal1", "VB", first, BASE_Y)
+    label(top, "Metal2", "COL", first, col_y)
+    label(top, "Metal1", "IB_CAS", first + PITCH / 2, gate_y)
+    label(top, "Metal2", "VSS", first + PITCH / 2, 0)
+    return top
