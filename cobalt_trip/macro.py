@@ -11,7 +11,9 @@ from .search import RESOLUTION, Outcome, SearchError, decide, find_threshold
 from .spice import Session, TimestepError
 
 MAX_STEPS      = (0.1e-6, 0.05e-6, 0.02e-6)   # s, then finer after 'timestep too small'
+SLOW_MAX_STEPS = (0.4e-6, 0.1e-6, 0.05e-6)    # s, the same for a bisection's slow check
 WINDOWS        = (30e-6, 120e-6)              # s, first window and the one retry
+SLOW_WINDOWS   = (120e-6, 240e-6)             # s, the same for a bisection's slow check
 POWERUP_STOP   = (60e-6, 120e-6)              # s
 RIPPLE_STOP    = 15e-6                        # s
 CONFIRM_OFFSET = 0.5                          # C
@@ -46,24 +48,28 @@ class Macro:
     def note(self, data):
         self.vce_peak = max(self.vce_peak, float(np.max(data[SENSE_NODE])))
 
-    def run(self, temperature, setting, tripped, stop):
+    def run(self, temperature, setting, tripped, stop, max_steps=MAX_STEPS):
         # Near the trip the SG13G2 models can stop on 'timestep too small' at
         # 0.1 us; the same step is run again with a finer limit before it counts.
-        for max_step in MAX_STEPS:
+        for max_step in max_steps:
             self.session.alter(self.step_values(temperature, setting, tripped))
             try:
                 data = self.session.transient(temperature, stop, max_step, self.vectors)
                 break
             except TimestepError:
-                if max_step == MAX_STEPS[-1]:
+                if max_step == max_steps[-1]:
                     raise
                 self.step_retries += 1
         self.note(data)
         return data
 
-    def outcome(self, temperature, setting, tripped, attempt=0, stop=None):
+    def outcome(self, temperature, setting, tripped, attempt=0, stop=None, slow=False):
         """Final OTS level and its edges over one step; Undecided if OTS is mid-level."""
-        data = self.run(temperature, setting, tripped, stop or WINDOWS[attempt])
+        # A slow check runs on a coarser step limit to keep its cost near that
+        # of a first window. At tt the edge times 10 to 70 us into the step
+        # moved by under 0.15 us between 0.1 and 0.4 us limits.
+        windows, max_steps = (SLOW_WINDOWS, SLOW_MAX_STEPS) if slow else (WINDOWS, MAX_STEPS)
+        data = self.run(temperature, setting, tripped, stop or windows[attempt], max_steps)
         time, ots = data["time"], data["v(ots)"]
         found = measure.edges(time, ots, measure.EDGE_LOW * setting.vdd,
                               measure.EDGE_HIGH * setting.vdd)
@@ -71,7 +77,9 @@ class Macro:
         return Outcome(final, len(found), {"edges": found})
 
     def stepper(self, setting, tripped):
-        return lambda temperature, attempt: self.outcome(temperature, setting, tripped, attempt)
+        def step(temperature, attempt, slow=False):
+            return self.outcome(temperature, setting, tripped, attempt, slow=slow)
+        return step
 
     # -----------------------------------------------------------------------
     # Thresholds

@@ -16,7 +16,7 @@ MODULE          = "cobalt_trip_model"
 T_REF           = 150.0                     # C, centre of the fit
 FIT_TEMPERATURES = (110.0, 125.0, 140.0, 155.0, 170.0)
 VREF            = 1.2                       # V
-SETTLE          = 80e-6                     # s, bias transient after the supply ramp
+BIASED          = 0.01                      # of VREF, X off VREF in a biased operating point
 VB_GUESS        = 0.46                      # V, mirror output held near the trip's VB
 SENSE_SWEEP     = (0.30, 0.75, 0.2e-3)      # V, base sweep of the sense block
 STATES          = {                         # string states: code, HYS, TEST
@@ -51,6 +51,7 @@ class Parameters:
     r_hys:    float     # Ohm
     r_test:   float     # Ohm
     tc_r:     float     # 1/K
+    tc2_r:    float     # 1/K2
     t_ref:    float = T_REF
     dvbe:     float = 0.0
     k_hys:    float = 1.0
@@ -79,11 +80,16 @@ def vb(parameters, temperature, code, test=False, tripped=False, vref=VREF):
     p = parameters
     i1 = vref * p.g1 * (1.0 + p.tc_g1 * (temperature - p.t_ref))
     net = i1 * (1.0 - p.ib_ratio)
-    stretch = 1.0 + p.tc_r * (temperature - p.t_ref)
+    stretch = string_stretch(p, temperature)
     resistance = p.r16 - (code - 16) * p.r_lsb + test * p.k_test * p.r_test
     if tripped and not test:
         resistance += p.k_hys * p.r_hys
     return net * resistance * stretch
+
+
+def string_stretch(parameters, temperature):
+    rise = temperature - parameters.t_ref
+    return 1.0 + parameters.tc_r * rise + parameters.tc2_r * rise * rise
 
 
 def static_threshold(parameters, code, test=False, release=False, low=-40.0, high=250.0):
@@ -117,7 +123,7 @@ def _includes(header, netlist):
 def bias_deck(header, netlist, vdd):
     return f"""cobalt_trip model fit: V-to-I, mirror and collector load
 {_includes(header, netlist)}
-vsup  vdd 0 pwl(0 0 10u {vdd:g})
+vsup  vdd 0 {vdd:g}
 vref  vref 0 {VREF:g}
 rref  vref vref_pin 10k
 xvtoi   vdd 0 vref_pin x x pg pc pg ct_vtoi
@@ -129,7 +135,7 @@ vcol  col 0 {vdd / 2:g}
 cots  ots 0 0.5p
 xwpg  pg 0 cparasitic c=60f
 xwpc  pc 0 cparasitic c=60f
-.save i(vi1) i(vcol)
+.save i(vi1) i(vcol) v(x)
 .end
 """
 
@@ -194,13 +200,17 @@ def run_blocks(folder, header, netlist, vdd, temperatures=FIT_TEMPERATURES):
     i1, i_load, vbes, ibs = [], [], [], []
     resistance = {name: [] for name in STATES}
 
-    # bias currents after a supply ramp
+    # bias currents at the operating point
+    # I1 settles slowly after a supply ramp (880 ppm high 80 us after it at tt
+    # and 150 C), so the currents come from a DC operating point.
     session = _session(folder, "fit_bias", bias_deck(header, netlist, vdd))
     try:
         for temperature in temperatures:
-            data = session.transient(temperature, SETTLE, 0.1e-6, ("i(vi1)", "i(vcol)"))
-            i1.append(float(data["i(vi1)"][-1]))
-            i_load.append(float(data["i(vcol)"][-1]))
+            session.analysis(temperature, "op")
+            check_biased(session.value("v(x)"), temperature)
+            i1.append(session.value("i(vi1)"))
+            i_load.append(session.value("i(vcol)"))
+            session.command("destroy all")
     finally:
         session.close()
 
@@ -244,6 +254,13 @@ def run_blocks(folder, header, netlist, vdd, temperatures=FIT_TEMPERATURES):
     return runs
 
 
+def check_biased(x, temperature):
+    """The V-to-I converter also has a state without current, where X sits near VSS."""
+    if not abs(x - VREF) <= BIASED * VREF:
+        raise FitError(f"operating point at {temperature:g} C has X at {x:.4g} V, "
+                       f"not at VREF, so the bias did not start")
+
+
 def check_runs(runs):
     for name in ("i1", "i_load", "vbe", "ib"):
         values = getattr(runs, name)
@@ -267,6 +284,12 @@ def linear(temperatures, values, t_ref=T_REF):
     return float(offset), float(slope)
 
 
+def quadratic(temperatures, values, t_ref=T_REF):
+    """Value at t_ref, its slope and its second-order coefficient, by least squares."""
+    curvature, slope, offset = np.polyfit(np.asarray(temperatures) - t_ref, values, 2)
+    return float(offset), float(slope), float(curvature)
+
+
 def fit(runs, t_ref=T_REF):
     temperatures = np.asarray(runs.temperatures, float)
     if temperatures.size < 3:
@@ -279,17 +302,17 @@ def fit(runs, t_ref=T_REF):
     (vg, vbe_ref, eta), *_ = np.linalg.lstsq(columns, runs.vbe, rcond=None)
 
     i1_ref, i1_slope = linear(temperatures, runs.i1, t_ref)
-    r16, r16_slope = linear(temperatures, runs.r["code16"], t_ref)
+    r16, r16_slope, r16_curvature = quadratic(temperatures, runs.r["code16"], t_ref)
     steps = {}
     for name, base in (("hys", "code16"), ("test", "code16")):
-        steps[name] = linear(temperatures, runs.r[name] - runs.r[base], t_ref)[0]
-    lsb = linear(temperatures, (runs.r["code0"] - runs.r["code31"]) / 31, t_ref)[0]
+        steps[name] = quadratic(temperatures, runs.r[name] - runs.r[base], t_ref)[0]
+    lsb = quadratic(temperatures, (runs.r["code0"] - runs.r["code31"]) / 31, t_ref)[0]
     ib_ratio = linear(temperatures, runs.ib / runs.i1, t_ref)[0]
 
     return Parameters(vbe_ref=float(vbe_ref), vg=float(vg), eta=float(eta),
                       g1=i1_ref / VREF, tc_g1=i1_slope / i1_ref, ib_ratio=ib_ratio,
                       r16=r16, r_lsb=lsb, r_hys=steps["hys"], r_test=steps["test"],
-                      tc_r=r16_slope / r16, t_ref=t_ref)
+                      tc_r=r16_slope / r16, tc2_r=r16_curvature / r16, t_ref=t_ref)
 
 
 def fit_residuals(runs, parameters):
@@ -304,7 +327,8 @@ def fit_residuals(runs, parameters):
 # Model session
 # ---------------------------------------------------------------------------
 
-def model_deck(parameters, title="cobalt_trip model"):
+def model_deck(parameters, title="cobalt_trip model", load=None):
+    """Deck of the model; load is a resistance from OTS to VSS, or None."""
     drivers = []
     for bit in reversed(range(BITS)):
         drivers.append(f"et{bit}  drive{bit} 0 vdd 0 {{bit{bit}}}")
@@ -326,6 +350,7 @@ ettst drivet 0 vdd 0 {{bit_test}}
 rttst drivet test 1k
 
 cots  ots 0 0.5p
+{"" if load is None else f"rots  ots 0 {load:g}"}
 ndut  vdd 0 vref_pin trim4 trim3 trim2 trim1 trim0 test ots tdie ctm
 
 .ic v(ots)={{ots0}}
@@ -348,15 +373,16 @@ def model_values(temperature, setting, tripped, die=None):
 class Model(Macro):
     """The Verilog-A model in one ngspice session, stepped like the transistors.
 
-    The die temperature is the TDIE pin, and the state is set through OTS,
-    which carries VDD times s.
+    The die temperature is the TDIE pin. A step's starting state is the .ic
+    on OTS, which the model copies into its state at the transient's initial
+    point.
     """
 
-    def __init__(self, folder, parameters, osdi, title="cobalt_trip model"):
+    def __init__(self, folder, parameters, osdi, title="cobalt_trip model", load=None):
         folder = Path(folder)
         folder.mkdir(parents=True, exist_ok=True)
         path = folder / "model.sp"
-        path.write_text(model_deck(parameters, title))
+        path.write_text(model_deck(parameters, title, load))
         self.parameters = parameters
         self.session = Session(folder, path, log_name="model.log", osdi=[osdi])
         self.vce_peak = float("nan")

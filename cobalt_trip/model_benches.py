@@ -41,6 +41,7 @@ def fitted(env, figures):
     figures["r_hys_kohm"] = parameters.r_hys * 1e-3
     figures["r_test_kohm"] = parameters.r_test * 1e-3
     figures["r_tc_ppm"] = parameters.tc_r * 1e6
+    figures["r_tc2_ppm"] = parameters.tc2_r * 1e6
     figures["vbe_fit_uv"] = vbe_error * 1e6
     figures["vb_fit_ppm"] = product_error * 1e6
     return parameters

@@ -822,9 +822,10 @@ The Verilog-A model, model/cobalt_trip.va, lets an integrator simulate the
 shutdown loop of a chip in ngspice. It has no events. Its state s lies
 between 0 and 1 and obeys the equation below, where L is a logistic
 function, VB follows the code and TEST, dV_hyst is the step that R2 adds,
-and VBE(T) is the sense devices' VBE at the die temperature. OTS is VDD
-times s. The model may still change, so its parameters are given by name,
-unit and meaning only.
+and VBE(T) is the sense devices' VBE at the die temperature. s is held on a
+node inside the model, and OTS is driven to VDD times s through r_out. The
+model may still change, so its parameters are given by name, unit and
+meaning only.
 
 ::
 
@@ -834,10 +835,15 @@ A lone state of this kind leaves its branch V_w (1 + ln(dV_hyst/V_w))
 beyond VB = VBE, so that offset is added back on each branch. V_w is
 1 uV, near the transistors' own input window, so in test mode, where R2
 stays shorted and the state has no hysteresis, OTS is mid-level only within
-a few uV of VB = VBE. The model's own test checks its trip and release
-against VB = VBE within 0.05 C. The model's bench fits it to the block
-benches at each corner, and section 3.8 gives its agreement with the
-transistors.
+a few uV of VB = VBE.
+
+After time zero s reads nothing from OTS, so a load on OTS lowers the high
+level of OTS but moves neither the trip nor the release. At the operating
+point that starts a transient the model copies s from OTS instead, so a .ic
+on OTS sets the starting state. The model's own test checks its trip and
+release against VB = VBE within 0.05 C, with OTS unloaded and with 10 kOhm
+from OTS to VSS. The model's bench fits it to the block benches at each
+corner, and section 3.8 gives its agreement with the transistors.
 
 7.1 Pins
 --------
@@ -863,7 +869,8 @@ The pins are listed below in that order.
    * - TEST
      - Sensed, draws no current, decoded around VDD/2
    * - OTS
-     - VDD times s, through r_out
+     - VDD times s, through r_out. Sensed only at the operating point that
+       starts a transient, where s is copied from it.
    * - TDIE
      - Sensed, draws no current. Its voltage in volts is the die
        temperature in C.
@@ -923,7 +930,11 @@ that corner's fitted values from the second table.
      - Test segment
    * - tc_r
      - 1/K
-     - Temperature coefficient of the string
+     - First-order temperature coefficient of the string
+   * - tc2_r
+     - 1/K2
+     - Second-order temperature coefficient of the string, which scales
+       with 1 + tc_r (T - t_ref) + tc2_r (T - t_ref)^2
    * - dvbe
      - V
      - Offset added to VBE, one die's draw
@@ -949,10 +960,14 @@ that corner's fitted values from the second table.
      - A
      - Supply current
 
-The model bench fitted the values below (Model run, fitted to the
-extracted core). vg and eta are fitting constants of VBE(T) over 110 to
-170 C, not the device's band gap. The VBE fit was within 33 uV at every
-fit temperature.
+The values below were fitted to the extracted core by ``signoff sim
+signoff/cobalt_trip.toml model --corner X``. I1 and I_load are read from a
+DC operating point of the V-to-I converter, the mirror and the collector
+load, because I1 settles slowly after a supply ramp. The converter also has
+a state without current, so the fit fails unless X lies within 1% of VREF
+at that operating point. vg and eta are fitting constants of VBE(T) over
+110 to 170 C, not the device's band gap. At every fit temperature the VBE
+fit was within 33 uV and the I1 R product at code 16 within 95 ppm.
 
 .. list-table::
    :header-rows: 1
@@ -965,29 +980,29 @@ fit temperature.
      - fast
    * - vbe_ref
      - mV
-     - 456.53
-     - 464.37
-     - 451.73
+     - 456.49
+     - 464.33
+     - 451.70
    * - vg
      - V
-     - 0.9055
+     - 0.9054
      - 0.9014
      - 0.9094
    * - eta
      -
-     - 6.551
+     - 6.553
      - 6.657
-     - 6.444
+     - 6.445
    * - g1
      - uS
-     - 1.6238
-     - 1.4766
-     - 1.8039
+     - 1.6223
+     - 1.4749
+     - 1.8026
    * - tc_g1
      - ppm/K
-     - -244
      - -246
-     - -243
+     - -248
+     - -244
    * - ib_ratio
      - %
      - 0.253
@@ -995,29 +1010,34 @@ fit temperature.
      - 0.138
    * - r16
      - kOhm
-     - 235.03
-     - 258.46
-     - 211.69
+     - 235.00
+     - 258.43
+     - 211.66
    * - r_lsb
      - Ohm
-     - 1026.3
-     - 1126.9
-     - 924.7
+     - 1026.2
+     - 1126.8
+     - 924.6
    * - r_hys
      - kOhm
-     - 16.448
-     - 18.001
-     - 14.829
+     - 16.446
+     - 17.999
+     - 14.828
    * - r_test
      - kOhm
-     - 20.979
-     - 23.059
-     - 18.895
+     - 20.977
+     - 23.056
+     - 18.893
    * - tc_r
      - ppm/K
-     - 251
-     - 254
-     - 250
+     - 259
+     - 262
+     - 257
+   * - tc2_r
+     - ppm/K2
+     - 0.386
+     - 0.388
+     - 0.382
 
 7.3 Use in ngspice
 ------------------
@@ -1031,7 +1051,9 @@ The compiled file is loaded with ``osdi build/model/cobalt_trip.osdi`` in
 loaded before the circuit is read. The instance is an N element, and its
 .model card has the type cobalt_trip_model. The deck below runs a shutdown
 cycle of a die that dissipates 1.5 W through 50 K/W from a 125 C ambient.
-The thermal values are only an example.
+The thermal values are only an example. The deck sets method=gear, as the
+sign-off does, because with ngspice's default trapezoidal method OTS
+overshoots to 3.62 V at a 10 us step, against 3.34 V with gear.
 
 ::
 
@@ -1059,6 +1081,7 @@ The thermal values are only an example.
    n1 vdd 0 vref trim4 trim3 trim2 trim1 trim0 test ots tdie tsd
 
    .ic v(tdie)=125 v(ots)=0
+   .options method=gear
    .control
    pre_osdi build/model/cobalt_trip.osdi
    tran 1m 1
@@ -1071,8 +1094,8 @@ The thermal values are only an example.
 
 The model does not contain these parts of the macro:
 
-- The power-up hold. The model has no bias start-up, and OTS at time zero
-  is whatever the operating point or a .ic gives, so a deck should set
+- The power-up hold. The model has no bias start-up, and its state at time
+  zero is copied from OTS at the operating point, so a deck should set
   v(ots) with .ic.
 - A real supply current. The model draws the constant idd whatever the
   temperature, the output state or the supply.

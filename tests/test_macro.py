@@ -7,7 +7,7 @@ import pytest
 
 from cobalt_trip import deck
 from cobalt_trip.deck import Setting
-from cobalt_trip.macro import MAX_STEPS, WINDOWS, Macro
+from cobalt_trip.macro import MAX_STEPS, SLOW_MAX_STEPS, SLOW_WINDOWS, WINDOWS, Macro
 from cobalt_trip.measure import Undecided
 from cobalt_trip.spice import SpiceError, TimestepError
 
@@ -85,6 +85,24 @@ def test_confirming_run_retries_an_undecided_level_on_the_longer_window():
     macro = scripted([lambda time: np.where(time > 3e-6, 1.6, 0.0), rises_at(40e-6)])
     assert macro.confirm(150.5, Setting(), tripped=False, edges=1, level=1)
     assert [stop for _, stop, _ in macro.session.runs] == list(WINDOWS)
+
+
+def test_slow_step_and_its_retry_run_on_the_slow_windows():
+    macro = scripted([lambda time: np.where(time > 3e-6, 1.6, 0.0), rises_at(100e-6)])
+    step = macro.stepper(Setting(), tripped=False)
+    with pytest.raises(Undecided):
+        step(150.0, 0, slow=True)
+    assert step(150.0, 1, slow=True).level == 1
+    assert [stop for _, stop, _ in macro.session.runs] == list(SLOW_WINDOWS)
+    assert [max_step for _, _, max_step in macro.session.runs] == [SLOW_MAX_STEPS[0]] * 2
+
+
+def test_late_edge_is_missed_on_the_first_window_and_seen_on_the_slow_one():
+    macro = scripted([rises_at(40e-6), rises_at(40e-6)])
+    step = macro.stepper(Setting(), tripped=False)
+    quick, slow = step(150.0, 0), step(150.0, 0, slow=True)
+    assert (quick.level, quick.edges) == (0, 0)
+    assert (slow.level, slow.edges) == (1, 1)
 
 
 def test_powerup_starts_from_zero_with_the_ramp():

@@ -16,10 +16,15 @@ from cobalt_trip.model import BlockRuns, FitError, Parameters
 
 ROOT = Path(__file__).resolve().parents[1]
 
-# the tt fit on the extracted core, rounded
+# the tt fit on the extracted core without the string's curvature, rounded
 KNOWN = Parameters(vbe_ref=0.45653, vg=0.9055, eta=6.551, g1=1.6237e-6, tc_g1=-244e-6,
                    ib_ratio=0.00253, r16=235.03e3, r_lsb=1026.3, r_hys=16.448e3,
-                   r_test=20.979e3, tc_r=251e-6)
+                   r_test=20.979e3, tc_r=251e-6, tc2_r=0.0)
+
+# the tt fit with it, from the bias operating point, rounded
+CURVED = Parameters(vbe_ref=0.45649, vg=0.9054, eta=6.553, g1=1.6223e-6, tc_g1=-246e-6,
+                    ib_ratio=0.00253, r16=235.00e3, r_lsb=1026.2, r_hys=16.446e3,
+                    r_test=20.977e3, tc_r=259e-6, tc2_r=0.386e-6)
 
 
 def synthetic_runs(parameters, temperatures=model.FIT_TEMPERATURES):
@@ -27,7 +32,7 @@ def synthetic_runs(parameters, temperatures=model.FIT_TEMPERATURES):
     p = parameters
     temperatures = np.array(temperatures)
     i1 = model.VREF * p.g1 * (1 + p.tc_g1 * (temperatures - p.t_ref))
-    stretch = 1 + p.tc_r * (temperatures - p.t_ref)
+    stretch = model.string_stretch(p, temperatures)
     base = p.r16 * stretch
     r = {"code16": base,
          "hys": base + p.r_hys * stretch,
@@ -90,12 +95,14 @@ def test_die_offsets_move_trip_hysteresis_and_test_step_by_their_size():
 # Fit
 # ---------------------------------------------------------------------------
 
-def test_fit_recovers_the_parameters_of_exact_block_runs():
-    fitted = model.fit(synthetic_runs(KNOWN))
+@pytest.mark.parametrize("parameters", [KNOWN, CURVED])
+def test_fit_recovers_the_parameters_of_exact_block_runs(parameters):
+    fitted = model.fit(synthetic_runs(parameters))
     for name in ("vbe_ref", "vg", "eta", "g1", "tc_g1", "ib_ratio", "r16", "r_lsb", "r_hys",
-                 "r_test", "tc_r"):
-        assert getattr(fitted, name) == pytest.approx(getattr(KNOWN, name), rel=1e-6), name
-    vbe_error, product_error = model.fit_residuals(synthetic_runs(KNOWN), fitted)
+                 "r_test", "tc_r", "tc2_r"):
+        assert getattr(fitted, name) == pytest.approx(getattr(parameters, name), rel=1e-6,
+                                                      abs=1e-15), name
+    vbe_error, product_error = model.fit_residuals(synthetic_runs(parameters), fitted)
     assert vbe_error < 1e-9 and product_error < 1e-9
 
 
@@ -104,6 +111,29 @@ def test_fit_follows_a_doubled_lsb_and_a_halved_hysteresis():
     fitted = model.fit(synthetic_runs(other))
     assert fitted.r_lsb == pytest.approx(2 * KNOWN.r_lsb, rel=1e-6)
     assert fitted.r_hys == pytest.approx(KNOWN.r_hys / 2, rel=1e-6)
+
+
+def test_fit_follows_the_curvature_of_the_string():
+    for curvature in (0.0, 2 * CURVED.tc2_r, -CURVED.tc2_r):
+        fitted = model.fit(synthetic_runs(replace(CURVED, tc2_r=curvature)))
+        assert fitted.tc2_r == pytest.approx(curvature, abs=1e-12)
+        assert fitted.tc_r == pytest.approx(CURVED.tc_r, rel=1e-6)
+
+
+def test_string_curvature_moves_vb_by_its_square_law():
+    flat = replace(CURVED, tc2_r=0.0)
+    for rise in (-40.0, 20.0):
+        ratio = model.vb(CURVED, CURVED.t_ref + rise, 16) / model.vb(flat, CURVED.t_ref + rise, 16)
+        stretch = 1 + CURVED.tc_r * rise
+        assert ratio == pytest.approx((stretch + CURVED.tc2_r * rise ** 2) / stretch, rel=1e-12)
+
+
+def test_biased_operating_point_is_told_from_the_zero_current_one():
+    for x in (1.19996, 1.2, 1.19, 1.209):
+        model.check_biased(x, 150.0)
+    for x in (0.0, 0.03, 1.182, 1.218, 1.26, float("nan")):
+        with pytest.raises(FitError):
+            model.check_biased(x, 150.0)
 
 
 def test_runs_with_a_missing_or_garbled_value_fail():
@@ -143,6 +173,7 @@ def test_card_holds_every_parameter_and_the_die_names_as_deck_parameters():
     assert card.startswith(".model ctm cobalt_trip_model")
     assert "dvbe={dvbe}" in card and "k_hys={k_hys}" in card
     assert "r_hys=16448" in card and "ib_ratio=0.00253" in card
+    assert "tc2_r=3.86e-07" in CURVED.card()
     assert "{dvbe}" not in KNOWN.card()
 
 
@@ -204,3 +235,20 @@ def test_model_die_offset_moves_its_trip(session):
     finally:
         session.die = {}
     assert trip - model.static_threshold(KNOWN, 16) == pytest.approx(3.0, abs=0.1)
+
+
+def test_resistive_load_on_ots_moves_neither_trip_nor_release(compiled, tmp_path):
+    here = Path.cwd()
+    try:
+        loaded = model.Model(tmp_path, CURVED, compiled, load=10e3)
+    finally:
+        import os
+        os.chdir(here)
+    try:
+        setting = Setting(code=16)
+        trip = loaded.trip(setting, 140.0, 160.0, resolution=0.005).temperature
+        release = loaded.release(setting, 120.0, 140.0, resolution=0.005).temperature
+    finally:
+        loaded.close()
+    assert trip == pytest.approx(model.static_threshold(CURVED, 16), abs=0.05)
+    assert release == pytest.approx(model.static_threshold(CURVED, 16, release=True), abs=0.05)
