@@ -17,7 +17,7 @@ ipc pc 0 0.5u
 * outputs into fixed voltages, I1 over the VB range
 vi1 i1 0 0.5
 vib ibcas 0 1.0
-xdut vdd pg pc i1 ibcas ct_mirror
+xdut vdd pg pc i1 ibcas 0 ct_mirror
 
 .control
 set noaskquit

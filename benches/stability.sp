@@ -18,7 +18,7 @@ rref vref vref_pin 10k
 
 * V-to-I with the mirror as its load
 xvtoi vdd 0 vref_pin x sense pg pc pg ct_vtoi
-xmirror vdd pg pc i1 ib_cas ct_mirror
+xmirror vdd pg pc i1 ib_cas 0 ct_mirror
 vi1 i1 0 0.46
 vib ib_cas 0 1.0
 

@@ -5,7 +5,7 @@
 * follower in ct_vtoi pulls its current straight out of PG. Every branch is
 * built from one unit pair (PG unit over PC unit) so copies ratio exactly.
 
-.subckt ct_mirror VDD PG PC I1 IB_CAS
+.subckt ct_mirror VDD PG PC I1 IB_CAS VSS
 
 * input, 2 uA from the follower
 xmin1 ain PG VDD VDD sg13_hv_pmos w=2.5u l=2u   ; PG unit, 0.5 uA, about 0.15 V overdrive at 150 C

@@ -30,6 +30,6 @@ xmc4 COL IB_CAS nc VSS sg13_hv_nmos w=5u l=1u       ; fourth of four
 * subthreshold drop when the sense devices carry only picoamps, and VCE stays
 * near 0.63 V at -40 C instead of rising by a VBE's temperature swing.
 xmb IB_CAS IB_CAS VSS VSS sg13_hv_nmos w=0.5u l=10u     ; about 0.45 V more VGS than the cascode at 0.5 uA
-xcf IB_CAS VSS cap_cmim w=10u l=10u                 ; 0.15 pF, holds the gate through COL's edges
+xcf IB_CAS VSS cap_cmim w=21.3u l=4.7u                ; 0.15 pF over the cascodes, holds the gate through COL's edges
 
 .ends ct_sense

@@ -15,7 +15,7 @@
 
 .subckt ct_string VB HYS TEST TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDD VSS
 
-* R1, 52 bars of 4.10 kOhm
+* R1, 52 bars of 4.10 kOhm, typed by cells/typed.py r1
 xr1_01 VB  r01 VSS rppd w=2u l=31.45u           ; slot 1, R1 split over both ends of the row
 xr1_02 r01 r02 VSS rppd w=2u l=31.45u           ; slot 2
 xr1_03 r02 r03 VSS rppd w=2u l=31.45u           ; slot 3

@@ -2,9 +2,11 @@
 # benches.py: whole-macro command benches for signoff
 # ---------------------------------------------------------------------------
 
+import multiprocessing
 import os
 import sys
 import time
+from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -41,6 +43,9 @@ SUPPLIES        = (2.7, 3.3, 3.6)
 CODE_STEP_LOW   = 0.4      # C, bracket of the next code's trip above the last one
 CODE_STEP_HIGH  = 2.0      # C
 CODE_MOVES      = 4
+# The 32 codes run as four ladders in parallel to hold the bench's wall time,
+# each starting from a design-step estimate with the full trip bracket.
+CODE_PARTS      = tuple(tuple(range(first, first + 8)) for first in range(0, 32, 8))
 
 ENVIRONMENT = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
 
@@ -197,13 +202,45 @@ def code_steps(trips):
     return max(steps), min(steps)
 
 
-def trim_range(macro, env, figures):
-    trips = [macro.trip(Setting(code=0, vdd=env.vdd), RELEASE_C - TRIP_BRACKET,
-                        RELEASE_C + TRIP_BRACKET).temperature]
-    for code in range(1, 1 << deck.BITS):
+def ladder(macro, vdd, codes):
+    """Rising trips of consecutive codes, each searched just above the last."""
+    first = codes[0]
+    estimate = TARGET_C + (first - CENTRE_CODE) * LSB_C
+    trips = [macro.trip(Setting(code=first, vdd=vdd), estimate - TRIP_BRACKET,
+                        estimate + TRIP_BRACKET).temperature]
+    for code in codes[1:]:
         last = trips[-1]
-        trips.append(macro.trip(Setting(code=code, vdd=env.vdd), last + CODE_STEP_LOW,
+        trips.append(macro.trip(Setting(code=code, vdd=vdd), last + CODE_STEP_LOW,
                                 last + CODE_STEP_HIGH, widen=CODE_MOVES).temperature)
+    return trips
+
+
+def _ladder_part(env, index, codes):
+    folder = env.folder / f"ladder{index}"
+    folder.mkdir(exist_ok=True)
+    macro = Macro(folder, env.header, env.netlist, env.top, title=f"cobalt_trip trim_range part {index}")
+    try:
+        return ladder(macro, env.vdd, codes), macro.transients, macro.step_retries
+    finally:
+        macro.close()
+
+
+def parallel_ladders(env, counts, parts):
+    """One ngspice session a part, each in a process and a folder of its own."""
+    context = multiprocessing.get_context("fork")
+    with ProcessPoolExecutor(len(parts), mp_context=context) as pool:
+        results = [pool.submit(_ladder_part, env, index, codes) for index, codes in enumerate(parts)]
+        results = [result.result() for result in results]
+    counts["transients"] = sum(transients for _, transients, _ in results)
+    counts["step_retries"] = sum(retries for _, _, retries in results)
+    return [trips for trips, _, _ in results]
+
+
+def trim_range(ladders, env, figures):
+    """ladders(parts) gives the trips of each part of the code range."""
+    trips = [trip for part in ladders(CODE_PARTS) for trip in part]
+    if len(trips) != 1 << deck.BITS:
+        raise BenchError(f"{len(trips)} trips for {1 << deck.BITS} codes")
     with open(env.folder / "trim_range.csv", "w") as table:
         table.write("code,trip_c\n")
         table.writelines(f"{code},{trip:.4f}\n" for code, trip in enumerate(trips))
@@ -310,6 +347,9 @@ def main(argv):
 
     def body(figures, counts):
         env = environment(Path.cwd())
+        if name == "trim_range":
+            trim_range(lambda parts: parallel_ladders(env, counts, parts), env, figures)
+            return
         macro = Macro(env.folder, env.header, env.netlist, env.top, title=f"cobalt_trip {name} bench")
         try:
             BENCHES[name](macro, env, figures)

@@ -207,3 +207,16 @@ def mos(top, kind, width, length, fingers, x, y):
     drain = (x + drains[0].center().x, middle)
     wire(top, "Metal2", [drain, (x + drains[-1].center().x, middle)], 0.29)
     return {"gate": ((first + last) / 2, y - 0.35), "source": source, "drain": drain}
+
+
+# Magic reads the Activ no-fill layer (1/23) as an obstruction painted over
+# the diffusion beneath it and then extracts no device there, so the marker
+# leaves Activ out and active fill is kept away only by its own spacing.
+NOFILL = ("GatPoly", "Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
+
+
+def nofill(parent, left, bottom, right, top, layers=NOFILL):
+    """The kit's no-fill marker (datatype 23 of each layer) over a matched area."""
+    for name in layers:
+        number, _ = LAYERS[name]
+        parent.shapes(parent.layout().layer(number, 23)).insert(db.DBox(left, bottom, right, top))

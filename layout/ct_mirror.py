@@ -2,7 +2,7 @@
 # ct_mirror.py: drawn cascoded reference mirror
 # ---------------------------------------------------------------------------
 
-from common import (box, contact_row, gate_contact, label, metal_boxes, mos, pcell, place,
+from common import (nofill, box, contact_row, gate_contact, label, metal_boxes, mos, pcell, place,
                     primitive, stack, top_via, via, wire)
 
 
@@ -159,7 +159,11 @@ def draw(layout):
     top_via(top, pc_exit, pc_high)
     box(top, "TopMetal1", pc_exit, pc_high - 0.82, pc_cap_x + 1.0, pc_high + 0.82)
 
+    # no fill over the unit array
+    nofill(top, well_left, well_low, well_right, well_high)
+
     # ports
+    label(top, "Metal1", "VSS", ring_left + span / 2, ring_low + 0.5)
     label(top, "Metal2", "VDD", 1.0, vdd_y)
     label(top, "Metal2", "PG", 1.0, pg_y)
     label(top, "Metal2", "I1", 1.0, i1_y)

@@ -2,8 +2,8 @@
 # ct_sense.py: drawn sense block
 # ---------------------------------------------------------------------------
 
-from common import (box, contact_row, gate_contact, label, metal_boxes, mos, pcell, place,
-                    primitive, stack, top_via, via, wire)
+from common import (box, contact_row, gate_contact, label, nofill, pcell, place, primitive,
+                    stack, top_via, via, wire)
 
 
 def draw(layout):
@@ -20,7 +20,8 @@ def draw(layout):
     CASCODE_Y  = 5.0              # um, lower edge of the cascode actives
     DIODE_W    = 0.5              # um
     DIODE_L    = 10.0             # um
-    CAP_SIDE   = 10.0             # um, 0.15 pF
+    CAP_W      = 21.3             # um, 0.15 pF over the four cascodes
+    CAP_L      = 4.7              # um
 
     top = layout.create_cell("ct_sense")
     npn = primitive(layout, "npn13G2")
@@ -95,34 +96,46 @@ def draw(layout):
         for y in (ring_low + 1.0, ring_high):
             box(top, "Metal1", x + 0.08, y - 0.5, x + 0.92, y + 0.5)
 
-    # diode source up to the ring, emitter band out to both sides
+    # diode source up to the ring
     diode_source = diode_left + diode_activ - 0.15
     box(top, "Metal1", diode_source - 0.08, diode_low - 0.1, diode_source + 0.08, ring_high + 0.5)
-    for x in (ring_left + 0.5, ring_right - 0.5):
-        box(top, "Metal2", min(x, first), -EMITTER_H / 2, max(x, last), EMITTER_H / 2)
-        via(top, x, 0, "Metal1", "Metal2", rows=2)
+
+    # emitter band out over the ring to a Metal3 landing
+    # The emitters are a VSS piece of their own, joined to the string's
+    # grounded end only at the macro's star point, so ring current cannot
+    # move them against VB.
+    emitter_x = ring_left + 0.5
+    box(top, "Metal2", emitter_x - 0.4, -EMITTER_H / 2, ring_right - 0.5, EMITTER_H / 2)
+    via(top, emitter_x, 0, "Metal2", "Metal3", rows=2)
+    via(top, emitter_x, 0, "Metal1", "Metal2", rows=2)
 
     # ------------------------------------------------------------------
-    # Gate hold cap over the sense devices, bottom plate on VSS
+    # Gate hold cap over the cascodes, bottom plate on the emitters
     # ------------------------------------------------------------------
-    cap = pcell(layout, "cmim", w=f"{CAP_SIDE}u", l=f"{CAP_SIDE}u")
+    # The cap covers the four cascodes alike and none of the sense devices,
+    # so every npn13G2 sees the same layers above it.
+    cap = pcell(layout, "cmim", w=f"{CAP_W}u", l=f"{CAP_L}u")
     exit_x = (centres[2] + centres[3]) / 2
-    cap_left = exit_x - CAP_SIDE / 2
-    cap_low = -3.0
-    place(top, cap, cap_left, cap_low)
+    cap_low = CASCODE_Y + 0.3
+    place(top, cap, (first + last - CAP_W) / 2, cap_low)
     stack(top, exit_x, 0, "Metal2", "Metal5")
+    box(top, "Metal5", exit_x - 0.5, 0, exit_x + 0.5, cap_low)
 
     # top plate up past the bottom plate, then down to the gate line
-    exit_y = cap_low + CAP_SIDE + 0.6 + 1.2
+    exit_y = cap_low + CAP_L + 1.5
     top_via(top, exit_x, exit_y)
-    box(top, "TopMetal1", exit_x - 0.82, cap_low + CAP_SIDE - 1.0, exit_x + 0.82, exit_y)
+    box(top, "TopMetal1", exit_x - 0.82, cap_low + CAP_L - 1.0, exit_x + 0.82, exit_y)
     stack(top, exit_x, exit_y, "Metal2", "Metal5")
     wire(top, "Metal2", [(exit_x, exit_y), (exit_x, gate_y)], 0.3)
     via(top, exit_x, gate_y, "Metal1", "Metal2")
 
-    # ports
+    # no fill over the devices and their cascodes
+    nofill(top, first - NPN_HALF, NPN_LOW, last + NPN_HALF, diode_low + DIODE_W + 0.5)
+
+    # ports, VSS twice: emitters and ring
     label(top, "Metal1", "VB", first, BASE_Y)
     label(top, "Metal2", "COL", first, col_y)
     label(top, "Metal1", "IB_CAS", first + PITCH / 2, gate_y)
-    label(top, "Metal2", "VSS", first + PITCH / 2, 0)
+    label(top, "Metal3", "VSS", emitter_x, 0)
+    label(top, "Metal1", "VSS", (ring_left + ring_right) / 2, ring_low + 0.5)
     return top

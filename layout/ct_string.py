@@ -2,7 +2,7 @@
 # ct_string.py: drawn R1/R2 string with its switches
 # ---------------------------------------------------------------------------
 
-from common import (box, contact_row, gate_contact, label, metal_boxes, mos, pcell, place,
+from common import (nofill, box, contact_row, gate_contact, label, metal_boxes, mos, pcell, place,
                     primitive, stack, top_via, via, wire)
 
 
@@ -15,6 +15,8 @@ def draw(layout):
     SWITCH_Y    = -17.2      # um, bottom of the switch devices' active area
     MIM_X       = -40.0      # um, lower left corner of the VB filter's MIM
     MIM_Y       = -5.0
+    GAP_BOTTOM  = 17.4       # um, lower body end of the dummies above slots 27 and 28
+    SPLIT       = 0.55       # um, Metal2 columns beside a slot's centre
 
     # segment, bar length (um), slots in the order the current flows
     SEGMENTS = [
@@ -82,8 +84,18 @@ def draw(layout):
             taps["r26"] += [(centre(slot), -HEAD), (centre(next_slot), -HEAD)]
             continue
         y = max(head_y(length, end), head_y(next_length, end))
-        wire(top, "Metal1", [(centre(slot), head_y(length, end)), (centre(slot), y),
-                             (centre(next_slot), y), (centre(next_slot), head_y(next_length, end))], 0.3)
+        if next_slot == 27:
+            # TRIM1 to TRIM0 drops on Metal2 beside the slot's centre, so
+            # the dummy under the link keeps its heads clear
+            jog = centre(next_slot) + SPLIT
+            wire(top, "Metal1", [(centre(slot), head_y(length, end)), (centre(slot), y), (jog, y)], 0.3)
+            via(top, jog, y, "Metal1", "Metal2")
+            wire(top, "Metal2", [(jog, y), (jog, head_y(next_length, end))], 0.3)
+            via(top, jog, head_y(next_length, end), "Metal1", "Metal2")
+        else:
+            wire(top, "Metal1", [(centre(slot), head_y(length, end)), (centre(slot), y),
+                                 (centre(next_slot), y), (centre(next_slot), head_y(next_length, end))],
+                 0.3)
         if next_index != index:
             taps_at[ENDS[next_index]] = ((centre(slot) + centre(next_slot)) / 2, y)
     for name in ENDS[1:]:
@@ -95,6 +107,23 @@ def draw(layout):
         for y in (-HEAD, bars[slot] + HEAD):
             wire(top, "Metal1", [(centre(slot), y), (rail_x, y)], 0.3)
         wire(top, "Metal1", [(rail_x, bars[slot] + HEAD), (rail_x, rail_y)], 0.3)
+
+    # dummies in the break over the short TRIM1 and TRIM0 bars
+    # Slots 26 and 29 keep a neighbour over their whole length. The pieces
+    # are tied together and to the string's grounded end on a Metal2 column.
+    top_end = SEGMENTS[0][1]
+    pieces = [(27, bars[27] + 1.6, GAP_BOTTOM - 3.8 - bars[27]),
+              (27, GAP_BOTTOM, top_end - GAP_BOTTOM),
+              (28, GAP_BOTTOM, top_end - GAP_BOTTOM)]
+    for slot, bottom, length in pieces:
+        place(top, pcell(layout, "rppd", w="2u", l=f"{length:.2f}u", b="0"), slot * PITCH, bottom)
+    column = centre(27) - SPLIT
+    for slot, bottom, length in pieces[:2]:
+        for y in (bottom - HEAD, bottom + length + HEAD):
+            via(top, column, y, "Metal1", "Metal2")
+    for y in (GAP_BOTTOM - HEAD, top_end + HEAD):
+        wire(top, "Metal1", [(centre(27), y), (centre(28), y)], 0.3)
+    wire(top, "Metal2", [(column, top_end + HEAD), (column, -HEAD), (centre(27), -HEAD)], 0.3)
 
     # switches
     switches = {}
@@ -126,7 +155,12 @@ def draw(layout):
     left, right = MIM_X - 0.6, centre(SLOTS - 1) + 2.2
     place(top, pcell(layout, "ptap1", w=f"{right - left:.2f}u", l="1u"), left, rail_y - 0.5)
     label(top, "Metal1", "VSS", left + 1.0, rail_y)
-    taps["VSS"].append((SWITCHES[0][2] - 1.0, rail_y))
+
+    # The grounded end, TRIM0's switch and the VB filter form a VSS piece
+    # of their own on the last track, which reaches the macro's star point
+    # without the rail's current.
+    quiet_x = MIM_X + 3.0
+    taps["VSS"].append((quiet_x, TRACK_TOP - (len(TRACKS) - 1) * TRACK_PITCH))
 
     # Metal3 tracks under the row, Metal2 drops from the taps
     drops = []
@@ -135,6 +169,8 @@ def draw(layout):
         xs = [x for x, _ in taps[name]]
         wire(top, "Metal3", [(min(xs), y), (max(xs), y)], 0.3)
         for x, tap_y in taps[name]:
+            if x == quiet_x:
+                continue
             via(top, x, tap_y, "Metal1", "Metal2")
             wire(top, "Metal2", [(x, tap_y), (x, y)], 0.3)
             via(top, x, y, "Metal2", "Metal3")
@@ -158,6 +194,11 @@ def draw(layout):
     wire(top, "Metal2", [top_via, (taps_at["VB"][0], top_via[1]), taps_at["VB"]], 0.3)
     via(top, *taps_at["VB"], "Metal1", "Metal2")
     label(top, "Metal2", "VB", top_via[0] + 2.0, top_via[1])
-    box(top, "Metal5", MIM_X + 2.0, rail_y, MIM_X + 4.0, MIM_Y - 0.5)
-    via(top, MIM_X + 3.0, rail_y, "Metal1", "Metal5", columns=3)
+    quiet_y = TRACK_TOP - (len(TRACKS) - 1) * TRACK_PITCH
+    box(top, "Metal5", quiet_x - 1.0, quiet_y - 0.3, quiet_x + 1.0, MIM_Y - 0.5)
+    via(top, quiet_x, quiet_y, "Metal3", "Metal5", columns=3)
+    label(top, "Metal3", "VSS", quiet_x, quiet_y)
+
+    # no fill over the bar row
+    nofill(top, -0.2, -0.7, SLOTS * PITCH, top_end + 0.7)
     return top

@@ -65,6 +65,10 @@ def ladder(steps, start=130.0):
     return trips
 
 
+def sequential(macro):
+    return lambda parts: [benches.ladder(macro, 3.3, codes) for codes in parts]
+
+
 def folder_env(folder):
     return Environment(header=None, netlist=None, folder=folder, top=None, vdd=3.3)
 
@@ -76,7 +80,8 @@ def test_trim_range_picks_the_largest_and_smallest_step(big, small, tmp_path):
     steps[small] = 0.95
     trips = ladder(steps)
     figures = {}
-    benches.trim_range(Trips(lambda setting: trips[setting.code]), folder_env(tmp_path), figures)
+    benches.trim_range(sequential(Trips(lambda setting: trips[setting.code])), folder_env(tmp_path),
+                       figures)
     assert figures["step_max_c"] == pytest.approx(1.45)
     assert figures["step_min_c"] == pytest.approx(0.95)
     assert figures["down_c"] == pytest.approx(trips[16] - trips[0])
@@ -93,10 +98,27 @@ def test_trim_range_picks_the_largest_and_smallest_step(big, small, tmp_path):
 def test_trim_range_brackets_each_code_above_the_last_trip(tmp_path):
     trips = ladder([1.25] * 31, start=131.0)
     macro = Trips(lambda setting: trips[setting.code])
-    benches.trim_range(macro, folder_env(tmp_path), {})
+    benches.trim_range(sequential(macro), folder_env(tmp_path), {})
     assert [setting.code for setting, _, _ in macro.brackets] == list(range(32))
     for (setting, low, high), last in zip(macro.brackets[1:], trips):
-        assert last < low < high < last + 2.5
+        if setting.code % 8:
+            assert last < low < high < last + 2.5
+
+
+def test_trim_range_starts_each_part_on_the_design_estimate(tmp_path):
+    trips = ladder([1.25] * 31, start=131.0)
+    macro = Trips(lambda setting: trips[setting.code])
+    benches.trim_range(sequential(macro), folder_env(tmp_path), {})
+    firsts = [(setting.code, low, high) for setting, low, high in macro.brackets if setting.code % 8 == 0]
+    assert firsts == [(code, 125.0 + (code - 16) * 1.25, 175.0 + (code - 16) * 1.25)
+                      for code in (0, 8, 16, 24)]
+
+
+def test_trim_range_fails_on_a_missing_part(tmp_path):
+    macro = Trips(lambda setting: 150.0 + (setting.code - 16) * 1.25)
+    with pytest.raises(BenchError):
+        benches.trim_range(lambda parts: [benches.ladder(macro, 3.3, codes) for codes in parts[:-1]],
+                           folder_env(tmp_path), {})
 
 
 def test_code_steps_order():
