@@ -69,7 +69,7 @@ xndb1 bias_ok  sense    degen    VSS      sg13_hv_nmos w=10u l=1u     ; one of f
 xndb2 bias_ok  sense    degen    VSS      sg13_hv_nmos w=10u l=1u     ; second of four
 xndb3 bias_ok  sense    degen    VSS      sg13_hv_nmos w=10u l=1u     ; third of four
 xndb4 bias_ok  sense    degen    VSS      sg13_hv_nmos w=10u l=1u     ; fourth of four
-xrd   degen    VSS      VSS               rppd w=0.5u l=840u          ; 0.44 MOhm, sets the threshold with ln(4)
+xrd   degen    VSS      VSS               rppd w=0.5u l=19.29u b=41   ; 840 um in 42 bars, 0.44 MOhm, sets the threshold with ln(4)
 xcb   bias_ok  VSS                        cap_cmim w=8u l=8u          ; 0.1 pF, holds bias_ok low while PG slews
 xpi   bias_low bias_ok  VDD      VDD      sg13_hv_pmos w=0.3u l=2u    ; long to limit crowbar on the slow edge
 xni   bias_low bias_ok  VSS      VSS      sg13_hv_nmos w=0.3u l=2u    ; long to limit crowbar on the slow edge

@@ -15,8 +15,12 @@ xt1 cs PG VDD VDD sg13_hv_pmos w=2.5u l=2u      ; PG unit, single device, 0.68 V
 xt2 cs PG VDD VDD sg13_hv_pmos w=2.5u l=2u      ; PG unit
 
 * input pair, own n-well tied to cs
-xp1 o1 VREF cs cs sg13_hv_pmos w=8u l=2u        ; weak inversion, lowest VSG for the tail's headroom
-xp2 nd SENSE cs cs sg13_hv_pmos w=8u l=2u       ; matched to xp1, 1 mV offset sigma
+* Each side is two 4/2 um units in the order A B B A, with shorted dummies
+* at both ends of the row.
+xp1a o1 VREF cs cs sg13_hv_pmos w=4u l=2u       ; xp1 8/2 um in all, weak inversion, lowest VSG for the tail's headroom
+xp2a nd SENSE cs cs sg13_hv_pmos w=4u l=2u      ; xp2 8/2 um in all, matched to xp1, 1 mV offset sigma
+xp2b nd SENSE cs cs sg13_hv_pmos w=4u l=2u      ; xp2 unit
+xp1b o1 VREF cs cs sg13_hv_pmos w=4u l=2u       ; xp1 unit
 
 * mirror load
 xn1 o1 nd VSS VSS sg13_hv_nmos w=2u l=2u        ; moderate inversion, small gm against the pair's
@@ -42,6 +46,9 @@ xrz cz o1 VSS rppd w=0.5u l=180u                ; 100 kOhm, above 1/gm of the se
 xf IREF gate X VSS sg13_hv_nmos w=10u l=1u      ; wide for a low VGS, 1.01 V at ss and -40 C
 
 * R_vi, 28 units of 21.44 kOhm
+* The bars are longer than the string's 31.45 um ones, so their head
+* resistance is a smaller share and leaves a drift of about 0.06 C between
+* 125 and 150 C.
 xrv01 X rv01 VSS rppd w=2u l=165.68u            ; 2 um unit as in R1, 600 kOhm in all sets 2.000 uA at tt
 xrv02 rv01 rv02 VSS rppd w=2u l=165.68u         ; R_vi unit
 xrv03 rv02 rv03 VSS rppd w=2u l=165.68u         ; R_vi unit
@@ -82,25 +89,49 @@ xrv28 rv27 VSS VSS rppd w=2u l=165.68u          ; R_vi unit
 xpc nb PG VDD VDD sg13_hv_pmos w=2.5u l=2u      ; PG unit, 0.5 uA
 xnb nb nb VSS VSS sg13_hv_nmos w=2u l=4u        ; diode, long for matching with xns
 xns PC nb VSS VSS sg13_hv_nmos w=2u l=4u        ; sink, copy of xnb
-xrc1 VDD rc1 VDD rppd w=0.5u l=215u             ; 120 kOhm, narrow since only the drop matters
-xrc2 rc1 rc2 VDD rppd w=0.5u l=215u             ; drop resistor
-xrc3 rc2 rc3 VDD rppd w=0.5u l=215u             ; drop resistor
-xrc4 rc3 rc4 VDD rppd w=0.5u l=215u             ; drop resistor
+xrc1 VDD rc1 VDD rppd w=0.5u l=107.14u b=1      ; 215 um with the bend, 120 kOhm, narrow since only the drop matters
+xrc2 rc1 rc2 VDD rppd w=0.5u l=107.14u b=1      ; drop resistor
+xrc3 rc2 rc3 VDD rppd w=0.5u l=107.14u b=1      ; drop resistor
+xrc4 rc3 rc4 VDD rppd w=0.5u l=107.14u b=1      ; drop resistor
 xdc PC PC rc4 VDD sg13_hv_pmos w=1u l=1u        ; 2.5 times the PC unit's current density
 
 * ---------------------------------------------------------------------------
 * Start-up
 * ---------------------------------------------------------------------------
 * The op-amp is biased from PG, so zero current is a stable state. Until X
-* passes an NMOS threshold, det stays high and xsl pulls 0.07 to 0.29 uA
-* out of PG. The detector is a level, not a power-on pulse, so a reference
-* that arrives after VDD still starts the loop, and while VREF is low the
-* loop rests at zero current with the start-up on.
+* passes an NMOS threshold, det stays high and the limiter pulls 0.06 to
+* 0.29 uA out of PG. The detector is a level, not a power-on pulse, so a
+* reference that arrives after VDD still starts the loop, and while VREF is
+* low the loop rests at zero current with the start-up on.
 
 xcd det VDD cap_cmim w=8.2u l=8.2u              ; 0.1 pF, det follows the VDD ramp so the start-up is armed at once
 xdp det PG VDD VDD sg13_hv_pmos w=2.5u l=2u     ; PG unit, holds det high once the start-up current flows
 xdx det X VSS VSS sg13_hv_nmos w=0.5u l=4u      ; long, leaks little into det while X is low
-xsl PG VDD su VSS sg13_hv_nmos w=0.3u l=600u    ; limiter, 0.06 to 0.28 uA over corner and supply
-xss su det VSS VSS sg13_hv_nmos w=0.5u l=10u    ; switch, narrow and long, 60 pA off at ff and 170 C
+xss sm det sd VSS sg13_hv_nmos w=0.5u l=10u     ; switch, narrow and long, 60 pA off at ff and 170 C
+xsd sd sd VSS VSS sg13_hv_nmos w=1u l=4u        ; mirror input
+xsm PG sd VSS VSS sg13_hv_nmos w=1u l=4u        ; mirror output, pulls the start-up current out of PG
+
+* limiter, 18 PMOS of 0.3/10 um in series at full gate drive
+* The string sets 0.06 to 0.28 uA over corner and supply, as one NMOS of
+* 0.3/600 um would, within the PCell's 10 um length. Sixty NMOS of 10 um
+* in series left the operating point of the loop without convergence.
+xsl01 sl01 VSS VDD VDD sg13_hv_pmos w=0.3u l=10u
+xsl02 sl02 VSS sl01 VDD sg13_hv_pmos w=0.3u l=10u
+xsl03 sl03 VSS sl02 VDD sg13_hv_pmos w=0.3u l=10u
+xsl04 sl04 VSS sl03 VDD sg13_hv_pmos w=0.3u l=10u
+xsl05 sl05 VSS sl04 VDD sg13_hv_pmos w=0.3u l=10u
+xsl06 sl06 VSS sl05 VDD sg13_hv_pmos w=0.3u l=10u
+xsl07 sl07 VSS sl06 VDD sg13_hv_pmos w=0.3u l=10u
+xsl08 sl08 VSS sl07 VDD sg13_hv_pmos w=0.3u l=10u
+xsl09 sl09 VSS sl08 VDD sg13_hv_pmos w=0.3u l=10u
+xsl10 sl10 VSS sl09 VDD sg13_hv_pmos w=0.3u l=10u
+xsl11 sl11 VSS sl10 VDD sg13_hv_pmos w=0.3u l=10u
+xsl12 sl12 VSS sl11 VDD sg13_hv_pmos w=0.3u l=10u
+xsl13 sl13 VSS sl12 VDD sg13_hv_pmos w=0.3u l=10u
+xsl14 sl14 VSS sl13 VDD sg13_hv_pmos w=0.3u l=10u
+xsl15 sl15 VSS sl14 VDD sg13_hv_pmos w=0.3u l=10u
+xsl16 sl16 VSS sl15 VDD sg13_hv_pmos w=0.3u l=10u
+xsl17 sl17 VSS sl16 VDD sg13_hv_pmos w=0.3u l=10u
+xsl18 sm VSS sl17 VDD sg13_hv_pmos w=0.3u l=10u
 
 .ends ct_vtoi
