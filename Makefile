@@ -5,13 +5,13 @@
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
-DRAWN   := ct_sense ct_string ct_mirror
-GDS     := $(DRAWN:%=build/gds/%.gds)
+DRAWN   := ct_vtoi ct_mirror ct_sense ct_string ct_output
+GDS     := $(DRAWN:%=build/gds/%.gds) build/gds/cobalt_trip.gds build/lef/cobalt_trip.lef
 MODEL   := build/model/cobalt_trip.osdi
 YIELD   := build/yield/spec/yield/tt
 
-.PHONY: setup function test pytest signoff pending bench layout extracted model yield plots \
-        crossings clean
+.PHONY: setup function test pytest signoff pending bench layout extracted wireload model yield \
+        plots crossings clean
 
 # set-up
 setup:
@@ -25,16 +25,29 @@ function: setup extracted model
 bench: setup extracted model
 	signoff sim signoff/cobalt_trip.toml $(BENCH) --corner $(CORNER)
 
-# drawn core, GDS into build/gds
-layout: $(GDS)
+# drawn blocks and macro, GDS into build/gds, the abstract into build/lef
+layout: $(GDS) build/lvs/cobalt_trip.spice
 
 $(GDS) &: $(wildcard layout/*.py)
 	$(PYTHON) layout/cobalt_trip.py build/gds
 
-# extracted sense netlist with selft=0 back on its npn13G2
+# top cell for LVS, without the wire loads that only simulation wants
+build/lvs/cobalt_trip.spice: cells/cobalt_trip.spice
+	mkdir -p $(dir $@)
+	sed '/cparasitic/d' $< > $@
+
+# extracted netlists: every block, and the sense block and the macro with
+# selft=0 back on their npn13G2
 extracted: layout
 	signoff extract signoff/ct_sense.toml ct_sense
 	$(PYTHON) -m cobalt_trip.extracted build/extracted/ct_sense.spice build/extracted/own/ct_sense.spice
+	signoff extract signoff/cobalt_trip.toml ct_vtoi ct_mirror ct_string ct_output
+	signoff extract signoff/cobalt_trip_macro.toml cobalt_trip -D own=
+	$(PYTHON) -m cobalt_trip.extracted build/extracted/cobalt_trip.spice build/extracted/own/cobalt_trip.spice
+
+# top-level wire loads of the extracted macro, for the top cell's cparasitic lines
+wireload: extracted
+	$(PYTHON) -m cobalt_trip.wireload build/extracted
 
 # Verilog-A model for every core, never tuned to this host
 model: $(MODEL)
@@ -82,7 +95,7 @@ plots: setup extracted model
 	done
 
 # benches at the corner crossings, recorded in runs/crossings.md
-crossings: setup
+crossings: setup extracted model
 	$(PYTHON) -m cobalt_trip.crossings build/crossings
 	mkdir -p runs && cp build/crossings/crossings.md runs/crossings.md
 

@@ -108,13 +108,16 @@ xcd det VDD cap_cmim w=8.2u l=8.2u              ; 0.1 pF, det follows the VDD ra
 xdp det PG VDD VDD sg13_hv_pmos w=2.5u l=2u     ; PG unit, holds det high once the start-up current flows
 xdx det X VSS VSS sg13_hv_nmos w=0.5u l=4u      ; long, leaks little into det while X is low
 xss sm det sd VSS sg13_hv_nmos w=0.5u l=10u     ; switch, narrow and long, 60 pA off at ff and 170 C
-xsd sd sd VSS VSS sg13_hv_nmos w=1u l=4u        ; mirror input
-xsm PG sd VSS VSS sg13_hv_nmos w=1u l=4u        ; mirror output, pulls the start-up current out of PG
+xsd sd sd VSS VSS sg13_hv_nmos w=1u l=6u       ; mirror input
+xsm PG sd VSS VSS sg13_hv_nmos w=1u l=6u       ; copies the limiter's current out of PG
 
 * limiter, 18 PMOS of 0.3/10 um in series at full gate drive
 * The string sets 0.06 to 0.28 uA over corner and supply, as one NMOS of
 * 0.3/600 um would, within the PCell's 10 um length. Sixty NMOS of 10 um
-* in series left the operating point of the loop without convergence.
+* in series left the operating point of the loop without convergence. The
+* mirror is 6 um long because with 4, 8 or 10 um one of the 1 ms supply
+* ramps of the start-up testbench stopped on a time-step failure in the
+* sense devices as they tripped.
 xsl01 sl01 VSS VDD VDD sg13_hv_pmos w=0.3u l=10u
 xsl02 sl02 VSS sl01 VDD sg13_hv_pmos w=0.3u l=10u
 xsl03 sl03 VSS sl02 VDD sg13_hv_pmos w=0.3u l=10u

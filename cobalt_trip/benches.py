@@ -59,11 +59,12 @@ class Environment:
     header:  Path
     netlist: Path
     folder:  Path
-    top:     Path
+    top:     Path       # None for the flat macro
     vdd:     float
 
 
-def environment(root):
+def environment(root, flat=False):
+    """flat: the netlist holds the whole drawn macro, so no top cell is included."""
     missing = [name for name in ENVIRONMENT if not os.environ.get(name)]
     if missing:
         raise BenchError(f"environment lacks {', '.join(missing)}")
@@ -76,7 +77,7 @@ def environment(root):
     return Environment(Path(os.environ["SIGNOFF_HEADER"]).resolve(),
                        Path(os.environ["SIGNOFF_NETLIST"]).resolve(),
                        Path(os.environ["SIGNOFF_DIR"]).resolve(),
-                       top.resolve(), vdd)
+                       None if flat else top.resolve(), vdd)
 
 
 # ---------------------------------------------------------------------------
@@ -340,13 +341,14 @@ def run(name, body, errors=ERRORS):
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in BENCHES:
-        print(f"usage: python3 -m cobalt_trip.benches {{{','.join(BENCHES)}}}", file=sys.stderr)
+    flat = argv[2:] == ["--flat"]
+    if len(argv) - flat != 2 or argv[1] not in BENCHES:
+        print(f"usage: python3 -m cobalt_trip.benches {{{','.join(BENCHES)}}} [--flat]", file=sys.stderr)
         return 2
     name = argv[1]
 
     def body(figures, counts):
-        env = environment(Path.cwd())
+        env = environment(Path.cwd(), flat)
         if name == "trim_range":
             trim_range(lambda parts: parallel_ladders(env, counts, parts), env, figures)
             return

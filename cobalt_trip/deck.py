@@ -18,6 +18,20 @@ TRIPPED_COL      = 0.5      # V, collector of a tripped part
 
 VECTORS = ("v(ots)", "v(vdd)", "v(xdut.xsense.nc)")
 
+# Magic's flat netlist of the drawn macro names an inner net x1_n for x1.n
+FLAT = {"xdut.xsense.nc": "xdut.xsense_nc", "xdut.xoutput.n1": "xdut.xoutput_n1"}
+
+
+def flat(text):
+    """Hierarchical probe names of a text in the flat macro's spelling."""
+    for hierarchical, single in FLAT.items():
+        text = text.replace(hierarchical, single)
+    return text
+
+
+def vectors(top):
+    return VECTORS if top is not None else tuple(flat(vector) for vector in VECTORS)
+
 
 @dataclass(frozen=True)
 class Setting:
@@ -101,6 +115,7 @@ def _pwl(points):
 # ---------------------------------------------------------------------------
 
 def deck_text(title, header, netlist, top):
+    """top is the top cell's file, or None where the netlist holds the flat macro."""
     setting = Setting()
     initial = parameters(False, setting)
     params = " ".join(f"{name}={value:g}" for name, value in initial.items() if name != "vdd")
@@ -108,10 +123,11 @@ def deck_text(title, header, netlist, top):
     for bit in reversed(range(BITS)):
         drivers.append(f"et{bit}  drive{bit} 0 vdd 0 {{bit{bit}}}")
         drivers.append(f"rt{bit}  drive{bit} trim{bit} 1k")
-    return f"""{title}
+    include_top = f".include {Path(top).resolve()}" if top is not None else "* flat macro in the netlist"
+    text = f"""{title}
 .include {Path(header).resolve()}
 .include {Path(netlist).resolve()}
-.include {Path(top).resolve()}
+{include_top}
 
 .param {params}
 
@@ -138,11 +154,12 @@ xdut  vdd 0 vref_pin trim4 trim3 trim2 trim1 trim0 test ots cobalt_trip
 .save {' '.join(VECTORS)}
 .end
 """
+    return text if top is not None else flat(text)
 
 
 def write_deck(folder, title, header, netlist, top, name="cobalt_trip_bench.sp"):
     for path in (header, netlist, top):
-        if not Path(path).is_file():
+        if path is not None and not Path(path).is_file():
             raise FileNotFoundError(f"deck input {path} is missing")
     path = Path(folder) / name
     path.write_text(deck_text(title, header, netlist, top))

@@ -15,7 +15,6 @@ WINDOWS        = (30e-6, 120e-6)              # s, first window and the one retr
 POWERUP_STOP   = (60e-6, 120e-6)              # s
 RIPPLE_STOP    = 15e-6                        # s
 CONFIRM_OFFSET = 0.5                          # C
-SENSE_NODE     = "v(xdut.xsense.nc)"
 
 
 class Macro:
@@ -23,9 +22,14 @@ class Macro:
 
     def __init__(self, folder, header, netlist, top, title="cobalt_trip bench"):
         path = deck.write_deck(folder, title, header, netlist, top)
+        self.vectors = deck.vectors(top)
+        self.sense_node = self.vectors[-1]
         self.session = Session(folder, path)
         self.vce_peak = -np.inf
         self.step_retries = 0
+
+    vectors = deck.VECTORS
+    sense_node = deck.VECTORS[-1]
 
     @property
     def transients(self):
@@ -38,13 +42,11 @@ class Macro:
     # One transient
     # -----------------------------------------------------------------------
 
-    vectors = deck.VECTORS
-
     def step_values(self, temperature, setting, tripped):
         return deck.parameters(tripped, setting)
 
     def note(self, data):
-        self.vce_peak = max(self.vce_peak, float(np.max(data[SENSE_NODE])))
+        self.vce_peak = max(self.vce_peak, float(np.max(data[self.sense_node])))
 
     def run(self, temperature, setting, tripped, stop):
         # Near the trip the SG13G2 models can stop on 'timestep too small' at

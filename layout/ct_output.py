@@ -2,22 +2,12 @@
 # ct_output.py: drawn collector load, gate chain and hold
 # ---------------------------------------------------------------------------
 
-from common import LAYERS, box, gate_contact, label, metal_boxes, pcell, place, stack, top_via, via, wire
-
-import klayout.db as db
-
-NOFILL = ("Activ", "GatPoly", "Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
+from common import box, gate_contact, label, metal_boxes, nofill, pcell, place, stack, top_via, via, wire
 
 
 # ---------------------------------------------------------------------------
 # Local helpers
 # ---------------------------------------------------------------------------
-
-def nofill(cell, left, bottom, right, top, layers=NOFILL):
-    """The kit's no-fill marker, datatype 23 of each listed layer."""
-    for name in layers:
-        cell.shapes(cell.layout().layer(LAYERS[name][0], 23)).insert(db.DBox(left, bottom, right, top))
-
 
 def transistor(top, kind, width, length, fingers, x, edge, direction, rail=None):
     """One sg13_hv device with its gate towards the channel; direction +1 grows it up from edge."""
@@ -188,8 +178,7 @@ def draw(layout):
     # no-fill marker
     # Magic loses the units' gate contacts under Activ 1/23, so that layer of
     # the marker covers only the active rows and the others reach the gate lines.
-    nofill(top, ax - 0.3, ay - 0.7, right_edge + 0.3, row_pc + UNIT_W + 0.7, NOFILL[1:])
-    nofill(top, ax - 0.3, ay, right_edge + 0.3, row_pc + UNIT_W, NOFILL[:1])
+    nofill(top, ax - 0.3, ay - 0.7, right_edge + 0.3, row_pc + UNIT_W + 0.7)
 
     # ------------------------------------------------------------------
     # Device rows
@@ -371,8 +360,8 @@ def draw(layout):
     # ------------------------------------------------------------------
     # Detect resistor
     # ------------------------------------------------------------------
-    # Magic counts each bend as 1.18 um of length, so 42 bars of 18.85 um
-    # extract as the schematic's 840 um.
+    # The kit's model adds 0.73 um for each bend, so 42 bars of 19.29 um make
+    # 840 um. The schematic carries the same l and b.
     resistor = pcell(layout, "rppd", w="0.5u", l="19.29u", b="41")
     place(top, resistor, res_x, res_y)
     ground = sorted(metal_boxes(resistor, "Metal1"), key=lambda shape: shape.left)[-1]

@@ -161,8 +161,8 @@ def draw(layout):
         ("xf", "nmosHV", 10, 1, 4, "gate", ["X", "IREF", "X", "IREF", "X"]),
         ("xdx", "nmosHV", 0.5, 4, 1, "X", ["det", "VSS"]),
         ("xss", "nmosHV", 0.5, 10, 1, "det", ["sm", "sd"]),
-        ("xsd", "nmosHV", 1, 4, 1, "sd", ["sd", "VSS"]),
-        ("xsm", "nmosHV", 1, 4, 1, "sd", ["PG", "VSS"]),
+        ("xsd", "nmosHV", 1, 6, 1, "sd", ["sd", "VSS"]),
+        ("xsm", "nmosHV", 1, 6, 1, "sd", ["PG", "VSS"]),
         ("tap",),
     ]
     ROW_P = [
@@ -259,7 +259,7 @@ def draw(layout):
                 well_start = None
             x += 1.0 + GAP
             continue
-        name, kind, width, length, fingers, gate, nets = item
+        _, kind, width, length, fingers, gate, nets = item
         pins_of = device(top, kind, width, length, fingers, x, row_p_y)
         down(gate, *pins_of["gate"], 2)
         for strip_x, net in zip(pins_of["strips"], nets):
@@ -318,11 +318,11 @@ def draw(layout):
         wire(top, "Metal1", [(right, low), (left, low)], 0.3)
     down("VDD", heads[0][0], low, 3)
     down("rc4", heads[-1][1], low, 3)
-    tap_x = rc_x + 3 * RC_PITCH + 1.18 + 1.0
-    place(top, pcell(layout, "ntap1", w="1u", l="2u"), tap_x, field_y)
-    down("VDD", tap_x + 0.5, field_y + 0.1, 3)
-    box(top, "NWell", rc_x - 1.2, field_y - 1.2, tap_x + 2.0, field_y + RC_L + 1.5)
-    right_edge = tap_x + 2.0
+    rc_tap_x = rc_x + 3 * RC_PITCH + 1.18 + 1.0
+    place(top, pcell(layout, "ntap1", w="1u", l="2u"), rc_tap_x, field_y)
+    down("VDD", rc_tap_x + 0.5, field_y + 0.1, 3)
+    box(top, "NWell", rc_x - 1.2, field_y - 1.2, rc_tap_x + 2.0, field_y + RC_L + 1.5)
+    right_edge = rc_tap_x + 2.0
 
     # -----------------------------------------------------------------------
     # Spines, caps and tracks
@@ -335,10 +335,11 @@ def draw(layout):
     spines = {net: spine_left + index * SPINE_PITCH for index, net in enumerate(spine_nets)}
     spine_right = spine_left + len(spine_nets) * SPINE_PITCH
 
-    # start-up cap: det on the top plate, VDD on the bottom plate
+    # start-up cap beside the first channel: det on the top plate, VDD on
+    # the bottom plate
     det_via = spine_right + 1.0
     det_cap_x = det_via + 2.0 + 0.6
-    det_y, vdd_y = tracks[(3, "det")], tracks[(3, "VDD")]
+    det_y, vdd_y = tracks[(1, "det")], tracks[(1, "VDD")]
     det_cap_y = min(det_y, vdd_y) - 2.0
     assert max(det_y, vdd_y) < det_cap_y + 8.2 - 1.0, "start-up cap misses its tracks"
     place(top, pcell(layout, "cmim", w="8.2u", l="8.2u"), det_cap_x, det_cap_y)
@@ -346,13 +347,15 @@ def draw(layout):
     top_via(top, det_via, det_y)
     box(top, "TopMetal1", det_via, det_y - 0.82, det_cap_x + 1.0, det_y + 0.82)
     stack(top, det_cap_x + 4.1, vdd_y, "Metal2", "Metal5")
-    anchors += [("det", 3, det_via), ("VDD", 3, det_cap_x + 4.1)]
+    anchors += [("det", 1, det_via), ("VDD", 1, det_cap_x + 4.1)]
 
-    # Miller cap: gate on the top plate, cz on the bottom plate
-    miller_x = det_cap_x + 8.2 + 0.6 + 3.0 + 0.6
+    # Miller cap above it, beside the third channel: gate on the top plate,
+    # cz on the bottom plate
+    miller_x = spine_right + 1.6
     gate_y, cz_y = tracks[(3, "gate")], tracks[(3, "cz")]
     miller_y = min(gate_y, cz_y) - 9.0
     assert max(gate_y, cz_y) < miller_y + 17.0, "Miller cap misses its tracks"
+    assert miller_y - 0.6 > det_cap_y + 8.2 + 0.6 + 3.0, "the caps overlap"
     place(top, pcell(layout, "cmim", w="18.3u", l="18.3u"), miller_x, miller_y)
     gate_via = miller_x + 18.3 + 0.6 + 2.0
     stack(top, miller_x + 9.0, cz_y, "Metal2", "Metal5")
