@@ -2,22 +2,12 @@
 # ct_output.py: drawn collector load, gate chain and hold
 # ---------------------------------------------------------------------------
 
-from common import LAYERS, box, gate_contact, label, metal_boxes, pcell, place, stack, top_via, via, wire
-
-import klayout.db as db
-
-NOFILL = ("Activ", "GatPoly", "Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
+from common import box, gate_contact, label, metal_boxes, nofill, pcell, place, stack, top_via, via, wire
 
 
 # ---------------------------------------------------------------------------
 # Local helpers
 # ---------------------------------------------------------------------------
-
-def nofill(cell, left, bottom, right, top, layers=NOFILL):
-    """The kit's no-fill marker, datatype 23 of each listed layer."""
-    for name in layers:
-        cell.shapes(cell.layout().layer(LAYERS[name][0], 23)).insert(db.DBox(left, bottom, right, top))
-
 
 def transistor(top, kind, width, length, fingers, x, edge, direction, rail=None):
     """One sg13_hv device with its gate towards the channel; direction +1 grows it up from edge."""
@@ -185,11 +175,8 @@ def draw(layout):
     ntap = pcell(layout, "ntap1", w=f"{right_edge - ax + 1.0:.2f}u", l="1u")
     place(top, ntap, ax - 0.5, tap_low)
     place(top, ntap, ax - 0.5, tap_high)
-    # no-fill marker
-    # Magic loses the units' gate contacts under Activ 1/23, so that layer of
-    # the marker covers only the active rows and the others reach the gate lines.
-    nofill(top, ax - 0.3, ay - 0.7, right_edge + 0.3, row_pc + UNIT_W + 0.7, NOFILL[1:])
-    nofill(top, ax - 0.3, ay, right_edge + 0.3, row_pc + UNIT_W, NOFILL[:1])
+    # no-fill marker over the load units
+    nofill(top, ax - 0.3, ay - 0.7, right_edge + 0.3, row_pc + UNIT_W + 0.7)
 
     # ------------------------------------------------------------------
     # Device rows

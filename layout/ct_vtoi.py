@@ -2,9 +2,7 @@
 # ct_vtoi.py: drawn V-to-I converter, PC bias and start-up
 # ---------------------------------------------------------------------------
 
-from common import LAYERS, box, contact_row, label, pcell, place, stack, top_via, via, wire
-
-import klayout.db as db
+from common import box, contact_row, label, nofill, pcell, place, stack, top_via, via, wire
 
 # ---------------------------------------------------------------------------
 # Floor plan
@@ -36,29 +34,6 @@ RC_L        = 107.14      # um, each leg of the bent drop resistors
 RC_PITCH    = 2.6
 
 PORTS = {"VREF": 2, "SENSE": 2, "PG": 2, "PC": 2, "IREF": 2, "X": 2, "VSS": 2, "VDD": 3}
-
-POLY_RESISTOR = (128, 0)   # the rppd body, drawn without GatPoly
-NOFILL = ("Activ", "GatPoly", "Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
-
-
-def nofill(top, left, bottom, right, high):
-    """The kit's no-fill marker, datatype 23 of each layer, over a matched area.
-
-    Call it once the poly is drawn. Magic reads the Activ marker as an
-    obstruction on its active plane, which paints over poly, so that marker
-    leaves out every poly and poly resistor shape to keep the resistors and
-    gates it covers.
-    """
-    layout = top.layout()
-    area = db.Region(db.Box(db.DBox(left, bottom, right, high).to_itype(layout.dbu)))
-    poly = db.Region()
-    for number in (LAYERS["GatPoly"], POLY_RESISTOR):
-        poly.insert(top.begin_shapes_rec(layout.layer(*number)))
-    for name in NOFILL:
-        number, _ = LAYERS[name]
-        marker = area - poly if name == "Activ" else area
-        top.shapes(layout.layer(number, 23)).insert(marker)
-
 
 # ---------------------------------------------------------------------------
 # Devices
