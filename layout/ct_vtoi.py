@@ -32,6 +32,8 @@ HEAD        = 0.28        # um, body end to the centre of its contact row
 RZ_L        = 180.0       # um, zero resistor, one straight bar
 RC_L        = 107.14      # um, each leg of the bent drop resistors
 RC_PITCH    = 2.6
+MILLER_W    = 18.3        # um, Miller cap across; its plate contacts follow this width
+MILLER_L    = 18.3        # um, along y
 
 PORTS = {"VREF": 2, "SENSE": 2, "PG": 2, "PC": 2, "IREF": 2, "X": 2, "VSS": 2, "VDD": 3}
 
@@ -329,15 +331,15 @@ def draw(layout):
     miller_x = spine_right + 1.6
     gate_y, cz_y = tracks[(3, "gate")], tracks[(3, "cz")]
     miller_y = min(gate_y, cz_y) - 9.0
-    assert max(gate_y, cz_y) < miller_y + 17.0, "Miller cap misses its tracks"
+    assert max(gate_y, cz_y) < miller_y + MILLER_L - 1.3, "Miller cap misses its tracks"
     assert miller_y - 0.6 > det_cap_y + 8.2 + 0.6 + 3.0, "the caps overlap"
-    place(top, pcell(layout, "cmim", w="18.3u", l="18.3u"), miller_x, miller_y)
-    gate_via = miller_x + 18.3 + 0.6 + 2.0
-    stack(top, miller_x + 9.0, cz_y, "Metal2", "Metal5")
+    place(top, pcell(layout, "cmim", w=f"{MILLER_W}u", l=f"{MILLER_L}u"), miller_x, miller_y)
+    gate_via = miller_x + MILLER_W + 0.6 + 2.0
+    stack(top, miller_x + MILLER_W / 2, cz_y, "Metal2", "Metal5")
     stack(top, gate_via, gate_y, "Metal2", "Metal5")
     top_via(top, gate_via, gate_y)
-    box(top, "TopMetal1", miller_x + 17.0, gate_y - 0.82, gate_via, gate_y + 0.82)
-    anchors += [("cz", 3, miller_x + 9.0), ("gate", 3, gate_via)]
+    box(top, "TopMetal1", miller_x + MILLER_W - 1.3, gate_y - 0.82, gate_via, gate_y + 0.82)
+    anchors += [("cz", 3, miller_x + MILLER_W / 2), ("gate", 3, gate_via)]
     right_edge = max(right_edge, gate_via + 1.5)
 
     # substrate ring
