@@ -1,10 +1,7 @@
 * ---------------------------------------------------------------------------
 * cobalt_trip.spice: top cell of the thermal-shutdown macro
 * ---------------------------------------------------------------------------
-* Only connects the five blocks. The cparasitic elements are estimated wire
-* loads of the nets that run between blocks. They stay while the top level
-* is not drawn, because the extraction of a drawn block covers only its own
-* wiring.
+* Connects the five blocks and puts an antenna diode on each static input.
 
 .subckt cobalt_trip VDD VSS VREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 TEST OTS
 
@@ -17,20 +14,26 @@ xoutput VDD VSS PG PC COL TEST HYS OTS                 ct_output
 
 * antenna diodes at the static inputs
 * The integrator's route from its trim register can be long, and the TEST
-* gates are only 1.1 um2 in each block.
-xdtest  VSS TEST                                       dantenna w=0.78u l=0.78u
-xdtrim4 VSS TRIM4                                      dantenna w=0.78u l=0.78u
-xdtrim3 VSS TRIM3                                      dantenna w=0.78u l=0.78u
-xdtrim2 VSS TRIM2                                      dantenna w=0.78u l=0.78u
-xdtrim1 VSS TRIM1                                      dantenna w=0.78u l=0.78u
-xdtrim0 VSS TRIM0                                      dantenna w=0.78u l=0.78u
+* gates are only 1.1 um2 in each block. The P+ diodes sit in a well on VDD,
+* because the kit's N+ diode model stalls ngspice in supply ramps.
+xdtest  TEST  VDD                                      dpantenna w=0.78u l=0.78u
+xdtrim4 TRIM4 VDD                                      dpantenna w=0.78u l=0.78u
+xdtrim3 TRIM3 VDD                                      dpantenna w=0.78u l=0.78u
+xdtrim2 TRIM2 VDD                                      dpantenna w=0.78u l=0.78u
+xdtrim1 TRIM1 VDD                                      dpantenna w=0.78u l=0.78u
+xdtrim0 TRIM0 VDD                                      dpantenna w=0.78u l=0.78u
 
 * wire loads
-xwpg  PG     VSS cparasitic c=60f                      ; gate line to every PMOS copy
-xwpc  PC     VSS cparasitic c=60f                      ; cascode line, same route
-xwvb  VB     VSS cparasitic c=30f                      ; mirror to string and sense bases
-xwcol COL    VSS cparasitic c=25f                      ; sense to output
-xwhys HYS    VSS cparasitic c=25f                      ; output back to the string
-xwib  IB_CAS VSS cparasitic c=15f                      ; mirror to sense cascode bias
+* Top-level wiring of the drawn macro: Magic's capacitance on each net of the
+* whole extraction less what the blocks' own extractions hold (make wireload
+* on the layout of commit d0b6e7b). The flat macro carries them itself, so
+* the LVS netlist drops these lines.
+xwpg  PG     VSS cparasitic c=22.1f                    ; vtoi to the mirror and the output block
+xwpc  PC     VSS cparasitic c=20.1f                    ; same route
+xwvb  VB     VSS cparasitic c=3.9f                     ; mirror to the sense bases and the string
+xwcol COL    VSS cparasitic c=1.9f                     ; sense to output
+xwhys HYS    VSS cparasitic c=5.0f                     ; output down to the R2 switch
+xwib  IB_CAS VSS cparasitic c=2.5f                     ; mirror to the cascode gates
+xwx   X      VSS cparasitic c=1.1f                     ; SENSE to X at the vtoi's edge
 
 .ends cobalt_trip

@@ -8,10 +8,6 @@ from pathlib import Path
 
 BITS             = 5
 RAMP_TIME        = 10e-6    # s, power-up ramp of VDD
-# The power-up ramp starts at 0.2 V, below every threshold of the macro.
-# From 0 V the transient crawled at picosecond steps near 0.1 V between 140
-# and 141 C, where the power-up between release and trip runs at tt.
-RAMP_FLOOR       = 0.2      # V
 RIPPLE_START     = 10e-6    # s, after several VB time constants
 RIPPLE_LENGTH    = 2e-6     # s
 RIPPLE_AMPLITUDE = 0.05     # V, 100 mVpp
@@ -136,7 +132,7 @@ def deck_text(title, header, netlist, top):
 .param {params}
 
 * supply, with the power-up ramp and the ripple burst
-vsup  vdd_dc 0 pwl(0 {{vdd*(1-ramp)+{RAMP_FLOOR:g}*ramp}} {RAMP_TIME:g} {{vdd}})
+vsup  vdd_dc 0 pwl(0 {{vdd*(1-ramp)}} {RAMP_TIME:g} {{vdd}})
 erip  vdd vdd_dc ripple 0 1
 vrip  ripple 0 pwl(
 {_pwl(ripple_points())}

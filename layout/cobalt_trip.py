@@ -67,6 +67,7 @@ VSS_LOW    = 4.0          # um, bottom edge of the VSS strap
 PIN_HEIGHT = 2.0          # um, pin shapes on the bottom edge
 LINE       = 0.3          # um, signal wires
 DIODE_Y    = 12.2         # um, antenna diodes between the VSS strap and the string
+TEST_Y     = 17.5         # um, TEST across to the string's inverter, above the diodes
 
 # block origins
 STRING = (226.0, 42.23)   # mirrored in x, so the TRIM gates run in the pin order
@@ -89,9 +90,9 @@ def hop(top, x, y, lower, upper):
 
 
 def diode(top, layout, x, y):
-    """dantenna centred on (x, y), cathode up to Metal3; the string's rail ties its anode."""
+    """dpantenna centred on (x, y), anode up to Metal3; its well is the shared diode well."""
     size = 0.78
-    place_cell(top, pcell(layout, "dantenna", w=f"{size}u", l=f"{size}u"), x - size / 2, y - size / 2)
+    place_cell(top, pcell(layout, "dpantenna", w=f"{size}u", l=f"{size}u"), x - size / 2, y - size / 2)
     # the kit's deck wants more Metal1 around the contacts than the PCell draws
     box(top, "Metal1", x - size / 2 + 0.09, y - size / 2 + 0.09, x + size / 2 - 0.09, y + size / 2 - 0.09)
     hop(top, x, y, "Metal1", "Metal3")
@@ -222,12 +223,12 @@ def draw_macro(layout):
     hop(top, x, y, "Metal2", "Metal3")
     run(top, "Metal3", [(x, y), (test_x, y)])
     via(top, test_x, y, "Metal3", "Metal4")
-    run(top, "Metal4", [(test_x, y), (test_x, 14.0)])
-    via(top, test_x, 14.0, "Metal3", "Metal4")
-    run(top, "Metal3", [(test_x, 14.0), (test_x, 0.5)], 1.0)
+    run(top, "Metal4", [(test_x, y), (test_x, TEST_Y)])
+    via(top, test_x, TEST_Y, "Metal3", "Metal4")
+    run(top, "Metal3", [(test_x, TEST_Y), (test_x, 0.5)], 1.0)
     _, gate_x, gate_y = string.port("TEST")
     hop(top, gate_x, gate_y, "Metal1", "Metal4")
-    run(top, "Metal4", [(test_x, 14.0), (gate_x, 14.0), (gate_x, gate_y)])
+    run(top, "Metal4", [(test_x, TEST_Y), (gate_x, TEST_Y), (gate_x, gate_y)])
     pins["TEST"] = (test_x - 0.5, 0, test_x + 0.5, PIN_HEIGHT)
 
     # OTS down to its pin
@@ -321,6 +322,7 @@ def draw_macro(layout):
     hop(top, x, y, "Metal1", "Metal4")
     run(top, "Metal4", [(x, y), (STRAP / 2, y)])
     via(top, STRAP / 2, y, "Metal3", "Metal4", columns=3)
+    vdd_x, vdd_y = x, y
 
     _, _, rail_y = string.port("VSS", "Metal1")
     for x in (30.0, 60.0, 90.0, 195.0, 215.0, 245.0, 262.0):
@@ -338,6 +340,19 @@ def draw_macro(layout):
         diode(top, layout, x, DIODE_Y)
         pins[name] = (x - 0.5, 0, x + 0.5, PIN_HEIGHT)
     diode(top, layout, test_x, DIODE_Y)
+
+    # one well under the six diodes, tied to VDD beside TRIM4 and fed from
+    # the string's VDD tie
+    well_left = pins["TRIM4"][0] - 4.5
+    box(top, "NWell", well_left, DIODE_Y - 1.4, test_x + 1.4, DIODE_Y + 1.4)
+    tap_x, jog_x = well_left + 1.5, vdd_x + 3.5
+    place_cell(top, pcell(layout, "ntap1", w="1u", l="1u"), tap_x - 0.5, DIODE_Y - 0.5)
+    hop(top, tap_x, DIODE_Y, "Metal1", "Metal4")
+    run(top, "Metal4", [(vdd_x, vdd_y), (jog_x, vdd_y)])
+    via(top, jog_x, vdd_y, "Metal3", "Metal4")
+    run(top, "Metal3", [(jog_x, vdd_y), (jog_x, DIODE_Y)])
+    via(top, jog_x, DIODE_Y, "Metal3", "Metal4")
+    run(top, "Metal4", [(jog_x, DIODE_Y), (tap_x, DIODE_Y)])
 
     # ------------------------------------------------------------------
     # Pins and abstract
