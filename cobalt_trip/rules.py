@@ -11,7 +11,8 @@ from pathlib import Path
 
 import klayout.db as db
 
-DEFAULT_FILES = tuple(f"build/gds/{block}.gds" for block in ("ct_sense", "ct_string", "ct_mirror"))
+DRAWN = ("ct_sense", "ct_string", "ct_mirror", "ct_vtoi", "ct_output", "cobalt_trip")
+DEFAULT_FILES = tuple(f"build/gds/{cell}.gds" for cell in DRAWN)
 
 # layer, datatype
 LAYERS = {

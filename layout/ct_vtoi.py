@@ -136,6 +136,7 @@ def draw(layout):
         ("xns", "nmosHV", 2, 4, 1, "nb", ["PC", "VSS"]),
         ("tap",),
         ("xf", "nmosHV", 10, 1, 4, "gate", ["X", "IREF", "X", "IREF", "X"]),
+        ("tap",),
         ("xdx", "nmosHV", 0.5, 4, 1, "X", ["det", "VSS"]),
         ("xss", "nmosHV", 0.5, 10, 1, "det", ["sm", "sd"]),
         ("xsd", "nmosHV", 1, 6, 1, "sd", ["sd", "VSS"]),

@@ -354,14 +354,13 @@ def test_places_go_to_stderr(tmp_path, capsys):
 def test_default_files_from_the_command_line(tmp_path):
     folder = tmp_path / "build" / "gds"
     folder.mkdir(parents=True)
-    for name in ("ct_sense", "ct_string", "ct_mirror"):
+    for name in rules.DRAWN:
         draw(folder / f"{name}.gds", with_base({}), top=name)
     result = subprocess.run([sys.executable, "-m", "cobalt_trip.rules"], cwd=tmp_path, text=True,
                             capture_output=True, env={**os.environ, "PYTHONPATH": str(ROOT)})
     assert result.returncode == 0, result.stderr
     lines = [line for line in result.stdout.splitlines() if not line.startswith("note: ")]
-    assert lines == [f"{rule}_{block} = 0" for block in ("ct_sense", "ct_string", "ct_mirror")
-                     for rule in rules.RULE_NAMES]
+    assert lines == [f"{rule}_{block} = 0" for block in rules.DRAWN for rule in rules.RULE_NAMES]
 
 
 # ---------------------------------------------------------------------------
