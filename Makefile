@@ -82,15 +82,15 @@ plots: setup extracted model
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	signoff sim signoff/cobalt_trip.toml trim_range --corner tt --out build/plots/trim_range
 	$(PYTHON) -m cobalt_trip.plot trim_range build/plots/trim_range/spec/trim_range/tt/trim_range.csv \
-	  doc/trim_range_tt.png "tt, 3.3 V, extracted core"
+	  doc/trim_range_tt.png "tt, 3.3 V, extracted blocks"
 	signoff sim signoff/cobalt_trip.toml powerup --corner slow --at temp=-40 --out build/plots/powerup
 	$(PYTHON) -m cobalt_trip.plot powerup build/plots/powerup/spec/powerup/slow_temp_-40.0/settle.dat \
-	  doc/powerup_slow.png "slow, -40 C, extracted core"
+	  doc/powerup_slow.png "slow, -40 C, extracted blocks"
 	signoff sim signoff/cobalt_trip.toml thermal --corner tt --out build/plots/thermal
 	$(PYTHON) -m cobalt_trip.plot thermal build/plots/thermal/spec/thermal/tt/thermal.csv \
 	  doc/thermal_cycle.png "model, tt"
 	$(MAKE) layout
-	for cell in $(DRAWN); do \
+	for cell in $(DRAWN) cobalt_trip; do \
 	  $(PYTHON) -m cobalt_trip.plot layout build/gds/$$cell.gds doc/layout_$$cell.png $$cell || exit 1; \
 	done
 

@@ -45,7 +45,7 @@ xrz cz o1 VSS rppd w=0.5u l=180u                ; 100 kOhm, above 1/gm of the se
 * at ss, 2.7 V and -40 C, so no isolated p-well is needed.
 xf IREF gate X VSS sg13_hv_nmos w=10u l=1u      ; wide for a low VGS, 1.01 V at ss and -40 C
 
-* R_vi, 28 units of 21.44 kOhm
+* R_vi, 28 units of 21.44 kOhm, typed by cells/typed.py rvi
 * The bars are longer than the string's 31.45 um ones, so their head
 * resistance is a smaller share and leaves a drift of about 0.06 C between
 * 125 and 150 C.
@@ -111,7 +111,8 @@ xss sm det sd VSS sg13_hv_nmos w=0.5u l=10u     ; switch, narrow and long, 60 pA
 xsd sd sd VSS VSS sg13_hv_nmos w=1u l=6u       ; mirror input
 xsm PG sd VSS VSS sg13_hv_nmos w=1u l=6u       ; copies the limiter's current out of PG
 
-* limiter, 18 PMOS of 0.3/10 um in series at full gate drive
+* limiter, 18 PMOS of 0.3/10 um in series at full gate drive, typed by
+* cells/typed.py limiter
 * The string sets 0.06 to 0.28 uA over corner and supply, as one NMOS of
 * 0.3/600 um would, within the PCell's 10 um length. Sixty NMOS of 10 um
 * in series left the operating point of the loop without convergence. The

@@ -1,8 +1,9 @@
 # ---------------------------------------------------------------------------
 # typed.py: types the regular series chains of the block netlists
 # ---------------------------------------------------------------------------
-# python3 cells/typed.py r1 prints the R1 lines of ct_string.spice. The test
-# suite checks that the netlists hold exactly these lines.
+# python3 cells/typed.py r1 prints the R1 lines of ct_string.spice (rvi and
+# limiter those of ct_vtoi.spice). The test suite checks that the netlists
+# hold exactly these lines.
 
 import sys
 
@@ -29,7 +30,25 @@ def r1():
     return lines
 
 
-CHAINS = {"r1": r1}
+def rvi():
+    """28 units of R_vi from X to VSS."""
+    nodes = ["X"] + [f"rv{index:02d}" for index in range(1, 28)] + ["VSS"]
+    lines = []
+    for index in range(28):
+        comment = "2 um unit as in R1, 600 kOhm in all sets 2.000 uA at tt" if index == 0 else "R_vi unit"
+        device = f"xrv{index + 1:02d} {nodes[index]} {nodes[index + 1]} VSS rppd w=2u l=165.68u"
+        lines.append(line(device, comment))
+    return lines
+
+
+def limiter():
+    """18 start-up limiter PMOS in series from VDD to sm, gates on VSS."""
+    nodes = ["VDD"] + [f"sl{index:02d}" for index in range(1, 18)] + ["sm"]
+    return [f"xsl{index + 1:02d} {nodes[index + 1]} VSS {nodes[index]} VDD sg13_hv_pmos w=0.3u l=10u"
+            for index in range(18)]
+
+
+CHAINS = {"r1": r1, "rvi": rvi, "limiter": limiter}
 
 
 def main(argv):

@@ -54,8 +54,9 @@ row says so and the part stands in the pending list (``signoff/pending``).
    * - Model's bistable state switched at its fold, not at VB = VBE
      - serious
      - V_w of at most 30 uV or the fold offset added back
-     - Not built yet: the Verilog-A model and its unit test stand in the
-       pending list
+     - The model's own test (``tests/test_model.py``) checks its trip and
+       release against VB = VBE within 0.05 C; rows ``model_trip`` and
+       ``model_release``
    * - Sense VCE bounded only at the trip, 0.1 V from BVCEO when cold
      - serious
      - Cascode gate bias from a long diode whose VGS rises with
@@ -70,7 +71,10 @@ row says so and the part stands in the pending list (``signoff/pending``).
    * - Sign-off CPU time did not fit a 2-core CI
      - serious
      - Shared runs, bracketed searches, trim_range starting each code from
-       the previous trip
+       the previous trip. Not fixed by that: the sign-off took 7,251 CPU
+       seconds on commit 9b1b19a, over the 60 CPU minutes then planned. The
+       plan's budget is now 200 CPU minutes and 30 minutes of wall time on
+       8 cores (table 4)
      - CPU and wall time recorded beside the results table of the README
    * - Power-up between release and trip came up untripped
      - minor
@@ -84,8 +88,8 @@ row says so and the part stands in the pending list (``signoff/pending``).
    * - sg13_hv gates see 3.6 V, above the 27 C rating
      - minor
      - Gate lengths of at least 0.6 um (NMOS) and 0.5 um (PMOS), exception
-       to be stated in the datasheet
-     - Not built yet: the datasheet stands in the pending list
+       stated in the datasheet
+     - The datasheet's section on operating conditions
 
 2. Second plan review
 =====================

@@ -209,6 +209,22 @@ def mos(top, kind, width, length, fingers, x, y):
     return {"gate": ((first + last) / 2, y - 0.35), "source": source, "drain": drain}
 
 
+def ring(cell, left, bottom, right, top):
+    """Substrate ring of ptap1 PCells, 1 um wide, inside the outer edges given."""
+    layout = cell.layout()
+    across = pcell(layout, "ptap1", w=f"{right - left:.2f}u", l="1u")
+    side = pcell(layout, "ptap1", w="1u", l=f"{top - bottom - 2.0:.2f}u")
+    place(cell, across, left, bottom)
+    place(cell, across, left, top - 1.0)
+    place(cell, side, left, bottom + 1.0)
+    place(cell, side, right - 1.0, bottom + 1.0)
+
+    # the tap PCells stop their Metal1 short of their ends, so fill the corners
+    for x in (left, right - 1.0):
+        for y in (bottom + 1.0, top - 1.0):
+            box(cell, "Metal1", x + 0.08, y - 0.5, x + 0.92, y + 0.5)
+
+
 # Magic reads the Activ no-fill layer (1/23) as an obstruction painted over
 # the diffusion beneath it and then extracts no device there, so the marker
 # leaves Activ out and active fill is kept away only by its own spacing.

@@ -2,8 +2,7 @@
 # ct_mirror.py: drawn cascoded reference mirror
 # ---------------------------------------------------------------------------
 
-from common import (nofill, box, contact_row, gate_contact, label, metal_boxes, mos, pcell, place,
-                    primitive, stack, top_via, via, wire)
+from common import box, gate_contact, label, nofill, pcell, place, ring, stack, top_via, via, wire
 
 
 def draw(layout):
@@ -112,18 +111,7 @@ def draw(layout):
     ring_left, ring_right = well_left - 2.0, well_right + 2.0
     ring_low, ring_high = well_low - 2.0, well_high + 2.0
     span = ring_right - ring_left
-    height = ring_high - ring_low - 2.0
-    across = pcell(layout, "ptap1", w=f"{span:.2f}u", l="1u")
-    side = pcell(layout, "ptap1", w="1u", l=f"{height:.2f}u")
-    place(top, across, ring_left, ring_low)
-    place(top, across, ring_left, ring_high - 1.0)
-    place(top, side, ring_left, ring_low + 1.0)
-    place(top, side, ring_right - 1.0, ring_low + 1.0)
-
-    # the tap PCells stop their Metal1 short of their ends, so fill the corners
-    for x in (ring_left, ring_right - 1.0):
-        for y in (ring_low + 1.0, ring_high - 1.0):
-            box(top, "Metal1", x + 0.08, y - 0.5, x + 0.92, y + 0.5)
+    ring(top, ring_left, ring_low, ring_right, ring_high)
 
     # ------------------------------------------------------------------
     # Bypass caps, top plates on PG and PC, bottom plates on VDD

@@ -2,7 +2,8 @@
 # ct_output.py: drawn collector load, gate chain and hold
 # ---------------------------------------------------------------------------
 
-from common import box, gate_contact, label, metal_boxes, nofill, pcell, place, stack, top_via, via, wire
+from common import (box, gate_contact, label, metal_boxes, nofill, pcell, place, ring, stack,
+                    top_via, via, wire)
 
 
 # ---------------------------------------------------------------------------
@@ -371,17 +372,7 @@ def draw(layout):
     # ------------------------------------------------------------------
     ring_right = res_right + 1.2
     ring_top = tap_high + 1.7 + 2.0
-    span = ring_right + RING_W
-    height = ring_top - RING_W
-    across = pcell(layout, "ptap1", w=f"{span:.2f}u", l=f"{RING_W}u")
-    side = pcell(layout, "ptap1", w=f"{RING_W}u", l=f"{height:.2f}u")
-    place(top, across, 0, 0)
-    place(top, across, 0, ring_top)
-    place(top, side, 0, RING_W)
-    place(top, side, ring_right, RING_W)
-    for x in (0, ring_right):
-        for y in (RING_W, ring_top):
-            box(top, "Metal1", x + 0.08, y - 0.5, x + 0.92, y + 0.5)
+    ring(top, 0, 0, ring_right + RING_W, ring_top + RING_W)
 
     # ------------------------------------------------------------------
     # Ports, Metal2 landings on the left edge

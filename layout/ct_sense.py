@@ -2,7 +2,7 @@
 # ct_sense.py: drawn sense block
 # ---------------------------------------------------------------------------
 
-from common import (box, contact_row, gate_contact, label, nofill, pcell, place, primitive,
+from common import (box, contact_row, gate_contact, label, nofill, pcell, place, primitive, ring,
                     stack, top_via, via, wire)
 
 
@@ -84,17 +84,7 @@ def draw(layout):
     ring_right = last + NPN_HALF + 2.0
     ring_low = NPN_LOW - 2.0
     ring_high = diode_low + DIODE_W + 1.5
-    across = pcell(layout, "ptap1", w=f"{ring_right - ring_left:.2f}u", l="1u")
-    side = pcell(layout, "ptap1", w="1u", l=f"{ring_high - ring_low - 1.0:.2f}u")
-    place(top, across, ring_left, ring_low)
-    place(top, across, ring_left, ring_high)
-    place(top, side, ring_left, ring_low + 1.0)
-    place(top, side, ring_right - 1.0, ring_low + 1.0)
-
-    # the tap PCells stop their Metal1 short of their ends, so fill the corners
-    for x in (ring_left, ring_right - 1.0):
-        for y in (ring_low + 1.0, ring_high):
-            box(top, "Metal1", x + 0.08, y - 0.5, x + 0.92, y + 0.5)
+    ring(top, ring_left, ring_low, ring_right, ring_high + 1.0)
 
     # diode source up to the ring
     diode_source = diode_left + diode_activ - 0.15

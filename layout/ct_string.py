@@ -2,8 +2,7 @@
 # ct_string.py: drawn R1/R2 string with its switches
 # ---------------------------------------------------------------------------
 
-from common import (nofill, box, contact_row, gate_contact, label, metal_boxes, mos, pcell, place,
-                    primitive, stack, top_via, via, wire)
+from common import box, label, mos, nofill, pcell, place, via, wire
 
 
 def draw(layout):

@@ -2,7 +2,7 @@
 # ct_vtoi.py: drawn V-to-I converter, PC bias and start-up
 # ---------------------------------------------------------------------------
 
-from common import box, contact_row, label, nofill, pcell, place, stack, top_via, via, wire
+from common import box, contact_row, label, nofill, pcell, place, ring, stack, top_via, via, wire
 
 # ---------------------------------------------------------------------------
 # Floor plan
@@ -346,16 +346,7 @@ def draw(layout):
     # substrate ring
     ring_left, ring_low = LEFT - 3.0, 0.0
     ring_right = right_edge + 1.0
-    span, height = ring_right - ring_left, ring_top - ring_low
-    across = pcell(layout, "ptap1", w=f"{span:.2f}u", l="1u")
-    side = pcell(layout, "ptap1", w="1u", l=f"{height - 2.0:.2f}u")
-    place(top, across, ring_left, ring_low)
-    place(top, across, ring_left, ring_top - 1.0)
-    place(top, side, ring_left, ring_low + 1.0)
-    place(top, side, ring_right - 1.0, ring_low + 1.0)
-    for x in (ring_left, ring_right - 1.0):
-        for y in (ring_low + 1.0, ring_top - 1.0):
-            box(top, "Metal1", x + 0.08, y - 0.5, x + 0.92, y + 0.5)
+    ring(top, ring_left, ring_low, ring_right, ring_top)
     label(top, "Metal1", "VSS", ring_left + 0.5, ring_low + 5.0)
 
     # drops from the terminals to their tracks

@@ -13,7 +13,8 @@ typed = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(typed)
 
 # chain, netlist, prefix of its instance names
-CHAINS = [("r1", "ct_string.spice", "xr1_")]
+CHAINS = [("r1", "ct_string.spice", "xr1_"), ("rvi", "ct_vtoi.spice", "xrv"),
+          ("limiter", "ct_vtoi.spice", "xsl")]
 
 
 @pytest.mark.parametrize("chain, netlist, prefix", CHAINS)
@@ -29,3 +30,12 @@ def test_r1_runs_from_vb_to_r2_through_52_bars():
     assert lines[-1].split()[1:3] == ["r51", "nh"]
     for earlier, later in zip(lines, lines[1:]):
         assert earlier.split()[2] == later.split()[1]
+
+
+def test_rvi_and_limiter_are_unbroken_series_chains():
+    for lines, first, last in ((typed.rvi(), "X", "VSS"), (typed.limiter(), "VDD", "sm")):
+        ends = [text.split()[1:3] if text.startswith("xrv") else text.split()[3:0:-2] for text in lines]
+        assert ends[0][0] == first and ends[-1][1] == last
+        for earlier, later in zip(ends, ends[1:]):
+            assert earlier[1] == later[0]
+    assert len(typed.rvi()) == 28 and len(typed.limiter()) == 18
