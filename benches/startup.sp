@@ -25,8 +25,10 @@ set noaskquit
 save v(vdd) v(xdut.x) v(xdut.xsense.nc)
 
 * ramp, then 60 us to settle
+* The step is held to 1 us. With ngspice's default of tstop/50 the 1 ms
+* ramp stopped on 'timestep too small' at the op-amp's first stage.
 let tstep = tstop/2000
-tran $&tstep $&tstop
+tran $&tstep $&tstop 0 1u
 
 * settling record for the post script
 set wr_singlescale

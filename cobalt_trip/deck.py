@@ -15,6 +15,7 @@ RIPPLE_FREQUENCY = 10e6     # Hz
 RIPPLE_POINTS    = 40       # PWL points a period
 PARKED           = 1.0      # s, delay that moves the ripple past any run
 TRIPPED_COL      = 0.5      # V, collector of a tripped part
+VREF_GUESS       = 1.2      # V, node X of the biased V-to-I loop
 
 VECTORS = ("v(ots)", "v(vdd)", "v(xdut.xsense.nc)")
 
@@ -151,6 +152,10 @@ cots  ots 0 0.5p
 xdut  vdd 0 vref_pin trim4 trim3 trim2 trim1 trim0 test ots cobalt_trip
 
 .ic v(xdut.col)={{col0}} v(xdut.xoutput.n1)={{n1_0}} v(xdut.hys)={{hys0}}
+* The reference loop also rests at zero current, and with the held nodes
+* the operating point could fail to converge near the release. X at VREF
+* guides it to the biased state.
+.nodeset v(xdut.x)={VREF_GUESS:g}
 .save {' '.join(VECTORS)}
 .end
 """

@@ -118,16 +118,20 @@ The pins of the macro are given below. The transistor-level subcircuit is
        10 kOhm
    * - TRIM4 to TRIM0
      - input
-     - Trim code, static VDD-domain levels. The trip rises with the code,
-       and 16 is the centre. Each pin drives the gate of a trim switch.
+     - Trim code, static VDD-domain levels, TRIM4 the MSB. The trip rises
+       with the code, and 16 is the centre. Each pin drives the gate of a
+       trim switch and carries an antenna diode to VDD.
    * - TEST
      - input
      - Static VDD-domain level. High lowers the trip by 25 C plus half an
-       LSB and holds the R2 switch closed. Low in the application.
+       LSB and holds the R2 switch closed. Low in the application. Carries
+       an antenna diode to VDD.
    * - OTS
      - output
      - High above the trip, low below the release, VDD-domain CMOS into
-       0.5 pF
+       0.5 pF. High at every power-up until the power-up hold ends (7 to 9
+       us after the bias is up), then low unless the die lies above the
+       release
 
 3. Electrical characteristics
 =============================

@@ -171,3 +171,114 @@ names another run.
        rejection of a die that trips at code 31, each with a clear error
      - Known-die tests in ``tests/test_trim.py``: rejection at each rail,
        and a die just inside each rail that still trims (codes 0 and 30)
+
+4. Review of the drawn core and the model
+=========================================
+
+The drawn core and the model were read again, with hand runs on commit
+a048723, before the last two blocks were drawn. Ten findings came out of
+that reading. The table gives each with its fix and the test or run that
+covers it. Figures marked hand run come from ``signoff sim`` runs made
+while the fix was written, which are not kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 35 35
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - ct_mirror's substrate ring was on no net. Its extraction named it
+       untied_substrate, with 21 fF of VDD and 5.6 fF of PG wiring on it
+     - moderate
+     - ct_mirror has a VSS port, the ring carries its label, and the top
+       cell joins it to the sense ring and the VSS strap
+     - LVS of ct_mirror in its own configuration and of the whole macro in
+       ``signoff/cobalt_trip_macro.toml``
+   * - The sense emitters and the string's grounded end with the VB filter
+       met only through the rings and the top level, and 1 mV between them
+       moves the trip by 0.6 C
+     - serious
+     - Each is a labelled VSS piece of its own (the emitter band on Metal2
+       with a Metal3 landing, and the string's last Metal3 track, which now
+       holds the grounded end, TRIM0's switch and the filter's bottom
+       plate). In the macro one Metal4 line joins them and reaches the VSS
+       strap alone, so it carries only the string's and the sense devices'
+       currents
+     - ``joined = ["VSS"]`` in the block configurations, LVS of the macro,
+       and the function rows of the models configuration and of the flat
+       extracted macro
+   * - No antenna protection: the TEST gates are 1.1 um2 in each block,
+       good for about 440 um2 of metal, and the integrator's route to the
+       pins can be long
+     - moderate
+     - A kit antenna diode at TEST and at each TRIM pin, in the top cell's
+       schematic and layout. They are dpantenna devices in one well on VDD,
+       because the kit's dantenna model stalled ngspice in supply ramps
+       (design note 3.12)
+     - LVS of the macro (six diodes matched). The sign-off checks no
+       antenna rule, and the kit's antenna deck was not run
+   * - The short TRIM0 and TRIM1 bars left an open area over slots 27 and
+       28, where slots 26 and 29 lost a neighbour and chip fill could land
+     - moderate
+     - Three dummy rppd pieces fill the break, tied to the string's
+       grounded end, and the kit's no-fill marker covers the bar row, the
+       mirror array, the sense array and its cascodes, the vtoi's input
+       pair and R_vi, and the output block's load. The marker leaves out
+       the Activ layer, which hides devices from Magic (design note 4.7)
+     - DRC and LVS of ct_string (the dummies drop out as shorted), the
+       layout picture of the string
+   * - The 0.15 pF cap_cmim of ct_sense covered two of the four npn13G2
+     - minor
+     - The cap is 21.3 by 4.7 um over the four cascodes, clear of every
+       sense device
+     - ct_sense rows ``vbe_trip`` and ``vbe_share`` on the extracted block,
+       LVS of ct_sense
+   * - The model's fit read I1 and I_load 80 us after a supply ramp, 884
+       ppm above the operating point at tt and 150 C, so the model tripped
+       0.2 to 0.4 C below the transistors
+     - moderate
+     - Both currents from a DC operating point that must show X within 1%
+       of VREF, and a second-order temperature term in the string's
+       resistance (design note 5.5)
+     - ``model_trip`` and ``model_release``; tests of the curvature fit and
+       of the biased-state check in ``tests/test_model.py``. Hand runs at
+       tt, slow and fast gave trip errors of 0.10, 0.10 and 0.00 C
+   * - The model read its state back from V(OTS), so 10 kOhm from OTS to
+       VSS moved its release from 130.06 to 131.87 C
+     - serious
+     - The state lives on an internal node and drives OTS through r_out,
+       and the datasheet's example deck sets gear integration (design note
+       5.6)
+     - ``test_resistive_load_on_ots_moves_neither_trip_nor_release``
+       (trip and release within 0.05 C of the equations with 10 kOhm)
+   * - Near its threshold the macro regenerates slowly, so the 30 us window
+       read steps within 0.035 C of the release as still tripped, and every
+       release was reported 0.08 to 0.10 C low
+     - moderate
+     - The end of the bracket that kept its level is stepped again on a
+       120 us window, and the bracket moves while that step switches
+       (design note 3.10)
+     - A test in ``tests/test_search.py`` with a step whose switching time
+       grows as the inverse of the distance, which the 30 us window alone
+       misreads. A hand run of the function bench at tt moved the release
+       from 130.15 to 130.24 C
+   * - The 52 R1 lines of ct_string were typed by a script that was not
+       kept, while the README called every block hand-written
+     - minor
+     - ``cells/typed.py`` types the R1 chain, ct_vtoi's R_vi chain and its
+       start-up limiter chain, each netlist says so beside the chain, and
+       the README says which lines are typed
+     - ``tests/test_typed.py`` checks that the netlists hold exactly the
+       typed lines
+   * - Stale documents: this table listed the model and the datasheet as
+       not built and the CPU finding as fixed, design note 5.2 cited a
+       commit that does not exist, and the pin tables did not say that
+       TRIM4 is the MSB, that OTS is high at every power-up until the hold
+       ends, or which trim code each corner's model card needs
+     - minor
+     - The rows of table 1 and design note 5.2 corrected, and the pin
+       tables of the README and the datasheet extended
+     - Read once more against the repository on the commit that closes this
+       table

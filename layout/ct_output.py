@@ -89,11 +89,13 @@ def draw(layout):
     LANDING   = 0.64              # um, side of a port landing
 
     # channel tracks, 0 at the top
-    # COL keeps a quiet track on each side, and OTS stays off COL and the bias lines.
+    # A VSS shield runs below COL and PG. OTS kicked PG through 0.19 fF, and
+    # the I1 step that followed made the comparison chatter in test mode,
+    # where no hysteresis holds it. OTS stays off COL and the bias lines.
     TRACK = {
         "HYS": 0, "hold": 1, "TEST": 2, "clamp": 3, "PG": 3, "COL": 4, "degen": 4,
-        "test_b": 5, "OTS": 6, "stack": 7, "drive": 7, "n1": 8, "bias_ok": 8,
-        "delay": 9, "bias_low": 10, "sense": 11,
+        "shield": 5, "test_b": 6, "OTS": 7, "stack": 8, "drive": 8, "n1": 9, "bias_ok": 9,
+        "delay": 10, "bias_low": 11, "sense": 12,
     }
     tracks = max(TRACK.values()) + 1
     p_edge = N_EDGE + 2.0 + TRACK_P * (tracks - 1)
@@ -318,6 +320,7 @@ def draw(layout):
 
     # drops down or up to the tracks, then the tracks
     columns = []
+    del drops["shield"]
     for net, points in drops.items():
         y = track_y(net)
         for x, start in points:
@@ -327,6 +330,11 @@ def draw(layout):
             columns.append((net, x, min(start, y), max(start, y)))
         xs = [x for x, _ in points] + ([ends[net]] if net in ends else [])
         box(top, "Metal1", min(xs) - 0.145, y - TRACK_W / 2, max(xs) + 0.145, y + TRACK_W / 2)
+
+    # the shield, from the ring past the ends of the COL and PG tracks
+    shield_end = max(x for x, _ in drops["COL"] + drops["PG"]) + 1.0
+    y = track_y("shield")
+    box(top, "Metal1", RING_W / 2, y - TRACK_W / 2, shield_end, y + TRACK_W / 2)
 
     # drops of different nets must keep their Metal2 spacing
     for net, x, low, high in columns:
@@ -372,7 +380,9 @@ def draw(layout):
     # ------------------------------------------------------------------
     ring_right = res_right + 1.2
     ring_top = tap_high + 1.7 + 2.0
-    ring(top, 0, 0, ring_right + RING_W, ring_top + RING_W)
+    # 0.1 um more height keeps the side taps' contacts 0.18 um from the
+    # contacts of the taps across (Cnt.b)
+    ring(top, 0, 0, ring_right + RING_W, ring_top + RING_W + 0.1)
 
     # ------------------------------------------------------------------
     # Ports, Metal2 landings on the left edge

@@ -19,6 +19,7 @@ def test_hierarchical_deck_includes_the_top_cell(tmp_path):
     text = deck.deck_text("title", header, netlist, top)
     assert f".include {top.resolve()}" in text
     assert "v(xdut.xoutput.n1)" in text and "v(xdut.xsense.nc)" in text
+    assert ".nodeset v(xdut.x)=1.2" in text
 
 
 def test_flat_deck_takes_magic_names_and_no_top_cell(tmp_path):
@@ -27,7 +28,7 @@ def test_flat_deck_takes_magic_names_and_no_top_cell(tmp_path):
     assert str(top) not in text
     assert "v(xdut.xoutput_n1)" in text and "v(xdut.xsense_nc)" in text
     assert "xoutput.n1" not in text and "xsense.nc" not in text
-    assert "v(xdut.col)" in text
+    assert "v(xdut.col)" in text and ".nodeset v(xdut.x)=1.2" in text
     assert deck.vectors(None)[-1] == "v(xdut.xsense_nc)"
     assert deck.vectors(top) == deck.VECTORS
 

@@ -52,9 +52,9 @@ The pins of the macro are listed below.
 | VDD | supply | 2.7 to 3.6 V |
 | VSS | ground | substrate |
 | VREF | input | 1.200 V from the chip's bandgap, gate input, source impedance up to 10 kOhm |
-| TRIM4 to TRIM0 | input | trim code, VDD-domain levels, the trip rises with the code, 16 is the centre |
+| TRIM4 to TRIM0 | input | trim code, VDD-domain levels, TRIM4 the MSB, the trip rises with the code, 16 is the centre |
 | TEST | input | high lowers the trip by 25 C plus half an LSB and holds the R2 switch closed |
-| OTS | output | high above the trip, low below the release, CMOS into 0.5 pF |
+| OTS | output | high above the trip, low below the release, CMOS into 0.5 pF, high at every power-up until the hold ends |
 
 ## 2 Results
 
