@@ -25,10 +25,11 @@ set noaskquit
 save v(vdd) v(xdut.x) v(xdut.xsense.nc)
 
 * ramp, then 60 us to settle
-* The step is held to 1 us. With ngspice's default of tstop/50 the 1 ms
-* ramp stopped on 'timestep too small' at the op-amp's first stage.
+* The step is held to 0.2 us. With ngspice's default of tstop/50, and
+* with 1 us, ramps stopped on 'timestep too small' in the start-up of
+* ct_vtoi (1 ms at slow and 170 C, 10 us at ff, bcs, 3.6 V and -40 C).
 let tstep = tstop/2000
-tran $&tstep $&tstop 0 1u
+tran $&tstep $&tstop 0 0.2u
 
 * settling record for the post script
 set wr_singlescale

@@ -31,7 +31,7 @@ xdtrim0 TRIM0 VDD                                      dpantenna w=0.78u l=0.78u
 xwpg  PG     VSS cparasitic c=22.0f                    ; vtoi to the mirror and the output block
 xwpc  PC     VSS cparasitic c=20.1f                    ; same route
 xwvb  VB     VSS cparasitic c=3.9f                     ; mirror to the sense bases and the string
-xwcol COL    VSS cparasitic c=2.6f                     ; sense to output
+xwcol COL    VSS cparasitic c=1.5f                     ; sense to output
 xwhys HYS    VSS cparasitic c=5.1f                     ; output down to the R2 switch
 xwib  IB_CAS VSS cparasitic c=2.5f                     ; mirror to the cascode gates
 xwx   X      VSS cparasitic c=1.1f                     ; SENSE to X at the vtoi's edge

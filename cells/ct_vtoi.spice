@@ -102,14 +102,17 @@ xdc PC PC rc4 VDD sg13_hv_pmos w=1u l=1u        ; 2.5 times the PC unit's curren
 * passes an NMOS threshold, det stays high and the limiter pulls 0.06 to
 * 0.29 uA out of PG. The detector is a level, not a power-on pulse, so a
 * reference that arrives after VDD still starts the loop, and while VREF is
-* low the loop rests at zero current with the start-up on.
+* low the loop rests at zero current with the start-up on. The switch sits
+* between the mirror's copy and PG, so the limiter and the mirror's input
+* carry their current at all times and no node is left to discharge through
+* a diode once the loop runs.
 
 xcd det VDD cap_cmim w=8.2u l=8.2u              ; 0.1 pF, det follows the VDD ramp so the start-up is armed at once
 xdp det PG VDD VDD sg13_hv_pmos w=2.5u l=2u     ; PG unit, holds det high once the start-up current flows
 xdx det X VSS VSS sg13_hv_nmos w=0.5u l=4u      ; long, leaks little into det while X is low
-xss sm det sd VSS sg13_hv_nmos w=0.5u l=10u     ; switch, narrow and long, 60 pA off at ff and 170 C
-xsd sd sd VSS VSS sg13_hv_nmos w=1u l=6u       ; mirror input
-xsm PG sd VSS VSS sg13_hv_nmos w=1u l=6u       ; copies the limiter's current out of PG
+xsd sm sm VSS VSS sg13_hv_nmos w=1u l=6u       ; mirror input, carries the limiter's current at all times
+xsm su sm VSS VSS sg13_hv_nmos w=1u l=6u       ; copy of the limiter's current
+xss PG det su VSS sg13_hv_nmos w=0.5u l=10u     ; switch, narrow and long, 60 pA off at ff and 170 C
 
 * limiter, 18 PMOS of 0.3/10 um in series at full gate drive, typed by
 * cells/typed.py limiter

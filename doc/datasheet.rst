@@ -1111,35 +1111,90 @@ The model does not contain these parts of the macro:
 The model is fitted to the same npn13G2 and rppd models as the transistor
 benches, so above 125 C it inherits their extrapolation (section 3.2).
 
-8. Area
-=======
+8. Layout and abstract
+======================
 
-The areas of the drawn blocks are given below. Each is the bounding box of
-the block's GDS from layout/core.py, from the Sign-off run. ct_vtoi and
-ct_output are not drawn, so the area of the macro is not known yet.
+8.1 Area
+--------
+
+The areas of the blocks and of the macro are given below. A block's area
+is the bounding box of its GDS from its script in layout/, and the
+macro's is the size of its abstract. The figures come from the Block
+sign-off and Macro sign-off runs.
 
 .. list-table::
    :header-rows: 1
    :widths: 30 20 50
 
-   * - Block
+   * - Cell
      - Area
      - Note
    * - ct_sense
      - 622.93 um2
-     - drawn
+     - four npn13G2, cascodes and their bias
    * - ct_string
      - 13,147 um2
-     - drawn
+     - 72 rppd bars, switches and the 2 pF VB filter
    * - ct_mirror
      - 2,855.2 um2
-     - drawn
+     - unit array and its 2 pF and 1 pF bypass caps
    * - ct_vtoi
-     - not drawn
-     - contains R_vi, 600 kOhm of 2 um rppd
+     - 27,005 um2
+     - R_vi, 600 kOhm of 2 um rppd, fills most of it
    * - ct_output
-     - not drawn
-     -
-   * - Drawn blocks together
-     - 16,625 um2
-     - sum of the three bounding boxes, without wiring between blocks
+     - 3,734 um2
+     - load, gate chain, driver and hold
+   * - cobalt_trip
+     - 71,463 um2
+     - 287 by 249 um, straps, pins and wiring between the blocks
+
+8.2 Pins and abstract
+---------------------
+
+Every pin is a Metal3 shape 2 um tall on the bottom edge of the macro, in
+the order of the pin table from the left. The table below gives their
+centres. VDD is also the Metal3 strap along the left side, which meets a
+Metal4 strap along the top and a Metal3 strap down the right side. VSS is
+a Metal4 strap along the bottom, 4 to 10 um above the edge, over which the
+pins pass on Metal3. The abstract (build/lef/cobalt_trip.lef, written by
+``make layout``) gives the macro's size, each pin on Metal3, and an
+obstruction on Metal1 to TopMetal1 over the whole macro but the 2.5 um pin
+band on Metal3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Pin
+     - x of its centre
+     - Width
+   * - VDD
+     - 3.0 um
+     - 6.0 um
+   * - VSS
+     - 9.0 um
+     - 2.0 um
+   * - VREF
+     - 12.5 um
+     - 1.0 um
+   * - TRIM4
+     - 125.1 um
+     - 1.0 um
+   * - TRIM3
+     - 130.8 um
+     - 1.0 um
+   * - TRIM2
+     - 136.5 um
+     - 1.0 um
+   * - TRIM1
+     - 142.2 um
+     - 1.0 um
+   * - TRIM0
+     - 147.9 um
+     - 1.0 um
+   * - TEST
+     - 152.5 um
+     - 1.0 um
+   * - OTS
+     - 156.0 um
+     - 1.0 um

@@ -199,16 +199,15 @@ def draw_macro(layout):
     # ------------------------------------------------------------------
     # Output block to the sense block, the string and the pins
     # ------------------------------------------------------------------
-    # COL
+    # COL across at its port's height, then down onto the sense block's band
     _, x, y = output.port("COL")
     _, sense_x, sense_y = sense.port("COL")
-    col_x = x + 0.81
-    hop(top, x, y, "Metal2", "Metal3")
-    run(top, "Metal3", [(x, y), (col_x, y), (col_x, sense_y)])
-    via(top, col_x, sense_y, "Metal3", "Metal4")
     land_x = sense_x + 0.3
-    hop(top, land_x, sense_y, "Metal2", "Metal4")
-    run(top, "Metal4", [(col_x, sense_y), (land_x, sense_y)])
+    hop(top, x, y, "Metal2", "Metal4")
+    run(top, "Metal4", [(x, y), (land_x, y)])
+    via(top, land_x, y, "Metal3", "Metal4")
+    run(top, "Metal3", [(land_x, y), (land_x, sense_y)])
+    hop(top, land_x, sense_y, "Metal2", "Metal3")
 
     # HYS straight down to the R2 switch
     _, x, y = output.port("HYS")

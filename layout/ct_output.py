@@ -89,13 +89,14 @@ def draw(layout):
     LANDING   = 0.64              # um, side of a port landing
 
     # channel tracks, 0 at the top
-    # A VSS shield runs below COL and PG. OTS kicked PG through 0.19 fF, and
-    # the I1 step that followed made the comparison chatter in test mode,
-    # where no hysteresis holds it. OTS stays off COL and the bias lines.
+    # VSS lines run on both sides of COL and below PG. OTS kicked PG through
+    # 0.19 fF, and COL's fall kicked PG through 1.4 fF, and the I1 steps that
+    # followed made the comparison chatter in test mode, where no hysteresis
+    # holds it. OTS stays off COL and the bias lines.
     TRACK = {
-        "HYS": 0, "hold": 1, "TEST": 2, "clamp": 3, "PG": 3, "COL": 4, "degen": 4,
-        "shield": 5, "test_b": 6, "OTS": 7, "stack": 8, "drive": 8, "n1": 9, "bias_ok": 9,
-        "delay": 10, "bias_low": 11, "sense": 12,
+        "HYS": 0, "hold": 1, "TEST": 2, "clamp": 3, "PG": 3, "guard": 4, "COL": 5, "degen": 5,
+        "shield": 6, "test_b": 7, "OTS": 8, "stack": 9, "drive": 9, "n1": 10, "bias_ok": 10,
+        "delay": 11, "bias_low": 12, "sense": 13,
     }
     tracks = max(TRACK.values()) + 1
     p_edge = N_EDGE + 2.0 + TRACK_P * (tracks - 1)
@@ -320,7 +321,7 @@ def draw(layout):
 
     # drops down or up to the tracks, then the tracks
     columns = []
-    del drops["shield"]
+    del drops["shield"], drops["guard"]
     for net, points in drops.items():
         y = track_y(net)
         for x, start in points:
@@ -331,10 +332,11 @@ def draw(layout):
         xs = [x for x, _ in points] + ([ends[net]] if net in ends else [])
         box(top, "Metal1", min(xs) - 0.145, y - TRACK_W / 2, max(xs) + 0.145, y + TRACK_W / 2)
 
-    # the shield, from the ring past the ends of the COL and PG tracks
+    # the shields, from the ring past the ends of the COL and PG tracks
     shield_end = max(x for x, _ in drops["COL"] + drops["PG"]) + 1.0
-    y = track_y("shield")
-    box(top, "Metal1", RING_W / 2, y - TRACK_W / 2, shield_end, y + TRACK_W / 2)
+    for name in ("guard", "shield"):
+        y = track_y(name)
+        box(top, "Metal1", RING_W / 2, y - TRACK_W / 2, shield_end, y + TRACK_W / 2)
 
     # drops of different nets must keep their Metal2 spacing
     for net, x, low, high in columns:

@@ -138,9 +138,9 @@ def draw(layout):
         ("xf", "nmosHV", 10, 1, 4, "gate", ["X", "IREF", "X", "IREF", "X"]),
         ("tap",),
         ("xdx", "nmosHV", 0.5, 4, 1, "X", ["det", "VSS"]),
-        ("xss", "nmosHV", 0.5, 10, 1, "det", ["sm", "sd"]),
-        ("xsd", "nmosHV", 1, 6, 1, "sd", ["sd", "VSS"]),
-        ("xsm", "nmosHV", 1, 6, 1, "sd", ["PG", "VSS"]),
+        ("xss", "nmosHV", 0.5, 10, 1, "det", ["PG", "su"]),
+        ("xsd", "nmosHV", 1, 6, 1, "sm", ["sm", "VSS"]),
+        ("xsm", "nmosHV", 1, 6, 1, "sm", ["su", "VSS"]),
         ("tap",),
     ]
     ROW_P = [

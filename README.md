@@ -34,18 +34,27 @@ VB rises by I1 x R2 and holds the trip until the die has cooled by about
                                +--> OTS
 ```
 
-The blocks are hand-written SPICE subcircuits in `cells/`, one a file. The
-top cell `cobalt_trip` only connects them.
+The blocks are SPICE subcircuits in `cells/`, one a file, written by hand
+but for three regular series chains (R1 of the string, R_vi and the
+start-up limiter of ct_vtoi), which `cells/typed.py` types and a test holds
+to the netlists. The top cell `cobalt_trip` connects the blocks and puts an
+antenna diode on TEST and on each TRIM pin.
 
 | Block | Contents |
 |---|---|
-| ct_vtoi | two-stage Miller op-amp, NMOS follower, R_vi (600 kOhm of 2 um rppd), PC bias, level-sensing start-up |
-| ct_mirror | cascoded sg13_hv PMOS mirror, wide-swing input at PG, 2 pF and 1 pF bypass to VDD |
+| ct_vtoi | two-stage Miller op-amp, NMOS follower, R_vi (600 kOhm of 2 um rppd), PC bias, level-sensing start-up with an 18-PMOS limiter |
+| ct_mirror | cascoded sg13_hv PMOS mirror, wide-swing input at PG, 2 pF and 1 pF bypass to VDD, substrate ring on VSS |
 | ct_sense | four npn13G2 (selft=0), NMOS cascode and its gate bias |
 | ct_string | R1, R2 with its switch, test segment, five binary trim segments with switches, 2 pF VB filter |
 | ct_output | collector load, COL to N1 gate, HYS = NAND(N1, not TEST), slew-limited OTS driver, power-up hold |
 
-The pins of the macro are listed below.
+The drawn macro is shown below, 287 by 249 um with its pins on the bottom
+edge (section 2.1).
+
+![Drawn macro with its pins](doc/layout_cobalt_trip.png)
+
+The pins of the macro are listed below, in their order along the bottom
+edge from the left.
 
 | Pin | Direction | Description |
 |---|---|---|
@@ -246,19 +255,22 @@ untrimmed trip at code 16 had a mean of 149.4 C and a 3 sigma of 11.5 C.
 ### 2.3 Corner crossings
 
 Every block bench, and the function and trim benches of the macro, ran
-once outside CI at five corner crossings with `make crossings` on the
-circuits of commit a823711: slow transistors and passives at 2.7 V and
-170 C, fast at 2.7 V and 170 C, fast at 3.6 V and -40 C, and each
-transistor corner with the other corner's passives. These runs are on the
-schematic of every block, with the drawn blocks' schematics in place of
-their layouts. All 62 runs finished with every figure that their bench
-owes. The macro worked at every crossing, the trimmed trip lay between
--1.06 and -0.04 C of 150 C and the hysteresis between 19.48 and 20.23 C. The
-V-to-I phase margin was at least 77.9 degrees, the output block held OTS on
-start-up current alone at every crossing, and the drawn-block benches kept
-their own rows (largest trim bit weight error 3.28%, mirror ratio 1.000 to
-1.001, block VBE within 0.011 mV of a lone npn13G2). The recorded table is
-runs/crossings.md.
+once outside CI at five corner crossings with `make crossings` on commit
+7dd28f4: slow transistors and passives at 2.7 V and 170 C, fast at 2.7 V and
+170 C, fast at 3.6 V and -40 C, and each transistor corner with the other
+corner's passives. These runs simulate the extracted netlists of all five
+blocks (`make extracted`) in the top cell with its extracted wire loads.
+61 of the 62 runs finished with every figure that their bench owes. The
+start-up bench at fast transistors and passives, 3.6 V and -40 C stopped on
+'timestep too small' in the start-up of ct_vtoi. Its time step was then
+held to 0.2 us, with which a hand run of the same deck finished (VCE peak
+0.629 V); the crossings were not run again after that change. The macro
+worked at every crossing, the trimmed trip lay between -1.06 and -0.04 C
+of 150 C and the hysteresis between 19.48 and 20.23 C. The V-to-I phase
+margin was at least 69.5 degrees, the output block held OTS on start-up
+current alone at every crossing, and the drawn-block benches kept their
+own rows (largest trim bit weight error 3.28%, mirror ratio 1.000 to
+1.001). The recorded table is runs/crossings.md, failure included.
 
 ### 2.4 Curves
 
@@ -334,13 +346,14 @@ in the schematic and the layout, so the hysteresis at code 16 rises to
 about 25.6 C. The model inherits it through its fitted R2, and the row
 model_hysteresis (17 to 23 C) must catch it. A hand run of the model bench
 at tt on a patched copy gave a model hysteresis of 25.37 C, with the model
-still within 0.3 C of the transistors. miller_cap_tenth types the length
-of the V-to-I Miller capacitor as 1.83 um instead of 18.3 um, and
-vi_phase_margin must catch it. On a patched copy the margin fell to 29.5 to
-44.6 degrees at the nine points of the stability bench (`signoff run
---only faults`, run by hand). A capacitor at a fifth of its size left 52.9
-degrees and was not caught, so the tenth was kept. The layout fault of
-section 2.1 is the third.
+still within 0.3 C of the transistors. miller_cap_tenth types the width
+of the V-to-I Miller capacitor as 1.83 um instead of 18.3 um, alike in the
+schematic and in the layout script, whose plate contacts follow that width,
+so the extracted ct_vtoi carries the small capacitor too. vi_phase_margin
+must catch it. A hand `signoff sim` of the stability bench at tt on a
+patched copy gave 4.9 to 6.3 degrees at -40, 27 and 170 C, and LVS of the
+patched ct_vtoi still matched. The layout fault of section 2.1 is the
+third.
 
 `signoff/pending` lists the open items, and holds none at this commit.
 
@@ -356,9 +369,13 @@ make test
 ```
 
 `make bench BENCH=trim CORNER=slow` runs one bench at one corner, and
-`make pending` prints the open items. `make layout` draws the core into
-build/gds, `make extracted` writes the ct_sense netlist that the macro is
-signed off on, and `make model` compiles the Verilog-A model. `make yield`
+`make pending` prints the open items. `make layout` draws every block and
+the macro into build/gds, writes the abstract into build/lef and the LVS
+netlist of the top cell into build/lvs. `make extracted` writes the
+extracted netlists, among them the ct_sense and macro netlists with
+selft=0 put back that the configurations sign off on, `make wireload`
+prints the top-level wire loads of the extracted macro, and `make model`
+compiles the Verilog-A model. `make yield`
 runs the 1,000-die trim yield on the model and records it in
 runs/yield.md. `make plots` remakes the curves and the layout pictures in
 doc/, and `make crossings` the corner-crossing record. CI runs `.ci/run`,
@@ -377,9 +394,9 @@ SIGNOFF FAIL fails CI.
 
 | Folder | Contents |
 |---|---|
-| cells/ | block subcircuits and the top cell |
+| cells/ | block subcircuits, the top cell, and the script that types their regular series chains |
 | benches/ | ngspice testbenches |
-| layout/ | drawn core (klayout.db script) |
+| layout/ | klayout.db scripts: one a block, the shared helpers, and the macro with its abstract |
 | model/ | Verilog-A model of the macro |
 | cobalt_trip/ | trim procedure, bisection, edge counting, settling, model fit and benches, rule script, yield record and plots (Python) |
 | runs/ | recorded sweeps: corner crossings and the trim yield |
