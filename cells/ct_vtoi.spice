@@ -105,7 +105,9 @@ xdc PC PC rc4 VDD sg13_hv_pmos w=1u l=1u        ; 2.5 times the PC unit's curren
 * low the loop rests at zero current with the start-up on. The switch sits
 * between the mirror's copy and PG, so the limiter and the mirror's input
 * carry their current at all times and no node is left to discharge through
-* a diode once the loop runs.
+* a diode once the loop runs. su itself is left with only xsm to hold it
+* once the switch opens, and with its junctions alone ngspice lost the time
+* step there, so it carries a gate capacitor.
 
 xcd det VDD cap_cmim w=8.2u l=8.2u              ; 0.1 pF, det follows the VDD ramp so the start-up is armed at once
 xdp det PG VDD VDD sg13_hv_pmos w=2.5u l=2u     ; PG unit, holds det high once the start-up current flows
@@ -113,6 +115,7 @@ xdx det X VSS VSS sg13_hv_nmos w=0.5u l=4u      ; long, leaks little into det wh
 xsd sm sm VSS VSS sg13_hv_nmos w=1u l=6u       ; mirror input, carries the limiter's current at all times
 xsm su sm VSS VSS sg13_hv_nmos w=1u l=6u       ; copy of the limiter's current
 xss PG det su VSS sg13_hv_nmos w=0.5u l=10u     ; switch, narrow and long, 60 pA off at ff and 170 C
+xcs VSS su VSS VSS sg13_hv_nmos w=5u l=10u      ; gate capacitor, gives su about 0.1 pF
 
 * limiter, 18 PMOS of 0.3/10 um in series at full gate drive, typed by
 * cells/typed.py limiter
