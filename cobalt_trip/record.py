@@ -81,13 +81,13 @@ def render(figures, rows, commit):
         "",
         f"`make yield` ran the yield bench (`signoff sim signoff/cobalt_trip.toml yield --corner tt`)"
         f" on commit {commit}. The Verilog-A model was fitted afresh to the block benches at tt"
-        f" on the extracted core, and each die was trimmed by the production procedure at the"
+        f" on the extracted blocks, and each die was trimmed by the production procedure at the"
         f" 125 C insertion and its trip measured by bisection on the model. The dice were drawn"
         f" with seed {int(figures['seed'])} (numpy default_rng).",
         "",
         "Every die carries a process point, with the slow and fast corners taken as 3 sigma, and"
         " its own mismatch. The spread below was measured by `signoff run` on commit 3165163 on"
-        " the extracted core, trim bench.",
+        " the extracted core (ct_sense, ct_string and ct_mirror drawn), trim bench.",
         "",
         "| Figure | tt | slow | fast | Mismatch sigma |",
         "|---|---|---|---|---|",

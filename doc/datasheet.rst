@@ -1139,14 +1139,14 @@ sign-off and Macro sign-off runs.
      - 2,855.2 um2
      - unit array and its 2 pF and 1 pF bypass caps
    * - ct_vtoi
-     - 27,005 um2
+     - 29,852 um2
      - R_vi, 600 kOhm of 2 um rppd, fills most of it
    * - ct_output
-     - 3,734 um2
+     - 3,790.2 um2
      - load, gate chain, driver and hold
    * - cobalt_trip
-     - 71,463 um2
-     - 287 by 249 um, straps, pins and wiring between the blocks
+     - 75,194 um2
+     - 287 by 262 um, straps, pins and wiring between the blocks
 
 8.2 Pins and abstract
 ---------------------

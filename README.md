@@ -48,7 +48,7 @@ antenna diode on TEST and on each TRIM pin.
 | ct_string | R1, R2 with its switch, test segment, five binary trim segments with switches, 2 pF VB filter |
 | ct_output | collector load, COL to N1 gate, HYS = NAND(N1, not TEST), slew-limited OTS driver, power-up hold |
 
-The drawn macro is shown below, 287 by 249 um with its pins on the bottom
+The drawn macro is shown below, 287 by 262 um with its pins on the bottom
 edge (section 2.1).
 
 ![Drawn macro with its pins](doc/layout_cobalt_trip.png)
@@ -170,44 +170,81 @@ faults were written, first reran the whole spec check on a clean copy and
 took 49 minutes of wall time on 2 cores. The full run above took 58 s for
 the same check.
 
-### 2.1 Drawn core
+### 2.1 Drawn blocks and macro
 
-The three blocks of the core are drawn by `layout/core.py` through
-klayout.db, which places the kit's PCells and the npn13G2 cell of the
-kit's sg13g2_pr.gds and draws every wire and via by coordinates. Each block
+Every block is drawn by its own script in `layout/` through klayout.db.
+The scripts place the kit's PCells (and the npn13G2 cell of the kit's
+sg13g2_pr.gds) and draw every wire and via by coordinates, with a few
+shared helpers in `layout/common.py`. `layout/cobalt_trip.py` writes each
+block's GDS and assembles the macro from the five block cells. Each block
 has a sign-off configuration of its own (kind analog, the three locked
 corners) with a bench that instantiates only that block. The results below
-are from `signoff run signoff/ct_sense.toml` (and ct_string, ct_mirror) on
-commit 3165163, each ending in SIGNOFF PASS with zero DRC errors and an
-LVS match. Every figure is from the extracted block. The CI run of commit 86a4ff6
-gave the same verdicts and areas.
+are from `signoff run signoff/ct_sense.toml` (and ct_string, ct_mirror,
+ct_vtoi, ct_output) in the CI run of section 2, each ending in SIGNOFF PASS
+with zero DRC errors and an LVS match. Every figure is from the extracted
+block.
 
 | Block | Layout | Rows of the block alone | Worst figure | Area |
 |---|---|---|---|---|
-| ct_sense | four npn13G2 at a 7.1 um pitch, their four cascodes and the bias diode above them, 0.15 pF cap_cmim, ptap1 ring | VBE at 2 uA and 150 C, 440 to 475 mV; block VBE minus one npn13G2 at 0.5 uA, within 3 mV | 469.01 mV (slow); -0.006 mV | 622.93 um2 |
-| ct_string | one row of 72 straight 2 um rppd bars at a 2.9 um pitch, dummy bars at both ends, R1 split across both ends with R2, the test segment and the trim segments between its halves; switches and TEST inverter below, 2 pF cap_cmim beside | VB at code 16, 415 to 510 mV; R2 step, 29 to 36 mV; test step, 37 to 45.5 mV; VB, R2 and test steps in mean LSBs; trim bit weights within 4% | 425.56 mV (fast); 35.43 mV (slow); 44.62 mV (slow); 2.54% (slow) | 13,147 um2 |
-| ct_mirror | common-centroid row of PG units D A B B A C A B B A D (A input, B I1, C IB_CAS, D dummy), PC units above in the same order, 2 pF and 1 pF cap_cmim over and beside the array | I1 over input current, 0.99 to 1.01 over VB from 0.3 to 0.7 V; IB_CAS 0.49 to 0.51 uA | 1.0009 (fast); 0.50025 uA (fast) | 2,855.2 um2 |
+| ct_sense | four npn13G2 at a 7.1 um pitch, their four cascodes and the bias diode above them, 0.15 pF cap_cmim over the cascodes, ptap1 ring; the emitters on a VSS piece of their own | VBE at 2 uA and 150 C, 440 to 475 mV; block VBE minus one npn13G2 at 0.5 uA, within 3 mV | 469.01 mV (slow); -0.006 mV | 622.93 um2 |
+| ct_string | one row of 72 straight 2 um rppd bars at a 2.9 um pitch, dummy bars at both ends and three dummy pieces over the short TRIM1 and TRIM0 bars, R1 split across both ends with R2, the test segment and the trim segments between its halves; switches and TEST inverter below, 2 pF cap_cmim beside; the grounded end and the filter on a VSS piece of their own | VB at code 16, 415 to 510 mV; R2 step, 29 to 36 mV; test step, 37 to 45.5 mV; VB, R2 and test steps in mean LSBs; trim bit weights within 4% | 425.56 mV (fast); 35.43 mV (slow); 44.62 mV (slow); 2.54% (slow) | 13,147 um2 |
+| ct_mirror | common-centroid row of PG units D A B B A C A B B A D (A input, B I1, C IB_CAS, D dummy), PC units above in the same order, 2 pF and 1 pF cap_cmim over and beside the array, ring on VSS | I1 over input current, 0.99 to 1.01 over VB from 0.3 to 0.7 V; IB_CAS 0.49 to 0.51 uA | 1.0009 (fast); 0.50025 uA (fast) | 2,855.2 um2 |
+| ct_vtoi | input pair as two units a side in the order A B B A with dummies, R_vi as 28 bars of 165.68 um at the string's pitch with dummies at both ends, Miller cap and zero resistor, PC bias, start-up with its 18-device limiter and gate capacitor, ring on VSS | IREF over the current of an R_vi replica at 1.2 V, 0.99 to 1.01 | 0.99997 (tt) | 29,852 um2 |
+| ct_output | load units D A A A A D over their PC units, PMOS and NMOS rows of the gate chain, driver and hold, a channel of Metal1 tracks with VSS lines on both sides of COL and below PG, Miller and hold caps, the 840 um hold rppd drawn with 41 bends, ring on VSS | COL sink current at which OTS rises with 2 uA into the bias, 1.95 to 2.05 uA | 2.0004 uA (fast) | 3,790.2 um2 |
 
-Magic's netlist of ct_sense loses the npn13G2 switch selft=0, and the
-macro's operating point then fails. The macro is therefore signed off on
-that netlist with selft=0 put back on its four npn13G2 (`make extracted`,
-design note 4.1), through the configuration's `extracted` key. The block's
-own configuration simulates Magic's netlist as it is.
+The macro is 287 by 262 um (75,194 um2), drawn in the picture of section
+1. The string lies along the bottom, mirrored so that its trim switches run
+in the order of the pins below them. The output block, the sense block and
+the mirror sit in a row above it, and the V-to-I converter, transposed so
+that its ports face down, fills the top. Nets between blocks run on
+Metal3 (vertical) and Metal4 (horizontal) by coordinates. VDD is a Metal3
+strap down the left side and up the right side, joined by a Metal4 strap
+along the top, and VSS is a Metal4 strap along the bottom. Every pin is a
+Metal3 shape on the bottom edge, in the order of the pin table, and the
+abstract (build/lef/cobalt_trip.lef) gives the macro's size, each pin on
+Metal3 and an obstruction over every metal layer above the pin band. VB
+and COL never run beside HYS, TEST or OTS at the top level (the closest
+are the stubs of TEST and OTS at the output block's ports, 5.5 and 7.9 um
+from COL over runs of 1.2 and 4.7 um), so no shield was drawn there. Inside
+ct_output, COL crosses the OTS, TEST and HYS tracks at the block's port
+edge. With the VSS lines of its channel, the extracted macro holds 0.14
+fF from OTS, 0.19 fF from TEST and 0.43 fF from HYS on COL, and 0.03 fF from
+OTS on PG (design note 4.11).
+
+The sense emitters and the string's grounded end with its VB filter are
+VSS pieces of their own in their blocks. One Metal4 line joins them and
+reaches the VSS strap alone, so it carries only the string's and the sense
+devices' currents. TEST and each TRIM pin carry a kit antenna diode
+(dpantenna, in one well on VDD) beside the pin, in the schematic as well.
+The sign-off checks no antenna rule, and the kit's antenna deck was not
+run.
+
+`signoff/cobalt_trip_macro.toml` lists the macro with its layout and
+abstract. It flattens the macro for DRC, LVS and extraction, checks the
+abstract, and runs the function bench on the flat extracted macro at the
+three corners (`python3 -m cobalt_trip.benches function --flat`). Magic's
+flat netlist loses selft=0 on the npn13G2 as the block's does, so it is put
+back in the same way (`make extracted`). The top cell's SPICE carries
+wire loads for the models configuration, taken from this extraction
+(`make wireload`, the macro's capacitance on each net less what the
+blocks' own extractions hold), and the LVS netlist
+(build/lvs/cobalt_trip.spice) leaves them out.
 
 A script of the project's own (`cobalt_trip/rules.py`) measures two kit
-rules on each drawn GDS, and rows of the project's own hold every count to
-zero. LU.b asks that every part of an N+ area outside an n-well lies within
-20 um of a substrate tie. The wide-metal rules ask for 0.22 um on Metal1
-beside a line wider than 0.3 um and 0.24 um on Metal2 to Metal5 beside a
-line wider than 0.39 um (runs above 1 um), 0.6 um where width and run pass
-10 um, and 5 um on TopMetal2 beside a line wider than 5 um over a run above
-50 um. Every count was 0 in the run above. No block has TopMetal2, which
-the script notes. ct_mirror has no N+ in the substrate, so its LU.b count
-says little.
+rules on each drawn GDS and on the whole macro, and rows of the project's
+own hold every count to zero. LU.b asks that every part of an N+ area
+outside an n-well lies within 20 um of a substrate tie. The wide-metal
+rules ask for 0.22 um on Metal1 beside a line wider than 0.3 um and 0.24
+um on Metal2 to Metal5 beside a line wider than 0.39 um (runs above 1 um),
+0.6 um where width and run pass 10 um, and 5 um on TopMetal2 beside a line
+wider than 5 um over a run above 50 um. Every count was 0 in the run of
+section 2. The first count on ct_vtoi found one NMOS piece beside the
+follower 21 um from the ring, and a substrate tie was added to that row.
+No block has TopMetal2, which the script notes.
 
 One planted layout fault stands in signoff/ct_string.toml. Its patch
 leaves out the via that joins the TRIM3 to TRIM2 junction of the string to
-its Metal2 drop, and LVS of ct_string must catch it (it did, in the run
+its Metal2 drop, and LVS of ct_string must catch it (it did, in the runs
 above).
 
 ![Layout of ct_sense](doc/layout_ct_sense.png)
@@ -215,6 +252,10 @@ above).
 ![Layout of ct_string](doc/layout_ct_string.png)
 
 ![Layout of ct_mirror](doc/layout_ct_mirror.png)
+
+![Layout of ct_vtoi](doc/layout_ct_vtoi.png)
+
+![Layout of ct_output](doc/layout_ct_output.png)
 
 ### 2.2 Mismatch
 
