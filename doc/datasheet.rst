@@ -217,12 +217,11 @@ HBT models and, where the row names none, the supply.
      - bcs
 
 Each figure below names the netlist it was simulated on and the run that
-made it. "Extracted core" means that ct_sense, ct_string and ct_mirror were
-simulated from their drawn layouts, extracted by Magic with wiring
-capacitance, while ct_vtoi, ct_output and the top cell were simulated from
-their SPICE netlists with estimated wire loads between the blocks. The
-sign-off tool prints such a row as met on the schematic, because the bench
-holds a block as a schematic. The runs are listed below.
+made it. "Extracted blocks" means that all five blocks were simulated from
+their drawn layouts, extracted by Magic with wiring capacitance, in the top
+cell's SPICE with the wire loads that the extraction of the whole macro
+gives between the blocks. "Extracted macro" means the flat extraction of
+the whole drawn macro. The runs are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -231,30 +230,33 @@ holds a block as a schematic. The runs are listed below.
    * - Run
      - What was run
    * - Sign-off
-     - ``signoff run signoff/cobalt_trip.toml`` on commit 3165163, 20
-       fixed-seed mismatch samples where a row asks for them. The CI runs
-       on commits f480027 and 86a4ff6 gave the same figures, and the second
-       ended in SIGNOFF PASS with the model rows met as in section 3.8.
+     - ``signoff run signoff/cobalt_trip.toml`` in the CI run on a clean
+       clone of commit {CICOMMIT}, 20 fixed-seed mismatch samples where a
+       row asks for them, the model fitted afresh to the extracted blocks
+       at each corner
    * - Block sign-off
-     - ``signoff run`` of signoff/ct_sense.toml, ct_string.toml and
-       ct_mirror.toml on commit 3165163, each on its extracted block, each
-       ending in SIGNOFF PASS with zero DRC errors and an LVS match
+     - ``signoff run`` of signoff/ct_sense.toml, ct_string.toml,
+       ct_mirror.toml, ct_vtoi.toml and ct_output.toml in the same CI run,
+       each on its extracted block, each with zero DRC errors and an LVS
+       match
+   * - Macro sign-off
+     - ``signoff run signoff/cobalt_trip_macro.toml`` in the same CI run:
+       DRC, LVS and the abstract of the whole drawn macro, and the function
+       bench on the extracted macro
    * - Crossings
-     - ``make crossings`` on the circuits of commit a823711, schematic of
-       every block, recorded in runs/crossings.md
+     - ``make crossings`` on commit 7dd28f4, extracted blocks, recorded in
+       runs/crossings.md. The start-up of ct_vtoi was changed after it
+       (design note 3.14)
    * - Curves
-     - ``make plots`` on commit f6439c3, whose circuits and layout are
-       those of commit 3165163. Its trim and power-up curves come from
-       ``signoff sim`` on the extracted core, its thermal cycle from the
-       thermal bench on the model at tt, and its layout pictures from the
-       drawn GDS.
-   * - Model
-     - ``signoff sim`` of the model and thermal benches at tt, slow and
-       fast on commit 5bf7653. Each run fits the model afresh to the
-       extracted core at its corner.
+     - ``make plots`` on commit 7dd28f4. Its trim and power-up curves come
+       from ``signoff sim`` on the extracted blocks, its thermal cycle from
+       the thermal bench on the model at tt. The layout pictures were drawn
+       again from the GDS of commit 5baad65 with
+       ``python3 -m cobalt_trip.plot layout``, the step of ``make plots``
+       that draws them
    * - Yield
-     - ``make yield`` on commit 5bf7653, the yield bench at tt, recorded
-       in runs/yield.md with every die
+     - ``make yield``, the yield bench at tt, recorded in runs/yield.md
+       with every die and the commit it ran on
 
 3.3 Trip and hysteresis
 -----------------------
@@ -478,10 +480,13 @@ Every block bench, and the function and trim benches of the macro, were run
 at five crossings beyond the three corners: slow transistors and passives
 at 2.7 V and 170 C, fast at 2.7 V and 170 C, fast at 3.6 V and -40 C, and
 each transistor corner with the other corner's passives. These runs are on
-the schematic of every block. All 62 runs gave every figure that their
-bench owes, and the macro worked at every crossing. The V-to-I phase margin
-was at least 77.9 degrees, and the output block held OTS on start-up
-current alone. The trip and hysteresis are in section 3.3.
+the extracted blocks. 61 of the 62 runs gave every figure that their bench
+owes. The start-up bench at ff, bcs, 3.6 V and -40 C stopped on 'timestep
+too small', which led to the change of design note 3.14, and the crossings
+were not run again after it. The macro worked at every crossing, with the
+trimmed trip between -1.06 and -0.04 C of 150 C and the hysteresis between
+19.48 and 20.23 C. The V-to-I phase margin was at least 69.5 degrees, and
+the output block held OTS on start-up current alone.
 
 3.7 Sense device stress
 -----------------------

@@ -76,7 +76,7 @@ SENSE  = (172.4, 90.89)
 MIRROR = (208.3, 85.0)
 VTOI   = (17.0, 130.0)    # transposed, ports along its lower edge
 
-# the port order of the pin table, with the x of each pin's centre
+# pins in the order of the pin table, left to right along the bottom edge
 PINS = ["VDD", "VSS", "VREF", "TRIM4", "TRIM3", "TRIM2", "TRIM1", "TRIM0", "TEST", "OTS"]
 
 

@@ -141,8 +141,8 @@ def draw(layout):
         ("xss", "nmosHV", 0.5, 10, 1, "det", ["PG", "su"]),
         ("xsd", "nmosHV", 1, 6, 1, "sm", ["sm", "VSS"]),
         ("xsm", "nmosHV", 1, 6, 1, "sm", ["su", "VSS"]),
-        ("xcs", "nmosHV", 5, 10, 1, "su", ["VSS", "VSS"]),
         ("tap",),
+        ("xcs", "nmosHV", 5, 10, 1, "su", ["VSS", "VSS"]),
     ]
     ROW_P = [
         ("well", "VDD"),

@@ -316,12 +316,14 @@ own rows (largest trim bit weight error 3.28%, mirror ratio 1.000 to
 ### 2.4 Curves
 
 The curves below were made by `make plots` with `signoff sim` on commit
-f6439c3, whose circuits and layout are those of commit 3165163 (extracted
-core). The first is the rising trip at every code from
-the trim_range bench at tt and 3.3 V (19.8 C down from code 16 to code 0,
-18.15 C up to code 31, every step 1.25 C or less). The second is a power-up
+7dd28f4 (extracted blocks). The first is the rising trip at every code from
+the trim_range bench at tt and 3.3 V (19.9 C down from code 16 to code 0,
+18.16 C up to code 31, every step 1.26 C or less). The second is a power-up
 at the slow corner and -40 C, where the hold keeps OTS high until the bias
-is up and then releases it 25.8 us after the ramp ends.
+is up and then releases it 21.8 us after the ramp ends. The start-up of
+ct_vtoi and the channel of ct_output were changed after that commit, and
+the curves were not made again; the CI run's figures of section 2 are those
+of the final circuit.
 
 ![Trip against trim code](doc/trim_range_tt.png)
 
