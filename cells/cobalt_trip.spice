@@ -26,7 +26,7 @@ xdtrim0 TRIM0 VDD                                      dpantenna w=0.78u l=0.78u
 * wire loads
 * Top-level wiring of the drawn macro: Magic's capacitance on each net of the
 * whole extraction less what the blocks' own extractions hold (make wireload
-* on the layout of commit 5372244). The flat macro carries them itself, so
+* on the layout of commit 39869da). The flat macro carries them itself, so
 * the LVS netlist drops these lines.
 xwpg  PG     VSS cparasitic c=22.0f                    ; vtoi to the mirror and the output block
 xwpc  PC     VSS cparasitic c=20.1f                    ; same route
