@@ -251,7 +251,7 @@ the whole drawn macro. The runs are listed below.
      - ``make plots`` on commit 7dd28f4. Its trim and power-up curves come
        from ``signoff sim`` on the extracted blocks, its thermal cycle from
        the thermal bench on the model at tt. The layout pictures were drawn
-       again from the GDS of commit 5baad65 with
+       again from the GDS of commit b4772cc with
        ``python3 -m cobalt_trip.plot layout``, the step of ``make plots``
        that draws them
    * - Yield

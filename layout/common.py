@@ -3,7 +3,9 @@
 # ---------------------------------------------------------------------------
 
 import os
+import shutil
 import sys
+import tempfile
 from pathlib import Path
 
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
@@ -11,7 +13,15 @@ sys.path += [str(KIT / "libs.tech/klayout/python"),
              str(KIT / "libs.tech/klayout/python/pycell4klayout-api/source/python")]
 
 import klayout.db as db          # noqa: E402
+
+# The kit's PCell library writes preprocessed modules under fixed names in the
+# temp folder and deletes them, so two layout runs at once (the sign-off's
+# fault builds) collide. Each run loads it from a folder of its own.
+_own_temp = tempfile.mkdtemp(prefix="cobalt_trip_pcells_")
+tempfile.tempdir = _own_temp
 import sg13g2_pycell_lib         # noqa: E402,F401  registers SG13_dev
+tempfile.tempdir = None
+shutil.rmtree(_own_temp, ignore_errors=True)
 
 PRIMITIVES = KIT / "libs.ref/sg13g2_pr/gds/sg13g2_pr.gds"
 DBU        = 0.001               # um
