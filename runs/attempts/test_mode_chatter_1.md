@@ -12,6 +12,6 @@ fell from 0.74 to 0.14 fF and OTS to PG from 0.19 to 0.03 fF in the block's
 extraction.
 
 Result. The full `signoff run` on commit 7dd28f4 (run by hand): the corners
-passed, and 6 of the 40 mismatch trim runs gave no value, 4 of them on
+passed, and 6 of the 40 mismatch trim runs gave no value, among them 3 on
 chatter (samples 3 and 7 at 2.7 V, sample 4 at 3.6 V) and 2 on a failed
 operating point (sample 12).
