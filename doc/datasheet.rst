@@ -231,9 +231,13 @@ the whole drawn macro. The runs are listed below.
      - What was run
    * - Sign-off
      - ``signoff run signoff/cobalt_trip.toml`` in the CI run on a clean
-       clone of commit {CICOMMIT}, 20 fixed-seed mismatch samples where a
+       clone of commit 053d475, 20 fixed-seed mismatch samples where a
        row asks for them, the model fitted afresh to the extracted blocks
        at each corner
+   * - Earlier sign-off
+     - ``signoff run signoff/cobalt_trip.toml`` on commit 3165163, extracted
+       core (ct_sense, ct_string and ct_mirror drawn), ct_vtoi and
+       ct_output as schematics with estimated wire loads
    * - Block sign-off
      - ``signoff run`` of signoff/ct_sense.toml, ct_string.toml,
        ct_mirror.toml, ct_vtoi.toml and ct_output.toml in the same CI run,
@@ -261,6 +265,14 @@ the whole drawn macro. The runs are listed below.
 3.3 Trip and hysteresis
 -----------------------
 
+The tables of sections 3.3 to 3.7 give the figures of the Earlier sign-off
+run, on the extracted core with ct_vtoi and ct_output as schematics. The
+figures of the final circuit, with all five blocks extracted, are the
+results table of the README from the CI run of commit 053d475, and they
+were not copied into these tables. They lie within the same limits, with
+the release about 0.1 C higher from the bisection's reread of design note
+3.10.
+
 The trimmed trip and hysteresis are given below, with the untrimmed figures
 at code 16 beside them. The trim bench runs the trim procedure of section 4
 at 125 C and 3.3 V and then finds the trip and release at the row's supply.
@@ -284,28 +296,28 @@ which works at code 16 and the corner's supply.
      - 146.54 to 155.73 C
      - 150 C ± 3 C (stretch ± 2 C)
      - extracted core
-     - Sign-off
+     - Earlier sign-off
    * - Trip
      - 20 mismatch samples, tt, 2.7 and 3.6 V
      - -1.13 to +1.05 C from 150 C
      - mean 149.4 C, 3 sigma 11.5 C
      - 150 C ± 3 C
      - extracted core
-     - Sign-off
+     - Earlier sign-off
    * - Hysteresis (trip minus release)
      - All corners at 2.7, 3.3 and 3.6 V
      - 19.67 to 20.23 C
      - 19.90 to 20.00 C
      - 17 to 23 C
      - extracted core
-     - Sign-off
+     - Earlier sign-off
    * - Hysteresis
      - 20 mismatch samples, tt
      - 19.02 to 20.61 C (2.7 and 3.6 V)
      - 19.02 to 20.68 C (3.3 V)
      - 17 to 23 C
      - extracted core
-     - Sign-off
+     - Earlier sign-off
    * - Trip
      - Five corner crossings (section 3.6)
      - -1.06 to -0.04 C from 150 C
@@ -345,51 +357,51 @@ below.
      - 0.15 to 0.175 C
      - at most 1 C
      - extracted core
-     - Sign-off
+     - Earlier sign-off
    * - Trim range below code 16
      - Trip at code 16 minus trip at code 0, all corners
      - 19.7 to 19.9 C
      - at least 16 C
      - extracted core
-     - Sign-off
+     - Earlier sign-off
    * - Trim range above code 16
      - Trip at code 31 minus trip at code 16, all corners
      - 18.15 C
      - at least 16 C
      - extracted core
-     - Sign-off
+     - Earlier sign-off
    * - Trim step
      - Largest trip change between adjacent codes, all corners
      - 1.25 C
      - at most 1.5 C
      - extracted core
-     - Sign-off
+     - Earlier sign-off
    * - Trim step in VB
      - Largest VB change between adjacent codes at 2 uA, all corners
      - 1.86 to 2.25 mV
      - none
      - extracted string
-     - Sign-off
+     - Earlier sign-off
    * - Test step
      - Trip at code 16 with TEST low minus trip with TEST high, 3.3 V, all
        corners (design 25.625 C)
      - 25.30 to 25.58 C
      - none
      - extracted core
-     - Sign-off
+     - Earlier sign-off
    * - Supply current
      - tt, 3.3 V, 27 C, code 16, OTS low, mean over 100 to 120 us of a
        transient after a 10 us ramp
      - 8.48 uA
      - at most 25 uA
      - extracted core
-     - Sign-off
+     - Earlier sign-off
    * - Reference current I1
      - All corners
      - 1.84 to 2.15 uA (2.00 uA at tt)
      - none
      - extracted mirror, schematic V-to-I
-     - Sign-off
+     - Earlier sign-off
 
 3.5 Ripple, power-up and start-up
 ---------------------------------
@@ -415,14 +427,14 @@ OTS edge, or the bench fails.
      - 0
      - 0
      - extracted core
-     - Sign-off
+     - Earlier sign-off
    * - Power-up settling
      - OTS settled low after the end of a 10 us VDD ramp, -40 C, all
        corners
      - 11.2 to 25.8 us (15.8 us at tt)
      - at most 50 us
      - extracted core
-     - Sign-off
+     - Earlier sign-off
    * - Bias start-up
      - I1 within 1% after the end of a 10 us or 1 ms VDD ramp, -40 and
        170 C, all corners
@@ -430,45 +442,45 @@ OTS edge, or the bench fails.
        every 1 ms ramp.
      - at most 25 us
      - extracted core
-     - Sign-off
+     - Earlier sign-off
    * - Late reference
      - I1 within 1% after VREF arrives 100 us after VDD, -40 and 170 C,
        all corners
      - 1.53 to 7.31 us
      - at most 25 us
      - extracted core
-     - Sign-off
+     - Earlier sign-off
    * - OTS with a late reference
      - OTS held high until VREF arrives, -40 and 170 C, all corners
      - held
      - must hold
      - extracted core
-     - Sign-off
+     - Earlier sign-off
    * - Power-up inside the hysteresis
      - OTS after power-up midway between release and trip, all corners
      - high
      - must be high
      - extracted core
-     - Sign-off
+     - Earlier sign-off
    * - Hold on start-up current
      - Output block with only the V-to-I start-up current flowing, all
        corners
      - OTS held high
      - must hold
      - schematic output block
-     - Sign-off
+     - Earlier sign-off
    * - V-to-I phase margin
      - -40, 27 and 170 C, all corners
      - 77.97 to 94.15 degrees
      - at least 45 degrees
      - extracted mirror, schematic V-to-I
-     - Sign-off
+     - Earlier sign-off
    * - Op-amp output headroom
      - To VDD at the follower's gate, -40, 150 and 170 C, all corners
      - at least 0.489 V (slow, -40 C)
      - at least 0.25 V
      - extracted mirror, schematic V-to-I
-     - Sign-off
+     - Earlier sign-off
 
 No response time to a temperature step is given, because every benched
 transient runs at a fixed temperature.
@@ -508,22 +520,22 @@ Specification, Rev. 1.2, section 3.1). The limits are the project's own.
      - 0.634 V
      - at most 1.2 V
      - extracted core
-     - Sign-off
+     - Earlier sign-off
    * - 10 us power-up at -40 C, all corners
      - 0.668 V
      - at most 1.2 V
      - extracted core
-     - Sign-off
+     - Earlier sign-off
    * - 10 us and 1 ms supply ramps at -40 and 170 C, all corners
      - 0.668 V
      - at most 1.2 V
      - extracted core
-     - Sign-off
+     - Earlier sign-off
    * - Settled after power-up at -40 C, 3.6 V, code 31, all corners
      - 0.651 V
      - at most 1.0 V
      - extracted core
-     - Sign-off
+     - Earlier sign-off
 
 3.8 Model agreement, thermal cycle and yield
 --------------------------------------------
@@ -551,59 +563,65 @@ figures are given below.
      - Run
    * - Model trip minus transistor trip, magnitude
      - Code 16, all corners
-     - 0.20 to 0.39 C (0.29 C at tt)
+     - 0.00 to 0.10 C (0.10 C at tt)
      - at most 1 C
-     - model against extracted core
-     - Model
+     - model against extracted blocks
+     - Sign-off
    * - Model release minus transistor release, magnitude
      - Code 16, all corners
-     - 0.10 to 0.29 C (0.10 C at tt)
+     - 0.10 C at every corner
      - at most 1 C
-     - model against extracted core
-     - Model
+     - model against extracted blocks
+     - Sign-off
    * - Model hysteresis
      - Code 16, all corners
-     - 19.80 C
+     - 19.71 C
      - 17 to 23 C
      - model
-     - Model
+     - Sign-off
    * - Peak die temperature minus the model's trip, magnitude
      - Thermal cycle at the trimmed code, all corners, four cycles
-     - at most 0.017 C
+     - at most 0.016 C
      - at most 1 C
      - model
-     - Model
+     - Sign-off
    * - Trough die temperature minus the model's release, magnitude
      - Thermal cycle at the trimmed code, all corners, four cycles
-     - at most 0.106 C
+     - at most 0.113 C
      - at most 1 C
      - model
-     - Model
+     - Sign-off
    * - Cycle period
      - Thermal cycle, all corners
-     - 28.3 to 28.7 ms
+     - 28.0 to 28.5 ms
      - none
      - model
-     - Model
+     - Sign-off
    * - Trim yield within ± 3 C
      - 1,000 dice at tt, each with its own process and mismatch draw
-     - 99.9% (99.1% within ± 2 C), one die rejected
+     - 99.7% (99.3% within ± 2 C), three dice rejected
      - at least 99% (stretch)
      - model
      - Yield
    * - Trimmed trip error, mean and sigma
-     - The same 1,000 dice, the rejected die left out
-     - -0.34 C and 0.66 C, from -2.66 to +1.90 C
+     - The same 1,000 dice, the rejected dice left out
+     - -0.33 C and 0.66 C, from -2.39 to +1.71 C
      - none
      - model
      - Yield
 
-The model trips 0.2 to 0.4 C below the transistors at every corner. The
+The model's I1 and I_load come from a DC operating point of the bias
+blocks. The first fit read them 80 us after a supply ramp, when I1 was still
+884 ppm high at tt and 150 C, and the model then tripped 0.2 to 0.4 C below
+the transistors (design note 5.5). The errors that remain are within the
+0.1 C resolution of the two bisections, plus about 0.07 C on the release
+from R2's temperature coefficient and the base-current ratio, which the
+model holds at their 150 C values. The
 base current of the sense devices is kept in the model as a share of I1
 (0.14% at fast to 0.45% at slow), because it lowers VB by about 1 mV at tt,
 which is 0.7 C on both the trip and the release. The larger base current
 of the saturated sense devices while deeply tripped (design note 2.7) is
-not modelled, because the release already agrees within 0.29 C.
+not modelled, because the release already agrees within 0.1 C.
 
 The die draws of the yield bench come from the trim bench of the Sign-off
 run. A die's process point is drawn with the slow and fast corners taken as
@@ -969,8 +987,12 @@ that corner's fitted values from the second table.
      - A
      - Supply current
 
-The values below were fitted to the extracted core by ``signoff sim
-signoff/cobalt_trip.toml model --corner X``. I1 and I_load are read from a
+The values below were fitted by ``signoff sim signoff/cobalt_trip.toml
+model --corner X`` while the fit was changed, on the extracted core with
+ct_vtoi and ct_output still schematic; the CI run refits them at each
+corner. A card describes an untrimmed part, so a deck must drive the trim
+pins with the code that the production trim finds for that card: 16 at
+tt, 11 at slow and 18 at fast in the thermal bench of the Sign-off run. I1 and I_load are read from a
 DC operating point of the V-to-I converter, the mirror and the collector
 load, because I1 settles slowly after a supply ramp. The converter also has
 a state without current, so the fit fails unless X lies within 1% of VREF

@@ -74,7 +74,8 @@ row says so and the part stands in the pending list (``signoff/pending``).
        the previous trip. Not fixed by that: the sign-off took 7,251 CPU
        seconds on commit 9b1b19a, over the 60 CPU minutes then planned. The
        plan's budget is now 200 CPU minutes and 30 minutes of wall time on
-       8 cores (table 4)
+       8 cores. The CI run of commit 053d475, with every block extracted,
+       took 8,986 CPU seconds and 1,257 s of wall time
      - CPU and wall time recorded beside the results table of the README
    * - Power-up between release and trip came up untripped
      - minor

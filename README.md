@@ -68,64 +68,62 @@ edge from the left.
 ## 2 Results
 
 The table below is the spec/table.md of `signoff run signoff/cobalt_trip.toml`
-in the CI run on a clean clone of commit 86a4ff6 (2026-12-25), with a
+in the CI run on a clean clone of commit 053d475 (2026-12-25), with a
 column added that says what each figure was simulated on. The run ended in
-SIGNOFF PASS with all 45 spec items met and both planted circuit faults
-caught. "Extracted core" means that ct_sense, ct_string and ct_mirror were
-simulated from their drawn layouts, extracted by Magic with wiring
-capacitance, while ct_vtoi, ct_output and the top cell were simulated from
-their SPICE netlists with estimated wire loads between the blocks. "Model"
-means the Verilog-A model of section 2.5, fitted in the same run to the
-blocks on the extracted core. "Device pairs" are the kit devices of the
-mismatch bench, and "drawn GDS" rows are measured on the layout. The
-sign-off prints "met on the schematic" for a row whose bench holds any block
-as a schematic, which is every whole-macro and model row here. The npn13G2
-and rppd models are used above their characterised range (-40 to 125 C)
-near 150 to 170 C, so every trip and release figure, the model's included,
-relies on the models' extrapolation there.
+SIGNOFF OPEN: 53 of the 55 spec items met, both planted circuit faults caught, and the two rows of `signoff/pending` (section 2.6) open. "Extracted blocks" means that all five blocks were simulated from
+their drawn layouts, extracted by Magic with wiring capacitance, in the top
+cell's SPICE with the wire loads that the extraction of the whole macro
+gives between the blocks (section 2.1). The sign-off therefore no longer
+prints "met on the schematic" for the whole-macro rows. "Model" means the
+Verilog-A model of section 2.5, fitted in the same run to the extracted
+blocks. "Device pairs" are the kit devices of the mismatch bench, and
+"drawn GDS" rows are measured on the layout. The npn13G2 and rppd models are
+used above their characterised range (-40 to 125 C) near 150 to 170 C, so
+every trip and release figure, the model's included, relies on the models'
+extrapolation there.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | From | Status |
 |---|---|---|---|---|---|---|---|---|
-| Trips and releases with hysteresis at code 16, typical | at least 1 | 1 |  | tt | 1 | 1 | extracted core | met |
-| Trips and releases with hysteresis at code 16, every corner | at least 1 | 1 |  | tt | 1 | 1 | extracted core | met |
-| Trips and releases with hysteresis at code 16, under mismatch | at least 1 | 1 |  | tt sample 1 | 1 | 1 | extracted core | met |
-| Trip after trim minus 150 C, every corner, 2.7 to 3.6 V | at least -3, at most 3 | -1.0547 | C | fast vdd=2.7 | -1.0547 | 0.1172 | extracted core | met |
-| Trip after trim minus 150 C, under mismatch, 2.7 and 3.6 V | at least -3, at most 3 | -1.1328 | C | tt vdd=2.7 sample 16 | -1.1328 | 1.0547 | extracted core | met |
-| Trip minus release after trim, every corner, 2.7 to 3.6 V | at least 17, at most 23 | 19.672 | C | fast vdd=2.7 | 19.672 | 20.234 | extracted core | met |
-| Trip minus release after trim, under mismatch, 2.7 and 3.6 V | at least 17, at most 23 | 19.016 | C | tt vdd=2.7 sample 14 | 19.016 | 20.609 | extracted core | met |
-| Trip after trim within 2 C, every corner, 2.7 to 3.6 V | at least -2, at most 2 | -1.0547 | C | fast vdd=2.7 | -1.0547 | 0.1172 | extracted core | met (stretch) |
-| Trip at code 16 before trim, every corner | no limit | 149.96 | C | tt vdd=2.7 | 146.54 | 155.73 | extracted core | measured (stretch) |
-| Trip at code 16 before trim, mean and 3 sigma under mismatch | no limit | 137.93 | C | tt vdd=2.7, 3sigma of 20 samples | 137.93 | 160.91 | extracted core | measured (stretch) |
-| Trip shift across 2.7 to 3.6 V, every corner | at most 1 | 0.175 | C | tt | 0.15 | 0.175 | extracted core | met |
-| Trip at code 16 minus trip at code 0, every corner | at least 16 | 19.7 | C | fast | 19.7 | 19.9 | extracted core | met |
-| Trip at code 31 minus trip at code 16, every corner | at least 16 | 18.15 | C | tt | 18.15 | 18.15 | extracted core | met |
-| Largest trip change between adjacent codes, every corner | at most 1.5 | 1.25 | C | tt | 1.25 | 1.25 | extracted core | met |
-| Supply current from a transient, typical, 3.3 V, 27 C | at most 25 | 8.4759 | uA | tt | 8.4759 | 8.4759 | extracted core | met |
-| Output edges in 2 us of 100 mVpp 10 MHz ripple at 2 C below the trimmed trip, every corner | at most 0 | 0 |  | tt | 0 | 0 | extracted core | met |
-| Output settled low after the end of a 10 us supply ramp at -40 C, every corner | at most 50 | 25.792 | us | slow temp=-40 | 11.211 | 25.792 | extracted core | met |
-| Reference current within 1% after the end of the supply ramp, every corner | at most 25 | 17.627 | us | slow ramp_us=10 temp=-40 | 0 | 17.627 | extracted core | met |
-| Phase margin of the V-to-I loop, every corner | at least 45 | 77.966 | deg | fast temp=170 | 77.966 | 94.149 | extracted mirror, schematic V-to-I | met |
-| Model trip minus transistor trip, magnitude, code 16, every corner | at most 1 | 0.3906 | C | slow | 0.1953 | 0.3906 | model against extracted core | met |
-| Model release minus transistor release, magnitude, code 16, every corner | at most 1 | 0.293 | C | slow | 0.0977 | 0.293 | model against extracted core | met |
-| Model trim yield within 3 C over 1,000 dice | at least 99 | 99.9 | % | tt | 99.9 | 99.9 | model | met (stretch) |
+| Trips and releases with hysteresis at code 16, typical | at least 1 | 1 |  | tt | 1 | 1 | extracted blocks | met |
+| Trips and releases with hysteresis at code 16, every corner | at least 1 | 1 |  | tt | 1 | 1 | extracted blocks | met |
+| Trips and releases with hysteresis at code 16, under mismatch | at least 1 | 1 |  | tt sample 1 | 1 | 1 | extracted blocks | met |
+| Trip after trim minus 150 C, every corner, 2.7 to 3.6 V | at least -3, at most 3 | -1.0547 | C | fast vdd=2.7 | -1.0547 | 0.1172 | extracted blocks | met |
+| Trip after trim minus 150 C, under mismatch, 2.7 and 3.6 V | at least -3, at most 3 |  | C |  |  |  | extracted blocks | not measured |
+| Trip minus release after trim, every corner, 2.7 to 3.6 V | at least 17, at most 23 | 19.672 | C | fast vdd=2.7 | 19.672 | 20.141 | extracted blocks | met |
+| Trip minus release after trim, under mismatch, 2.7 and 3.6 V | at least 17, at most 23 |  | C |  |  |  | extracted blocks | not measured |
+| Trip after trim within 2 C, every corner, 2.7 to 3.6 V | at least -2, at most 2 | -1.0547 | C | fast vdd=2.7 | -1.0547 | 0.1172 | extracted blocks | met (stretch) |
+| Trip at code 16 before trim, every corner | no limit | 149.96 | C | tt vdd=2.7 | 146.54 | 155.73 | extracted blocks | measured (stretch) |
+| Trip at code 16 before trim, mean and 3 sigma under mismatch | no limit |  | C |  |  |  | extracted blocks | not measured (stretch) |
+| Trip shift across 2.7 to 3.6 V, every corner | at most 1 | 0.175 | C | tt | 0.15 | 0.175 | extracted blocks | met |
+| Trip at code 16 minus trip at code 0, every corner | at least 16 | 19.707 | C | fast | 19.707 | 19.902 | extracted blocks | met |
+| Trip at code 31 minus trip at code 16, every corner | at least 16 | 18.155 | C | slow | 18.155 | 18.157 | extracted blocks | met |
+| Largest trip change between adjacent codes, every corner | at most 1.5 | 1.257 | C | tt | 1.2523 | 1.257 | extracted blocks | met |
+| Supply current from a transient, typical, 3.3 V, 27 C | at most 25 | 8.6433 | uA | tt | 8.6433 | 8.6433 | extracted blocks | met |
+| Output edges in 2 us of 100 mVpp 10 MHz ripple at 2 C below the trimmed trip, every corner | at most 0 | 0 |  | tt | 0 | 0 | extracted blocks | met |
+| Output settled low after the end of a 10 us supply ramp at -40 C, every corner | at most 50 | 21.155 | us | slow temp=-40 | 9.2022 | 21.155 | extracted blocks | met |
+| Reference current within 1% after the end of the supply ramp, every corner | at most 25 | 12.618 | us | slow ramp_us=10 temp=-40 | 0 | 12.618 | extracted blocks | met |
+| Phase margin of the V-to-I loop, every corner | at least 45 | 68.376 | deg | fast temp=170 | 68.376 | 86.271 | extracted blocks (V-to-I and mirror) | met |
+| Model trip minus transistor trip, magnitude, code 16, every corner | at most 1 | 0.0977 | C | tt | 0 | 0.0977 | model against extracted blocks | met |
+| Model release minus transistor release, magnitude, code 16, every corner | at most 1 | 0.0977 | C | tt | 0.0977 | 0.0977 | model against extracted blocks | met |
+| Model trim yield within 3 C over 1,000 dice | at least 99 | 99.7 | % | tt | 99.7 | 99.7 | model | met (stretch) |
 | Area of the sense block | no limit | 622.93 | um2 | the bounding box of ct_sense | 622.93 | 622.93 | drawn GDS | measured (stretch) |
 | Area of the trimmed string | no limit | 13147 | um2 | the bounding box of ct_string | 13147 | 13147 | drawn GDS | measured (stretch) |
 | Area of the mirror | no limit | 2855.2 | um2 | the bounding box of ct_mirror | 2855.2 | 2855.2 | drawn GDS | measured (stretch) |
-| Model trip minus model release at code 16, fitted to the blocks, every corner | at least 17, at most 23 | 19.805 | C | tt | 19.805 | 19.805 | model | met |
-| Peak die temperature of the model's shutdown cycle minus its trip, magnitude, every corner | at most 1 | 0.0174 | C | tt | 0.014 | 0.0174 | model | met |
-| Trough die temperature of the model's shutdown cycle minus its release, magnitude, every corner | at most 1 | 0.1055 | C | slow | 0.0246 | 0.1055 | model | met |
-| Period of the model's shutdown cycle, 3 W on 20 K/W and 1 mJ/K from 105 C | no limit | 28.445 | ms | tt | 28.321 | 28.729 | model | measured (stretch) |
-| Sense device VCE after power-up at -40 C, 3.6 V, code 31, every corner | at most 1 | 0.65142 | V | fast | 0.62813 | 0.65142 | extracted core | met |
-| Largest sense device VCE in the confirming runs, every corner (BVCEO is 1.4 V minimum) | at most 1.2 | 0.6336 | V | fast | 0.5991 | 0.6336 | extracted core | met |
-| Largest sense device VCE during a 10 us power-up at -40 C, every corner | at most 1.2 | 0.66804 | V | fast temp=-40 | 0.61486 | 0.66804 | extracted core | met |
-| Largest sense device VCE during the supply ramps, every corner | at most 1.2 | 0.66801 | V | fast ramp_us=10 temp=-40 | 0.48498 | 0.66801 | extracted core | met |
-| Power-up between release and trip leaves OTS high, every corner | at least 1 | 1 |  | tt | 1 | 1 | extracted core | met |
-| Reference current within 1% after VREF arrives 100 us after VDD, every corner | at most 25 | 7.3088 | us | slow temp=170 | 1.5317 | 7.3088 | extracted core | met |
-| OTS held high until VREF arrives 100 us after VDD, every corner | at least 1 | 1 |  | tt temp=-40 | 1 | 1 | extracted core | met |
-| Op-amp output headroom to VDD at the follower's gate, every corner | at least 0.25 | 0.48888 | V | slow temp=-40 | 0.48888 | 1.6417 | extracted mirror, schematic V-to-I | met |
-| Reference current I1, every corner | no limit | 1.9999 | uA | tt | 1.8359 | 2.154 | extracted mirror, schematic V-to-I | measured (stretch) |
+| Model trip minus model release at code 16, fitted to the blocks, every corner | at least 17, at most 23 | 19.707 | C | tt | 19.707 | 19.707 | model | met |
+| Peak die temperature of the model's shutdown cycle minus its trip, magnitude, every corner | at most 1 | 0.0156 | C | tt | 0.0127 | 0.0156 | model | met |
+| Trough die temperature of the model's shutdown cycle minus its release, magnitude, every corner | at most 1 | 0.1123 | C | tt | 0.1011 | 0.1123 | model | met |
+| Period of the model's shutdown cycle, 3 W on 20 K/W and 1 mJ/K from 105 C | no limit | 28.468 | ms | tt | 27.998 | 28.468 | model | measured (stretch) |
+| Sense device VCE after power-up at -40 C, 3.6 V, code 31, every corner | at most 1 | 0.63267 | V | fast | 0.60863 | 0.63267 | extracted blocks | met |
+| Largest sense device VCE in the confirming runs, every corner (BVCEO is 1.4 V minimum) | at most 1.2 | 0.6697 | V | fast | 0.6249 | 0.6697 | extracted blocks | met |
+| Largest sense device VCE during a 10 us power-up at -40 C, every corner | at most 1.2 | 0.63095 | V | fast temp=-40 | 0.602 | 0.63095 | extracted blocks | met |
+| Largest sense device VCE during the supply ramps, every corner | at most 1.2 | 0.64031 | V | fast ramp_us=1000 temp=-40 | 0.48494 | 0.64031 | extracted blocks | met |
+| Power-up between release and trip leaves OTS high, every corner | at least 1 | 1 |  | tt | 1 | 1 | extracted blocks | met |
+| Reference current within 1% after VREF arrives 100 us after VDD, every corner | at most 25 | 8.2271 | us | slow temp=170 | 2.1522 | 8.2271 | extracted blocks | met |
+| OTS held high until VREF arrives 100 us after VDD, every corner | at least 1 | 1 |  | tt temp=-40 | 1 | 1 | extracted blocks | met |
+| Op-amp output headroom to VDD at the follower's gate, every corner | at least 0.25 | 0.49727 | V | slow temp=-40 | 0.49727 | 1.6482 | extracted blocks (V-to-I and mirror) | met |
+| Reference current I1, every corner | no limit | 1.9985 | uA | tt | 1.8345 | 2.1524 | extracted blocks (V-to-I and mirror) | measured (stretch) |
 | Largest VB step between adjacent codes at 2 uA, every corner | no limit | 2.0495 | mV | tt | 1.8613 | 2.2461 | extracted string | measured (stretch) |
-| Power-up hold keeps OTS high while only the V-to-I start-up current flows, every corner | at least 1 | 1 |  | tt | 1 | 1 | schematic output block | met |
+| Power-up hold keeps OTS high while only the V-to-I start-up current flows, every corner | at least 1 | 1 |  | tt | 1 | 1 | extracted output block | met |
 | Current difference of two mirror PG units at 0.5 uA, sigma | no limit | 3.3333 | % | tt, sigma of 20 samples | 3.3333 | 3.3333 | device pairs | measured (stretch) |
 | Current difference of two hv NMOS (2/2 um) at 0.5 uA, sigma | no limit | 9.3803 | % | tt, sigma of 20 samples | 9.3803 | 9.3803 | device pairs | measured (stretch) |
 | VBE difference of two npn13G2 at 0.5 uA, sigma | no limit | 3.4258 | mV | tt, sigma of 20 samples | 3.4258 | 3.4258 | device pairs | measured (stretch) |
@@ -147,28 +145,29 @@ relies on the models' extrapolation there.
 | Metal2 to Metal5 spaces under 0.24 um beside a line wider than 0.39 um over a run above 1 um, ct_mirror, own script on the drawn GDS | at most 0 | 0 |  | tt | 0 | 0 | drawn GDS | met |
 | Metal1 to Metal5 spaces under 0.6 um where width and run pass 10 um, ct_mirror, own script on the drawn GDS | at most 0 | 0 |  | tt | 0 | 0 | drawn GDS | met |
 | TopMetal2 spaces under 5 um beside a line wider than 5 um over a run above 50 um, ct_mirror, own script on the drawn GDS | at most 0 | 0 |  | tt | 0 | 0 | drawn GDS | met |
+| N+ pieces in the substrate farther than 20 um from a P+ tie (LU.b), ct_vtoi, own script on the drawn GDS | at most 0 | 0 |  | tt | 0 | 0 | drawn GDS | met |
+| Metal1 spaces under 0.22 um beside a line wider than 0.3 um over a run above 1 um, ct_vtoi, own script on the drawn GDS | at most 0 | 0 |  | tt | 0 | 0 | drawn GDS | met |
+| Metal2 to Metal5 spaces under 0.24 um beside a line wider than 0.39 um over a run above 1 um, ct_vtoi, own script on the drawn GDS | at most 0 | 0 |  | tt | 0 | 0 | drawn GDS | met |
+| Metal1 to Metal5 spaces under 0.6 um where width and run pass 10 um, ct_vtoi, own script on the drawn GDS | at most 0 | 0 |  | tt | 0 | 0 | drawn GDS | met |
+| TopMetal2 spaces under 5 um beside a line wider than 5 um over a run above 50 um, ct_vtoi, own script on the drawn GDS | at most 0 | 0 |  | tt | 0 | 0 | drawn GDS | met |
+| N+ pieces in the substrate farther than 20 um from a P+ tie (LU.b), ct_output, own script on the drawn GDS | at most 0 | 0 |  | tt | 0 | 0 | drawn GDS | met |
+| Metal1 spaces under 0.22 um beside a line wider than 0.3 um over a run above 1 um, ct_output, own script on the drawn GDS | at most 0 | 0 |  | tt | 0 | 0 | drawn GDS | met |
+| Metal2 to Metal5 spaces under 0.24 um beside a line wider than 0.39 um over a run above 1 um, ct_output, own script on the drawn GDS | at most 0 | 0 |  | tt | 0 | 0 | drawn GDS | met |
+| Metal1 to Metal5 spaces under 0.6 um where width and run pass 10 um, ct_output, own script on the drawn GDS | at most 0 | 0 |  | tt | 0 | 0 | drawn GDS | met |
+| TopMetal2 spaces under 5 um beside a line wider than 5 um over a run above 50 um, ct_output, own script on the drawn GDS | at most 0 | 0 |  | tt | 0 | 0 | drawn GDS | met |
+| Area of the V-to-I converter | no limit | 29852 | um2 | the bounding box of ct_vtoi | 29852 | 29852 | drawn GDS | measured (stretch) |
+| Area of the output block | no limit | 3790.2 | um2 | the bounding box of ct_output | 3790.2 | 3790.2 | drawn GDS | measured (stretch) |
 
-The whole of `.ci/run` on that clone, with an empty HOME on the same 8-core
-machine, exited 0 in 1,127 s of wall time and 7,318 s of CPU (7,269 s user
-and 49 s system), measured with /usr/bin/time. A second CI run, on commit 9b1b19a
-after the bench command lines were merged into one runner, gave the same
-table and exited 0 in 1,111 s of wall time and 7,210 s of CPU. pytest passed 266 tests. The
-macro's `signoff run` took 1,092 s of wall time and 7,251 s of CPU, of
-which the faults check took 58 s, and the three block configurations gave
-SIGNOFF PASS in 5 to 9 s each. The macro's sign-off took 884 s of CPU more
-than in the CI run of commit f480027, with the model, thermal and yield
-benches and the two circuit faults new in it. Its CPU time is over the
-plan's budget of 60 CPU minutes. The extracted ct_string, with 100 devices and
-573 coupling capacitors, doubles the cost of a whole-macro transient (the
-function bench at tt took 44 s of CPU on the extracted core in the sign-off
-run of commit 3165163, against 22 s in a hand run with the string's
-schematic, not kept). On a 2-core machine the same CPU time comes to about 60
-minutes of wall time, an estimate that was not run.
-
-A `signoff run --only faults` on this configuration, made by hand while the
-faults were written, first reran the whole spec check on a clean copy and
-took 49 minutes of wall time on 2 cores. The full run above took 58 s for
-the same check.
+The CI run of commit 053d475 (`bash .ci/run` on a clean clone with an empty
+HOME, on this 8-core machine) exited 0 in 1,257 s of wall time and 8,986 s
+of CPU, within the plan's budgets of 30 minutes and 200 CPU minutes. pytest
+passed 297 tests. The macro's `signoff run` took 1,141 s of wall time and
+8,673 s of CPU, `signoff/cobalt_trip_macro.toml` 67 s (SIGNOFF PASS), and
+each of the five block configurations 5 to 8 s (SIGNOFF PASS). The longest
+serial bench is a trim run with 20 mismatch samples at its end, about 2
+minutes a run; trim_range runs its 32 codes as four parallel ladders. On a
+2-core machine the same CPU time would come to about 75 minutes, an
+estimate that was not run.
 
 ### 2.1 Drawn blocks and macro
 
@@ -337,36 +336,43 @@ an OSDI device. Its pins are those of the macro plus TDIE, a voltage equal
 to the die temperature in C. It computes VBE at I_load from a fitted
 VBE(T), VB from VREF, I1 per volt, the string's resistances and the trim
 code, and holds the state in a continuous bistable variable s with
-tau ds/dt = L((VB + s dV_hyst - VBE)/V_w) - s. OTS carries VDD times s.
-V_w is 1 uV, and the fold offset V_w (1 + ln(dV_hyst/V_w)) is added back so
-that the trip lies at VB = VBE and the release at VB + dV_hyst = VBE. The
-model's own test (`tests/test_model.py`) checks both within 0.05 C of the
-fitted equations.
+tau ds/dt = L((VB + s dV_hyst - VBE)/V_w) - s. The state lives on an
+internal node and drives OTS to VDD times s through r_out, so a load on OTS
+does not move a threshold. V_w is 1 uV, and the fold offset
+V_w (1 + ln(dV_hyst/V_w)) is added back so that the trip lies at VB = VBE
+and the release at VB + dV_hyst = VBE. The model's own test
+(`tests/test_model.py`) checks both within 0.05 C of the fitted equations,
+also with 10 kOhm from OTS to VSS.
 
 The model bench fits the model at each corner from fresh block runs at 110,
-125, 140, 155 and 170 C: I1 and I_load from the V-to-I converter, the
-mirror and the collector load after a supply ramp, VBE and the base current
-of the sense block at I_load, and the string's resistance at code 16 with
-R2 open and closed, with TEST high, and at codes 0 and 31. It then finds
-the model's trip and release at code 16 by the same bisection as the
-transistors, and the transistors' in the same run. The figures below are from `signoff sim signoff/cobalt_trip.toml model
---corner X` on commit 5bf7653, and the CI run of commit 86a4ff6 gave the
-same figures (model fitted to the extracted core, transistors on the
-extracted core).
+125, 140, 155 and 170 C: I1 and I_load from a DC operating point of the
+V-to-I converter, the mirror and the collector load, VBE and the base
+current of the sense block at I_load, and the string's resistance at code
+16 with R2 open and closed, with TEST high, and at codes 0 and 31, with a
+second-order temperature term. It then finds the model's trip and release
+at code 16 by the same bisection as the transistors, and the transistors'
+in the same run. The figures below are from the CI run of section 2 (model
+fitted to the extracted blocks, transistors on the extracted blocks).
 
 | Corner | Model trip (C) | Transistor trip (C) | Model release (C) | Transistor release (C) | Trip error (C) | Release error (C) |
 |---|---|---|---|---|---|---|
-| tt | 149.85 | 150.15 | 130.05 | 130.15 | 0.29 | 0.10 |
-| slow | 155.22 | 155.62 | 135.42 | 135.71 | 0.39 | 0.29 |
-| fast | 146.44 | 146.63 | 126.63 | 126.73 | 0.20 | 0.10 |
+| tt | 150.05 | 150.15 | 130.34 | 130.24 | 0.10 | 0.10 |
+| slow | 155.52 | 155.62 | 135.81 | 135.71 | 0.10 | 0.10 |
+| fast | 146.63 | 146.63 | 126.92 | 126.83 | 0.00 | 0.10 |
 
-The thermal bench trims the model at 125 C, then puts it on a die thermal
-network of 20 K/W and 1 mJ/K at a 105 C ambient with a 3 W power stage that
-OTS switches off. At tt it ran four shutdown cycles of 28.4 ms, with peaks
-within 0.02 C of the model's trip and troughs within 0.10 C of its release
-(`signoff sim ... thermal --corner tt` on commit 5bf7653). At slow and
-fast it trimmed the model to codes 12 and 19, and every peak and trough lay
-within 0.11 C of the model's trip and release (the same runs and CI).
+Reading I1 80 us after a supply ramp, as the first fit did, left I1 884 ppm
+above its operating point at tt and 150 C, and the model tripped 0.2 to 0.4
+C low (design note 5.5). The errors that remain come from the bisection's
+0.1 C resolution on both sides, and from R2's temperature coefficient and
+the base-current ratio, which the model holds at their 150 C values (about
+0.07 C on the release together, from the fit's block runs).
+
+The thermal bench trims the model by the production procedure at 125 C,
+then puts it on a die thermal network of 20 K/W and 1 mJ/K at a 105 C
+ambient with a 3 W power stage that OTS switches off. In the CI run it
+chose codes 16, 11 and 18 at tt, slow and fast, ran four shutdown cycles of
+28.0 to 28.5 ms, and every peak lay within 0.016 C of the model's trip and
+every trough within 0.113 C of its release.
 
 ![Shutdown cycle on the model](doc/thermal_cycle.png)
 
@@ -375,8 +381,9 @@ point between the corners and its own mismatch, from the spread that the
 trim bench measured on commit 3165163. It trims each die on the model with
 the production procedure and measures its trip. `make yield` records the
 run in runs/yield.md, every die included, and draws the histogram below.
-99.9% of the dice were trimmed within 3 C of 150 C and 99.1% within 2 C,
-and one die was rejected because OTS was undecided at one comparison.
+In the run on commit 7dd28f4, 99.7% of the dice were trimmed within 3 C of
+150 C and 99.3% within 2 C, and three dice were rejected because OTS was
+undecided at one comparison.
 
 ![Trimmed trip of 1,000 dice](doc/yield_histogram.png)
 
@@ -398,7 +405,37 @@ patched copy gave 4.9 to 6.3 degrees at -40, 27 and 170 C, and LVS of the
 patched ct_vtoi still matched. The layout fault of section 2.1 is the
 third.
 
-`signoff/pending` lists the open items, and holds none at this commit.
+`signoff/pending` lists the open items. It holds two rows at this commit:
+trip_trimmed_mismatch and hysteresis_mismatch, because one of the 40
+mismatch trim runs (sample 10 at 2.7 V) stops on 3 OTS edges in one
+test-mode comparison near its threshold, which the bisection refuses as an
+oscillation. The other 39 runs meet both rows (trimmed trip -1.37 to +0.74
+C of 150 C, hysteresis 19.11 to 20.61 C). Three recorded attempts to remove
+this chatter are in runs/attempts/ (design note 4.11). The remedy that was
+not built is a first gate with hysteresis of its own on COL, since a
+test-mode comparison has none. The sign-off therefore ends in SIGNOFF
+OPEN, not SIGNOFF PASS.
+
+### 2.7 The whole extracted macro
+
+`signoff run signoff/cobalt_trip_macro.toml` flattens the drawn macro,
+checks it with the kit's DRC deck and with LVS against the top cell and the
+five block netlists, checks the abstract, extracts the flat macro and runs
+the function bench on it at the three corners. In the CI run of section 2
+it ended in SIGNOFF PASS, with zero DRC errors, an LVS match, the abstract accepted by the lef check, the macro's rule counts at zero and the macro_function row met at every corner. The table below sets the trip and release of
+the flat extracted macro beside those of the function bench of the models
+configuration, which simulates the five extracted blocks with the top
+cell's wire loads. Both are bisections to 0.1 C, so agreement is read to
+that resolution.
+
+| Corner | Macro trip (C) | Blocks trip (C) | Macro release (C) | Blocks release (C) | Trip difference (C) | Release difference (C) |
+|---|---|---|---|---|---|---|
+| tt | 150.15 | 150.15 | 130.24 | 130.24 | 0.00 | 0.00 |
+| slow | 155.62 | 155.62 | 135.71 | 135.71 | 0.00 | 0.00 |
+| fast | 146.63 | 146.63 | 126.83 | 126.83 | 0.00 | 0.00 |
+
+The flat extracted macro and the five extracted blocks give the same trip
+and release at every corner, well within the 0.5 C expected.
 
 ## 3 Use
 
