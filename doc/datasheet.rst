@@ -751,11 +751,18 @@ trim yield. Each caption names its run and netlist.
    :alt: Histogram of the trimmed trip over 1,000 dice
 
    Trimmed trip of 1,000 dice through the trim procedure, from the yield
-   bench on the Verilog-A model at tt (Yield run, model). 999 dice were
+   bench on the Verilog-A model at tt (Yield run, model). 997 dice were
    trimmed, and the lines mark ± 3 C.
 
-The layout pictures below were made by ``make plots`` from the GDS that
-layout/core.py writes, and are not simulations. Each block passed DRC and LVS in the Block sign-off run.
+The layout pictures below are drawn from the GDS that the scripts in
+layout/ write (the Curves run), and are not simulations. Each block passed
+DRC and LVS in the Block sign-off run, and the macro in the Macro sign-off
+run.
+
+.. figure:: layout_cobalt_trip.png
+   :alt: Layout of the macro
+
+   The whole macro, 287 by 262 um, with its pins on the bottom edge.
 
 .. figure:: layout_ct_sense.png
    :alt: Layout of ct_sense
