@@ -787,6 +787,18 @@ run.
    input, B I1, C IB_CAS, D dummy), PC units above in the same order, 2 pF
    and 1 pF cap_cmim over and beside the array (drawn GDS, Curves run).
 
+.. figure:: layout_ct_vtoi.png
+   :alt: Layout of ct_vtoi
+
+   ct_vtoi: device rows and the start-up limiter below, R_vi as 28 bars
+   with dummies above, Miller cap beside the rows, substrate ring.
+
+.. figure:: layout_ct_output.png
+   :alt: Layout of ct_output
+
+   ct_output: load units, gate chain and driver rows around a channel with
+   VSS lines beside COL and PG, caps and the bent hold resistor on the right.
+
 6. Mismatch
 ===========
 
