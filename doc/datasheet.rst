@@ -259,8 +259,8 @@ the whole drawn macro. The runs are listed below.
        ``python3 -m cobalt_trip.plot layout``, the step of ``make plots``
        that draws them
    * - Yield
-     - ``make yield``, the yield bench at tt, recorded in runs/yield.md
-       with every die and the commit it ran on
+     - ``make yield`` on commit bf83ab2, the yield bench at tt, recorded
+       in runs/yield.md with every die
 
 3.3 Trip and hysteresis
 -----------------------

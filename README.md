@@ -381,7 +381,7 @@ point between the corners and its own mismatch, from the spread that the
 trim bench measured on commit 3165163. It trims each die on the model with
 the production procedure and measures its trip. `make yield` records the
 run in runs/yield.md, every die included, and draws the histogram below.
-In the run on commit 7dd28f4, 99.7% of the dice were trimmed within 3 C of
+In the run on commit bf83ab2 (the circuit of the CI run), 99.7% of the dice were trimmed within 3 C of
 150 C and 99.3% within 2 C, and three dice were rejected because OTS was
 undecided at one comparison.
 
