@@ -11,7 +11,7 @@ MODEL   := build/model/cobalt_trip.osdi
 YIELD   := build/yield/spec/yield/tt
 
 .PHONY: setup function test pytest signoff pending bench layout extracted wireload model yield \
-        plots crossings clean
+        plots crossings vref_ramp clean
 
 # set-up
 setup:
@@ -98,6 +98,11 @@ plots: setup extracted model
 crossings: setup extracted model
 	$(PYTHON) -m cobalt_trip.crossings build/crossings
 	mkdir -p runs && cp build/crossings/crossings.md runs/crossings.md
+
+# longest VREF ramp that the power-up hold tolerates, recorded in runs/vref_ramp.md
+vref_ramp: setup extracted model
+	$(PYTHON) -m cobalt_trip.vref_ramp build/vref_ramp
+	mkdir -p runs && cp build/vref_ramp/vref_ramp.md runs/vref_ramp.md
 
 pending:
 	@echo "== signoff/pending (open items)"; cat signoff/pending

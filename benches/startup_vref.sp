@@ -3,9 +3,13 @@ startup_vref testbench
 * startup_vref.sp: start-up with VREF arriving after VDD
 * ---------------------------------------------------------------------------
 
+* default for runs by hand; the value that signoff writes after the deck wins
+.param vref_ramp_us=1
+.csparam tstop={(179+vref_ramp_us)*1u}
+
 * supply first, reference 100 us after the ramp ends
 vdd vdd 0 pwl(0 0 10u {vdd})
-vref vref 0 pwl(0 0 110u 0 111u 1.2)
+vref vref 0 pwl(0 0 110u 0 {(110+vref_ramp_us)*1u} 1.2)
 rref vref vref_pin 10k
 xdut vdd 0 vref_pin trim4 trim3 trim2 trim1 trim0 test ots cobalt_trip
 rt4 vdd trim4 1k
@@ -20,12 +24,12 @@ cots ots 0 0.5p
 .control
 set noaskquit
 save v(vdd) v(vref) v(xdut.x) v(ots) v(xdut.xsense.nc)
-tran 0.1u 180u
+tran 0.1u $&tstop
 
 * settling record for the post script
 set wr_singlescale
 set wr_vecnames
-wrdata settle.dat v(vref) v(xdut.x) v(ots)
+wrdata settle.dat v(vref) v(xdut.x) v(ots) v(vdd)
 
 meas tran vce_peak_v max v(xdut.xsense.nc)
 echo "vce_peak_v = $&vce_peak_v"

@@ -121,13 +121,20 @@ def run_command(root, crossing, bench, folder):
     return result.returncode, figures(result.stdout)
 
 
-def run_deck(root, crossing, bench, folder):
+def run_deck(root, crossing, bench, folder, parameters=None):
+    """parameters: deck .param values set after the deck's own, as the sign-off does."""
     header, netlist = prepare(root, crossing, folder)
     source = (root / "benches" / f"{bench}.sp").read_text().splitlines()
     # the title line is replaced, as the sign-off does
     deck = [f"{bench} at {crossing.name}", f".include {header}", f".include {netlist}"]
     deck += [line for line in source[1:] if not line.lower().startswith(".include cells/")]
     deck.insert(3, f".include {root / 'cells' / 'cobalt_trip.spice'}")
+    if parameters:
+        control = next((index for index, line in enumerate(deck)
+                        if line.strip().lower() == ".control"), None)
+        if control is None:
+            raise ValueError(f"benches/{bench}.sp has no .control section for its parameters")
+        deck[control:control] = [f".param {name}={value:g}" for name, value in parameters.items()]
     path = folder / "run.sp"
     path.write_text("\n".join(deck) + "\n")
     result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True,

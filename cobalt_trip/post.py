@@ -17,6 +17,7 @@ SETTLE_BAND     = 0.01     # of the final value
 RAMP_TOLERANCE  = 1e-4     # of the final value, ends a stimulus ramp
 RAMP_DEPARTURE  = 1e-3     # of the step, starts a stimulus ramp
 HOLD_FROM       = 15e-6    # s, OTS must be high from here to the VREF ramp
+SUPPLY_FLOOR    = 2.7      # V, lowest specified supply
 
 
 class PostError(RuntimeError):
@@ -100,8 +101,47 @@ def powerup(names, columns):
     return {"settle_us": settle * 1e6}
 
 
+def powerup_hold(names, columns):
+    """OTS at the end of the record, and its lowest share of VDD once VDD is in range.
+
+    Where the run's supply lies at the floor itself, VDD is taken to be in
+    range from the end of its ramp.
+    """
+    time = columns["time"]
+    vdd, ots = column(names, columns, 1), column(names, columns, 2)
+    time, vdd = measure.waveform(time, vdd)
+    final = vdd[-1]
+    if final < (1 - RAMP_TOLERANCE) * SUPPLY_FLOOR:
+        raise PostError(f"VDD ends at {final:.4g} V, below the {SUPPLY_FLOOR:g} V floor")
+    floor = min(SUPPLY_FLOOR, (1 - RAMP_TOLERANCE) * final)
+    first = np.nonzero(vdd >= floor)[0][0]
+    return {"ots_end_high": measure.level(ots[-1], final),
+            "ots_min_ratio": float(np.min(ots[first:] / vdd[first:]))}
+
+
+def brownout(names, columns):
+    """OTS during a supply dip below the floor after power-up, and at the end.
+
+    The dip is the stretch after VDD first reaches its floor in which VDD
+    lies below it again.
+    """
+    figures = powerup_hold(names, columns)
+    time = columns["time"]
+    vdd, ots = column(names, columns, 1), column(names, columns, 2)
+    floor = min(SUPPLY_FLOOR, (1 - RAMP_TOLERANCE) * vdd[-1])
+    first = np.nonzero(vdd >= floor)[0][0]
+    dip = np.nonzero(vdd[first:] < floor)[0] + first
+    if dip.size == 0:
+        raise PostError(f"VDD never dips below {floor:.4g} V after the power-up")
+    if not np.all(vdd[dip[-1] + 1:] >= floor) or dip[-1] + 1 >= time.size:
+        raise PostError("VDD does not return to its range after the dip")
+    figures["dip_raised"] = int(bool(np.max(ots[dip] / vdd[dip]) > measure.CLEAR_HIGH))
+    return figures
+
+
 def startup_vref(names, columns, supply):
-    """Settling after a late VREF, and OTS held high while VREF is absent."""
+    """Settling after a late VREF, OTS held high while VREF is absent, and
+    the lowest share of the supply that OTS reaches from HOLD_FROM on."""
     time = columns["time"]
     vref, node, ots = (column(names, columns, index) for index in (1, 2, 3))
     if "v(vdd)" in columns:
@@ -119,11 +159,14 @@ def startup_vref(names, columns, supply):
     # the edge samples are interpolated so the check ends exactly at the ramp start
     inside = (time > HOLD_FROM) & (time < begin)
     held = np.concatenate((ots[inside], np.interp([HOLD_FROM, begin], time, ots)))
+    after = time >= HOLD_FROM
     return {"settle_us": measure.settling_time(time, node, end, SETTLE_BAND) * 1e6,
-            "ots_held": int(bool(np.all(held > measure.CLEAR_HIGH * supply)))}
+            "ots_held": int(bool(np.all(held > measure.CLEAR_HIGH * supply))),
+            "ots_kept": float(np.min(ots[after])) / supply}
 
 
-MODES = {"startup": (startup, 3), "powerup": (powerup, 3), "startup_vref": (startup_vref, 4)}
+MODES = {"startup": (startup, 3), "powerup": (powerup, 3), "powerup_hold": (powerup_hold, 3),
+         "brownout": (brownout, 3), "startup_vref": (startup_vref, 4)}
 
 
 # ---------------------------------------------------------------------------
