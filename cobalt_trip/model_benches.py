@@ -16,7 +16,7 @@ from .measure import MeasureError
 from .model import FitError, Model
 from .search import NotBracketed, SearchError
 from .spice import Session
-from .trim import CENTRE_CODE, INSERTION_VDD, TARGET_C, TrimError
+from .trim import CENTRE_CODE, INSERTION_VDD, TARGET_C, TrimError, UndecidedTwice
 
 MODEL_RESOLUTION = 0.01     # C, the model's own thresholds
 
@@ -234,6 +234,8 @@ def yield_bench(env, osdi, figures, counts):
                 estimate = model.static_threshold(model.with_die(parameters, **die), code)
                 trip = session.trip(Setting(code=code, vdd=INSERTION_VDD), estimate - 1.0,
                                     estimate + 1.0, widen=3).temperature
+            except UndecidedTwice as error:
+                status = f"undecided: {error}"
             except TrimError as error:
                 status = f"rejected: {error}"
             except (NotBracketed, SearchError, MeasureError) as error:
@@ -262,6 +264,7 @@ def summarise(rows):
         inside = np.count_nonzero(np.abs(errors[trimmed]) <= limit)
         figures[f"within_{int(limit)}c_pct"] = 100.0 * inside / len(rows)
     figures["rejected"] = sum(row[-1].startswith("rejected") for row in rows)
+    figures["undecided"] = sum(row[-1].startswith("undecided") for row in rows)
     figures["failed"] = sum(row[-1].startswith("failed") for row in rows)
     figures["error_mean_c"] = float(np.mean(errors[trimmed]))
     figures["error_sigma_c"] = float(np.std(errors[trimmed]))

@@ -34,7 +34,8 @@ def read_figures(log):
                 figures[match.group(1)] = float(match.group(2))
             except ValueError:
                 raise RecordError(f"unreadable figure line: {line!r}") from None
-    for name in ("dice", "seed", "within_3c_pct", "within_2c_pct", "rejected", "failed"):
+    for name in ("dice", "seed", "within_3c_pct", "within_2c_pct", "rejected", "undecided",
+                 "failed"):
         if name not in figures:
             raise RecordError(f"{log} lacks {name}")
     return figures
@@ -105,6 +106,7 @@ def render(figures, rows, commit):
         f"| Trimmed trip within 3 C of 150 C | {figures['within_3c_pct']:.1f} % |",
         f"| Trimmed trip within 2 C of 150 C | {figures['within_2c_pct']:.1f} % |",
         f"| Rejected by the trim procedure | {int(figures['rejected'])} |",
+        f"| Rejected as undecided at both readings of one comparison | {int(figures['undecided'])} |",
         f"| Trip measurement failed | {int(figures['failed'])} |",
     ]
     for name, text in (("error_mean_c", "Mean trimmed error (C)"),

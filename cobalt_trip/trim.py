@@ -9,10 +9,15 @@ CENTRE_CODE    = 16
 INSERTION_C    = 125.0
 INSERTION_VDD  = 3.3
 TARGET_C       = 150.0
+READINGS       = 2        # a first reading, then one on a longer window
 
 
 class TrimError(RuntimeError):
     pass
+
+
+class UndecidedTwice(TrimError):
+    """OTS lay between the rails at the end of both readings of one comparison."""
 
 
 def successive_approximation(trips, bits=BITS):
@@ -41,16 +46,24 @@ def successive_approximation(trips, bits=BITS):
 def test_mode_comparison(run_step):
     """Turn a test-mode step runner into the tester's trips(code).
 
-    run_step(code) runs one transient from untripped at the insertion and
-    returns an Outcome. TEST holds HYS high, so each comparison stands alone.
-    A tester reads OTS once, so a level that is neither clearly high nor
-    clearly low is an error here and is not retried.
+    run_step(code, reading) runs one transient from untripped at the
+    insertion, over a longer window on the second reading, and returns an
+    Outcome. TEST holds HYS high, so each comparison stands alone.
     """
+    def read(code):
+        # Close to its threshold the part may still be settling when the
+        # first window ends, as in the bisection, so a level between the
+        # rails is read once more on the longer window before the die is
+        # rejected.
+        for reading in range(READINGS):
+            try:
+                return run_step(code, reading)
+            except Undecided as error:
+                reason = error
+        raise UndecidedTwice(f"code {code}: OTS undecided twice at the insertion: {reason}")
+
     def trips(code):
-        try:
-            outcome = run_step(code)
-        except Undecided as error:
-            raise TrimError(f"code {code}: OTS undecided at the insertion: {error}") from error
+        outcome = read(code)
         if outcome.edges > 1:
             raise TrimError(f"code {code}: {outcome.edges} OTS edges at the insertion")
         if outcome.edges != outcome.level:

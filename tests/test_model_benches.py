@@ -24,7 +24,7 @@ def test_yield_of_known_dice():
     figures = model_benches.summarise(rows)
     assert figures["within_3c_pct"] == pytest.approx(60.0)
     assert figures["within_2c_pct"] == pytest.approx(20.0)
-    assert figures["rejected"] == 1 and figures["failed"] == 0
+    assert figures["rejected"] == 1 and figures["failed"] == 0 and figures["undecided"] == 0
     assert figures["error_low_c"] == pytest.approx(-2.5)
     assert figures["error_high_c"] == pytest.approx(3.5)
 
@@ -34,6 +34,16 @@ def test_yield_worst_in_both_orders():
     high_first = model_benches.summarise([row(0, 151.0), row(1, 146.0)])
     assert low_first == high_first
     assert low_first["error_low_c"] == pytest.approx(-4.0)
+
+
+def test_undecided_die_is_counted_apart_from_the_rejected():
+    rows = [row(0, 150.0), row(1, float("nan"), "undecided: code 24: OTS undecided twice"),
+            row(2, float("nan"), "rejected: trips at code 31"),
+            row(3, float("nan"), "undecided: code 18: OTS undecided twice")]
+    figures = model_benches.summarise(rows)
+    assert figures["undecided"] == 2
+    assert figures["rejected"] == 1
+    assert figures["within_3c_pct"] == pytest.approx(25.0)
 
 
 def test_failed_measurement_counts_against_the_yield():
@@ -79,6 +89,7 @@ seed = 1225.0000
 within_3c_pct = 66.6667
 within_2c_pct = 33.3333
 rejected = 1
+undecided = 0
 failed = 0
 """
 
@@ -98,10 +109,12 @@ def test_record_of_a_small_run(tmp_path):
     assert "commit abc1234" in text and "seed 1225" in text
     assert "| 2 | 2.9 | 19.0 | 0.0 | 0.0 | -1 | nan | rejected: trips at code 31 |" in text
     assert "| 0.5 | 1.0 | 1 |" in text and "| 2.5 | 3.0 | 1 |" in text
+    assert "| Rejected as undecided at both readings of one comparison | 0 |" in text
 
 
-def test_record_with_a_missing_figure_fails(tmp_path):
-    (tmp_path / "command.log").write_text(LOG.replace("rejected = 1\n", ""))
+@pytest.mark.parametrize("line", ["rejected = 1\n", "undecided = 0\n"])
+def test_record_with_a_missing_figure_fails(tmp_path, line):
+    (tmp_path / "command.log").write_text(LOG.replace(line, ""))
     with pytest.raises(RecordError):
         record.read_figures(tmp_path / "command.log")
 

@@ -8,21 +8,30 @@ from cobalt_trip import benches
 from cobalt_trip.measure import Undecided
 from cobalt_trip.search import Outcome
 from cobalt_trip import trim as procedure
-from cobalt_trip.trim import INSERTION_C, TrimError, successive_approximation
+from cobalt_trip.trim import INSERTION_C, TrimError, UndecidedTwice, successive_approximation
 
 
 class Die:
-    """Normal trip rising linearly with the code, test mode lower by a fixed step."""
+    """Normal trip rising linearly with the code, test mode lower by a fixed step.
 
-    def __init__(self, trip_at_zero, lsb, test_step):
+    undecided maps a code to the number of readings there that end between
+    the rails before one decides.
+    """
+
+    def __init__(self, trip_at_zero, lsb, test_step, undecided=None):
         self.trip_at_zero, self.lsb, self.test_step = trip_at_zero, lsb, test_step
-        self.codes = []
+        self.undecided = dict(undecided or {})
+        self.codes, self.readings = [], []
 
     def normal_trip(self, code):
         return self.trip_at_zero + self.lsb * code
 
-    def run_step(self, code):
+    def run_step(self, code, reading=0):
         self.codes.append(code)
+        self.readings.append(reading)
+        if self.undecided.get(code, 0) > 0:
+            self.undecided[code] -= 1
+            raise Undecided("OTS at 1.6 V")
         level = int(INSERTION_C >= self.normal_trip(code) - self.test_step)
         return Outcome(level, level)
 
@@ -113,21 +122,50 @@ def test_die_at_code_1_needs_no_extra_comparison():
 # Garbled readings
 # ---------------------------------------------------------------------------
 
-def test_undecided_reading_fails_without_a_retry():
+def test_die_undecided_once_is_read_again_and_trimmed():
+    plain = Die(trip_at_zero=130.0, lsb=1.25, test_step=25.625)
+    expected = trimmed_code(plain)
+    die = Die(trip_at_zero=130.0, lsb=1.25, test_step=25.625, undecided={24: 1})
+    assert trimmed_code(die) == expected == 16
+    assert die.codes == [16, 24, 24, 20, 18, 17]
+    assert die.readings == [0, 0, 1, 0, 0, 0]
+
+
+def test_die_undecided_twice_is_rejected():
+    die = Die(trip_at_zero=130.0, lsb=1.25, test_step=25.625, undecided={24: 2})
+    with pytest.raises(UndecidedTwice, match="code 24: OTS undecided twice"):
+        trimmed_code(die)
+    assert die.codes == [16, 24, 24]
+    assert die.readings == [0, 0, 1]
+
+
+def test_undecided_twice_is_a_rejection():
     calls = []
 
-    def garbled(code):
-        calls.append(code)
+    def garbled(code, reading):
+        calls.append((code, reading))
         raise Undecided("OTS at 1.6 V")
-    with pytest.raises(TrimError, match="undecided"):
+    with pytest.raises(TrimError, match="undecided twice"):
         successive_approximation(procedure.test_mode_comparison(garbled))
-    assert calls == [16]
+    assert calls == [(16, 0), (16, 1)]
+
+
+def test_second_reading_is_judged_on_its_own_edges():
+    readings = iter([Undecided("OTS at 1.6 V"), Outcome(1, 2)])
+
+    def chattering(code, reading):
+        outcome = next(readings)
+        if isinstance(outcome, Exception):
+            raise outcome
+        return outcome
+    with pytest.raises(TrimError, match="2 OTS edges"):
+        successive_approximation(procedure.test_mode_comparison(chattering))
 
 
 @pytest.mark.parametrize("outcome", [Outcome(1, 2), Outcome(1, 0), Outcome(0, 1)])
 def test_inconsistent_reading_fails(outcome):
     with pytest.raises(TrimError):
-        successive_approximation(procedure.test_mode_comparison(lambda code: outcome))
+        successive_approximation(procedure.test_mode_comparison(lambda code, reading: outcome))
 
 
 # ---------------------------------------------------------------------------
@@ -141,15 +179,24 @@ class Insertion:
         self.die, self.calls = die, []
 
     def outcome(self, temperature, setting, tripped, attempt=0, stop=None):
-        self.calls.append((temperature, setting, tripped))
-        return self.die.run_step(setting.code)
+        self.calls.append((temperature, setting, tripped, stop))
+        return self.die.run_step(setting.code, reading=int(stop > benches.TRIM_WINDOWS[0]))
 
 
 def test_bench_trim_runs_at_the_insertion_in_test_mode():
     die = Die(trip_at_zero=148.4 - 7 * 1.2, lsb=1.2, test_step=25.6)
     tester = Insertion(die)
     assert benches.run_trim(tester) == 8
-    for temperature, setting, tripped in tester.calls:
+    for temperature, setting, tripped, stop in tester.calls:
         assert temperature == 125.0
         assert setting.test and setting.vdd == 3.3 and not tripped
         assert not setting.ramp and not setting.ripple
+        assert stop == 40e-6
+
+
+def test_bench_trim_reads_again_on_the_longer_window():
+    die = Die(trip_at_zero=130.0, lsb=1.25, test_step=25.625, undecided={16: 1})
+    tester = Insertion(die)
+    assert benches.run_trim(tester) == 16
+    assert [stop for *_, stop in tester.calls[:3]] == [40e-6, 160e-6, 40e-6]
+    assert die.codes[:3] == [16, 16, 24]
