@@ -21,9 +21,9 @@ setup:
 function: setup extracted model
 	signoff sim signoff/cobalt_trip.toml function --corner $(CORNER) --samples 0
 
-# one bench at one corner, e.g. make bench BENCH=trim CORNER=slow
+# one bench at one corner without the mismatch samples, e.g. make bench BENCH=trim CORNER=slow
 bench: setup extracted model
-	signoff sim signoff/cobalt_trip.toml $(BENCH) --corner $(CORNER)
+	signoff sim signoff/cobalt_trip.toml $(BENCH) --corner $(CORNER) --samples 0
 
 # drawn blocks and macro, GDS into build/gds, the abstract into build/lef
 layout: $(GDS) build/lvs/cobalt_trip.spice
