@@ -24,7 +24,7 @@ from .trim import (CENTRE_CODE, INSERTION_C, INSERTION_VDD, TARGET_C, TrimError,
 NOTE = ("note: the npn13G2 and rppd models are used above their characterised "
         "range (-40 to 125 C) near 150 to 170 C")
 
-TRIM_WINDOW     = 40e-6    # s, one tester comparison
+TRIM_WINDOWS    = (40e-6, 160e-6)   # s, one tester comparison and its second reading
 LSB_C           = 1.25     # C, design step between codes
 TEST_STEP_C     = 25.625   # C, design test step, 25 C plus half an LSB
 HYSTERESIS_C    = 20.0     # C, design hysteresis
@@ -52,6 +52,14 @@ ENVIRONMENT = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"
 
 class BenchError(RuntimeError):
     """A figure that the bench owes could not be measured."""
+
+
+class Unmeasured(RuntimeError):
+    """A search for a figure that feeds no row failed; the figures before it stand."""
+
+    def __init__(self, figure, error):
+        super().__init__(f"{figure} not measured: {type(error).__name__}: {error}")
+        self.figure = figure
 
 
 @dataclass
@@ -85,10 +93,10 @@ def environment(root, flat=False):
 # ---------------------------------------------------------------------------
 
 def run_trim(macro):
-    """The tester's SAR at the insertion, TEST high, one transient a code."""
-    def run_step(code):
+    """The tester's SAR at the insertion, TEST high, one transient a reading."""
+    def run_step(code, reading):
         return macro.outcome(INSERTION_C, Setting(code=code, test=True, vdd=INSERTION_VDD),
-                             tripped=False, stop=TRIM_WINDOW)
+                             tripped=False, stop=TRIM_WINDOWS[reading])
     return successive_approximation(test_mode_comparison(run_step))
 
 
@@ -149,31 +157,38 @@ def trim(macro, env, figures):
     code = run_trim(macro)
     figures["code"] = code
 
+    # trimmed trip and release at the row's supply
     trimmed = Setting(code=code, vdd=env.vdd)
     trip = near_trip(macro, trimmed, TARGET_C, TRIMMED_BRACKET)
+    figures["trip_c"] = trip
+    figures["trip_error_c"] = trip - TARGET_C
     release = macro.release(trimmed, trip - HYSTERESIS_C - RELEASE_BRACKET,
                             trip - HYSTERESIS_C + RELEASE_BRACKET, widen=NEAR_MOVES).temperature
+    figures["release_c"] = release
+    figures["hysteresis_c"] = trip - release
 
-    # code 16, normal and test mode
+    # code 16
     centre = Setting(code=CENTRE_CODE, vdd=env.vdd)
     if code == CENTRE_CODE:
         untrimmed = trip
     else:
         untrimmed = near_trip(macro, centre, trip + (CENTRE_CODE - code) * LSB_C, CODE_BRACKET)
-    if abs(env.vdd - INSERTION_VDD) < 1e-9:
-        normal = untrimmed
-    else:
-        normal = near_trip(macro, Setting(code=CENTRE_CODE, vdd=INSERTION_VDD), untrimmed,
-                           SUPPLY_BRACKET)
-    tested = near_trip(macro, Setting(code=CENTRE_CODE, test=True, vdd=INSERTION_VDD),
-                       normal - TEST_STEP_C, TEST_BRACKET)
-
-    figures["trip_error_c"] = trip - TARGET_C
-    figures["hysteresis_c"] = trip - release
     figures["untrimmed_trip_c"] = untrimmed
+
+    # test step at the insertion's supply, last
+    # No row of the specification reads it, so a search that fails here costs
+    # only this figure. A failed simulation still fails the run.
+    try:
+        if abs(env.vdd - INSERTION_VDD) < 1e-9:
+            normal = untrimmed
+        else:
+            normal = near_trip(macro, Setting(code=CENTRE_CODE, vdd=INSERTION_VDD), untrimmed,
+                               SUPPLY_BRACKET)
+        tested = near_trip(macro, Setting(code=CENTRE_CODE, test=True, vdd=INSERTION_VDD),
+                           normal - TEST_STEP_C, TEST_BRACKET)
+    except (SearchError, MeasureError) as error:
+        raise Unmeasured("test_step_c", error) from error
     figures["test_step_c"] = normal - tested
-    figures["trip_c"] = trip
-    figures["release_c"] = release
 
 
 # ---------------------------------------------------------------------------
@@ -309,30 +324,55 @@ def format_figure(value):
     return f"{value:.4f}"
 
 
-def print_figures(figures):
-    print(NOTE)
-    for figure, value in figures.items():
-        print(f"{figure} = {format_figure(value)}")
+class Figures(dict):
+    """Figures of one run, each printed the moment it is measured.
+
+    A figure printed twice would be judged twice, so it may be set once.
+    A failed one is printed as a failed measure.
+    """
+
+    def __setitem__(self, figure, value):
+        if figure in self:
+            raise BenchError(f"figure {figure} measured twice")
+        super().__setitem__(figure, value)
+        print(f"{figure} = {format_figure(value)}", flush=True)
+
+    def update(self, other=(), **more):
+        for figure, value in dict(other, **more).items():
+            self[figure] = value
+
+    def failed(self, figure):
+        if figure in self:
+            raise BenchError(f"figure {figure} measured twice")
+        super().__setitem__(figure, None)
+        print(f"{figure} = failed", flush=True)
 
 
 ERRORS = (BenchError, SpiceError, SearchError, MeasureError, TrimError, FileNotFoundError)
 
 
 def run(name, body, errors=ERRORS):
-    """Run a bench body, print what it measured and return the exit status.
+    """Run a bench body and return the exit status.
 
-    body(figures, counts) fills both; counts are printed as they are.
+    body(figures, counts) fills both. Figures are printed as they are set,
+    and counts at the end.
     """
-    figures, counts = {}, {}
+    print(NOTE, flush=True)
+    figures, counts = Figures(), {}
     status = 0
     started = time.process_time()
     try:
         body(figures, counts)
+    except Unmeasured as error:
+        # The sign-off voids every figure of a command that exits non-zero,
+        # so a figure that feeds no row is printed as failed and the run
+        # exits 0 with the reason on stderr.
+        figures.failed(error.figure)
+        print(f"{name}: {error}", file=sys.stderr)
     except errors as error:
         print(f"{name}: {type(error).__name__}: {error}", file=sys.stderr)
         status = 1
 
-    print_figures(figures)
     for count, value in counts.items():
         print(f"{count} = {value}")
     print(f"{name}: {time.process_time() - started:.1f} s of CPU", file=sys.stderr)

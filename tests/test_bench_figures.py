@@ -7,7 +7,8 @@ import pytest
 
 from cobalt_trip import benches, deck
 from cobalt_trip.benches import BenchError, Environment
-from cobalt_trip.search import Threshold
+from cobalt_trip.search import Outcome, SearchError, Threshold
+from cobalt_trip.spice import SpiceError
 
 ENV = Environment(header=None, netlist=None, folder=None, top=None, vdd=3.3)
 
@@ -183,3 +184,109 @@ def test_state_values_of_the_bisection():
 def test_code_bits():
     values = deck.parameters(False, deck.Setting(code=22))
     assert [values[f"bit{bit}"] for bit in (4, 3, 2, 1, 0)] == [1, 0, 1, 1, 0]
+
+
+# ---------------------------------------------------------------------------
+# trim
+# ---------------------------------------------------------------------------
+
+class Trimmed:
+    """Stands in for the macro in the trim bench.
+
+    The normal trip rises 1.25 C a code from untrimmed at code 16, test mode
+    lies 25.625 C lower, and a search in test mode can be made to fail.
+    """
+
+    def __init__(self, untrimmed, hysteresis, test_failure=None, trimmed_failure=None):
+        self.untrimmed, self.hysteresis = untrimmed, hysteresis
+        self.test_failure, self.trimmed_failure = test_failure, trimmed_failure
+        self.searches = []
+
+    def normal_trip(self, code):
+        return self.untrimmed + (code - 16) * 1.25
+
+    def outcome(self, temperature, setting, tripped, attempt=0, stop=None):
+        level = int(temperature >= self.normal_trip(setting.code) - 25.625)
+        return Outcome(level, level)
+
+    def trip(self, setting, low, high, widen=1):
+        self.searches.append(("trip", setting))
+        if setting.test:
+            if self.test_failure:
+                raise self.test_failure
+            value = self.normal_trip(setting.code) - 25.625
+        else:
+            if self.trimmed_failure:
+                raise self.trimmed_failure
+            value = self.normal_trip(setting.code)
+        assert low - widen * (high - low) <= value <= high + widen * (high - low), "bracket cannot reach"
+        return Threshold(value, value - 0.05, value + 0.05, [])
+
+    def release(self, setting, low, high, widen=1):
+        self.searches.append(("release", setting))
+        value = self.normal_trip(setting.code) - self.hysteresis
+        return Threshold(value, value - 0.05, value + 0.05, [])
+
+
+def trim_run(macro, vdd, capsys):
+    env = Environment(header=None, netlist=None, folder=None, top=None, vdd=vdd)
+    status = benches.run("trim", lambda figures, counts: benches.trim(macro, env, figures))
+    out, err = capsys.readouterr()
+    printed = dict(line.split(" = ") for line in out.splitlines() if " = " in line)
+    return status, printed, err
+
+
+def test_trim_figures_of_a_known_die(capsys):
+    # code 16 trips at 151.1 C in test mode +25.625 C, so code 15 is the
+    # highest that trips at 125 C and the trimmed trip is 149.85 C
+    status, printed, err = trim_run(Trimmed(untrimmed=151.1, hysteresis=19.6), 2.7, capsys)
+    assert status == 0, err
+    assert printed["code"] == "15"
+    assert float(printed["trip_error_c"]) == pytest.approx(-0.15)
+    assert float(printed["hysteresis_c"]) == pytest.approx(19.6)
+    assert float(printed["untrimmed_trip_c"]) == pytest.approx(151.1)
+    assert float(printed["test_step_c"]) == pytest.approx(25.625)
+
+
+def test_trim_figures_stand_when_the_test_step_search_fails(capsys):
+    failure = SearchError("3 OTS edges at 126.895 C, so OTS oscillates")
+    macro = Trimmed(untrimmed=151.1, hysteresis=19.02, test_failure=failure)
+    status, printed, err = trim_run(macro, 2.7, capsys)
+    assert status == 0
+    assert float(printed["trip_error_c"]) == pytest.approx(-0.15)
+    assert float(printed["hysteresis_c"]) == pytest.approx(19.02)
+    assert float(printed["untrimmed_trip_c"]) == pytest.approx(151.1)
+    assert printed["test_step_c"] == "failed"
+    assert "test_step_c not measured: SearchError: 3 OTS edges at 126.895 C" in err
+
+    # the test-mode search ran last
+    assert macro.searches[-1][1].test
+    assert all(not setting.test for _, setting in macro.searches[:-1])
+
+
+def test_trim_fails_when_a_simulation_of_the_test_step_fails(capsys):
+    macro = Trimmed(untrimmed=151.1, hysteresis=19.6, test_failure=SpiceError("simulation aborted"))
+    status, printed, err = trim_run(macro, 3.3, capsys)
+    assert status == 1
+    assert "test_step_c" not in printed
+    assert float(printed["trip_error_c"]) == pytest.approx(-0.15)
+    assert "SpiceError: simulation aborted" in err
+
+
+def test_trim_fails_when_the_trimmed_trip_is_not_found(capsys):
+    macro = Trimmed(untrimmed=151.1, hysteresis=19.6, trimmed_failure=SearchError("still low"))
+    status, printed, err = trim_run(macro, 3.3, capsys)
+    assert status == 1
+    assert printed["code"] == "15"
+    assert "trip_error_c" not in printed and "test_step_c" not in printed
+    assert "still low" in err
+
+
+def test_figure_is_printed_once_as_it_is_set(capsys):
+    figures = benches.Figures()
+    figures["edges_max"] = 3
+    assert capsys.readouterr().out == "edges_max = 3\n"
+    with pytest.raises(BenchError):
+        figures["edges_max"] = 1
+    with pytest.raises(BenchError):
+        figures.failed("edges_max")

@@ -125,6 +125,32 @@ def test_trim_range_bench(tmp_path):
 # Runs that must fail
 # ---------------------------------------------------------------------------
 
+def chattering_top(folder, above):
+    """The stand-in with OTS toggling at 1 MHz while tripped in test mode above a temperature."""
+    text = TOP.read_text()
+    chatter = (f"bot ott vss v = v(n1,vss)*(1 - (temper > {above})*(v(test,vss) > 0.5*v(vdd,vss))"
+               f"*0.5*(1 + tanh(20*sin(6.283e6*time))))")
+    changed = text.replace("bot ott vss v = v(n1,vss)", chatter)
+    assert changed != text
+    top = folder / "chattering.spice"
+    top.write_text(changed)
+    return top
+
+
+def test_trim_bench_keeps_its_trimmed_figures_when_the_test_step_fails(tmp_path):
+    # The SAR runs at 125 C and sees no chatter. The test-step search
+    # brackets 124.375 C +- 1.5 C, and its upper end chatters.
+    done, figures = bench("trim", tmp_path, vdd=2.7, supply=5.0, top=chattering_top(tmp_path, 125.5))
+    assert done.returncode == 0, done.stderr
+    assert figures["code"] == 16
+    assert figures["trip_error_c"] == pytest.approx(1.875, abs=0.1)
+    assert figures["hysteresis_c"] == pytest.approx(20.0, abs=0.2)
+    assert figures["untrimmed_trip_c"] == pytest.approx(151.875, abs=0.1)
+    assert "test_step_c" not in figures
+    assert "test_step_c = failed" in done.stdout.splitlines()
+    assert "test_step_c not measured: SearchError" in done.stderr
+
+
 def test_wrong_hysteresis_polarity_fails_the_function_bench(tmp_path):
     # HYS low shorting R2 makes the part chatter between release and trip
     text = TOP.read_text()
