@@ -43,6 +43,11 @@ SUPPLIES        = (2.7, 3.3, 3.6)
 CODE_STEP_LOW   = 0.4      # C, bracket of the next code's trip above the last one
 CODE_STEP_HIGH  = 2.0      # C
 CODE_MOVES      = 4
+SWEEP_RANGE     = (95.0, 160.0)    # C, DC sweep in test mode
+SWEEP_STEP      = 1.0      # C
+EDGE_SPACING    = 10e-6    # C, comparison bisection and spacing
+EDGE_POINTS     = 11
+EDGE_MOVES      = 2        # bracket moves above the DC crossing
 # The 32 codes run as four ladders in parallel to hold the bench's wall time,
 # each starting from a design-step estimate with the full trip bracket.
 CODE_PARTS      = tuple(tuple(range(first, first + 8)) for first in range(0, 32, 8))
@@ -305,12 +310,107 @@ def ripple(macro, env, figures):
                          "OTS edges, not one")
 
 
+# ---------------------------------------------------------------------------
+# test_edges: OTS edges of test-mode comparisons across their threshold
+# ---------------------------------------------------------------------------
+
+class Fine(float):
+    """A temperature printed to 1 uK."""
+
+
+def rising_crossing(temperatures, ots, vdd):
+    """Index before, and temperature of, the one rise of OTS through half the supply."""
+    temperatures, ots = measure.waveform(temperatures, ots)
+    above = ots > 0.5 * vdd
+    changes = np.nonzero(above[1:] != above[:-1])[0]
+    span = f"from {temperatures[0]:.6f} to {temperatures[-1]:.6f} C"
+    if changes.size == 0:
+        raise BenchError(f"OTS stays {'high' if above[0] else 'low'} {span}, "
+                         "so the DC sweep finds no threshold")
+    if above[0] or changes.size > 1:
+        raise BenchError(f"OTS crosses half the supply {changes.size} times {span}, "
+                         "so the DC sweep finds no single threshold")
+    index = int(changes[0])
+    return index, measure.crossing(temperatures, ots, index + 1, 0.5 * vdd)
+
+
+def dc_bracket(macro, setting):
+    """Neighbouring sweep temperatures between which test-mode OTS rises, and the crossing."""
+    temperatures, ots = macro.sweep(setting, *SWEEP_RANGE, SWEEP_STEP)
+    index, crossing = rising_crossing(temperatures, ots, setting.vdd)
+    return temperatures[index], temperatures[index + 1], crossing
+
+
+def comparison(macro, setting, temperature):
+    """OTS edges of one tester comparison from untripped, on the second reading's window.
+
+    COL approaches the first gate in a time that grows as the inverse of the
+    distance from the DC threshold, and OTS chatters only where that approach
+    is slow, about 100 us or more (sample 10 at tt). A 40 us comparison
+    switches only faster than that, so the longer reading is the one judged.
+    """
+    data = macro.run(temperature, setting, False, TRIM_WINDOWS[-1])
+    return measure.count_edges(data["time"], data["v(ots)"], setting.vdd)
+
+
+def most_edges(seen):
+    """Largest count of (temperature, edges) pairs and the first temperature that shows it."""
+    if not seen:
+        raise BenchError("no comparison to judge")
+    worst = int(np.argmax([edges for _, edges in seen]))
+    return seen[worst][1], seen[worst][0]
+
+
+def edges_in_test_mode(macro, env, figures):
+    setting = Setting(code=CENTRE_CODE, test=True, vdd=env.vdd)
+    low, high, crossing = dc_bracket(macro, setting)
+    figures["dc_threshold_c"] = crossing
+    seen = []
+
+    def switches(temperature):
+        edges = comparison(macro, setting, temperature)
+        seen.append((temperature, edges))
+        return edges > 0
+
+    # bracket ends
+    # A comparison switches above the DC threshold, by as much as its slow
+    # approach needs, so only the upper end may move.
+    if switches(low):
+        raise BenchError(f"a comparison at {low:.4f} C, below the DC threshold, shows an OTS edge")
+    moves = 0
+    while not switches(high):
+        if moves == EDGE_MOVES:
+            raise BenchError(f"no comparison switches up to {high:.4f} C, "
+                             f"{high - crossing:.2f} C above the DC threshold")
+        moves += 1
+        low, high = high, high + SWEEP_STEP
+
+    # comparison threshold by bisection
+    while high - low > EDGE_SPACING:
+        middle = 0.5 * (low + high)
+        if switches(middle):
+            high = middle
+        else:
+            low = middle
+    threshold = 0.5 * (low + high)
+    figures["threshold_c"] = Fine(threshold)
+
+    # comparisons across it
+    for index in range(EDGE_POINTS):
+        switches(threshold + (index - EDGE_POINTS // 2) * EDGE_SPACING)
+    largest, where = most_edges(seen)
+    figures["edges_max"] = largest
+    figures["edges_max_at_c"] = Fine(where)
+    figures["comparisons"] = len(seen)
+
+
 BENCHES = {
     "function":   function,
     "trim":       trim,
     "supply":     supply,
     "trim_range": trim_range,
     "ripple":     ripple,
+    "test_edges": edges_in_test_mode,
 }
 
 
@@ -321,6 +421,8 @@ BENCHES = {
 def format_figure(value):
     if isinstance(value, (bool, int)):
         return str(int(value))
+    if isinstance(value, Fine):
+        return f"{value:.6f}"
     return f"{value:.4f}"
 
 
@@ -398,6 +500,7 @@ def main(argv):
         finally:
             counts["transients"] = macro.transients
             counts["step_retries"] = macro.step_retries
+            counts["dc_sweeps"] = macro.sweeps
             macro.close()
 
     return run(name, body)

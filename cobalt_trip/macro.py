@@ -32,6 +32,7 @@ class Macro:
 
     vectors = deck.VECTORS
     sense_node = deck.VECTORS[-1]
+    sweeps = 0
 
     @property
     def transients(self):
@@ -82,6 +83,34 @@ class Macro:
         def step(temperature, attempt, slow=False):
             return self.outcome(temperature, setting, tripped, attempt, slow=slow)
         return step
+
+    # -----------------------------------------------------------------------
+    # DC temperature sweep
+    # -----------------------------------------------------------------------
+
+    def sweep(self, setting, low, high, step):
+        """Temperatures and OTS of a .dc temp sweep, for a setting that holds no state.
+
+        A part with hysteresis has two states between release and trip, and a
+        DC sweep shows only one, so only test mode may be swept.
+        """
+        if not setting.test:
+            raise SearchError("a DC sweep finds no threshold of a part with hysteresis")
+        if not (high > low and 0 < step <= high - low):
+            raise SearchError(f"sweep from {low} to {high} C in steps of {step} C")
+        self.session.alter(self.step_values(low, setting, False))
+        self.sweeps += 1
+        self.session.command(f"dc temp {low:.15g} {high:.15g} {step:.15g}")
+        temperatures = self.session.vector("temp-sweep")
+        ots = self.session.vector("v(ots)")
+        self.session.command("destroy all")
+
+        # ngspice may drop the last point to rounding, never more
+        expected = round((high - low) / step) + 1
+        if not expected - 1 <= temperatures.size <= expected or ots.size != temperatures.size:
+            raise SearchError(f"DC sweep from {low:.6f} to {high:.6f} C gave {temperatures.size} "
+                              f"of {expected} points")
+        return temperatures, ots
 
     # -----------------------------------------------------------------------
     # Thresholds

@@ -7,6 +7,7 @@ import pytest
 
 from cobalt_trip import benches, deck
 from cobalt_trip.benches import BenchError, Environment
+from cobalt_trip.measure import MeasureError
 from cobalt_trip.search import Outcome, SearchError, Threshold
 from cobalt_trip.spice import SpiceError
 
@@ -290,3 +291,138 @@ def test_figure_is_printed_once_as_it_is_set(capsys):
         figures["edges_max"] = 1
     with pytest.raises(BenchError):
         figures.failed("edges_max")
+
+
+# ---------------------------------------------------------------------------
+# test_edges
+# ---------------------------------------------------------------------------
+
+class Comparisons:
+    """Stands in for the macro in test mode.
+
+    OTS rises at dc in a DC sweep, and a 160 us comparison switches from
+    switch upward. chatter(number, temperature) gives the OTS edges of the
+    comparison of that number, or None for a clean one.
+    """
+
+    def __init__(self, dc, switch, chatter=lambda number, temperature: None, failure=None):
+        self.dc, self.switch, self.chatter, self.failure = dc, switch, chatter, failure
+        self.comparisons = []
+
+    def sweep(self, setting, low, high, step):
+        assert setting.test and setting.code == 16
+        temperatures = np.arange(round((high - low) / step) + 1) * step + low
+        return temperatures, np.where(temperatures >= self.dc, setting.vdd, 0.0)
+
+    def run(self, temperature, setting, tripped, stop):
+        assert setting.test and setting.code == 16 and not tripped and stop == 160e-6
+        if self.failure:
+            raise self.failure
+        edges = self.chatter(len(self.comparisons), temperature)
+        if edges is None:
+            edges = int(temperature >= self.switch)
+        self.comparisons.append(temperature)
+
+        # levels alternate, one edge a microsecond
+        time = np.linspace(0, stop, 4001)
+        ots = np.zeros_like(time)
+        for index in range(edges):
+            ots[time >= (index + 1) * 1e-6] = setting.vdd * ((index + 1) % 2)
+        return {"time": time, "v(ots)": ots}
+
+
+def edge_run(macro, vdd=3.3):
+    env = Environment(header=None, netlist=None, folder=None, top=None, vdd=vdd)
+    figures = {}
+    benches.edges_in_test_mode(macro, env, figures)
+    return figures
+
+
+def test_rising_crossing_of_a_known_sweep():
+    temperatures = np.array([120.0, 121.0, 122.0, 123.0])
+    index, threshold = benches.rising_crossing(temperatures, np.array([0.0, 0.2, 3.0, 3.3]), 3.3)
+    assert index == 1
+    assert threshold == pytest.approx(121.0 + (1.65 - 0.2) / 2.8)
+
+
+@pytest.mark.parametrize("ots, words", [
+    ([0.0, 0.1, 0.2, 0.1], "stays low"),
+    ([3.3, 3.3, 3.2, 3.3], "stays high"),
+    ([3.3, 3.3, 0.1, 0.0], "no single threshold"),
+    ([0.0, 3.3, 0.0, 3.3], "3 times"),
+])
+def test_sweep_without_one_rising_threshold_fails(ots, words):
+    with pytest.raises(BenchError, match=words):
+        benches.rising_crossing(np.array([120.0, 121.0, 122.0, 123.0]), np.array(ots), 3.3)
+
+
+def test_garbled_sweep_fails():
+    with pytest.raises(MeasureError):
+        benches.rising_crossing(np.array([120.0, 121.0, 122.0]), np.array([0.0, np.nan, 3.3]), 3.3)
+    with pytest.raises(MeasureError):
+        benches.rising_crossing(np.array([120.0, 121.0]), np.array([0.0, 3.3, 3.3]), 3.3)
+
+
+def test_edges_of_a_clean_part():
+    # DC threshold 124.7242 C, and the comparison switches 3 mK higher
+    macro = Comparisons(dc=124.7242, switch=124.7272)
+    figures = edge_run(macro)
+    assert figures["dc_threshold_c"] == pytest.approx(124.5)
+    assert figures["threshold_c"] == pytest.approx(124.7272, abs=10e-6)
+    assert figures["edges_max"] == 1
+    assert figures["comparisons"] == len(macro.comparisons) == 2 + 17 + 11
+
+    # bracket ends from the 1 C sweep, then 11 comparisons 10 uK apart centred on the threshold
+    assert macro.comparisons[:2] == [124.0, 125.0]
+    across = macro.comparisons[-11:]
+    assert np.diff(across) == pytest.approx(np.full(10, 10e-6), abs=1e-9)
+    assert across[5] == figures["threshold_c"]
+
+
+def test_edges_move_the_upper_end_past_a_slow_comparison():
+    macro = Comparisons(dc=124.9, switch=125.3)
+    figures = edge_run(macro)
+    assert macro.comparisons[:3] == [124.0, 125.0, 126.0]
+    assert figures["threshold_c"] == pytest.approx(125.3, abs=10e-6)
+
+
+@pytest.mark.parametrize("first, second", [(20, 29), (29, 20)])
+def test_edges_pick_the_largest_count_in_either_order(first, second):
+    macro = Comparisons(dc=126.89, switch=126.8953,
+                        chatter=lambda number, temperature: {first: 3, second: 2}.get(number))
+    figures = edge_run(macro)
+    assert figures["edges_max"] == 3
+    assert figures["edges_max_at_c"] == macro.comparisons[first]
+
+
+def test_edges_count_a_chatter_in_the_bisection():
+    macro = Comparisons(dc=126.89, switch=126.8953,
+                        chatter=lambda number, temperature: 4 if number == 5 else None)
+    assert edge_run(macro)["edges_max"] == 4
+
+
+def test_edges_fail_when_the_lower_end_switches():
+    macro = Comparisons(dc=124.5, switch=123.0)
+    with pytest.raises(BenchError, match="below the DC threshold"):
+        edge_run(macro)
+
+
+def test_edges_fail_when_no_comparison_switches():
+    macro = Comparisons(dc=124.5, switch=128.5)
+    with pytest.raises(BenchError, match="no comparison switches up to 127"):
+        edge_run(macro)
+
+
+def test_edges_fail_without_a_dc_threshold():
+    with pytest.raises(BenchError, match="no threshold"):
+        edge_run(Comparisons(dc=170.0, switch=170.0))
+
+
+def test_edges_fail_when_a_transient_fails(capsys):
+    macro = Comparisons(dc=124.5, switch=124.6, failure=SpiceError("timestep too small"))
+    env = Environment(header=None, netlist=None, folder=None, top=None, vdd=3.3)
+    status = benches.run("test_edges", lambda figures, counts: benches.edges_in_test_mode(macro, env, figures))
+    out, err = capsys.readouterr()
+    assert status == 1
+    assert "dc_threshold_c = 124.5000" in out and "edges_max" not in out
+    assert "SpiceError: timestep too small" in err

@@ -121,9 +121,31 @@ def test_trim_range_bench(tmp_path):
     assert figures["trip_code0_c"] == pytest.approx(130.0, abs=0.1)
 
 
-# ---------------------------------------------------------------------------
-# Runs that must fail
-# ---------------------------------------------------------------------------
+def test_edges_bench(tmp_path):
+    # test mode trips 25.625 C below 150 C at DC, and a little higher in a
+    # 160 us comparison, where COL must first slew down to the first gate
+    done, figures = bench("test_edges", tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert figures["dc_threshold_c"] == pytest.approx(124.5)
+    assert 124.375 < figures["threshold_c"] < 124.385
+    assert figures["edges_max"] == 1
+    assert figures["comparisons"] == figures["transients"] == 30
+
+
+def test_edges_bench_counts_a_chatter_band(tmp_path):
+    # OTS toggles at 1 MHz, about 320 edges in 160 us, from 124.375 to 124.385 C
+    text = TOP.read_text()
+    band = ("bot ott vss v = min(v(n1,vss) + (abs(temper - 124.38) < 5e-3)*v(vdd,vss)"
+            "*0.5*(1 + tanh(20*sin(6.283e6*time - 1.5708))), v(vdd,vss))")
+    changed = text.replace("bot ott vss v = v(n1,vss)", band)
+    assert changed != text
+    top = tmp_path / "band.spice"
+    top.write_text(changed)
+    done, figures = bench("test_edges", tmp_path, top=top)
+    assert done.returncode == 0, done.stderr
+    assert figures["edges_max"] >= 280
+    assert abs(figures["edges_max_at_c"] - 124.38) < 5e-3
+
 
 def chattering_top(folder, above):
     """The stand-in with OTS toggling at 1 MHz while tripped in test mode above a temperature."""
@@ -151,6 +173,10 @@ def test_trim_bench_keeps_its_trimmed_figures_when_the_test_step_fails(tmp_path)
     assert "test_step_c not measured: SearchError" in done.stderr
 
 
+# ---------------------------------------------------------------------------
+# Runs that must fail
+# ---------------------------------------------------------------------------
+
 def test_wrong_hysteresis_polarity_fails_the_function_bench(tmp_path):
     # HYS low shorting R2 makes the part chatter between release and trip
     text = TOP.read_text()
@@ -161,6 +187,14 @@ def test_wrong_hysteresis_polarity_fails_the_function_bench(tmp_path):
     done, figures = bench("function", tmp_path, top=top)
     assert done.returncode != 0
     assert figures.get("works", 0) == 0
+
+
+def test_edges_bench_fails_without_a_threshold(tmp_path):
+    # VBE 60 mV high moves the test-mode threshold to about 162 C, above the sweep
+    done, figures = bench("test_edges", tmp_path, dvbe=60.0)
+    assert done.returncode != 0
+    assert "stays low" in done.stderr and "no threshold" in done.stderr
+    assert "edges_max" not in figures
 
 
 def test_missing_subcircuit_fails(tmp_path):
