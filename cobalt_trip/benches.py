@@ -24,7 +24,7 @@ from .trim import (CENTRE_CODE, INSERTION_C, INSERTION_VDD, TARGET_C, TrimError,
 NOTE = ("note: the npn13G2 and rppd models are used above their characterised "
         "range (-40 to 125 C) near 150 to 170 C")
 
-TRIM_WINDOW     = 40e-6    # s, one tester comparison
+TRIM_WINDOWS    = (40e-6, 160e-6)   # s, one tester comparison and its second reading
 LSB_C           = 1.25     # C, design step between codes
 TEST_STEP_C     = 25.625   # C, design test step, 25 C plus half an LSB
 HYSTERESIS_C    = 20.0     # C, design hysteresis
@@ -43,6 +43,11 @@ SUPPLIES        = (2.7, 3.3, 3.6)
 CODE_STEP_LOW   = 0.4      # C, bracket of the next code's trip above the last one
 CODE_STEP_HIGH  = 2.0      # C
 CODE_MOVES      = 4
+SWEEP_RANGE     = (95.0, 160.0)    # C, DC sweep in test mode
+SWEEP_STEP      = 1.0      # C
+EDGE_SPACING    = 10e-6    # C, comparison bisection and spacing
+EDGE_POINTS     = 11
+EDGE_MOVES      = 2        # bracket moves above the DC crossing
 # The 32 codes run as four ladders in parallel to hold the bench's wall time,
 # each starting from a design-step estimate with the full trip bracket.
 CODE_PARTS      = tuple(tuple(range(first, first + 8)) for first in range(0, 32, 8))
@@ -52,6 +57,14 @@ ENVIRONMENT = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"
 
 class BenchError(RuntimeError):
     """A figure that the bench owes could not be measured."""
+
+
+class Unmeasured(RuntimeError):
+    """A search for a figure that feeds no row failed; the figures before it stand."""
+
+    def __init__(self, figure, error):
+        super().__init__(f"{figure} not measured: {type(error).__name__}: {error}")
+        self.figure = figure
 
 
 @dataclass
@@ -85,10 +98,10 @@ def environment(root, flat=False):
 # ---------------------------------------------------------------------------
 
 def run_trim(macro):
-    """The tester's SAR at the insertion, TEST high, one transient a code."""
-    def run_step(code):
+    """The tester's SAR at the insertion, TEST high, one transient a reading."""
+    def run_step(code, reading):
         return macro.outcome(INSERTION_C, Setting(code=code, test=True, vdd=INSERTION_VDD),
-                             tripped=False, stop=TRIM_WINDOW)
+                             tripped=False, stop=TRIM_WINDOWS[reading])
     return successive_approximation(test_mode_comparison(run_step))
 
 
@@ -149,31 +162,38 @@ def trim(macro, env, figures):
     code = run_trim(macro)
     figures["code"] = code
 
+    # trimmed trip and release at the row's supply
     trimmed = Setting(code=code, vdd=env.vdd)
     trip = near_trip(macro, trimmed, TARGET_C, TRIMMED_BRACKET)
+    figures["trip_c"] = trip
+    figures["trip_error_c"] = trip - TARGET_C
     release = macro.release(trimmed, trip - HYSTERESIS_C - RELEASE_BRACKET,
                             trip - HYSTERESIS_C + RELEASE_BRACKET, widen=NEAR_MOVES).temperature
+    figures["release_c"] = release
+    figures["hysteresis_c"] = trip - release
 
-    # code 16, normal and test mode
+    # code 16
     centre = Setting(code=CENTRE_CODE, vdd=env.vdd)
     if code == CENTRE_CODE:
         untrimmed = trip
     else:
         untrimmed = near_trip(macro, centre, trip + (CENTRE_CODE - code) * LSB_C, CODE_BRACKET)
-    if abs(env.vdd - INSERTION_VDD) < 1e-9:
-        normal = untrimmed
-    else:
-        normal = near_trip(macro, Setting(code=CENTRE_CODE, vdd=INSERTION_VDD), untrimmed,
-                           SUPPLY_BRACKET)
-    tested = near_trip(macro, Setting(code=CENTRE_CODE, test=True, vdd=INSERTION_VDD),
-                       normal - TEST_STEP_C, TEST_BRACKET)
-
-    figures["trip_error_c"] = trip - TARGET_C
-    figures["hysteresis_c"] = trip - release
     figures["untrimmed_trip_c"] = untrimmed
+
+    # test step at the insertion's supply, last
+    # No row of the specification reads it, so a search that fails here costs
+    # only this figure. A failed simulation still fails the run.
+    try:
+        if abs(env.vdd - INSERTION_VDD) < 1e-9:
+            normal = untrimmed
+        else:
+            normal = near_trip(macro, Setting(code=CENTRE_CODE, vdd=INSERTION_VDD), untrimmed,
+                               SUPPLY_BRACKET)
+        tested = near_trip(macro, Setting(code=CENTRE_CODE, test=True, vdd=INSERTION_VDD),
+                           normal - TEST_STEP_C, TEST_BRACKET)
+    except (SearchError, MeasureError) as error:
+        raise Unmeasured("test_step_c", error) from error
     figures["test_step_c"] = normal - tested
-    figures["trip_c"] = trip
-    figures["release_c"] = release
 
 
 # ---------------------------------------------------------------------------
@@ -290,12 +310,107 @@ def ripple(macro, env, figures):
                          "OTS edges, not one")
 
 
+# ---------------------------------------------------------------------------
+# test_edges: OTS edges of test-mode comparisons across their threshold
+# ---------------------------------------------------------------------------
+
+class Fine(float):
+    """A temperature printed to 1 uK."""
+
+
+def rising_crossing(temperatures, ots, vdd):
+    """Index before, and temperature of, the one rise of OTS through half the supply."""
+    temperatures, ots = measure.waveform(temperatures, ots)
+    above = ots > 0.5 * vdd
+    changes = np.nonzero(above[1:] != above[:-1])[0]
+    span = f"from {temperatures[0]:.6f} to {temperatures[-1]:.6f} C"
+    if changes.size == 0:
+        raise BenchError(f"OTS stays {'high' if above[0] else 'low'} {span}, "
+                         "so the DC sweep finds no threshold")
+    if above[0] or changes.size > 1:
+        raise BenchError(f"OTS crosses half the supply {changes.size} times {span}, "
+                         "so the DC sweep finds no single threshold")
+    index = int(changes[0])
+    return index, measure.crossing(temperatures, ots, index + 1, 0.5 * vdd)
+
+
+def dc_bracket(macro, setting):
+    """Neighbouring sweep temperatures between which test-mode OTS rises, and the crossing."""
+    temperatures, ots = macro.sweep(setting, *SWEEP_RANGE, SWEEP_STEP)
+    index, crossing = rising_crossing(temperatures, ots, setting.vdd)
+    return temperatures[index], temperatures[index + 1], crossing
+
+
+def comparison(macro, setting, temperature):
+    """OTS edges of one tester comparison from untripped, on the second reading's window.
+
+    COL approaches the first gate in a time that grows as the inverse of the
+    distance from the DC threshold, and OTS chatters only where that approach
+    is slow, about 100 us or more (sample 10 at tt). A 40 us comparison
+    switches only faster than that, so the longer reading is the one judged.
+    """
+    data = macro.run(temperature, setting, False, TRIM_WINDOWS[-1])
+    return measure.count_edges(data["time"], data["v(ots)"], setting.vdd)
+
+
+def most_edges(seen):
+    """Largest count of (temperature, edges) pairs and the first temperature that shows it."""
+    if not seen:
+        raise BenchError("no comparison to judge")
+    worst = int(np.argmax([edges for _, edges in seen]))
+    return seen[worst][1], seen[worst][0]
+
+
+def edges_in_test_mode(macro, env, figures):
+    setting = Setting(code=CENTRE_CODE, test=True, vdd=env.vdd)
+    low, high, crossing = dc_bracket(macro, setting)
+    figures["dc_threshold_c"] = crossing
+    seen = []
+
+    def switches(temperature):
+        edges = comparison(macro, setting, temperature)
+        seen.append((temperature, edges))
+        return edges > 0
+
+    # bracket ends
+    # A comparison switches above the DC threshold, by as much as its slow
+    # approach needs, so only the upper end may move.
+    if switches(low):
+        raise BenchError(f"a comparison at {low:.4f} C, below the DC threshold, shows an OTS edge")
+    moves = 0
+    while not switches(high):
+        if moves == EDGE_MOVES:
+            raise BenchError(f"no comparison switches up to {high:.4f} C, "
+                             f"{high - crossing:.2f} C above the DC threshold")
+        moves += 1
+        low, high = high, high + SWEEP_STEP
+
+    # comparison threshold by bisection
+    while high - low > EDGE_SPACING:
+        middle = 0.5 * (low + high)
+        if switches(middle):
+            high = middle
+        else:
+            low = middle
+    threshold = 0.5 * (low + high)
+    figures["threshold_c"] = Fine(threshold)
+
+    # comparisons across it
+    for index in range(EDGE_POINTS):
+        switches(threshold + (index - EDGE_POINTS // 2) * EDGE_SPACING)
+    largest, where = most_edges(seen)
+    figures["edges_max"] = largest
+    figures["edges_max_at_c"] = Fine(where)
+    figures["comparisons"] = len(seen)
+
+
 BENCHES = {
     "function":   function,
     "trim":       trim,
     "supply":     supply,
     "trim_range": trim_range,
     "ripple":     ripple,
+    "test_edges": edges_in_test_mode,
 }
 
 
@@ -306,33 +421,60 @@ BENCHES = {
 def format_figure(value):
     if isinstance(value, (bool, int)):
         return str(int(value))
+    if isinstance(value, Fine):
+        return f"{value:.6f}"
     return f"{value:.4f}"
 
 
-def print_figures(figures):
-    print(NOTE)
-    for figure, value in figures.items():
-        print(f"{figure} = {format_figure(value)}")
+class Figures(dict):
+    """Figures of one run, each printed the moment it is measured.
+
+    A figure printed twice would be judged twice, so it may be set once.
+    A failed one is printed as a failed measure.
+    """
+
+    def __setitem__(self, figure, value):
+        if figure in self:
+            raise BenchError(f"figure {figure} measured twice")
+        super().__setitem__(figure, value)
+        print(f"{figure} = {format_figure(value)}", flush=True)
+
+    def update(self, other=(), **more):
+        for figure, value in dict(other, **more).items():
+            self[figure] = value
+
+    def failed(self, figure):
+        if figure in self:
+            raise BenchError(f"figure {figure} measured twice")
+        super().__setitem__(figure, None)
+        print(f"{figure} = failed", flush=True)
 
 
 ERRORS = (BenchError, SpiceError, SearchError, MeasureError, TrimError, FileNotFoundError)
 
 
 def run(name, body, errors=ERRORS):
-    """Run a bench body, print what it measured and return the exit status.
+    """Run a bench body and return the exit status.
 
-    body(figures, counts) fills both; counts are printed as they are.
+    body(figures, counts) fills both. Figures are printed as they are set,
+    and counts at the end.
     """
-    figures, counts = {}, {}
+    print(NOTE, flush=True)
+    figures, counts = Figures(), {}
     status = 0
     started = time.process_time()
     try:
         body(figures, counts)
+    except Unmeasured as error:
+        # The sign-off voids every figure of a command that exits non-zero,
+        # so a figure that feeds no row is printed as failed and the run
+        # exits 0 with the reason on stderr.
+        figures.failed(error.figure)
+        print(f"{name}: {error}", file=sys.stderr)
     except errors as error:
         print(f"{name}: {type(error).__name__}: {error}", file=sys.stderr)
         status = 1
 
-    print_figures(figures)
     for count, value in counts.items():
         print(f"{count} = {value}")
     print(f"{name}: {time.process_time() - started:.1f} s of CPU", file=sys.stderr)
@@ -358,6 +500,7 @@ def main(argv):
         finally:
             counts["transients"] = macro.transients
             counts["step_retries"] = macro.step_retries
+            counts["dc_sweeps"] = macro.sweeps
             macro.close()
 
     return run(name, body)
