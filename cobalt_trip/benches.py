@@ -430,7 +430,6 @@ class Figures(dict):
     """Figures of one run, each printed the moment it is measured.
 
     A figure printed twice would be judged twice, so it may be set once.
-    A failed one is printed as a failed measure.
     """
 
     def __setitem__(self, figure, value):
@@ -444,10 +443,11 @@ class Figures(dict):
             self[figure] = value
 
     def failed(self, figure):
+        """No value is printed, and a flag figure says the search failed."""
         if figure in self:
             raise BenchError(f"figure {figure} measured twice")
         super().__setitem__(figure, None)
-        print(f"{figure} = failed", flush=True)
+        self[f"{figure}_failed"] = 1
 
 
 ERRORS = (BenchError, SpiceError, SearchError, MeasureError, TrimError, FileNotFoundError)
@@ -467,8 +467,9 @@ def run(name, body, errors=ERRORS):
         body(figures, counts)
     except Unmeasured as error:
         # The sign-off voids every figure of a command that exits non-zero,
-        # so a figure that feeds no row is printed as failed and the run
-        # exits 0 with the reason on stderr.
+        # so a figure that feeds no row is left out, flagged, and the run
+        # exits 0 with the reason on stderr. Its stretch row reads it as not
+        # measured.
         figures.failed(error.figure)
         print(f"{name}: {error}", file=sys.stderr)
     except errors as error:

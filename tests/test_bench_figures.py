@@ -257,7 +257,7 @@ def test_trim_figures_stand_when_the_test_step_search_fails(capsys):
     assert float(printed["trip_error_c"]) == pytest.approx(-0.15)
     assert float(printed["hysteresis_c"]) == pytest.approx(19.02)
     assert float(printed["untrimmed_trip_c"]) == pytest.approx(151.1)
-    assert printed["test_step_c"] == "failed"
+    assert "test_step_c" not in printed and printed["test_step_c_failed"] == "1"
     assert "test_step_c not measured: SearchError: 3 OTS edges at 126.895 C" in err
 
     # the test-mode search ran last

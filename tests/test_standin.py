@@ -169,7 +169,7 @@ def test_trim_bench_keeps_its_trimmed_figures_when_the_test_step_fails(tmp_path)
     assert figures["hysteresis_c"] == pytest.approx(20.0, abs=0.2)
     assert figures["untrimmed_trip_c"] == pytest.approx(151.875, abs=0.1)
     assert "test_step_c" not in figures
-    assert "test_step_c = failed" in done.stdout.splitlines()
+    assert "test_step_c_failed = 1" in done.stdout.splitlines()
     assert "test_step_c not measured: SearchError" in done.stderr
 
 
