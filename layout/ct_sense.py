@@ -93,11 +93,11 @@ def draw(layout):
     # emitter band out over the ring to a Metal3 landing
     # The emitters are a VSS piece of their own, joined to the string's
     # grounded end only at the macro's star point, so ring current cannot
-    # move them against VB.
+    # move them against VB. The band passes over the ring on Metal2 and
+    # must never be tied to it here.
     emitter_x = ring_left + 0.5
     box(top, "Metal2", emitter_x - 0.4, -EMITTER_H / 2, ring_right - 0.5, EMITTER_H / 2)
     via(top, emitter_x, 0, "Metal2", "Metal3", rows=2)
-    via(top, emitter_x, 0, "Metal1", "Metal2", rows=2)
 
     # ------------------------------------------------------------------
     # Gate hold cap over the cascodes, bottom plate on the emitters

@@ -1,0 +1,92 @@
+# ---------------------------------------------------------------------------
+# test_layout_macro.py: drawn macro and blocks, nets, names and abstract
+# ---------------------------------------------------------------------------
+
+import subprocess
+import sys
+
+import pytest
+
+from conftest import ROOT
+
+db = pytest.importorskip("klayout.db")
+
+GDS = ROOT / "build" / "gds"
+LEF = ROOT / "build" / "lef" / "cobalt_trip.lef"
+
+# metal and via layers from Metal1 up to TopMetal2, bottom first
+STACK = [("Metal1", 8), ("Via1", 19), ("Metal2", 10), ("Via2", 29), ("Metal3", 30), ("Via3", 49),
+         ("Metal4", 50), ("Via4", 66), ("Metal5", 67), ("TopVia1", 125), ("TopMetal1", 126),
+         ("TopVia2", 133), ("TopMetal2", 134)]
+
+
+# ---------------------------------------------------------------------------
+# Helpers
+# ---------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def drawn():
+    """Draws every block and the macro once into build/, as make layout does."""
+    subprocess.run([sys.executable, "layout/cobalt_trip.py", "build/gds"], cwd=ROOT, check=True,
+                   capture_output=True)
+    return GDS
+
+
+class Metal:
+    """Shape connectivity of one GDS from Metal1 to TopMetal2 through its vias."""
+
+    def __init__(self, path):
+        self.layout = db.Layout()
+        self.layout.read(str(path))
+        tops = self.layout.top_cells()
+        assert len(tops) == 1, f"{path} has {len(tops)} top cells"
+        self.top = tops[0]
+        self.l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(self.layout, self.top, []))
+        self.layers = {name: self.l2n.make_layer(self.layout.layer(number, 0), name)
+                       for name, number in STACK}
+        names = [name for name, _ in STACK]
+        for name in names:
+            self.l2n.connect(self.layers[name])
+        for lower, upper in zip(names, names[1:]):
+            self.l2n.connect(self.layers[lower], self.layers[upper])
+        self.l2n.extract_netlist()
+
+    def net(self, layer, x, y):
+        found = self.l2n.probe_net(self.layers[layer], db.DPoint(x, y))
+        assert found is not None, f"no {layer} at ({x}, {y})"
+        return found.cluster_id
+
+    def label(self, text, layer):
+        """Places of one port label on a metal's text datatype (25) in the top cell."""
+        number = dict(STACK)[layer]
+        index = self.layout.find_layer(number, 25)
+        assert index is not None, f"no {layer} labels"
+        places = [(shape.dtext.x, shape.dtext.y) for shape in self.top.shapes(index).each()
+                  if shape.is_text() and shape.dtext.string == text]
+        assert places, f"no {text} label on {layer}"
+        return places
+
+
+# ---------------------------------------------------------------------------
+# Star ground of the sense block
+# ---------------------------------------------------------------------------
+
+def test_connectivity_finds_a_short_and_an_open(tmp_path):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("ct_probe")
+    for number, box in ((8, (0, 0, 10, 1)), (19, (9.0, 0.3, 9.2, 0.5)), (10, (8.5, 0, 20, 1)),
+                        (8, (30, 0, 40, 1))):
+        top.shapes(layout.layer(number, 0)).insert(db.DBox(*box))
+    path = tmp_path / "probe.gds"
+    layout.write(str(path))
+    metal = Metal(path)
+    assert metal.net("Metal1", 1, 0.5) == metal.net("Metal2", 19, 0.5)
+    assert metal.net("Metal1", 1, 0.5) != metal.net("Metal1", 35, 0.5)
+
+
+def test_sense_emitters_are_apart_from_the_ring(drawn):
+    sense = Metal(drawn / "ct_sense.gds")
+    (emitter,) = sense.label("VSS", "Metal3")
+    (ring,) = sense.label("VSS", "Metal1")
+    assert sense.net("Metal3", *emitter) != sense.net("Metal1", *ring)
