@@ -8,7 +8,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from common import LABELS, box, label, new_layout, pcell, stack, via, wire
+from common import LABELS, box, label, new_layout, own_names, pcell, stack, via, wire
 from common import place as place_cell
 
 BLOCKS = ("ct_vtoi", "ct_mirror", "ct_sense", "ct_string", "ct_output")
@@ -417,6 +417,7 @@ def main(argv):
             print(f"{abstract}: {WIDTH:.2f} x {HEIGHT:.2f} um")
         else:
             layout, cell = draw_block(name)
+        own_names(layout)
         layout.write(str(folder / f"{name}.gds"))
         print(f"{folder / name}.gds: {cell.dbbox().width():.2f} x {cell.dbbox().height():.2f} um")
     return 0

@@ -25,6 +25,7 @@ shutil.rmtree(_own_temp, ignore_errors=True)
 
 PRIMITIVES = KIT / "libs.ref/sg13g2_pr/gds/sg13g2_pr.gds"
 DBU        = 0.001               # um
+PREFIX     = "ct_"               # every cell below a top cell
 
 # layer, datatype
 LAYERS = {
@@ -91,6 +92,28 @@ def primitive(layout, name):
     target = layout.create_cell(name)
     target.copy_tree(found)
     return target
+
+
+def own_names(layout):
+    """Gives every cell below the top cells the macro's prefix, numbering repeated names.
+
+    KLayout names PCell variants by the kit's generic names (nmosHV$1, cmim$1),
+    which another KLayout-drawn block reuses for other geometry, and a merge
+    by name would add the two together.
+    """
+    tops = {cell.cell_index() for cell in layout.top_cells()}
+    groups = {}
+    for cell in layout.each_cell():
+        if cell.cell_index() not in tops and not cell.name.startswith(PREFIX):
+            groups.setdefault(cell.name.split("$")[0], []).append(cell)
+    taken = {cell.name for cell in layout.each_cell()}
+    for base, cells in groups.items():
+        for number, cell in enumerate(cells, 1):
+            name = f"{PREFIX}{base}" if len(cells) == 1 else f"{PREFIX}{base}_{number}"
+            if name in taken:
+                raise ValueError(f"cell name {name} is taken")
+            taken.add(name)
+            cell.name = name
 
 
 def place(parent, cell, x, y, rotation=0, mirror=False):

@@ -90,3 +90,38 @@ def test_sense_emitters_are_apart_from_the_ring(drawn):
     (emitter,) = sense.label("VSS", "Metal3")
     (ring,) = sense.label("VSS", "Metal1")
     assert sense.net("Metal3", *emitter) != sense.net("Metal1", *ring)
+
+
+# ---------------------------------------------------------------------------
+# Cell names
+# ---------------------------------------------------------------------------
+
+def test_every_cell_below_the_top_carries_the_prefix(drawn):
+    layout = db.Layout()
+    layout.read(str(drawn / "cobalt_trip.gds"))
+    (top,) = layout.top_cells()
+    assert top.name == "cobalt_trip"
+    names = [cell.name for cell in layout.each_cell() if cell.cell_index() != top.cell_index()]
+    assert len(names) > 70
+    assert [name for name in names if not name.startswith("ct_")] == []
+    assert len(set(names)) == len(names)
+
+
+def test_names_are_numbered_and_a_clash_is_refused():
+    sys.path.insert(0, str(ROOT / "layout"))
+    from common import new_layout, own_names, pcell, place
+    layout = new_layout()
+    top = layout.create_cell("cobalt_trip")
+    for width in ("1u", "2u"):
+        place(top, pcell(layout, "ptap1", w=width, l="1u"), 0, 0)
+    place(top, pcell(layout, "ntap1", w="1u", l="1u"), 5, 0)
+    own_names(layout)
+    assert sorted(cell.name for cell in layout.each_cell()) == ["cobalt_trip", "ct_ntap1", "ct_ptap1_1",
+                                                                "ct_ptap1_2"]
+
+    layout = new_layout()
+    top = layout.create_cell("cobalt_trip")
+    place(top, layout.create_cell("ct_ntap1"), 0, 0)
+    place(top, layout.create_cell("ntap1"), 0, 0)
+    with pytest.raises(ValueError, match="taken"):
+        own_names(layout)
