@@ -369,7 +369,7 @@ def draw_macro(layout):
 # Abstract
 # ---------------------------------------------------------------------------
 
-OBSTRUCTED = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1")
+OBSTRUCTED = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
 DIRECTIONS = {"VDD": ("INOUT", "POWER"), "VSS": ("INOUT", "GROUND"), "OTS": ("OUTPUT", "SIGNAL")}
 
 

@@ -2,6 +2,7 @@
 # common.py: layout helpers shared by the block scripts
 # ---------------------------------------------------------------------------
 
+import math
 import os
 import shutil
 import sys
@@ -47,6 +48,8 @@ LAYERS = {
     "ThickGateOx": (44, 0),
     "TopVia1":     (125, 0),
     "TopMetal1":   (126, 0),
+    "TopVia2":     (133, 0),
+    "TopMetal2":   (134, 0),
 }
 LABELS = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25),
           "Metal4": (50, 25), "Metal5": (67, 25)}
@@ -208,6 +211,46 @@ def top_via(cell, x, y):
     box(cell, "TopVia1", x - size / 2, y - size / 2, x + size / 2, y + size / 2)
     box(cell, "Metal5", x - 0.31, y - 0.31, x + 0.31, y + 0.31)
     box(cell, "TopMetal1", x - 0.82, y - 0.82, x + 0.82, y + 0.82)
+
+
+PLATE_MAX  = 26.0            # um, widest strip of a TopMetal2 plate (Slt.c allows 30)
+PLATE_GAP  = 2.2             # um, between the strips (TM2.b asks 2.0)
+PLATE_BAND = 2.5             # um, band that joins the strips at both ends
+
+
+def plate_gaps(left, bottom, right, top):
+    """Gaps that cut a TopMetal2 plate into strips narrower than Slt.c allows.
+
+    The kit refuses TopMetal2 slits over a MIM (Slt.e1), so a plate wider
+    than 30 um over one is drawn as strips 2.2 um apart instead, which is too
+    narrow for any other TopMetal2 line to pass between them.
+    """
+    width = right - left
+    columns = max(0, math.ceil((width - PLATE_MAX) / (PLATE_MAX + PLATE_GAP)))
+    found = []
+    for column in range(columns):
+        x = round(left + width * (column + 1) / (columns + 1) - PLATE_GAP / 2, 2)
+        found.append((x, bottom + PLATE_BAND, round(x + PLATE_GAP, 2), top - PLATE_BAND))
+    return found
+
+
+def shield(cell, left, bottom, right, top, x, y):
+    """TopMetal2 plate over a MIM, tied at (x, y) through TopVia1 and TopVia2 to its bottom plate's Metal5.
+
+    The TopMetal1 pad at (x, y) must stay 1.64 um from the MIM's top plate.
+    """
+    if not (left + 0.95 <= x <= right - 0.95 and bottom + 0.95 <= y <= top - 0.95):
+        raise ValueError(f"plate does not enclose its TopVia2 at ({x}, {y})")
+    plate = db.Region(db.DBox(left, bottom, right, top).to_itype(DBU))
+    for gap in plate_gaps(left, bottom, right, top):
+        if gap[0] - 0.95 < x < gap[2] + 0.95 and gap[1] - 0.95 < y < gap[3] + 0.95:
+            raise ValueError(f"plate gap at x {gap[0]:.2f} cuts its TopVia2")
+        plate -= db.Region(db.DBox(*gap).to_itype(DBU))
+    cell.shapes(layer(cell.layout(), "TopMetal2")).insert(plate)
+    box(cell, "Metal5", x - 0.31, y - 0.31, x + 0.31, y + 0.31)
+    box(cell, "TopVia1", x - 0.21, y - 0.21, x + 0.21, y + 0.21)
+    box(cell, "TopMetal1", x - 1.0, y - 1.0, x + 1.0, y + 1.0)
+    box(cell, "TopVia2", x - 0.45, y - 0.45, x + 0.45, y + 0.45)
 
 
 def mos(top, kind, width, length, fingers, x, y):

@@ -2,7 +2,7 @@
 # ct_mirror.py: drawn cascoded reference mirror
 # ---------------------------------------------------------------------------
 
-from common import box, gate_contact, label, nofill, pcell, place, ring, stack, top_via, via, wire
+from common import box, gate_contact, label, nofill, pcell, place, ring, shield, stack, top_via, via, wire
 
 
 def draw(layout):
@@ -146,6 +146,12 @@ def draw(layout):
     stack(top, pc_exit, pc_high, "Metal2", "Metal5")
     top_via(top, pc_exit, pc_high)
     box(top, "TopMetal1", pc_exit, pc_high - 0.82, pc_cap_x + 1.0, pc_high + 0.82)
+
+    # VDD plate over both caps on TopMetal2, tied on the bottom plates' joint
+    # The plate is on VDD like the bottom plates, so it adds no capacitance
+    # from PG or PC to VSS and leaves the load current's ripple as it was.
+    shield(top, -1.1, CAP_Y - 1.1, pc_cap_x + CAP_PC + 1.1, CAP_Y + CAP_PG + 1.1,
+           (CAP_PG + pc_cap_x) / 2, CAP_Y + 21.0)
 
     # no fill over the unit array
     nofill(top, well_left, well_low, well_right, well_high)

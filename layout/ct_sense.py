@@ -3,7 +3,7 @@
 # ---------------------------------------------------------------------------
 
 from common import (box, contact_row, gate_contact, label, nofill, pcell, place, primitive, ring,
-                    stack, top_via, via, wire)
+                    shield, stack, top_via, via, wire)
 
 
 def draw(layout):
@@ -118,6 +118,10 @@ def draw(layout):
     stack(top, exit_x, exit_y, "Metal2", "Metal5")
     wire(top, "Metal2", [(exit_x, exit_y), (exit_x, gate_y)], 0.3)
     via(top, exit_x, gate_y, "Metal1", "Metal2")
+
+    # VSS plate over the cap on TopMetal2, tied on the bottom plate's lead
+    # below the cap, on the emitters like the bottom plate
+    shield(top, -1.1, 0.5, CAP_W + 1.1, exit_y + 1.4, exit_x, 1.5)
 
     # no fill over the devices and their cascodes
     nofill(top, first - NPN_HALF, NPN_LOW, last + NPN_HALF, diode_low + DIODE_W + 0.5)

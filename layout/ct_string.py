@@ -2,7 +2,7 @@
 # ct_string.py: drawn R1/R2 string with its switches
 # ---------------------------------------------------------------------------
 
-from common import box, label, mos, nofill, pcell, place, via, wire
+from common import box, label, mos, nofill, pcell, place, shield, via, wire
 
 
 def draw(layout):
@@ -197,6 +197,12 @@ def draw(layout):
     box(top, "Metal5", quiet_x - 1.0, quiet_y - 0.3, quiet_x + 1.0, MIM_Y - 0.5)
     via(top, quiet_x, quiet_y, "Metal3", "Metal5", columns=3)
     label(top, "Metal3", "VSS", quiet_x, quiet_y)
+
+    # VSS plate over the filter on TopMetal2, tied on a Metal5 tab of the
+    # bottom plate beyond the MIM's far side
+    tab_x = MIM_X - 3.0
+    box(top, "Metal5", tab_x - 0.5, 12.0, MIM_X - 0.6, 14.0)
+    shield(top, tab_x - 1.5, MIM_Y - 1.1, MIM_X + 37.1, MIM_Y + 37.6, tab_x, 13.0)
 
     # no fill over the bar row
     nofill(top, -0.2, -0.7, SLOTS * PITCH, top_end + 0.7)

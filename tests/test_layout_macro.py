@@ -125,3 +125,54 @@ def test_names_are_numbered_and_a_clash_is_refused():
     place(top, layout.create_cell("ntap1"), 0, 0)
     with pytest.raises(ValueError, match="taken"):
         own_names(layout)
+
+
+# ---------------------------------------------------------------------------
+# TopMetal2 plates over the MIMs
+# ---------------------------------------------------------------------------
+
+MIM = 36
+
+
+def block_mims(metal, name):
+    """MIM shapes of one placed block, in the macro's coordinates."""
+    found = db.Region()
+    for instance in metal.top.each_inst():
+        if instance.cell.name == name:
+            shapes = db.Region(instance.cell.begin_shapes_rec(metal.layout.layer(MIM, 0)))
+            found += shapes.transformed(instance.cplx_trans)
+    assert not found.is_empty(), f"{name} has no MIM in the macro"
+    return found
+
+
+def plate_over(metal, mims):
+    """The one TopMetal2 piece over a group of MIMs and the share of their area it covers."""
+    plates = db.Region(metal.top.begin_shapes_rec(metal.layout.layer(134, 0))).merged()
+    touching = [plate for plate in plates.each() if not (db.Region(plate) & mims).is_empty()]
+    assert len(touching) == 1, f"{len(touching)} TopMetal2 pieces over the MIMs"
+    plate = touching[0]
+    assert plate.bbox().contains(mims.bbox().p1) and plate.bbox().contains(mims.bbox().p2)
+    covered = (db.Region(plate) & mims).area() / mims.area()
+    return plate, covered
+
+
+@pytest.mark.parametrize("block, net", [("ct_string", "VSS"), ("ct_sense", "VSS"), ("ct_mirror", "VDD")])
+def test_plate_covers_the_caps_on_its_net(drawn, block, net):
+    metal = Metal(drawn / "cobalt_trip.gds")
+    mims = block_mims(metal, block)
+    plate, covered = plate_over(metal, mims)
+    assert covered > 0.9
+
+    corner = plate.bbox().p1 + db.Vector(50, 50)
+    assert plate.inside(corner)
+    probe = corner.to_dtype(metal.layout.dbu)
+    plate_net = metal.net("TopMetal2", probe.x, probe.y)
+    (pin,) = metal.label(net, "Metal3")
+    assert plate_net == metal.net("Metal3", *pin)
+    other = {"VSS": "VDD", "VDD": "VSS"}[net]
+    (pin,) = metal.label(other, "Metal3")
+    assert plate_net != metal.net("Metal3", *pin)
+
+    for mim in mims.each():
+        middle = mim.bbox().center().to_dtype(metal.layout.dbu)
+        assert metal.net("TopMetal1", middle.x, middle.y) != plate_net
