@@ -61,7 +61,7 @@ class Placed:
 # ---------------------------------------------------------------------------
 
 WIDTH      = 287.0        # um
-HEIGHT     = 262.0        # um
+HEIGHT     = 333.0        # um
 STRAP      = 6.0          # um, VDD and VSS straps
 VSS_LOW    = 4.0          # um, bottom edge of the VSS strap
 PIN_HEIGHT = 2.0          # um, pin shapes on the bottom edge
@@ -69,12 +69,21 @@ LINE       = 0.3          # um, signal wires
 DIODE_Y    = 12.2         # um, antenna diodes between the VSS strap and the string
 TEST_Y     = 17.5         # um, TEST across to the string's inverter, above the diodes
 
+# heights of the runs between the blocks
+HYS_Y      = 77.0         # um, HYS along the gap over the string, on Metal3
+VREF_Y     = 83.0         # um, VREF along the same gap, on Metal3
+OTS_JOG    = 98.0         # um, Metal4 steps of OTS and TEST beside the sense block
+TEST_JOG   = 100.0
+VDD_TRACK  = 124.5        # um, output block's VDD to the right strap
+COL_JOG    = 127.0        # um, COL's step onto the sense block's band
+VSS_JOG    = 131.0        # um, output block's VSS across its other ports
+
 # block origins
 STRING = (226.0, 42.23)   # mirrored in x, so the TRIM gates run in the pin order
-OUTPUT = (151.09, 80.03)  # mirrored in x, ports facing the sense block
+OUTPUT = (145.0, 134.0)   # transposed, ports along its lower edge, above the sense block
 SENSE  = (172.4, 90.89)
 MIRROR = (208.3, 85.0)
-VTOI   = (17.0, 130.0)    # transposed, ports along its lower edge
+VTOI   = (140.0, 86.0)    # mirrored in x, ports on its right edge, R_vi's bars along y as the string's
 
 # pins in the order of the pin table, left to right along the bottom edge
 PINS = ["VDD", "VSS", "VREF", "TRIM4", "TRIM3", "TRIM2", "TRIM1", "TRIM0", "TEST", "OTS"]
@@ -103,10 +112,10 @@ def draw_macro(layout):
     cells = {name: importlib.import_module(name).draw(layout) for name in BLOCKS}
 
     string = Placed(top, cells["ct_string"], *STRING, rotation=180, mirror=True)
-    output = Placed(top, cells["ct_output"], *OUTPUT, rotation=180, mirror=True)
+    output = Placed(top, cells["ct_output"], *OUTPUT, rotation=90, mirror=True)
     sense  = Placed(top, cells["ct_sense"], *SENSE)
     mirror = Placed(top, cells["ct_mirror"], *MIRROR)
-    vtoi   = Placed(top, cells["ct_vtoi"], *VTOI, rotation=90, mirror=True)
+    vtoi   = Placed(top, cells["ct_vtoi"], *VTOI, rotation=180, mirror=True)
 
     pins = {}
 
@@ -122,107 +131,102 @@ def draw_macro(layout):
     pins["VDD"] = (0, 0, STRAP, PIN_HEIGHT)
 
     # ------------------------------------------------------------------
-    # Reference and V-to-I ports
+    # V-to-I converter: ports along its right edge
     # ------------------------------------------------------------------
-    vss_x, vref_x = 9.0, 12.5
-    _, x, y = vtoi.port("VSS", "Metal2")
-    hop(top, x, y, "Metal2", "Metal3")
-    run(top, "Metal3", [(x, y), (x, 127.0)])
-    via(top, x, 127.0, "Metal3", "Metal4")
-    run(top, "Metal4", [(x, 127.0), (vss_x, 127.0)])
-    via(top, vss_x, 127.0, "Metal3", "Metal4")
-    run(top, "Metal3", [(vss_x, 127.0), (vss_x, 1.0)], 2.0)
+    # SENSE to X on Metal2 just past the edge, IREF to PG on Metal3 beside it
+    _, edge_x, sense_y = vtoi.port("SENSE")
+    _, _, x_y = vtoi.port("X")
+    run(top, "Metal2", [(edge_x, x_y), (edge_x + 1.15, x_y), (edge_x + 1.15, sense_y), (edge_x, sense_y)])
+    _, _, iref_y = vtoi.port("IREF")
+    _, _, pg_y = vtoi.port("PG")
+    _, _, pc_y = vtoi.port("PC")
+    hop(top, edge_x, iref_y, "Metal2", "Metal3")
+    run(top, "Metal3", [(edge_x, iref_y), (edge_x + 2.1, iref_y), (edge_x + 2.1, pg_y), (edge_x, pg_y)])
+
+    # VSS from the ring's corner below the ports along the block's foot to
+    # the VSS line on the left
+    vss_x = 9.0
+    ring_x, ring_y = vtoi.point(2.0, 0.5)
+    hop(top, ring_x, ring_y, "Metal1", "Metal4")
+    run(top, "Metal4", [(ring_x, ring_y), (vss_x, ring_y)])
+    via(top, vss_x, ring_y, "Metal3", "Metal4")
+    run(top, "Metal3", [(vss_x, ring_y), (vss_x, 1.0)], 2.0)
     via(top, vss_x, VSS_LOW + STRAP / 2, "Metal3", "Metal4", columns=3, rows=12)
     pins["VSS"] = (vss_x - 1.0, 0, vss_x + 1.0, PIN_HEIGHT)
 
-    _, x, y = vtoi.port("VREF")
-    hop(top, x, y, "Metal2", "Metal3")
-    run(top, "Metal3", [(x, y), (x, 128.0)])
-    via(top, x, 128.0, "Metal3", "Metal4")
-    run(top, "Metal4", [(x, 128.0), (vref_x, 128.0)])
-    via(top, vref_x, 128.0, "Metal3", "Metal4")
-    run(top, "Metal3", [(vref_x, 128.0), (vref_x, 0.5)], 1.0)
+    # VREF up the left side, along the gap between the string and the
+    # converter, then up beside the ports
+    _, _, vref_y = vtoi.port("VREF")
+    vref_x, vref_up = 12.5, edge_x + 3.4
+    run(top, "Metal3", [(vref_x, VREF_Y), (vref_x, 0.5)], 1.0)
+    run(top, "Metal3", [(vref_x, VREF_Y), (vref_up, VREF_Y), (vref_up, vref_y), (edge_x, vref_y)])
+    hop(top, edge_x, vref_y, "Metal2", "Metal3")
     pins["VREF"] = (vref_x - 0.5, 0, vref_x + 0.5, PIN_HEIGHT)
 
-    # SENSE to X, IREF to PG, as the schematic ties them
-    _, sense_x, sense_y = vtoi.port("SENSE")
-    _, x_x, x_y = vtoi.port("X")
-    hop(top, sense_x, sense_y, "Metal2", "Metal4")
-    hop(top, x_x, x_y, "Metal2", "Metal4")
-    run(top, "Metal4", [(x_x, x_y), (sense_x, sense_y)])
-    _, iref_x, iref_y = vtoi.port("IREF")
-    _, pg_x, pg_y = vtoi.port("PG")
-    hop(top, iref_x, iref_y, "Metal2", "Metal3")
-    run(top, "Metal3", [(iref_x, iref_y), (iref_x, 129.2)])
-    via(top, iref_x, 129.2, "Metal3", "Metal4")
-    run(top, "Metal4", [(iref_x, 129.2), (pg_x, 129.2)])
-    via(top, pg_x, 129.2, "Metal3", "Metal4")
-
-    # VDD from the far end of the block's VDD line up to the top strap
-    _, x, y = vtoi.port("VDD")
-    vdd_y = y + 104.1
-    hop(top, x, vdd_y, "Metal2", "Metal3")
-    run(top, "Metal3", [(x, vdd_y), (x, HEIGHT - STRAP / 2)])
-    via(top, x, HEIGHT - STRAP / 2, "Metal3", "Metal4", rows=4)
+    # VDD up beside the block to the top strap
+    _, _, vdd_y = vtoi.port("VDD")
+    vdd_up = edge_x + 1.9
+    hop(top, edge_x, vdd_y, "Metal2", "Metal3")
+    run(top, "Metal3", [(edge_x, vdd_y), (vdd_up, vdd_y), (vdd_up, HEIGHT - STRAP / 2)])
+    via(top, vdd_up, HEIGHT - STRAP / 2, "Metal3", "Metal4", rows=4)
 
     # ------------------------------------------------------------------
-    # PG and PC to the output block and the mirror
+    # PG and PC to the mirror and the output block
     # ------------------------------------------------------------------
-    bias = {"PG": (124.0, 153.0, 12.0), "PC": (122.5, 154.0, None)}
-    for net, (track, channel, mirror_offset) in bias.items():
-        _, x, y = vtoi.port(net)
-        hop(top, x, y, "Metal2", "Metal3")
-        run(top, "Metal3", [(x, y), (x, track)])
-        via(top, x, track, "Metal3", "Metal4")
-
-        # mirror: PG lands on its bus right of the I1 and IB_CAS landings,
-        # PC on the cascode line's own stack
-        if mirror_offset is not None:
+    # Each runs on Metal4 at its port's height, above the mirror and below
+    # the output block, and rises on Metal3 to the output block's port.
+    for net, y in (("PG", pg_y), ("PC", pc_y)):
+        hop(top, edge_x, y, "Metal2", "Metal4")
+        if net == "PG":
+            # the bus, right of the I1 and IB_CAS landings
             _, bus_x, bus_y = mirror.port(net)
-            end_x = bus_x + mirror_offset - 1.0
+            end_x = bus_x + 11.0
             hop(top, end_x, bus_y, "Metal2", "Metal3")
         else:
+            # the cascode line's own stack
             _, end_x, bus_y = mirror.port(net)
             bus_y = bus_y + 4.68
-        run(top, "Metal4", [(x, track), (end_x, track)])
-        via(top, end_x, track, "Metal3", "Metal4")
-        run(top, "Metal3", [(end_x, track), (end_x, bus_y)])
+        run(top, "Metal4", [(edge_x, y), (end_x, y)])
+        via(top, end_x, y, "Metal3", "Metal4")
+        run(top, "Metal3", [(end_x, y), (end_x, bus_y)])
 
-        # output block: down the channel, then across to the port
         _, port_x, port_y = output.port(net)
-        via(top, channel, track, "Metal3", "Metal4")
-        run(top, "Metal3", [(channel, track), (channel, port_y)])
-        via(top, channel, port_y, "Metal3", "Metal4")
-        hop(top, port_x, port_y, "Metal2", "Metal4")
-        run(top, "Metal4", [(channel, port_y), (port_x, port_y)])
+        via(top, port_x, y, "Metal3", "Metal4")
+        run(top, "Metal3", [(port_x, y), (port_x, port_y)])
+        hop(top, port_x, port_y, "Metal2", "Metal3")
 
     # ------------------------------------------------------------------
     # Output block to the sense block, the string and the pins
     # ------------------------------------------------------------------
-    # COL across at its port's height, then down onto the sense block's band
+    # COL down, a short step right on Metal4, then down onto the sense
+    # block's band clear of HYS, TEST and OTS
     _, x, y = output.port("COL")
     _, sense_x, sense_y = sense.port("COL")
     land_x = sense_x + 0.3
-    hop(top, x, y, "Metal2", "Metal4")
-    run(top, "Metal4", [(x, y), (land_x, y)])
-    via(top, land_x, y, "Metal3", "Metal4")
-    run(top, "Metal3", [(land_x, y), (land_x, sense_y)])
+    hop(top, x, y, "Metal2", "Metal3")
+    run(top, "Metal3", [(x, y), (x, COL_JOG)])
+    via(top, x, COL_JOG, "Metal3", "Metal4")
+    run(top, "Metal4", [(x, COL_JOG), (land_x, COL_JOG)])
+    via(top, land_x, COL_JOG, "Metal3", "Metal4")
+    run(top, "Metal3", [(land_x, COL_JOG), (land_x, sense_y)])
     hop(top, land_x, sense_y, "Metal2", "Metal3")
 
-    # HYS straight down to the R2 switch
+    # HYS down to the gap, along it to the R2 switch, then down over the string
     _, x, y = output.port("HYS")
     _, gate_x, gate_y = string.port("HYS")
-    hop(top, x, y, "Metal2", "Metal4")
+    hop(top, x, y, "Metal2", "Metal3")
+    run(top, "Metal3", [(x, y), (x, HYS_Y), (gate_x, HYS_Y)])
+    via(top, gate_x, HYS_Y, "Metal3", "Metal4")
     hop(top, gate_x, gate_y, "Metal1", "Metal4")
-    run(top, "Metal4", [(x, y), (gate_x, y), (gate_x, gate_y)])
+    run(top, "Metal4", [(gate_x, HYS_Y), (gate_x, gate_y)])
 
-    # TEST: pin, string inverter and output block
+    # TEST: output block, pin and string inverter
     test_x = 152.5
     _, x, y = output.port("TEST")
     hop(top, x, y, "Metal2", "Metal3")
-    run(top, "Metal3", [(x, y), (test_x, y)])
-    via(top, test_x, y, "Metal3", "Metal4")
-    run(top, "Metal4", [(test_x, y), (test_x, TEST_Y)])
+    run(top, "Metal3", [(x, y), (x, TEST_JOG)])
+    via(top, x, TEST_JOG, "Metal3", "Metal4")
+    run(top, "Metal4", [(x, TEST_JOG), (test_x, TEST_JOG), (test_x, TEST_Y)])
     via(top, test_x, TEST_Y, "Metal3", "Metal4")
     run(top, "Metal3", [(test_x, TEST_Y), (test_x, 0.5)], 1.0)
     _, gate_x, gate_y = string.port("TEST")
@@ -230,35 +234,36 @@ def draw_macro(layout):
     run(top, "Metal4", [(test_x, TEST_Y), (gate_x, TEST_Y), (gate_x, gate_y)])
     pins["TEST"] = (test_x - 0.5, 0, test_x + 0.5, PIN_HEIGHT)
 
-    # OTS down to its pin
+    # OTS down to its pin, right of TEST
     ots_x = 156.0
     _, x, y = output.port("OTS")
     hop(top, x, y, "Metal2", "Metal3")
-    run(top, "Metal3", [(x, y), (ots_x, y)])
-    via(top, ots_x, y, "Metal3", "Metal4")
-    run(top, "Metal4", [(ots_x, y), (ots_x, 16.0)])
+    run(top, "Metal3", [(x, y), (x, OTS_JOG)])
+    via(top, x, OTS_JOG, "Metal3", "Metal4")
+    run(top, "Metal4", [(x, OTS_JOG), (ots_x, OTS_JOG), (ots_x, 16.0)])
     via(top, ots_x, 16.0, "Metal3", "Metal4")
     run(top, "Metal3", [(ots_x, 16.0), (ots_x, 0.5)], 1.0)
     pins["OTS"] = (ots_x - 0.5, 0, ots_x + 0.5, PIN_HEIGHT)
 
-    # output VSS down to the strap
-    out_vss_x = 160.0
+    # output VSS across its own ports, under PG and PC, then down to the strap
+    out_vss_x, out_vss_low = 160.0, 118.0
     _, x, y = output.port("VSS", "Metal2")
     hop(top, x, y, "Metal2", "Metal3")
-    run(top, "Metal3", [(x, y), (out_vss_x, y)])
-    via(top, out_vss_x, y, "Metal3", "Metal4")
-    run(top, "Metal4", [(out_vss_x, y), (out_vss_x, VSS_LOW + 1.0)], 1.0)
+    run(top, "Metal3", [(x, y), (x, VSS_JOG)])
+    via(top, x, VSS_JOG, "Metal3", "Metal4")
+    run(top, "Metal4", [(x, VSS_JOG), (out_vss_x, VSS_JOG)])
+    via(top, out_vss_x, VSS_JOG, "Metal3", "Metal4")
+    run(top, "Metal3", [(out_vss_x, VSS_JOG), (out_vss_x, out_vss_low)])
+    via(top, out_vss_x, out_vss_low, "Metal3", "Metal4")
+    run(top, "Metal4", [(out_vss_x, out_vss_low), (out_vss_x, VSS_LOW + 1.0)], 1.0)
 
-    # output VDD up to the right strap, over the mirror
-    out_vdd_x, out_vdd_y = 158.0, 117.0
+    # output VDD to the right strap
     _, x, y = output.port("VDD")
-    hop(top, x, y, "Metal2", "Metal4")
-    run(top, "Metal4", [(x, y), (out_vdd_x, y)])
-    via(top, out_vdd_x, y, "Metal3", "Metal4")
-    run(top, "Metal3", [(out_vdd_x, y), (out_vdd_x, out_vdd_y)])
-    via(top, out_vdd_x, out_vdd_y, "Metal3", "Metal4")
-    run(top, "Metal4", [(out_vdd_x, out_vdd_y), (WIDTH - STRAP / 2, out_vdd_y)], 1.0)
-    via(top, WIDTH - STRAP / 2, out_vdd_y, "Metal3", "Metal4", columns=3, rows=2)
+    hop(top, x, y, "Metal2", "Metal3")
+    run(top, "Metal3", [(x, y), (x, VDD_TRACK)])
+    via(top, x, VDD_TRACK, "Metal3", "Metal4")
+    run(top, "Metal4", [(x, VDD_TRACK), (WIDTH - STRAP / 2, VDD_TRACK)], 1.0)
+    via(top, WIDTH - STRAP / 2, VDD_TRACK, "Metal3", "Metal4", columns=3, rows=2)
 
     # ------------------------------------------------------------------
     # Mirror, sense block and VB
@@ -370,10 +375,86 @@ def draw_macro(layout):
 # ---------------------------------------------------------------------------
 
 OBSTRUCTED = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
-DIRECTIONS = {"VDD": ("INOUT", "POWER"), "VSS": ("INOUT", "GROUND"), "OTS": ("OUTPUT", "SIGNAL")}
+DIRECTIONS = {"VDD": ("INOUT", "POWER"), "VSS": ("INOUT", "GROUND"), "VREF": ("INPUT", "ANALOG"),
+              "OTS": ("OUTPUT", "SIGNAL")}
+ANTENNA    = ("VREF", "TRIM4", "TRIM3", "TRIM2", "TRIM1", "TRIM0", "TEST")
+CELLS      = Path(__file__).resolve().parents[1] / "cells"
+
+# kit devices: the terminal that counts and what it adds, gate or diode area
+GATES      = {"sg13_hv_nmos": 1, "sg13_hv_pmos": 1}
+DIODES     = {"dpantenna": 0}
+PASSIVE    = {"rppd", "cap_cmim", "npn13g2", "cparasitic"}
+SCALE      = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
-def lef_text(pins, width=WIDTH, height=HEIGHT):
+def number(text):
+    """A SPICE value such as 0.78u, in SI units."""
+    text = text.lower()
+    if text[-1] in SCALE:
+        return float(text[:-1]) * SCALE[text[-1]]
+    return float(text)
+
+
+def subcircuits(files):
+    """Ports and instances of every .subckt in the files, by lower-case name."""
+    found, current = {}, None
+    for path in files:
+        lines = []
+        for raw in Path(path).read_text().splitlines():
+            text = raw.split(";")[0].strip()
+            if not text or text.startswith("*"):
+                continue
+            if text.startswith("+") and lines:
+                lines[-1] += " " + text[1:]
+            else:
+                lines.append(text)
+        for text in lines:
+            words = text.split()
+            head = words[0].lower()
+            if head == ".subckt":
+                current = found.setdefault(words[1].lower(), {"ports": words[2:], "instances": []})
+            elif head == ".ends":
+                current = None
+            elif head.startswith("x") and current is not None:
+                nodes = [word for word in words[1:] if "=" not in word]
+                params = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
+                current["instances"].append((nodes[:-1], nodes[-1].lower(), params))
+    return found
+
+
+def antenna_areas(cells, cell, net):
+    """Gate and diode area in um2 that one net of a cell reaches through the hierarchy."""
+    gate = diode = 0.0
+    for nodes, model, params in cells[cell]["instances"]:
+        if net not in nodes:
+            continue
+        count = number(params.get("m", "1"))
+        if model in cells:
+            for port, node in zip(cells[model]["ports"], nodes):
+                if node == net:
+                    inner_gate, inner_diode = antenna_areas(cells, model, port)
+                    gate += count * inner_gate
+                    diode += count * inner_diode
+        elif model in GATES:
+            if nodes[GATES[model]] == net:
+                gate += count * number(params["w"]) * number(params["l"]) * 1e12
+        elif model in DIODES:
+            if nodes[DIODES[model]] == net:
+                diode += count * number(params["w"]) * number(params["l"]) * 1e12
+        elif model not in PASSIVE:
+            raise ValueError(f"{cell}: no antenna rule for the device {model}")
+    return gate, diode
+
+
+def pin_antennas(files=None):
+    """ANTENNAGATEAREA and ANTENNADIFFAREA of each input pin, from the netlists in cells/."""
+    cells = subcircuits(files or sorted(CELLS.glob("*.spice")))
+    if "cobalt_trip" not in cells:
+        raise ValueError("the netlists hold no cobalt_trip")
+    return {name: antenna_areas(cells, "cobalt_trip", name) for name in ANTENNA}
+
+
+def lef_text(pins, antennas, width=WIDTH, height=HEIGHT):
     """LEF of the macro: its size, each pin on Metal3, every metal layer obstructed above the pins."""
     lines = ["VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "",
              "MACRO cobalt_trip", "  CLASS BLOCK ;", "  FOREIGN cobalt_trip 0 0 ;", "  ORIGIN 0 0 ;",
@@ -381,8 +462,15 @@ def lef_text(pins, width=WIDTH, height=HEIGHT):
     for name in PINS:
         direction, use = DIRECTIONS.get(name, ("INPUT", "SIGNAL"))
         left, bottom, right, top = pins[name]
-        lines += [f"  PIN {name}", f"    DIRECTION {direction} ;", f"    USE {use} ;", "    PORT",
-                  "      LAYER Metal3 ;",
+        lines += [f"  PIN {name}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
+        if name in antennas:
+            gate, diode = antennas[name]
+            if gate <= 0:
+                raise ValueError(f"pin {name} reaches no gate")
+            lines += [f"    ANTENNAGATEAREA {gate:.4f} ;"]
+            if diode > 0:
+                lines += [f"    ANTENNADIFFAREA {diode:.4f} ;"]
+        lines += ["    PORT", "      LAYER Metal3 ;",
                   f"        RECT {left:.3f} {bottom:.3f} {right:.3f} {top:.3f} ;",
                   "    END", f"  END {name}"]
     lines += ["  OBS"]
@@ -413,7 +501,7 @@ def main(argv):
             cell, pins = draw_macro(layout)
             abstract = folder.parent / "lef" / "cobalt_trip.lef"
             abstract.parent.mkdir(parents=True, exist_ok=True)
-            abstract.write_text(lef_text(pins))
+            abstract.write_text(lef_text(pins, pin_antennas()))
             print(f"{abstract}: {WIDTH:.2f} x {HEIGHT:.2f} um")
         else:
             layout, cell = draw_block(name)

@@ -7,12 +7,10 @@ import sys
 
 import pytest
 
-from conftest import ROOT
+from conftest import CASES, ROOT
 
 db = pytest.importorskip("klayout.db")
 
-GDS = ROOT / "build" / "gds"
-LEF = ROOT / "build" / "lef" / "cobalt_trip.lef"
 
 # metal and via layers from Metal1 up to TopMetal2, bottom first
 STACK = [("Metal1", 8), ("Via1", 19), ("Metal2", 10), ("Via2", 29), ("Metal3", 30), ("Via3", 49),
@@ -25,11 +23,12 @@ STACK = [("Metal1", 8), ("Via1", 19), ("Metal2", 10), ("Via2", 29), ("Metal3", 3
 # ---------------------------------------------------------------------------
 
 @pytest.fixture(scope="module")
-def drawn():
-    """Draws every block and the macro once into build/, as make layout does."""
-    subprocess.run([sys.executable, "layout/cobalt_trip.py", "build/gds"], cwd=ROOT, check=True,
-                   capture_output=True)
-    return GDS
+def drawn(tmp_path_factory):
+    """Draws every block and the macro once, as make layout does, into a folder of the tests' own."""
+    folder = tmp_path_factory.mktemp("layout") / "gds"
+    subprocess.run([sys.executable, str(ROOT / "layout" / "cobalt_trip.py"), str(folder)], cwd=ROOT,
+                   check=True, capture_output=True)
+    return folder
 
 
 class Metal:
@@ -176,3 +175,90 @@ def test_plate_covers_the_caps_on_its_net(drawn, block, net):
     for mim in mims.each():
         middle = mim.bbox().center().to_dtype(metal.layout.dbu)
         assert metal.net("TopMetal1", middle.x, middle.y) != plate_net
+
+
+# ---------------------------------------------------------------------------
+# R_vi beside the string
+# ---------------------------------------------------------------------------
+
+POLYRES = 128
+
+
+def bars(metal, name, least):
+    """Directions ('x' or 'y') of the 2 um rppd bodies of one placed block longer than least um."""
+    found = []
+    for instance in metal.top.each_inst():
+        if instance.cell.name != name:
+            continue
+        bodies = db.Region(instance.cell.begin_shapes_rec(metal.layout.layer(POLYRES, 0)))
+        for body in bodies.transformed(instance.cplx_trans).each():
+            size = body.bbox().to_dtype(metal.layout.dbu)
+            if abs(min(size.width(), size.height()) - 2.0) < 1e-3 and max(size.width(), size.height()) > least:
+                found.append("y" if size.height() > size.width() else "x")
+    return found
+
+
+def test_direction_reads_a_turned_bar(tmp_path):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("cobalt_trip")
+    block = layout.create_cell("ct_vtoi")
+    block.shapes(layout.layer(POLYRES, 0)).insert(db.DBox(0, 0, 2, 160))
+    block.shapes(layout.layer(POLYRES, 0)).insert(db.DBox(5, 0, 5.5, 160))
+    top.insert(db.DCellInstArray(block.cell_index(), db.DCplxTrans(1, 90, True, 0, 0)))
+    path = tmp_path / "turned.gds"
+    layout.write(str(path))
+    assert bars(Metal(path), "ct_vtoi", 100) == ["x"]
+
+
+def test_r_vi_runs_parallel_to_the_string(drawn):
+    metal = Metal(drawn / "cobalt_trip.gds")
+    string = bars(metal, "ct_string", 25.0)
+    r_vi = bars(metal, "ct_vtoi", 150.0)
+    assert len(string) >= 70 and len(r_vi) == 30
+    assert set(string) == set(r_vi) and len(set(r_vi)) == 1
+
+
+# ---------------------------------------------------------------------------
+# Antenna areas of the abstract
+# ---------------------------------------------------------------------------
+
+def abstract_script():
+    sys.path.insert(0, str(ROOT / "layout"))
+    import cobalt_trip as script
+    return script
+
+
+def test_antenna_areas_follow_the_hierarchy():
+    script = abstract_script()
+    cells = script.subcircuits([CASES / "antenna_cells.spice"])
+    assert script.antenna_areas(cells, "cobalt_trip", "VREF") == pytest.approx((15.0, 0.0))
+    assert script.antenna_areas(cells, "cobalt_trip", "TEST") == pytest.approx((5.0, 0.6084))
+    assert script.antenna_areas(cells, "cobalt_trip", "VDD")[0] == pytest.approx(0.0)
+
+
+def test_antenna_areas_refuse_an_unknown_device_and_a_missing_top(tmp_path):
+    script = abstract_script()
+    with pytest.raises(ValueError, match="sg13_hv_varicap"):
+        script.pin_antennas([CASES / "antenna_unknown.spice"])
+    empty = tmp_path / "empty.spice"
+    empty.write_text("* empty\n")
+    with pytest.raises(ValueError, match="no cobalt_trip"):
+        script.pin_antennas([empty])
+    with pytest.raises(FileNotFoundError):
+        script.pin_antennas([tmp_path / "missing.spice"])
+
+
+def test_abstract_names_every_metal_and_the_pins_areas(drawn):
+    text = (drawn.parent / "lef" / "cobalt_trip.lef").read_text()
+    obstruction = text[text.index("  OBS"):]
+    for name in ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"):
+        assert f"LAYER {name} ;" in obstruction
+    pins = {chunk.split("\n", 1)[0].strip(): chunk for chunk in text.split("  PIN ")[1:]}
+    assert "USE ANALOG ;" in pins["VREF"] and "ANTENNAGATEAREA 16.0000 ;" in pins["VREF"]
+    assert "ANTENNADIFFAREA" not in pins["VREF"]
+    for name in ("TRIM4", "TRIM3", "TRIM2", "TRIM1", "TRIM0"):
+        assert "ANTENNAGATEAREA 24.0000 ;" in pins[name] and "ANTENNADIFFAREA 0.6084 ;" in pins[name]
+    assert "ANTENNAGATEAREA 2.2000 ;" in pins["TEST"] and "ANTENNADIFFAREA 0.6084 ;" in pins["TEST"]
+    assert "ANTENNA" not in pins["OTS"] and "ANTENNA" not in pins["VDD"]
+
