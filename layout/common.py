@@ -306,6 +306,10 @@ def ring(cell, left, bottom, right, top):
 # leaves Activ out and active fill is kept away only by its own spacing.
 NOFILL = ("GatPoly", "Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
 
+# The matched resistors and the sense array also keep TopMetal1 and
+# TopMetal2 fill away, which would sit over a few of their bars or devices.
+NOFILL_TOP = NOFILL + ("TopMetal1", "TopMetal2")
+
 
 def nofill(parent, left, bottom, right, top, layers=NOFILL):
     """The kit's no-fill marker (datatype 23 of each layer) over a matched area."""

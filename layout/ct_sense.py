@@ -2,8 +2,8 @@
 # ct_sense.py: drawn sense block
 # ---------------------------------------------------------------------------
 
-from common import (box, contact_row, gate_contact, label, nofill, pcell, place, primitive, ring,
-                    shield, stack, top_via, via, wire)
+from common import (NOFILL_TOP, box, contact_row, gate_contact, label, nofill, pcell, place, primitive,
+                    ring, shield, stack, top_via, via, wire)
 
 
 def draw(layout):
@@ -124,7 +124,7 @@ def draw(layout):
     shield(top, -1.1, 0.5, CAP_W + 1.1, exit_y + 1.4, exit_x, 1.5)
 
     # no fill over the devices and their cascodes
-    nofill(top, first - NPN_HALF, NPN_LOW, last + NPN_HALF, diode_low + DIODE_W + 0.5)
+    nofill(top, first - NPN_HALF, NPN_LOW, last + NPN_HALF, diode_low + DIODE_W + 0.5, NOFILL_TOP)
 
     # ports, VSS twice: emitters and ring
     label(top, "Metal1", "VB", first, BASE_Y)

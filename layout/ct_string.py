@@ -2,7 +2,7 @@
 # ct_string.py: drawn R1/R2 string with its switches
 # ---------------------------------------------------------------------------
 
-from common import box, label, mos, nofill, pcell, place, shield, via, wire
+from common import NOFILL_TOP, box, label, mos, nofill, pcell, place, shield, via, wire
 
 
 def draw(layout):
@@ -205,5 +205,5 @@ def draw(layout):
     shield(top, tab_x - 1.5, MIM_Y - 1.1, MIM_X + 37.1, MIM_Y + 37.6, tab_x, 13.0)
 
     # no fill over the bar row
-    nofill(top, -0.2, -0.7, SLOTS * PITCH, top_end + 0.7)
+    nofill(top, -0.2, -0.7, SLOTS * PITCH, top_end + 0.7, NOFILL_TOP)
     return top

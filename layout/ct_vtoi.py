@@ -2,7 +2,7 @@
 # ct_vtoi.py: drawn V-to-I converter, PC bias and start-up
 # ---------------------------------------------------------------------------
 
-from common import box, contact_row, label, nofill, pcell, place, ring, stack, top_via, via, wire
+from common import NOFILL_TOP, box, contact_row, label, nofill, pcell, place, ring, stack, top_via, via, wire
 
 # ---------------------------------------------------------------------------
 # Floor plan
@@ -384,5 +384,5 @@ def draw(layout):
         wire(top, "Metal2", [(min(xs), y), (max(xs), y)], TRACK_W)
 
     nofill(top, pair_left, row_p_y - 1.0, pair_right, row_p_y + 5.0)
-    nofill(top, *field_area)
+    nofill(top, *field_area, NOFILL_TOP)
     return top

@@ -262,3 +262,36 @@ def test_abstract_names_every_metal_and_the_pins_areas(drawn):
     assert "ANTENNAGATEAREA 2.2000 ;" in pins["TEST"] and "ANTENNADIFFAREA 0.6084 ;" in pins["TEST"]
     assert "ANTENNA" not in pins["OTS"] and "ANTENNA" not in pins["VDD"]
 
+
+# ---------------------------------------------------------------------------
+# No-fill markers
+# ---------------------------------------------------------------------------
+
+def placed(metal, name, layer=None, cell=None):
+    """A layer's shapes (or a subcell's outlines) of one placed block, in the macro's coordinates."""
+    found = db.Region()
+    for instance in metal.top.each_inst():
+        if instance.cell.name != name:
+            continue
+        if cell is None:
+            shapes = db.Region(instance.cell.begin_shapes_rec(metal.layout.layer(*layer)))
+        else:
+            shapes = db.Region()
+            for inner in instance.cell.each_inst():
+                if inner.cell.name == cell:
+                    shapes.insert(inner.bbox())
+        found += shapes.transformed(instance.cplx_trans)
+    return found
+
+
+@pytest.mark.parametrize("layer", [126, 134])
+def test_top_metal_fill_is_kept_off_the_matched_parts(drawn, layer):
+    metal = Metal(drawn / "cobalt_trip.gds")
+    marker = db.Region(metal.top.begin_shapes_rec(metal.layout.layer(layer, 23))).merged()
+    string = placed(metal, "ct_string", (POLYRES, 0))
+    r_vi = db.Region([body for body in placed(metal, "ct_vtoi", (POLYRES, 0)).each()
+                      if body.bbox().width() == 2000 and body.bbox().height() > 150000])
+    sense = placed(metal, "ct_sense", cell="ct_npn13G2")
+    for part, least in ((string, 70), (r_vi, 30), (sense, 4)):
+        assert part.count() >= least
+        assert (part - marker).is_empty()
