@@ -110,6 +110,62 @@ def dice(table, path, label):
 # ---------------------------------------------------------------------------
 
 LAYER_PROPERTIES = "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
+OUTLINE          = (1000, 0)      # picture-only layers: block outlines and the names on them
+NAMES            = (1001, 0)
+
+
+def _blocks(top):
+    """Instances of the top cell that carry port labels (datatype 25) of their own."""
+    layout = top.layout()
+    labelled = [index for index in layout.layer_indexes() if layout.get_info(index).datatype == 25]
+    found = []
+    for instance in top.each_inst():
+        if any(shape.is_text() for index in labelled for shape in instance.cell.shapes(index).each()):
+            found.append(instance)
+    return found
+
+
+def _names(view, top, blocks):
+    """Outlines and names of the blocks and the top cell's pin names; every other text is dropped."""
+    import klayout.db as db
+    import klayout.lay as lay
+
+    layout = top.layout()
+    pins = []
+    for index in layout.layer_indexes():
+        if layout.get_info(index).datatype == 25:
+            pins += [shape.dtext for shape in top.shapes(index).each() if shape.is_text()]
+    if not pins:
+        raise ValueError(f"{top.name} has no pin labels")
+    for cell in layout.each_cell():
+        for index in layout.layer_indexes():
+            texts = [shape for shape in cell.shapes(index).each() if shape.is_text()]
+            for shape in texts:
+                cell.shapes(index).erase(shape)
+
+    outline = layout.layer(*OUTLINE)
+    names = layout.layer(*NAMES)
+    for instance in blocks:
+        frame = instance.dbbox()
+        top.shapes(outline).insert(frame)
+        name = db.DText(instance.cell.name, frame.left + 1.0, frame.top + 1.0)
+        name.size, name.halign, name.valign = 6.0, db.HAlign.HAlignLeft, db.VAlign.VAlignBottom
+        top.shapes(names).insert(name)
+
+    # pin names below the bottom edge, reading upward to their pins
+    for pin in pins:
+        name = db.DText(pin.string, db.DTrans(db.DTrans.R90, db.DVector(pin.x, -1.5)))
+        name.size, name.halign, name.valign = 3.0, db.HAlign.HAlignRight, db.VAlign.VAlignCenter
+        top.shapes(names).insert(name)
+
+    for source, width in ((OUTLINE, 3), (NAMES, 2)):
+        properties = lay.LayerPropertiesNode()
+        properties.source = f"{source[0]}/{source[1]}@1"
+        properties.frame_color = 0xffffff
+        properties.fill_color = 0xffffff
+        properties.dither_pattern = 1
+        properties.width = width
+        view.insert_layer(view.end_layers(), properties)
 
 
 def layout(gds, path, label):
@@ -126,12 +182,24 @@ def layout(gds, path, label):
     if len(source.top_cells()) != 1:
         raise ValueError(f"{gds} has {len(source.top_cells())} top cells, not one")
 
-    view = lay.LayoutView()
+    view = lay.LayoutView(True)
     view.load_layout(str(gds))
     view.load_layer_props(str(Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / LAYER_PROPERTIES))
+    top = view.cellview(0).layout().top_cell()
+    blocks = _blocks(top)
+    size = 600
+    if blocks:
+        # a macro: blocks outlined and named over the drawing, pins named below it
+        _names(view, top, blocks)
+        view.set_config("text-font", "1")
+        size = 1200
     view.max_hier()
     view.zoom_fit()
-    view.save_image_with_options(str(path), 600, 600, 0, 0, 0, db.DBox(), False)
+    frame = db.DBox()
+    if blocks:
+        frame = top.dbbox().enlarged(10.0, 10.0)
+        frame.bottom -= 25.0
+    view.save_image_with_options(str(path), size, size, 0, 0, 0, frame, False)
 
 
 PLOTS = {"trim_range": trim_range, "powerup": powerup, "thermal": thermal, "dice": dice,

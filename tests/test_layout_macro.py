@@ -224,8 +224,12 @@ def test_r_vi_runs_parallel_to_the_string(drawn):
 # ---------------------------------------------------------------------------
 
 def abstract_script():
+    """The macro's layout script, loaded by path because the package cobalt_trip shares its name."""
+    import importlib.util
     sys.path.insert(0, str(ROOT / "layout"))
-    import cobalt_trip as script
+    spec = importlib.util.spec_from_file_location("macro_layout", ROOT / "layout" / "cobalt_trip.py")
+    script = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(script)
     return script
 
 
@@ -295,3 +299,39 @@ def test_top_metal_fill_is_kept_off_the_matched_parts(drawn, layer):
     for part, least in ((string, 70), (r_vi, 30), (sense, 4)):
         assert part.count() >= least
         assert (part - marker).is_empty()
+
+
+# ---------------------------------------------------------------------------
+# Macro picture
+# ---------------------------------------------------------------------------
+
+def two_level(path, pin=True):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("cobalt_trip")
+    block = layout.create_cell("ct_block")
+    block.shapes(layout.layer(8, 0)).insert(db.DBox(0, 0, 20, 10))
+    block.shapes(layout.layer(8, 25)).insert(db.DText("A", 1, 1))
+    block.shapes(layout.layer(63, 0)).insert(db.DText("sub!", 5, 5))
+    top.insert(db.DCellInstArray(block.cell_index(), db.DTrans(5, 5)))
+    top.shapes(layout.layer(30, 0)).insert(db.DBox(0, 0, 1, 2))
+    if pin:
+        top.shapes(layout.layer(30, 25)).insert(db.DText("VDD", 0.5, 1))
+    layout.write(str(path))
+
+
+def test_macro_picture_names_its_blocks_and_pins(tmp_path):
+    from cobalt_trip import plot
+    two_level(tmp_path / "macro.gds")
+    plot.layout(tmp_path / "macro.gds", tmp_path / "macro.png", "test")
+    assert (tmp_path / "macro.png").read_bytes()[:4] == b"\x89PNG"
+    source = db.Layout()
+    source.read(str(tmp_path / "macro.gds"))
+    assert source.top_cell().name == "cobalt_trip"
+
+
+def test_macro_picture_needs_pin_labels(tmp_path):
+    from cobalt_trip import plot
+    two_level(tmp_path / "bare.gds", pin=False)
+    with pytest.raises(ValueError, match="no pin labels"):
+        plot.layout(tmp_path / "bare.gds", tmp_path / "bare.png", "test")
