@@ -78,6 +78,9 @@ VDD_TRACK  = 124.5        # um, output block's VDD to the right strap
 COL_JOG    = 127.0        # um, COL's step onto the sense block's band
 VSS_JOG    = 131.0        # um, output block's VSS across its other ports
 
+# Metal4 between VSS_JOG and the output block's lower edge is kept free, so
+# VREF can run from beside the converter's ports to a port on that edge.
+
 # block origins
 STRING = (226.0, 42.23)   # mirrored in x, so the TRIM gates run in the pin order
 OUTPUT = (145.0, 134.0)   # transposed, ports along its lower edge, above the sense block
@@ -455,7 +458,7 @@ def pin_antennas(files=None):
 
 
 def lef_text(pins, antennas, width=WIDTH, height=HEIGHT):
-    """LEF of the macro: its size, each pin on Metal3, every metal layer obstructed above the pins."""
+    """LEF of the macro: its size, each pin on Metal3 with its antenna areas, every metal obstructed."""
     lines = ["VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "",
              "MACRO cobalt_trip", "  CLASS BLOCK ;", "  FOREIGN cobalt_trip 0 0 ;", "  ORIGIN 0 0 ;",
              f"  SIZE {width:.3f} BY {height:.3f} ;"]
