@@ -2,8 +2,8 @@
 # ct_sense.py: drawn sense block
 # ---------------------------------------------------------------------------
 
-from common import (box, contact_row, gate_contact, label, nofill, pcell, place, primitive, ring,
-                    stack, top_via, via, wire)
+from common import (NOFILL_TOP, box, contact_row, gate_contact, label, nofill, pcell, place, primitive,
+                    ring, shield, stack, top_via, via, wire)
 
 
 def draw(layout):
@@ -93,11 +93,11 @@ def draw(layout):
     # emitter band out over the ring to a Metal3 landing
     # The emitters are a VSS piece of their own, joined to the string's
     # grounded end only at the macro's star point, so ring current cannot
-    # move them against VB.
+    # move them against VB. The band passes over the ring on Metal2 and
+    # must never be tied to it here.
     emitter_x = ring_left + 0.5
     box(top, "Metal2", emitter_x - 0.4, -EMITTER_H / 2, ring_right - 0.5, EMITTER_H / 2)
     via(top, emitter_x, 0, "Metal2", "Metal3", rows=2)
-    via(top, emitter_x, 0, "Metal1", "Metal2", rows=2)
 
     # ------------------------------------------------------------------
     # Gate hold cap over the cascodes, bottom plate on the emitters
@@ -119,8 +119,12 @@ def draw(layout):
     wire(top, "Metal2", [(exit_x, exit_y), (exit_x, gate_y)], 0.3)
     via(top, exit_x, gate_y, "Metal1", "Metal2")
 
+    # VSS plate over the cap on TopMetal2, tied on the bottom plate's lead
+    # below the cap, on the emitters like the bottom plate
+    shield(top, -1.1, 0.5, CAP_W + 1.1, exit_y + 1.4, exit_x, 1.5)
+
     # no fill over the devices and their cascodes
-    nofill(top, first - NPN_HALF, NPN_LOW, last + NPN_HALF, diode_low + DIODE_W + 0.5)
+    nofill(top, first - NPN_HALF, NPN_LOW, last + NPN_HALF, diode_low + DIODE_W + 0.5, NOFILL_TOP)
 
     # ports, VSS twice: emitters and ring
     label(top, "Metal1", "VB", first, BASE_Y)
