@@ -48,6 +48,7 @@ cots     ots     0     0.5p
 * ---------------------------------------------------------------------------
 
 vdd    vdd    0      pwl(0 0 10u {vdd})
+vref   vref   0      1.2
 
 * ---------------------------------------------------------------------------
 * Threshold, logic and edges: sink ramped through I_load and back
@@ -61,14 +62,14 @@ vmeter1 vdd    vdd1   0
 vcol1   col1   sink1  0
 xbias1  vdd    pg1    pc1    ref1   bias_stand_in
 xsense1 sink1  sink1s sense_stand_in
-xdut1   vdd1   0      pg1    pc1    col1   test1  hys1   ots1   ct_output
+xdut1   vdd1   0      vref   pg1    pc1    col1   test1  hys1   ots1   ct_output
 xload1  col1   hys1   ots1   output_load
 
 * load current at a fixed COL, and the clamp while held
 vref0   ref0   0      pwl(0 0 10u 0 11u 2)
 vcol0   col0   0      1.0
 xbias0  vdd    pg0    pc0    ref0   bias_stand_in
-xdut0   vdd    0      pg0    pc0    col0   0      hys0   ots0   ct_output
+xdut0   vdd    0      vref   pg0    pc0    col0   0      hys0   ots0   ct_output
 xload0  col0   hys0   ots0   output_load
 
 * static threshold, swept in a dc analysis
@@ -78,7 +79,7 @@ vsink5  sink5s 0      1.0
 vcol5   col5   sink5  0
 xbias5  vdd5   pg5    pc5    ref5   bias_stand_in
 xsense5 sink5  sink5s sense_stand_in
-xdut5   vdd5   0      pg5    pc5    col5   0      hys5   ots5   ct_output
+xdut5   vdd5   0      vref   pg5    pc5    col5   0      hys5   ots5   ct_output
 xload5  col5   hys5   ots5   output_load
 
 * ---------------------------------------------------------------------------
@@ -92,7 +93,7 @@ vsink2  sink2s 0      0
 vcol2   col2   sink2  0
 xbias2  vdd    pg2    pc2    ref2   bias_stand_in
 xsense2 sink2  sink2s sense_stand_in
-xdut2   vdd    0      pg2    pc2    col2   0      hys2   ots2   ct_output
+xdut2   vdd    0      vref   pg2    pc2    col2   0      hys2   ots2   ct_output
 xload2  col2   hys2   ots2   output_load
 
 * ---------------------------------------------------------------------------
@@ -104,7 +105,7 @@ vsink3  sink3s 0      1.0
 vcol3   col3   sink3  0
 xbias3  vdd    pg3    pc3    ref3   bias_stand_in
 xsense3 sink3  sink3s sense_stand_in
-xdut3   vdd    0      pg3    pc3    col3   0      hys3   ots3   ct_output
+xdut3   vdd    0      vref   pg3    pc3    col3   0      hys3   ots3   ct_output
 xload3  col3   hys3   ots3   output_load
 
 * ---------------------------------------------------------------------------
@@ -116,7 +117,7 @@ vsink4  sink4s 0      1.0
 vcol4   col4   sink4  0
 xbias4  vdd    pg4    pc4    ref4   bias_stand_in
 xsense4 sink4  sink4s sense_stand_in
-xdut4   vdd    0      pg4    pc4    col4   0      hys4   ots4   ct_output
+xdut4   vdd    0      vref   pg4    pc4    col4   0      hys4   ots4   ct_output
 xload4  col4   hys4   ots4   output_load
 
 .control
@@ -125,7 +126,7 @@ save v(vdd) v(col1) v(xdut1.n1) v(hys1) v(ots1) i(vmeter1) i(vcol1)
 save i(vcol0)
 save v(col2) v(xdut2.hold) v(hys2) v(ots2)
 save v(col3) v(xdut3.hold) v(hys3) v(ots3)
-save v(xdut4.bias_low) v(ref4) v(xdut5.n1) v(col5) v(vdd5)
+save v(xdut4.not_ready) v(ref4) v(xdut5.n1) v(col5) v(vdd5)
 tran 20n 180u 0 50n
 
 meas tran supply find v(vdd) at=175u
@@ -208,7 +209,7 @@ echo "ots_startup_min_v = $&ots_startup_min"
 echo "hold_startup_only = $&hold_startup_only"
 
 * detect level against the 0.3 uA start-up limit
-meas tran detect_at when v(xdut4.bias_low)=$&half fall=1
+meas tran detect_at when v(xdut4.not_ready)=$&half fall=1
 meas tran detect_level find v(ref4) at=detect_at
 let detect_ua = detect_level
 let detect_margin = detect_ua/0.3

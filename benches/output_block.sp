@@ -4,6 +4,7 @@ output block testbench
 * ---------------------------------------------------------------------------
 
 vdd vdd 0 {vdd}
+vref vref 0 1.2
 
 * bias as the mirror builds it
 * 2 uA pulled out of a wide-swing PG/PC unit stack, PC from a PMOS diode at
@@ -35,7 +36,7 @@ vch   chan  0     0.45
 xr2   chan  hys   chan  0   sg13_hv_nmos w=5u l=0.6u
 cots  ots   0     0.5p
 
-xdut vdd 0 pg pc col test hys ots ct_output
+xdut vdd 0 vref pg pc col test hys ots ct_output
 
 .control
 set noaskquit

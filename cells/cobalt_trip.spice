@@ -10,7 +10,7 @@ xvtoi   VDD VSS VREF X X PG PC PG                      ct_vtoi
 xmirror VDD PG PC VB IB_CAS VSS                        ct_mirror
 xsense  VB COL IB_CAS VSS                              ct_sense
 xstring VB HYS TEST TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDD VSS ct_string
-xoutput VDD VSS PG PC COL TEST HYS OTS                 ct_output
+xoutput VDD VSS VREF PG PC COL TEST HYS OTS            ct_output
 
 * antenna diodes at the static inputs
 * The integrator's route from its trim register can be long, and the TEST

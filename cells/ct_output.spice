@@ -2,7 +2,7 @@
 * ct_output.spice: collector load, gate chain and power-up hold
 * ---------------------------------------------------------------------------
 
-.subckt ct_output VDD VSS PG PC COL TEST HYS OTS
+.subckt ct_output VDD VSS VREF PG PC COL TEST HYS OTS
 
 * ---------------------------------------------------------------------------
 * Collector load, 2.0 uA
@@ -23,11 +23,17 @@ xcl4  COL      PC       load     VDD      sg13_hv_pmos w=2.5u l=1u    ; PC unit
 * Gate chain
 * ---------------------------------------------------------------------------
 
-* first gate
-* The weak NMOS puts the threshold near mid-supply (1.5 to 2.1 V), well clear
-* of the tripped COL level and of the 0.45 V NMOS threshold at ff and 170 C.
-xp1   n1       COL      VDD      VDD      sg13_hv_pmos w=0.5u l=2u    ; sets the threshold against xn1
-xn1   n1       COL      VSS      VSS      sg13_hv_nmos w=0.3u l=10u   ; long, so a 0.6 V tripped COL leaks only tens of nA
+* first gate, a Schmitt trigger on COL
+* Each OTS edge kicks COL by up to 15 mV, and COL moves about 0.47 V/mK near
+* the threshold, so a plain inverter let a test-mode comparison (R2 held
+* shorted) oscillate. The feedback pair gives 0.2 to 0.26 V of hysteresis,
+* about 0.5 mK. The trip threshold stays at 1.3 to 2.0 V, above the held COL.
+xp1a  y        COL      VDD      VDD      sg13_hv_pmos w=0.8u l=2u    ; sets the falling threshold against xpf
+xp1b  n1       COL      y        VDD      sg13_hv_pmos w=0.8u l=2u    ; series pair
+xn1b  n1       COL      x        VSS      sg13_hv_nmos w=0.3u l=5u    ; series pair
+xn1a  x        COL      VSS      VSS      sg13_hv_nmos w=0.3u l=5u    ; long, so a held COL near 0.9 V draws only nA
+xpf   VSS      n1       y        VDD      sg13_hv_pmos w=0.3u l=10u   ; feedback, weak so the hysteresis stays near 0.25 V
+xnf   VDD      n1       x        VSS      sg13_hv_nmos w=0.3u l=10u   ; feedback, weak so the rising threshold stays under 2.2 V
 
 * TEST gating
 xpt   test_b   TEST     VDD      VDD      sg13_hv_pmos w=1u l=0.5u    ; static inverter, minimum length
@@ -71,13 +77,47 @@ xndb3 bias_ok  sense    degen    VSS      sg13_hv_nmos w=10u l=1u     ; third of
 xndb4 bias_ok  sense    degen    VSS      sg13_hv_nmos w=10u l=1u     ; fourth of four
 xrd   degen    VSS      VSS               rppd w=0.5u l=19.29u b=41   ; 840 um in 42 bars, 0.44 MOhm, sets the threshold with ln(4)
 xcb   bias_ok  VSS                        cap_cmim w=8u l=8u          ; 0.1 pF, holds bias_ok low while PG slews
-xpi   bias_low bias_ok  VDD      VDD      sg13_hv_pmos w=0.3u l=2u    ; long to limit crowbar on the slow edge
-xni   bias_low bias_ok  VSS      VSS      sg13_hv_nmos w=0.3u l=2u    ; long to limit crowbar on the slow edge
+
+* supply detect
+* Two like stacks of five PMOS, each in a well of its own on its source,
+* halve VDD exactly, because the upper stack is a diode and the lower one has
+* its gates on VSS and the same VSG. The comparison of that half with VREF
+* puts the rising threshold at 2 VREF (2.41 V) at every corner. The lower
+* stack's current biases the comparator, so the detector needs no bias and
+* reads 'supply low' from about 0.9 V up.
+xsa1  sa1      tap      VDD      VDD      sg13_hv_pmos w=0.3u l=10u   ; diode stack, 0.13 to 0.17 uA at 3.6 V
+xsa2  sa2      tap      sa1      VDD      sg13_hv_pmos w=0.3u l=10u   ; diode stack
+xsa3  sa3      tap      sa2      VDD      sg13_hv_pmos w=0.3u l=10u   ; diode stack
+xsa4  sa4      tap      sa3      VDD      sg13_hv_pmos w=0.3u l=10u   ; diode stack
+xsa5  tap      tap      sa4      VDD      sg13_hv_pmos w=0.3u l=10u   ; diode stack
+xsb1  sb1      VSS      tap      tap      sg13_hv_pmos w=0.3u l=10u   ; like xsa1, gates on VSS
+xsb2  sb2      VSS      sb1      tap      sg13_hv_pmos w=0.3u l=10u   ; lower stack
+xsb3  sb3      VSS      sb2      tap      sg13_hv_pmos w=0.3u l=10u   ; lower stack
+xsb4  sb4      VSS      sb3      tap      sg13_hv_pmos w=0.3u l=10u   ; lower stack
+xsb5  sbias    VSS      sb4      tap      sg13_hv_pmos w=0.3u l=10u   ; lower stack, stays saturated over sbias
+xsd   sbias    sbias    VSS      VSS      sg13_hv_nmos w=2u l=2u      ; diode, under 0.65 V so xsb5 stays saturated
+xst   tail     sbias    VSS      VSS      sg13_hv_nmos w=0.5u l=2u    ; a quarter of the stack current
+xsr   sref     VREF     tail     VSS      sg13_hv_nmos w=2u l=2u      ; pair, VREF takes only a gate
+xsh   sup_low  tap      tail     VSS      sg13_hv_nmos w=2u l=2u      ; pair
+xlr   sref     sref     VDD      VDD      sg13_hv_pmos w=2u l=2u      ; load diode
+xlh   sup_low  sref     VDD      VDD      sg13_hv_pmos w=0.5u l=4u    ; one eighth of the diode while the supply is good
+xlk   keep     sref     VDD      VDD      sg13_hv_pmos w=1.75u l=2u   ; with xlh a full copy while the supply is low
+xls   sup_low  sup_ok   keep     VDD      sg13_hv_pmos w=0.5u l=2u    ; switch, ln 8 of hysteresis, 55 to 130 mV on VDD
+xcs   sup_low  VDD                        cap_cmim w=4u l=4u          ; 25 fF, holds the second stage off while the currents are pA
+xpo2  sup_ok   sup_low  VDD      VDD      sg13_hv_pmos w=0.5u l=2u    ; second stage, full swing for the gate below
+xno2  sup_ok   sbias    VSS      VSS      sg13_hv_nmos w=0.3u l=2u    ; second stage current sink
+xco   sup_ok   VSS                        cap_cmim w=5u l=5u          ; 39 fF, outweighs the PMOS gates that pull sup_ok up on a ramp
+
+* hold request, NAND(bias_ok, sup_ok)
+xpr1  not_ready bias_ok VDD      VDD      sg13_hv_pmos w=0.3u l=2u    ; long to limit crowbar on the slow edge
+xpr2  not_ready sup_ok  VDD      VDD      sg13_hv_pmos w=0.3u l=2u    ; long to limit crowbar on the slow edge
+xnr1  not_ready bias_ok ready    VSS      sg13_hv_nmos w=0.3u l=2u    ; series pair
+xnr2  ready    sup_ok   VSS      VSS      sg13_hv_nmos w=0.3u l=2u    ; series pair
 
 * settling delay
 xpc   delay    PG       VDD      VDD      sg13_hv_pmos w=0.3u l=2u    ; narrow PG copy, 0.09 to 0.11 uA
-xnc   delay    bias_low VSS      VSS      sg13_hv_nmos w=0.3u l=0.6u  ; resets the cap while bias is low
-xcd   delay    VSS                        cap_cmim w=23u l=23u        ; 0.8 pF, 7 to 9 us after bias is up
+xnc   delay    not_ready VSS     VSS      sg13_hv_nmos w=0.3u l=0.6u  ; resets the cap until bias and supply are up
+xcd   delay    VSS                        cap_cmim w=23u l=23u        ; 0.8 pF, 7 to 9 us after both are up
 
 * hold
 * COL is held one VGS above VSS, not at VSS. Holding it at VSS saturates the
