@@ -79,23 +79,21 @@ xrd   degen    VSS      VSS               rppd w=0.5u l=19.29u b=41   ; 840 um i
 xcb   bias_ok  VSS                        cap_cmim w=8u l=8u          ; 0.1 pF, holds bias_ok low while PG slews
 
 * supply detect
-* Two like stacks of five PMOS, each in a well of its own on its source,
+* Two like stacks of four PMOS, each in a well of its own on its source,
 * halve VDD exactly, because the upper stack is a diode and the lower one has
 * its gates on VSS and the same VSG. The comparison of that half with VREF
 * puts the rising threshold at 2 VREF (2.41 V) at every corner. The lower
 * stack's current biases the comparator, so the detector needs no bias and
 * reads 'supply low' from about 0.9 V up.
-xsa1  sa1      tap      VDD      VDD      sg13_hv_pmos w=0.3u l=10u   ; diode stack, 0.13 to 0.17 uA at 3.6 V
+xsa1  sa1      tap      VDD      VDD      sg13_hv_pmos w=0.3u l=10u   ; diode stack, under 0.25 uA at 3.6 V
 xsa2  sa2      tap      sa1      VDD      sg13_hv_pmos w=0.3u l=10u   ; diode stack
 xsa3  sa3      tap      sa2      VDD      sg13_hv_pmos w=0.3u l=10u   ; diode stack
-xsa4  sa4      tap      sa3      VDD      sg13_hv_pmos w=0.3u l=10u   ; diode stack
-xsa5  tap      tap      sa4      VDD      sg13_hv_pmos w=0.3u l=10u   ; diode stack
+xsa4  tap      tap      sa3      VDD      sg13_hv_pmos w=0.3u l=10u   ; diode stack
 xsb1  sb1      VSS      tap      tap      sg13_hv_pmos w=0.3u l=10u   ; like xsa1, gates on VSS
 xsb2  sb2      VSS      sb1      tap      sg13_hv_pmos w=0.3u l=10u   ; lower stack
 xsb3  sb3      VSS      sb2      tap      sg13_hv_pmos w=0.3u l=10u   ; lower stack
-xsb4  sb4      VSS      sb3      tap      sg13_hv_pmos w=0.3u l=10u   ; lower stack
-xsb5  sbias    VSS      sb4      tap      sg13_hv_pmos w=0.3u l=10u   ; lower stack, stays saturated over sbias
-xsd   sbias    sbias    VSS      VSS      sg13_hv_nmos w=2u l=2u      ; diode, under 0.65 V so xsb5 stays saturated
+xsb4  sbias    VSS      sb3      tap      sg13_hv_pmos w=0.3u l=10u   ; lower stack, stays saturated over sbias
+xsd   sbias    sbias    VSS      VSS      sg13_hv_nmos w=2u l=2u      ; diode, under 0.65 V so xsb4 stays saturated
 xst   tail     sbias    VSS      VSS      sg13_hv_nmos w=0.5u l=2u    ; a quarter of the stack current
 xsr   sref     VREF     tail     VSS      sg13_hv_nmos w=2u l=2u      ; pair, VREF takes only a gate
 xsh   sup_low  tap      tail     VSS      sg13_hv_nmos w=2u l=2u      ; pair
