@@ -102,7 +102,7 @@ xlh   sup_low  sref     VDD      VDD      sg13_hv_pmos w=0.5u l=4u    ; one eigh
 xlk   keep     sref     VDD      VDD      sg13_hv_pmos w=1.75u l=2u   ; with xlh a full copy while the supply is low
 xls   sup_low  sup_ok   keep     VDD      sg13_hv_pmos w=0.5u l=2u    ; switch, ln 8 of hysteresis, 55 to 130 mV on VDD
 xcs   sup_low  VDD                        cap_cmim w=4u l=4u          ; 25 fF, holds the second stage off while the currents are pA
-xpo2  sup_ok   sup_low  VDD      VDD      sg13_hv_pmos w=0.5u l=2u    ; second stage, full swing for the gate below
+xpo2  sup_ok   sup_low  VDD      VDD      sg13_hv_pmos w=0.3u l=4u    ; second stage, long for little leakage at 170 C
 xno2  sup_ok   sbias    VSS      VSS      sg13_hv_nmos w=0.3u l=2u    ; second stage current sink
 xco   sup_ok   VSS                        cap_cmim w=5u l=5u          ; 39 fF, outweighs the PMOS gates that pull sup_ok up on a ramp
 
