@@ -50,7 +50,10 @@ xnh2  stack    test_b   VSS      VSS      sg13_hv_nmos w=2u l=0.6u    ; series p
 * ---------------------------------------------------------------------------
 * OTS is taken from n1 so the tester reads the comparison in test mode too.
 * The pre-driver is starved and the Miller capacitor sets the output slope,
-* so the 0.5 pF load is switched in 30 to 75 ns without a current spike on VDD.
+* so the 0.5 pF load is switched in 30 to 75 ns. The slow gate drive lets the
+* output pair conduct together: at tt each edge draws a supply peak of 208 uA
+* (rising) or 163 uA (falling) and 12.3 or 9.2 pC from VDD (schematic, output
+* bench stand-ins).
 
 xpd   drive    n1       VDD      VDD      sg13_hv_pmos w=0.3u l=4u    ; starved, about 9 uA into the Miller cap on an edge
 xnd   drive    n1       VSS      VSS      sg13_hv_nmos w=0.3u l=8u    ; starved, about 5 uA
