@@ -61,7 +61,7 @@ class Placed:
 # ---------------------------------------------------------------------------
 
 WIDTH      = 287.0        # um
-HEIGHT     = 333.0        # um
+HEIGHT     = 374.0        # um
 STRAP      = 6.0          # um, VDD and VSS straps
 VSS_LOW    = 4.0          # um, bottom edge of the VSS strap
 PIN_HEIGHT = 2.0          # um, pin shapes on the bottom edge
@@ -78,8 +78,7 @@ VDD_TRACK  = 124.5        # um, output block's VDD to the right strap
 COL_JOG    = 127.0        # um, COL's step onto the sense block's band
 VSS_JOG    = 131.0        # um, output block's VSS across its other ports
 
-# Metal4 between VSS_JOG and the output block's lower edge is kept free, so
-# VREF can run from beside the converter's ports to a port on that edge.
+VREF_JOG   = 132.5        # um, VREF across to the output block, between VSS_JOG and its edge
 
 # block origins
 STRING = (226.0, 42.23)   # mirrored in x, so the TRIM gates run in the pin order
@@ -166,6 +165,16 @@ def draw_macro(layout):
     hop(top, edge_x, vref_y, "Metal2", "Metal3")
     pins["VREF"] = (vref_x - 0.5, 0, vref_x + 0.5, PIN_HEIGHT)
 
+    # VREF on up to the output block's supply detector, across the band
+    # under the block's lower edge
+    _, out_vref_x, out_vref_y = output.port("VREF")
+    run(top, "Metal3", [(vref_up, vref_y), (vref_up, VREF_JOG)])
+    via(top, vref_up, VREF_JOG, "Metal3", "Metal4")
+    run(top, "Metal4", [(vref_up, VREF_JOG), (out_vref_x, VREF_JOG)])
+    via(top, out_vref_x, VREF_JOG, "Metal3", "Metal4")
+    run(top, "Metal3", [(out_vref_x, VREF_JOG), (out_vref_x, out_vref_y)])
+    hop(top, out_vref_x, out_vref_y, "Metal2", "Metal3")
+
     # VDD up beside the block to the top strap
     _, _, vdd_y = vtoi.port("VDD")
     vdd_up = edge_x + 1.9
@@ -249,7 +258,8 @@ def draw_macro(layout):
     pins["OTS"] = (ots_x - 0.5, 0, ots_x + 0.5, PIN_HEIGHT)
 
     # output VSS across its own ports, under PG and PC, then down to the strap
-    out_vss_x, out_vss_low = 160.0, 118.0
+    # It stays on Metal3 past the Metal4 steps of OTS and TEST below it.
+    out_vss_x, out_vss_low = 160.0, 90.0
     _, x, y = output.port("VSS", "Metal2")
     hop(top, x, y, "Metal2", "Metal3")
     run(top, "Metal3", [(x, y), (x, VSS_JOG)])
