@@ -87,8 +87,8 @@ xcb   bias_ok  VSS                        cap_cmim w=8u l=8u          ; 0.1 pF, 
 * its gates on VSS and the same VSG. The comparison of that half with VREF
 * puts the rising threshold at 2 VREF (2.41 V) at every corner. The lower
 * stack's current biases the comparator, so the detector needs no bias and
-* reads 'supply low' from about 0.9 V up.
-xsa1  sa1      tap      VDD      VDD      sg13_hv_pmos w=0.3u l=10u   ; diode stack, under 0.25 uA at 3.6 V
+* reads 'supply low' from 1 V up.
+xsa1  sa1      tap      VDD      VDD      sg13_hv_pmos w=0.3u l=10u   ; diode stack, 0.26 uA at 3.6 V, ff and -40 C
 xsa2  sa2      tap      sa1      VDD      sg13_hv_pmos w=0.3u l=10u   ; diode stack
 xsa3  sa3      tap      sa2      VDD      sg13_hv_pmos w=0.3u l=10u   ; diode stack
 xsa4  tap      tap      sa3      VDD      sg13_hv_pmos w=0.3u l=10u   ; diode stack
@@ -103,7 +103,7 @@ xsh   sup_low  tap      tail     VSS      sg13_hv_nmos w=2u l=2u      ; pair
 xlr   sref     sref     VDD      VDD      sg13_hv_pmos w=2u l=2u      ; load diode
 xlh   sup_low  sref     VDD      VDD      sg13_hv_pmos w=0.5u l=4u    ; one eighth of the diode while the supply is good
 xlk   keep     sref     VDD      VDD      sg13_hv_pmos w=1.75u l=2u   ; with xlh a full copy while the supply is low
-xls   sup_low  sup_ok   keep     VDD      sg13_hv_pmos w=0.5u l=2u    ; switch, ln 8 of hysteresis, 55 to 130 mV on VDD
+xls   sup_low  sup_ok   keep     VDD      sg13_hv_pmos w=0.5u l=2u    ; switch, ln 8 of hysteresis, 92 to 196 mV on VDD in a DC sweep
 xcs   sup_low  VDD                        cap_cmim w=4u l=4u          ; 25 fF, holds the second stage off while the currents are pA
 xpo2  sup_ok   sup_low  VDD      VDD      sg13_hv_pmos w=0.3u l=4u    ; second stage, long for little leakage at 170 C
 xno2  sup_ok   sbias    VSS      VSS      sg13_hv_nmos w=0.3u l=2u    ; second stage current sink
