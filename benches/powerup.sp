@@ -6,7 +6,7 @@ powerup testbench
 * default for runs by hand; the value that signoff writes after the deck wins
 .param ramp_us=10
 .csparam tstop={(ramp_us+70)*1u}
-.csparam tmax={ramp_us > 100 ? 0.2u : 50n}
+.csparam tmax={ramp_us > 100 ? 0.1u : 50n}
 
 vdd    vdd      0        pwl(0 0 {ramp_us*1u} {vdd})
 vref   vref     0        1.2
@@ -26,7 +26,7 @@ set noaskquit
 save v(vdd) v(ots) v(xdut.xsense.nc)
 
 * ramp, then 70 us
-* A 1 ms ramp runs on a 0.2 us step limit, which places the output's last
+* A 1 ms ramp runs on a 0.1 us step limit, which places the output's last
 * fall to within a step, far inside the 50 us budget.
 let tstep = tstop/4000
 tran $&tstep $&tstop 0 $&tmax
