@@ -45,9 +45,12 @@ CODE_STEP_HIGH  = 2.0      # C
 CODE_MOVES      = 4
 SWEEP_RANGE     = (95.0, 160.0)    # C, DC sweep in test mode
 SWEEP_STEP      = 1.0      # C
-EDGE_SPACING    = 10e-6    # C, comparison bisection and spacing
+EDGE_SPACING    = 10e-6    # C, second-reading bisection and spacing
 EDGE_POINTS     = 11
 EDGE_MOVES      = 2        # bracket moves above the DC crossing
+COARSE_SPACING  = 1e-3     # C, first-reading bisection
+SECOND_SPAN     = 4e-3     # C, second-reading bracket under the first reading's threshold
+SECOND_MOVES    = 3
 # The 32 codes run as four ladders in parallel to hold the bench's wall time,
 # each starting from a design-step estimate with the full trip bracket.
 CODE_PARTS      = tuple(tuple(range(first, first + 8)) for first in range(0, 32, 8))
@@ -341,16 +344,21 @@ def dc_bracket(macro, setting):
     return temperatures[index], temperatures[index + 1], crossing
 
 
-def comparison(macro, setting, temperature):
-    """OTS edges of one tester comparison from untripped, on the second reading's window.
-
-    COL approaches the first gate in a time that grows as the inverse of the
-    distance from the DC threshold, and OTS chatters only where that approach
-    is slow, about 100 us or more (sample 10 at tt). A 40 us comparison
-    switches only faster than that, so the longer reading is the one judged.
-    """
-    data = macro.run(temperature, setting, False, TRIM_WINDOWS[-1])
+def comparison(macro, setting, temperature, window):
+    """OTS edges of one tester comparison from untripped."""
+    data = macro.run(temperature, setting, False, window)
     return measure.count_edges(data["time"], data["v(ots)"], setting.vdd)
+
+
+def narrowed(switches, low, high, spacing):
+    """Bisection of a comparison's threshold to spacing; low stays, high switches."""
+    while high - low > spacing:
+        middle = 0.5 * (low + high)
+        if switches(middle):
+            high = middle
+        else:
+            low = middle
+    return low, high
 
 
 def most_edges(seen):
@@ -362,42 +370,59 @@ def most_edges(seen):
 
 
 def edges_in_test_mode(macro, env, figures):
+    """Largest OTS edge count of test-mode comparisons across their threshold.
+
+    COL approaches the first gate in a time that grows as the inverse of the
+    distance from the DC threshold, and OTS chattered only where that
+    approach took about 100 us or more (sample 10 at tt). So the threshold is
+    found on the first reading's 40 us window, then on the second reading's
+    160 us window, and the comparisons across it are judged on the second.
+    """
     setting = Setting(code=CENTRE_CODE, test=True, vdd=env.vdd)
     low, high, crossing = dc_bracket(macro, setting)
     figures["dc_threshold_c"] = crossing
+    first, second = TRIM_WINDOWS
     seen = []
 
-    def switches(temperature):
-        edges = comparison(macro, setting, temperature)
-        seen.append((temperature, edges))
-        return edges > 0
+    def switches(window):
+        def comparing(temperature):
+            edges = comparison(macro, setting, temperature, window)
+            seen.append((temperature, edges))
+            return edges > 0
+        return comparing
 
-    # bracket ends
+    # bracket ends on the first reading
     # A comparison switches above the DC threshold, by as much as its slow
     # approach needs, so only the upper end may move.
-    if switches(low):
+    if switches(first)(low):
         raise BenchError(f"a comparison at {low:.4f} C, below the DC threshold, shows an OTS edge")
     moves = 0
-    while not switches(high):
+    while not switches(first)(high):
         if moves == EDGE_MOVES:
             raise BenchError(f"no comparison switches up to {high:.4f} C, "
                              f"{high - crossing:.2f} C above the DC threshold")
         moves += 1
         low, high = high, high + SWEEP_STEP
+    low, high = narrowed(switches(first), low, high, COARSE_SPACING)
 
-    # comparison threshold by bisection
-    while high - low > EDGE_SPACING:
-        middle = 0.5 * (low + high)
-        if switches(middle):
-            high = middle
-        else:
-            low = middle
+    # second reading
+    # Its window holds the first reading's, so it switches at the first
+    # reading's threshold too, and only the lower end may move.
+    low = high - SECOND_SPAN
+    moves = 0
+    while switches(second)(low):
+        if moves == SECOND_MOVES:
+            raise BenchError(f"a 160 us comparison still switches at {low:.6f} C, "
+                             f"{high - low:.4f} C under the first reading's threshold")
+        moves += 1
+        low -= SECOND_SPAN
+    low, high = narrowed(switches(second), low, high, EDGE_SPACING)
     threshold = 0.5 * (low + high)
     figures["threshold_c"] = Fine(threshold)
 
     # comparisons across it
     for index in range(EDGE_POINTS):
-        switches(threshold + (index - EDGE_POINTS // 2) * EDGE_SPACING)
+        switches(second)(threshold + (index - EDGE_POINTS // 2) * EDGE_SPACING)
     largest, where = most_edges(seen)
     figures["edges_max"] = largest
     figures["edges_max_at_c"] = Fine(where)

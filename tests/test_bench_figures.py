@@ -300,14 +300,18 @@ def test_figure_is_printed_once_as_it_is_set(capsys):
 class Comparisons:
     """Stands in for the macro in test mode.
 
-    OTS rises at dc in a DC sweep, and a 160 us comparison switches from
-    switch upward. chatter(number, temperature) gives the OTS edges of the
-    comparison of that number, or None for a clean one.
+    OTS rises at dc in a DC sweep, a 160 us comparison switches from switch
+    upward and a 40 us one from switch + slower upward. chatter(number,
+    temperature) gives the OTS edges of the comparison of that number, or
+    None for a clean one.
     """
 
-    def __init__(self, dc, switch, chatter=lambda number, temperature: None, failure=None):
+    def __init__(self, dc, switch, chatter=lambda number, temperature: None, failure=None,
+                 slower=0.0023):
         self.dc, self.switch, self.chatter, self.failure = dc, switch, chatter, failure
+        self.slower = slower
         self.comparisons = []
+        self.windows = []
 
     def sweep(self, setting, low, high, step):
         assert setting.test and setting.code == 16
@@ -315,13 +319,14 @@ class Comparisons:
         return temperatures, np.where(temperatures >= self.dc, setting.vdd, 0.0)
 
     def run(self, temperature, setting, tripped, stop):
-        assert setting.test and setting.code == 16 and not tripped and stop == 160e-6
+        assert setting.test and setting.code == 16 and not tripped and stop in (40e-6, 160e-6)
         if self.failure:
             raise self.failure
         edges = self.chatter(len(self.comparisons), temperature)
         if edges is None:
-            edges = int(temperature >= self.switch)
+            edges = int(temperature >= self.switch + (self.slower if stop == 40e-6 else 0.0))
         self.comparisons.append(temperature)
+        self.windows.append(stop)
 
         # levels alternate, one edge a microsecond
         time = np.linspace(0, stop, 4001)
@@ -364,19 +369,37 @@ def test_garbled_sweep_fails():
 
 
 def test_edges_of_a_clean_part():
-    # DC threshold 124.7242 C, and the comparison switches 3 mK higher
+    # DC threshold 124.7242 C, the 160 us comparison switches 3 mK higher and
+    # the 40 us one 2.3 mK above that
     macro = Comparisons(dc=124.7242, switch=124.7272)
     figures = edge_run(macro)
     assert figures["dc_threshold_c"] == pytest.approx(124.5)
     assert figures["threshold_c"] == pytest.approx(124.7272, abs=10e-6)
     assert figures["edges_max"] == 1
-    assert figures["comparisons"] == len(macro.comparisons) == 2 + 17 + 11
+    assert figures["comparisons"] == len(macro.comparisons) == 2 + 10 + 1 + 9 + 11
 
-    # bracket ends from the 1 C sweep, then 11 comparisons 10 uK apart centred on the threshold
+    # bracket ends from the 1 C sweep and the first reading's bisection on
+    # 40 us, then the second reading's on 160 us and 11 comparisons 10 uK
+    # apart centred on its threshold
     assert macro.comparisons[:2] == [124.0, 125.0]
+    assert macro.windows[:12] == [40e-6] * 12 and macro.windows[12:] == [160e-6] * 21
     across = macro.comparisons[-11:]
     assert np.diff(across) == pytest.approx(np.full(10, 10e-6), abs=1e-9)
     assert across[5] == figures["threshold_c"]
+
+
+def test_edges_move_the_lower_end_of_a_much_slower_first_reading():
+    # the 40 us comparison switches 9 mK above the 160 us one, so the second
+    # reading's bracket moves down twice
+    macro = Comparisons(dc=124.7242, switch=124.7272, slower=0.009)
+    figures = edge_run(macro)
+    assert figures["threshold_c"] == pytest.approx(124.7272, abs=10e-6)
+
+
+def test_edges_fail_when_the_second_reading_switches_far_below_the_first():
+    macro = Comparisons(dc=124.7242, switch=124.7272, slower=0.05)
+    with pytest.raises(BenchError, match="still switches"):
+        edge_run(macro)
 
 
 def test_edges_move_the_upper_end_past_a_slow_comparison():

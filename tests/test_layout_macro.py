@@ -7,9 +7,10 @@ import sys
 
 import pytest
 
-from conftest import CASES, ROOT
+import klayout.db as db
 
-db = pytest.importorskip("klayout.db")
+from cobalt_trip import plot
+from conftest import CASES, ROOT
 
 
 # metal and via layers from Metal1 up to TopMetal2, bottom first
@@ -259,7 +260,8 @@ def test_abstract_names_every_metal_and_the_pins_areas(drawn):
     for name in ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"):
         assert f"LAYER {name} ;" in obstruction
     pins = {chunk.split("\n", 1)[0].strip(): chunk for chunk in text.split("  PIN ")[1:]}
-    assert "USE ANALOG ;" in pins["VREF"] and "ANTENNAGATEAREA 16.0000 ;" in pins["VREF"]
+    # the V-to-I input gates (16 um2) and the supply detector's 2/2 um gate
+    assert "USE ANALOG ;" in pins["VREF"] and "ANTENNAGATEAREA 20.0000 ;" in pins["VREF"]
     assert "ANTENNADIFFAREA" not in pins["VREF"]
     for name in ("TRIM4", "TRIM3", "TRIM2", "TRIM1", "TRIM0"):
         assert "ANTENNAGATEAREA 24.0000 ;" in pins[name] and "ANTENNADIFFAREA 0.6084 ;" in pins[name]
@@ -321,7 +323,6 @@ def two_level(path, pin=True):
 
 
 def test_macro_picture_names_its_blocks_and_pins(tmp_path):
-    from cobalt_trip import plot
     two_level(tmp_path / "macro.gds")
     plot.layout(tmp_path / "macro.gds", tmp_path / "macro.png", "test")
     assert (tmp_path / "macro.png").read_bytes()[:4] == b"\x89PNG"
@@ -331,7 +332,6 @@ def test_macro_picture_names_its_blocks_and_pins(tmp_path):
 
 
 def test_macro_picture_needs_pin_labels(tmp_path):
-    from cobalt_trip import plot
     two_level(tmp_path / "bare.gds", pin=False)
     with pytest.raises(ValueError, match="no pin labels"):
         plot.layout(tmp_path / "bare.gds", tmp_path / "bare.png", "test")

@@ -129,7 +129,7 @@ def test_edges_bench(tmp_path):
     assert figures["dc_threshold_c"] == pytest.approx(124.5)
     assert 124.375 < figures["threshold_c"] < 124.385
     assert figures["edges_max"] == 1
-    assert figures["comparisons"] == figures["transients"] == 30
+    assert figures["comparisons"] == figures["transients"] == 33
 
 
 def test_edges_bench_counts_a_chatter_band(tmp_path):
