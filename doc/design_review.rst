@@ -283,3 +283,141 @@ while the fix was written, which are not kept.
        tables of the README and the datasheet extended
      - Read once more against the repository on the commit that closes this
        table
+
+5. Review of the drawn macro
+============================
+
+The drawn macro was reviewed from its GDS, its abstract, its extraction
+and hand decks of each failing case, and the repairs of the plan (section
+11) were read once more by a separate reviewer. The table gives each
+finding of that review with its fix and the test or row that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 35 35
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A test-mode comparison oscillated near its threshold: sample 10 at
+       the 3.3 V insertion gave 3 OTS edges at 126.8953 C, because each OTS
+       edge kicks COL by 7 to 15 mV (and PG through the output block) while
+       COL moves about 0.47 V/mK at the first gate
+     - serious
+     - The first gate on COL is a Schmitt trigger. Its first sizing (0.2 V
+       of hysteresis) still gave 3 edges at tt, because each OTS edge also
+       moves PG by 0.2 mV and VB by 0.2 to 0.3 mV for about a microsecond
+       (design note 3.25). Its feedback devices were made five times
+       stronger
+     - Rows ``test_mode_edges`` and ``test_mode_edges_mismatch`` (at most
+       one OTS edge in test-mode comparisons 10 uK apart across the
+       threshold, 3.3 V, every corner and 20 samples), and the block rows
+       ``output_schmitt_hysteresis`` (at least 0.05 V) and
+       ``output_col_threshold`` of ``signoff/ct_output.toml``
+   * - The trim bench lost figures it had measured: the trimmed trip
+       (-1.21 C) and hysteresis (19.02 C) of that sample were voided when
+       the test-step search after them failed
+     - serious
+     - Each figure is printed as it is measured, the test-step search runs
+       last, and its failure leaves only ``test_step_c`` out, flagged by
+       ``test_step_c_failed``. Stretch rows print the test step so a
+       missing one shows as not measured
+     - ``test_trim_figures_stand_when_the_test_step_search_fails`` and
+       ``test_trim_bench_keeps_its_trimmed_figures_when_the_test_step_fails``
+   * - A slow supply ramp ended the hold early: at 140 C, inside the
+       hysteresis band, a ramp of 300 us or more left OTS low, and at 160 C
+       a 1 ms ramp left OTS low while VDD passed 0.9 to 2.0 V
+     - serious
+     - A supply detector compares half of VDD with VREF (rising threshold
+       at 2 VREF) and joins the bias detector ahead of the settling delay.
+       A dip below it holds COL low again
+     - Rows ``powerup_band_ots`` (140 C, 10 us and 1 ms ramps),
+       ``powerup_hot_ots`` (165 C, 1 ms), ``powerup_slow_ramp_settle``
+       (-40 C, 1 ms) and the brown-out rows ``brownout_band_ots``,
+       ``brownout_cold_hold`` and ``brownout_cold_release``. The block
+       rows ``supply_detect_*`` of ``signoff/ct_output.toml``
+   * - A slowly rising VREF ended the hold early: a 50 us VREF ramp at
+       136.5 C (slow) left OTS low
+     - serious
+     - The datasheet states the VREF ramp that the hold tolerates, found
+       by bisection at every corner at 136.5 and 165 C (``make
+       vref_ramp``, runs/vref_ramp.md)
+     - Row ``startup_vref_ramp_ots`` at the stated ramp, 136.5 and 165 C,
+       every corner
+   * - TopMetal2 was open to the integrator's router: a 10 um line over
+       the string put 7.55 fF on VB, and one 3.3 V edge on it 2 C below the
+       trip latched a false shutdown
+     - serious
+     - The abstract obstructs every metal up to TopMetal2. A TopMetal2
+       plate on the string's VSS covers the VB filter, one on the sense
+       emitters' VSS covers the IB_CAS capacitor, and one on VDD covers
+       the PG and PC capacitors. Plates wider than 26 um are strips, for
+       the kit's slit rules (design note 4.21)
+     - ``test_plate_covers_the_caps_on_its_net``,
+       ``test_abstract_names_every_metal_and_the_pins_areas``, the lef
+       check and DRC of ``signoff/cobalt_trip_macro.toml``
+   * - The star ground was not a star: a Via1 tied the sense emitter band
+       to the sense ring, which shares a strap drop with the mirror ring
+     - serious
+     - The Via1 is removed, so the emitter band meets VSS only at the star
+       line (design note 4.20)
+     - ``test_sense_emitters_are_apart_from_the_ring``, LVS of ct_sense
+       with ``joined = ["VSS"]`` and of the macro
+   * - R_vi was drawn at right angles to the string, so package stress
+       after the trim moves VB by about 0.3 C per 10 MPa of difference
+     - serious
+     - ct_vtoi is mirrored instead of transposed, so R_vi's bars run along
+       the string's, and the output block is turned above the sense block
+       (design note 4.22)
+     - ``test_r_vi_runs_parallel_to_the_string``
+   * - 75 of 81 cells of the macro's GDS carried the kit's generic PCell
+       names, which another KLayout-drawn block reuses for other geometry
+     - serious for an integrator
+     - Every cell below a top cell is renamed with the prefix ``ct_``
+       before a GDS is written (design note 4.23)
+     - ``test_every_cell_below_the_top_carries_the_prefix``,
+       ``test_names_are_numbered_and_a_clash_is_refused``
+   * - The production trim rejected three good dice of the 1,000-die yield
+       on one undecided reading
+     - serious
+     - An undecided reading is read again on the 160 us window, and only a
+       second undecided reading rejects the die
+     - ``test_die_undecided_once_is_read_again_and_trimmed``,
+       ``test_die_undecided_twice_is_rejected``, and ``make yield`` on the
+       final circuit (runs/yield.md)
+   * - The warning flag's mismatch row would judge untrimmed samples, whose
+       shutdown trip alone spreads with a 3.8 C sigma
+     - serious
+     - The warning trip under mismatch is to be referred to an exactly
+       trimmed shutdown
+     - Not built: the warning flag is later work, and its rows do not
+       exist yet
+   * - The plan's CPU count was stale and left out the new ramp cases and
+       the warning searches
+     - moderate
+     - The count was redone from the recorded CI run, and the case to cut
+       first is named beside the power-up rows (the 1 ms ramps at 140 C,
+       to tt and slow)
+     - The CI's wall and CPU time and its longest bench beside the README's
+       results table
+   * - Smaller findings: datasheet tables from a run before two blocks
+       were drawn, the open sign-off not said where its figures stand, the
+       yield's run misstated, a floating 60 fF piece in ct_output's
+       extraction, the OTS driver's comment claiming no current spike, no
+       TopMetal no-fill over the resistor bars, an abstract without analog
+       use or antenna areas, and ``make bench BENCH=trim`` running every
+       sample
+     - minor
+     - Datasheet and README figures taken from one CI run that they name.
+       The floating piece was traced to the body of the 840 um hold rppd,
+       which Magic writes as a node of its own that no contact reaches, so
+       it can be neither tied nor removed (design note 4.16). The driver's
+       comment gives the measured 163 to 208 uA peaks and 9 to 12 pC an
+       edge. TopMetal1 and TopMetal2 no-fill markers over the string, R_vi
+       and the sense array. VREF is an analog pin with its gate area, and
+       TEST and TRIM carry their gate and diode areas. ``make bench``
+       passes ``--samples 0``
+     - ``test_top_metal_fill_is_kept_off_the_matched_parts``,
+       ``test_antenna_areas_follow_the_hierarchy``; the datasheet's run
+       table
