@@ -60,6 +60,7 @@ xnd   drive    n1       VSS      VSS      sg13_hv_nmos w=0.3u l=8u    ; starved,
 xpo   OTS      drive    VDD      VDD      sg13_hv_pmos w=4u l=0.5u    ; output, 0.5 pF in well under 1 us
 xno   OTS      drive    VSS      VSS      sg13_hv_nmos w=2u l=0.6u    ; output
 xcm   OTS      drive                      cap_cmim w=8u l=8u          ; 0.1 pF Miller capacitor
+xnp   drive    hold     VSS      VSS      sg13_hv_nmos w=2u l=0.6u    ; hold pulls drive low, because the first gate misreads the held COL below 2 V
 
 * ---------------------------------------------------------------------------
 * Power-up hold
@@ -87,7 +88,9 @@ xcb   bias_ok  VSS                        cap_cmim w=8u l=8u          ; 0.1 pF, 
 * its gates on VSS and the same VSG. The comparison of that half with VREF
 * puts the rising threshold at 2 VREF (2.41 V) at every corner. The lower
 * stack's current biases the comparator, so the detector needs no bias and
-* reads 'supply low' from 1 V up.
+* reads 'supply low' from 1 V up. Below 2 V that current is pA to nA, so a
+* copy of PG is added to the tail and the second stage's sink. A dip of VDD
+* is then answered within a few us while the bias is up.
 xsa1  sa1      tap      VDD      VDD      sg13_hv_pmos w=0.3u l=10u   ; diode stack, 0.26 uA at 3.6 V, ff and -40 C
 xsa2  sa2      tap      sa1      VDD      sg13_hv_pmos w=0.3u l=10u   ; diode stack
 xsa3  sa3      tap      sa2      VDD      sg13_hv_pmos w=0.3u l=10u   ; diode stack
@@ -101,13 +104,19 @@ xst   tail     sbias    VSS      VSS      sg13_hv_nmos w=0.5u l=2u    ; a quarte
 xsr   sref     VREF     tail     VSS      sg13_hv_nmos w=2u l=2u      ; pair, VREF takes only a gate
 xsh   sup_low  tap      tail     VSS      sg13_hv_nmos w=2u l=2u      ; pair
 xlr   sref     sref     VDD      VDD      sg13_hv_pmos w=2u l=2u      ; load diode
-xlh   sup_low  sref     VDD      VDD      sg13_hv_pmos w=0.5u l=4u    ; one eighth of the diode while the supply is good
-xlk   keep     sref     VDD      VDD      sg13_hv_pmos w=1.75u l=2u   ; with xlh a full copy while the supply is low
-xls   sup_low  sup_ok   keep     VDD      sg13_hv_pmos w=0.5u l=2u    ; switch, ln 8 of hysteresis, 92 to 196 mV on VDD in a DC sweep
+xlh   sup_low  sref     VDD      VDD      sg13_hv_pmos w=1u l=4u      ; a quarter of the diode while the supply is good, sets the dip response
+xlk   keep     sref     VDD      VDD      sg13_hv_pmos w=1.5u l=2u    ; with xlh a full copy while the supply is low
+xls   sup_low  sup_ok   keep     VDD      sg13_hv_pmos w=0.5u l=2u    ; switch, ln 4 of hysteresis, 0.12 to 0.21 V on VDD
 xcs   sup_low  VDD                        cap_cmim w=4u l=4u          ; 25 fF, holds the second stage off while the currents are pA
 xpo2  sup_ok   sup_low  VDD      VDD      sg13_hv_pmos w=0.3u l=4u    ; second stage, long for little leakage at 170 C
 xno2  sup_ok   sbias    VSS      VSS      sg13_hv_nmos w=0.3u l=2u    ; second stage current sink
 xco   sup_ok   VSS                        cap_cmim w=5u l=5u          ; 39 fF, outweighs the PMOS gates that pull sup_ok up on a ramp
+
+* detector current from the bias
+xpq   qbias    PG       VDD      VDD      sg13_hv_pmos w=0.3u l=4u    ; PG copy, 0.03 to 0.05 uA
+xnq   qbias    qbias    VSS      VSS      sg13_hv_nmos w=0.5u l=2u    ; diode
+xtq   tail     qbias    VSS      VSS      sg13_hv_nmos w=1u l=2u      ; twice the diode, the tail sets how fast sup_low rises
+xoq   sup_ok   qbias    VSS      VSS      sg13_hv_nmos w=0.5u l=2u    ; second stage sink, pulls sup_ok down in about 1 us
 
 * hold request, NAND(bias_ok, sup_ok)
 xpr1  not_ready bias_ok VDD      VDD      sg13_hv_pmos w=0.3u l=2u    ; long to limit crowbar on the slow edge

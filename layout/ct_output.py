@@ -102,6 +102,8 @@ def draw(layout):
         "sense": 15, "sref": 16, "tap": 17, "sup_low": 18, "sup_ok": 19, "VDD": 20, "VSS": 21,
         "x": 22, "clamp": 23, "stack": 24, "sbias": 25, "tail": 26, "VREF": 27, "degen": 28,
     }
+    # qbias lies right of the last x drop, so the two share a track
+    TRACK["qbias"] = TRACK["x"]
     tracks = max(TRACK.values()) + 1
     p_edge = N_EDGE + 2.0 + TRACK_P * (tracks - 1)
 
@@ -206,14 +208,15 @@ def draw(layout):
         ("xpdb", 1.25, 2.0, 1, "VDD"),
         ("xpda", 1.25, 2.0, 1, "VDD"),
         ("xlr",  2.0, 2.0, 1, "VDD"),
-        ("xlh",  0.5, 4.0, 1, "VDD"),
+        ("xlh",  1.0, 4.0, 1, "VDD"),
         ("xpo2", 0.3, 4.0, 1, "VDD"),
-        ("xlk",  1.75, 2.0, 1, "VDD"),
+        ("xlk",  1.5, 2.0, 1, "VDD"),
         ("xls",  0.5, 2.0, 1, None),
         ("xsa1", 0.3, 10.0, 1, "VDD"),
         ("xsa2", 0.3, 10.0, 1, None),
         ("xsa3", 0.3, 10.0, 1, None),
         ("xsa4", 0.3, 10.0, 1, None),
+        ("xpq",  0.3, 4.0, 1, "VDD"),
     ]
     # device, kind, W, L, fingers, source rail (VSS ring, the lower stack's own tap, or None)
     N_ROW = [
@@ -236,11 +239,15 @@ def draw(layout):
         ("xndb3", "nmosHV", 10.0, 1.0, 4, None),
         ("xndb4", "nmosHV", 10.0, 1.0, 4, None),
         ("xnda", "nmosHV", 10.0, 1.0, 4, "VSS"),
+        ("xnp",  "nmosHV", 2.0, 0.6, 1, "VSS"),
         ("xsd",  "nmosHV", 2.0, 2.0, 1, "VSS"),
         ("xst",  "nmosHV", 0.5, 2.0, 1, "VSS"),
         ("xsr",  "nmosHV", 2.0, 2.0, 1, None),
         ("xsh",  "nmosHV", 2.0, 2.0, 1, None),
         ("xno2", "nmosHV", 0.3, 2.0, 1, "VSS"),
+        ("xnq",  "nmosHV", 0.5, 2.0, 1, "VSS"),
+        ("xtq",  "nmosHV", 1.0, 2.0, 1, "VSS"),
+        ("xoq",  "nmosHV", 0.5, 2.0, 1, "VSS"),
         ("xsb1", "pmosHV", 0.3, 10.0, 1, "tap"),
         ("xsb2", "pmosHV", 0.3, 10.0, 1, None),
         ("xsb3", "pmosHV", 0.3, 10.0, 1, None),
@@ -339,6 +346,7 @@ def draw(layout):
         ("xsa2", "sa2",      "tap",      "sa1"),
         ("xsa3", "sa3",      "tap",      "sa2"),
         ("xsa4", "tap",      "tap",      "sa3"),
+        ("xpq",  "qbias",    "PG",       "VDD"),
         ("xns",  "COL",      "hold",     "clamp"),
         ("xnk",  "clamp",    "clamp",    "VSS"),
         ("xn1a", "x",        "COL",      "VSS"),
@@ -349,6 +357,7 @@ def draw(layout):
         ("xnt",  "test_b",   "TEST",     "VSS"),
         ("xnd",  "drive",    "n1",       "VSS"),
         ("xno",  "OTS",      "drive",    "VSS"),
+        ("xnp",  "drive",    "hold",     "VSS"),
         ("xnh",  "hold",     "delay",    "VSS"),
         ("xnc",  "delay",    "not_ready", "VSS"),
         ("xnr2", "ready",    "sup_ok",   "VSS"),
@@ -363,6 +372,9 @@ def draw(layout):
         ("xsr",  "sref",     "VREF",     "tail"),
         ("xsh",  "sup_low",  "tap",      "tail"),
         ("xno2", "sup_ok",   "sbias",    "VSS"),
+        ("xnq",  "qbias",    "qbias",    "VSS"),
+        ("xtq",  "tail",     "qbias",    "VSS"),
+        ("xoq",  "sup_ok",   "qbias",    "VSS"),
         ("xsb1", "sb1",      "VSS",      "tap"),
         ("xsb2", "sb2",      "VSS",      "sb1"),
         ("xsb3", "sb3",      "VSS",      "sb2"),
