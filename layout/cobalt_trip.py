@@ -61,7 +61,7 @@ class Placed:
 # ---------------------------------------------------------------------------
 
 WIDTH      = 287.0        # um
-HEIGHT     = 374.0        # um
+HEIGHT     = 388.5        # um
 STRAP      = 6.0          # um, VDD and VSS straps
 VSS_LOW    = 4.0          # um, bottom edge of the VSS strap
 PIN_HEIGHT = 2.0          # um, pin shapes on the bottom edge
