@@ -113,7 +113,7 @@ xno2  sup_ok   sbias    VSS      VSS      sg13_hv_nmos w=0.3u l=2u    ; second s
 xco   sup_ok   VSS                        cap_cmim w=5u l=5u          ; 39 fF, outweighs the PMOS gates that pull sup_ok up on a ramp
 
 * detector current from the bias
-xpq   qbias    PG       VDD      VDD      sg13_hv_pmos w=0.3u l=4u    ; PG copy, 0.03 to 0.05 uA
+xpq   qbias    PG       VDD      VDD      sg13_hv_pmos w=0.3u l=4u    ; narrow PG copy, tens of nA while the bias is up
 xnq   qbias    qbias    VSS      VSS      sg13_hv_nmos w=0.5u l=2u    ; diode
 xtq   tail     qbias    VSS      VSS      sg13_hv_nmos w=1u l=2u      ; twice the diode, the tail sets how fast sup_low rises
 xoq   sup_ok   qbias    VSS      VSS      sg13_hv_nmos w=0.5u l=2u    ; second stage sink, pulls sup_ok down in about 1 us
