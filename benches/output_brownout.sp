@@ -3,7 +3,7 @@ output brownout testbench
 * output_brownout.sp: hold response to a supply dip, ct_output alone
 * ---------------------------------------------------------------------------
 
-* default dip for runs by hand; the value that signoff writes after the deck wins
+* dip level, 1.5 V in the rows
 .param dip=1.5
 
 * VDD settles at the corner's supply, falls in 2 us to the dip and returns
@@ -37,7 +37,7 @@ xdut vdd 0 vref pg pc col test hys ots ct_output
 
 .control
 set noaskquit
-save v(vdd) v(ots) v(xdut.not_ready) v(xdut.sup_ok) v(xdut.hold)
+save v(vdd) v(ots) v(xdut.not_ready)
 tran 20n 130u 0 50n
 
 * response, from VDD falling through 2.0 V to not_ready past half of VDD
