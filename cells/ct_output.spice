@@ -32,8 +32,8 @@ xp1a  y        COL      VDD      VDD      sg13_hv_pmos w=0.8u l=2u    ; sets the
 xp1b  n1       COL      y        VDD      sg13_hv_pmos w=0.8u l=2u    ; series pair
 xn1b  n1       COL      x        VSS      sg13_hv_nmos w=0.3u l=5u    ; series pair
 xn1a  x        COL      VSS      VSS      sg13_hv_nmos w=0.3u l=5u    ; long, so a held COL near 0.9 V draws only nA
-xpf   VSS      n1       y        VDD      sg13_hv_pmos w=0.3u l=10u   ; feedback, weak so the hysteresis stays near 0.25 V
-xnf   VDD      n1       x        VSS      sg13_hv_nmos w=0.3u l=10u   ; feedback, weak so the rising threshold stays under 2.2 V
+xpf   VSS      n1       y        VDD      sg13_hv_pmos w=1.5u l=10u   ; feedback, wide enough to outlast the PG kick of an OTS edge
+xnf   VDD      n1       x        VSS      sg13_hv_nmos w=1.5u l=10u   ; feedback, long so the rising threshold stays under VDD
 
 * TEST gating
 xpt   test_b   TEST     VDD      VDD      sg13_hv_pmos w=1u l=0.5u    ; static inverter, minimum length

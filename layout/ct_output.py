@@ -195,7 +195,7 @@ def draw(layout):
     P_ROW = [
         ("xp1a", 0.8, 2.0, 1, "VDD"),
         ("xp1b", 0.8, 2.0, 1, None),
-        ("xpf",  0.3, 10.0, 1, None),
+        ("xpf",  1.5, 10.0, 1, None),
         ("xph1", 1.0, 0.5, 1, "VDD"),
         ("xph2", 1.0, 0.5, 1, "VDD"),
         ("xpt",  1.0, 0.5, 1, "VDD"),
@@ -224,7 +224,7 @@ def draw(layout):
         ("xnk",  "nmosHV", 1.0, 1.0, 1, "VSS"),
         ("xn1a", "nmosHV", 0.3, 5.0, 1, "VSS"),
         ("xn1b", "nmosHV", 0.3, 5.0, 1, None),
-        ("xnf",  "nmosHV", 0.3, 10.0, 1, None),
+        ("xnf",  "nmosHV", 1.5, 10.0, 1, None),
         ("xnh1", "nmosHV", 2.0, 0.6, 1, None),
         ("xnh2", "nmosHV", 2.0, 0.6, 1, "VSS"),
         ("xnt",  "nmosHV", 1.0, 0.6, 1, "VSS"),
