@@ -26,13 +26,13 @@ xdtrim0 TRIM0 VDD                                      dpantenna w=0.78u l=0.78u
 * wire loads
 * Top-level wiring of the drawn macro: Magic's capacitance on each net of the
 * whole extraction less what the blocks' own extractions hold (make wireload
-* on the layout of commit 1145dde). The flat macro carries them itself, so
+* on the layout of commit 14dfd35). The flat macro carries them itself, so
 * the LVS netlist drops these lines.
-xwpg  PG     VSS cparasitic c=16.0f                    ; vtoi to the mirror and the output block
+xwpg  PG     VSS cparasitic c=15.6f                    ; vtoi to the mirror and the output block
 xwpc  PC     VSS cparasitic c=15.6f                    ; same route
 xwvb  VB     VSS cparasitic c=4.0f                     ; mirror to the sense bases and the string
-xwcol COL    VSS cparasitic c=2.9f                     ; output down to the sense block
-xwhys HYS    VSS cparasitic c=10.1f                    ; output down to the R2 switch
+xwcol COL    VSS cparasitic c=2.5f                     ; output down to the sense block
+xwhys HYS    VSS cparasitic c=9.5f                     ; output down to the R2 switch
 xwib  IB_CAS VSS cparasitic c=2.6f                     ; mirror to the cascode gates
 xwx   X      VSS cparasitic c=1.1f                     ; SENSE to X at the vtoi's edge
 

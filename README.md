@@ -19,7 +19,16 @@ therefore VREF times a ratio of like resistors. Four npn13G2 devices in
 parallel turn on when their falling VBE at I_load meets VB. The collector
 then falls, N1 rises, OTS goes high and HYS opens the switch across R2, so
 VB rises by I1 x R2 and holds the trip until the die has cooled by about
-20 C.
+20 C. The first gate on the collector is a Schmitt trigger with about
+0.5 V of hysteresis, so a test-mode comparison, which has no R2 step, still
+gives one clean edge.
+
+At power-up the output block holds the collector low, so OTS starts high,
+until VDD has passed a supply detector (half of VDD against VREF, 2.42 V
+rising) and the bias is up, and then for a settling delay of 7 to 9 us. A
+dip of VDD below the detector holds the collector low again, so a
+brown-out reads as a shutdown, and inside the hysteresis band OTS stays
+high until the die cools below the release.
 
 ```
                VDD
@@ -46,7 +55,7 @@ antenna diode on TEST and on each TRIM pin.
 | ct_mirror | cascoded sg13_hv PMOS mirror, wide-swing input at PG, 2 pF and 1 pF bypass to VDD, substrate ring on VSS |
 | ct_sense | four npn13G2 (selft=0), NMOS cascode and its gate bias |
 | ct_string | R1, R2 with its switch, test segment, five binary trim segments with switches, 2 pF VB filter |
-| ct_output | collector load, COL to N1 gate, HYS = NAND(N1, not TEST), slew-limited OTS driver, power-up hold |
+| ct_output | collector load, Schmitt first gate on COL, HYS = NAND(N1, not TEST), slew-limited OTS driver, power-up hold on a bias detector and a supply detector (half of VDD against VREF) |
 
 The drawn macro is shown below, 287 by 262 um with its pins on the bottom
 edge (section 2.1).
@@ -60,10 +69,10 @@ edge from the left.
 |---|---|---|
 | VDD | supply | 2.7 to 3.6 V |
 | VSS | ground | substrate |
-| VREF | input | 1.200 V from the chip's bandgap, gate input, source impedance up to 10 kOhm |
+| VREF | input | 1.200 V from the chip's bandgap, gate input of the V-to-I converter and the supply detector, source impedance up to 10 kOhm, must rise from 0 to 1.2 V within 40 us once it starts to rise |
 | TRIM4 to TRIM0 | input | trim code, VDD-domain levels, TRIM4 the MSB, the trip rises with the code, 16 is the centre |
 | TEST | input | high lowers the trip by 25 C plus half an LSB and holds the R2 switch closed |
-| OTS | output | high above the trip, low below the release, CMOS into 0.5 pF, high at every power-up until the hold ends |
+| OTS | output | high above the trip, low below the release, CMOS into 0.5 pF, high at every power-up and supply dip until the hold ends |
 
 ## 2 Results
 
