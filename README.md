@@ -57,8 +57,8 @@ antenna diode on TEST and on each TRIM pin.
 | ct_string | R1, R2 with its switch, test segment, five binary trim segments with switches, 2 pF VB filter |
 | ct_output | collector load, Schmitt first gate on COL, HYS = NAND(N1, not TEST), slew-limited OTS driver, power-up hold on a bias detector and a supply detector (half of VDD against VREF) |
 
-The drawn macro is shown below, 287 by 262 um with its pins on the bottom
-edge (section 2.1).
+The drawn macro is shown below, 287 by 388.5 um with its pins on the
+bottom edge (section 2.1).
 
 ![Drawn macro with its pins](doc/layout_cobalt_trip.png)
 
@@ -200,29 +200,49 @@ block.
 | ct_vtoi | input pair as two units a side in the order A B B A with dummies, R_vi as 28 bars of 165.68 um at the string's pitch with dummies at both ends, Miller cap and zero resistor, PC bias, start-up with its 18-device limiter and gate capacitor, ring on VSS | IREF over the current of an R_vi replica at 1.2 V, 0.99 to 1.01 | 0.99997 (tt) | 29,852 um2 |
 | ct_output | load units D A A A A D over their PC units, PMOS and NMOS rows of the gate chain, driver and hold, a channel of Metal1 tracks with VSS lines on both sides of COL and below PG, Miller and hold caps, the 840 um hold rppd drawn with 41 bends, ring on VSS | COL sink current at which OTS rises with 2 uA into the bias, 1.95 to 2.05 uA | 2.0004 uA (fast) | 3,790.2 um2 |
 
-The macro is 287 by 262 um (75,194 um2), drawn in the picture of section
-1. The string lies along the bottom, mirrored so that its trim switches run
-in the order of the pins below them. The output block, the sense block and
-the mirror sit in a row above it, and the V-to-I converter, transposed so
-that its ports face down, fills the top. Nets between blocks run on
-Metal3 (vertical) and Metal4 (horizontal) by coordinates. VDD is a Metal3
-strap down the left side and up the right side, joined by a Metal4 strap
-along the top, and VSS is a Metal4 strap along the bottom. Every pin is a
-Metal3 shape on the bottom edge, in the order of the pin table, and the
-abstract (build/lef/cobalt_trip.lef) gives the macro's size, each pin on
-Metal3 and an obstruction over every metal layer above the pin band. VB
-and COL never run beside HYS, TEST or OTS at the top level (the closest
-are the stubs of TEST and OTS at the output block's ports, 5.5 and 7.9 um
-from COL over runs of 1.2 and 4.7 um), so no shield was drawn there. Inside
-ct_output, COL crosses the OTS, TEST and HYS tracks at the block's port
-edge. With the VSS lines of its channel, the extracted macro holds 0.14
-fF from OTS, 0.19 fF from TEST and 0.43 fF from HYS on COL, and 0.03 fF from
-OTS on PG (design note 4.11).
+The macro is 287 by 388.5 um (111,500 um2), drawn in the picture of
+section 1. The string lies along the bottom, mirrored so that its trim
+switches run in the order of the pins below them. The V-to-I converter
+fills the left side above it, mirrored so that its ports face right and
+R_vi's bars run along y beside the string's bars, since VB is a ratio of
+the two and package stress would otherwise move it. The sense block and
+the mirror sit in a row right of the converter's ports, and the output
+block stands on its side above the sense block, so COL drops straight onto
+the sense block's band. Nets between blocks run on Metal3 (vertical) and
+Metal4 (horizontal) by coordinates. VDD is a Metal3 strap down the left
+side and up the right side, joined by a Metal4 strap along the top, and
+VSS is a Metal4 strap along the bottom. Every pin is a Metal3 shape on the
+bottom edge, in the order of the pin table. VREF runs up beside the
+converter's ports and on, along a Metal4 band under the output block, to
+the supply detector.
+
+Three TopMetal2 plates keep the integrator's routing off the capacitors
+whose top plates lie on TopMetal1: one on the string's VSS piece over the
+VB filter, one on the sense emitters' VSS over the IB_CAS capacitor, and
+one on VDD over the PG and PC capacitors, whose bottom plates are on VDD.
+Plates wider than 26 um are strips 2.2 um apart, for the kit's slit rules
+(design note 4.21). The abstract (build/lef/cobalt_trip.lef) gives the
+macro's size, each pin on Metal3 and an obstruction over every metal
+layer up to TopMetal2. VREF is an analog pin with 20 um2 of gate area (the
+V-to-I input pair and the detector), and each TRIM pin and TEST carries
+its gate area and the 0.61 um2 of its antenna diode. The areas are summed
+from the netlists by the layout script. Every cell below the top cell
+carries the prefix ct_, so the macro's GDS merges by name with another
+KLayout-drawn block without a clash (design note 4.23). The kit's no-fill
+markers, TopMetal1 and TopMetal2 among them, cover the string, R_vi and
+the sense array.
+
+VB never runs beside HYS, TEST or OTS, and the extracted macro holds no
+capacitance from any of them on VB. COL holds 0.19 fF from HYS, 0.07 fF
+from TEST and 0.09 fF from OTS, and PG 4.2 fF from HYS, almost all inside
+the output block's channel. The function and trim benches simulate these
+couplings with the extracted blocks.
 
 The sense emitters and the string's grounded end with its VB filter are
 VSS pieces of their own in their blocks. One Metal4 line joins them and
 reaches the VSS strap alone, so it carries only the string's and the sense
-devices' currents. TEST and each TRIM pin carry a kit antenna diode
+devices' currents. The emitter band meets the sense ring nowhere else, and
+a test on the drawn ct_sense holds the two apart (design note 4.20). TEST and each TRIM pin carry a kit antenna diode
 (dpantenna, in one well on VDD) beside the pin, in the schematic as well.
 The sign-off checks no antenna rule, and the kit's antenna deck was not
 run.
@@ -248,7 +268,7 @@ um on Metal2 to Metal5 beside a line wider than 0.39 um (runs above 1 um),
 wider than 5 um over a run above 50 um. Every count was 0 in the run of
 section 2. The first count on ct_vtoi found one NMOS piece beside the
 follower 21 um from the ring, and a substrate tie was added to that row.
-No block has TopMetal2, which the script notes.
+The TopMetal2 plates are the macro's only TopMetal2.
 
 One planted layout fault stands in signoff/ct_string.toml. Its patch
 leaves out the via that joins the TRIM3 to TRIM2 junction of the string to
@@ -449,16 +469,34 @@ and release at every corner, well within the 0.5 C expected.
 ## 3 Use
 
 Two commands do all the set-up on a fresh machine. The first runs the main
-job, the function bench at typical, and prints the trip and the release.
-The second runs the Python tests and then the whole sign-off.
+job, the function bench at typical, and the second runs the Python tests
+and then the whole sign-off.
 
 ```
 make function
 make test
 ```
 
-`make bench BENCH=trim CORNER=slow` runs one bench at one corner, and
-`make pending` prints the open items. `make layout` draws every block and
+`make function` installs the Python packages it lacks, draws and extracts
+the blocks and the macro, compiles the model and runs the function bench
+at tt without mismatch samples. It ends with the bench's figures and its
+four rows, for example:
+
+```
+function tt: works=1, trip_c=150.15, release_c=130.24, hysteresis_c=19.902, vce_peak_v=0.6465, powerup_mid_high=1, powerup_27c_low=1, confirmed=4, transients=30, step_retries=0
+row function_typical, met: 1 (at least 1) at tt
+row function_corners, met: 1 (at least 1) at tt
+row function_vce_peak, met: 0.6465 V (at most 1.2) at tt
+row powerup_mid_state, met: 1 (at least 1) at tt
+Not a sign-off. Configured netlists; runs in build/signoff/cobalt_trip.sim.function/spec
+```
+
+On a fresh clone of commit 028ad52 with an empty HOME it took 76 s of wall
+time on this 8-core machine, of which the bench itself took 63 s of CPU on one
+core. `make test` takes about 30 minutes (section 2).
+
+`make bench BENCH=trim CORNER=slow` runs one bench at one corner without
+the mismatch samples, and `make pending` prints the open items. `make layout` draws every block and
 the macro into build/gds, writes the abstract into build/lef and the LVS
 netlist of the top cell into build/lvs. `make extracted` writes the
 extracted netlists, among them the ct_sense and macro netlists with
@@ -467,7 +505,9 @@ prints the top-level wire loads of the extracted macro, and `make model`
 compiles the Verilog-A model. `make yield`
 runs the 1,000-die trim yield on the model and records it in
 runs/yield.md. `make plots` remakes the curves and the layout pictures in
-doc/, and `make crossings` the corner-crossing record. CI runs `.ci/run`,
+doc/, `make crossings` the corner-crossing record, and `make vref_ramp`
+bisects the VREF ramp that the power-up hold tolerates at every corner and
+records it in runs/vref_ramp.md. CI runs `.ci/run`,
 which installs what it needs and calls `make test`. The datasheet is
 doc/datasheet.rst.
 
