@@ -45,12 +45,13 @@ CODE_STEP_HIGH  = 2.0      # C
 CODE_MOVES      = 4
 SWEEP_RANGE     = (95.0, 160.0)    # C, DC sweep in test mode
 SWEEP_STEP      = 1.0      # C
-EDGE_SPACING    = 10e-6    # C, second-reading bisection and spacing
-EDGE_POINTS     = 11
+EDGE_SPACING    = 10e-6    # C, comparisons across the second reading's threshold
+EDGE_POINTS     = 5
 EDGE_MOVES      = 2        # bracket moves above the DC crossing
 COARSE_SPACING  = 1e-3     # C, first-reading bisection
-SECOND_SPAN     = 4e-3     # C, second-reading bracket under the first reading's threshold
-SECOND_MOVES    = 3
+SECOND_SPAN     = 4e-3     # C, first step down when the comparisons all switch
+SECOND_MOVES    = 8        # doublings of that step
+PROBE_SHARE     = 0.03     # of the way from the predicted to the first threshold
 # The 32 codes run as four ladders in parallel to hold the bench's wall time,
 # each starting from a design-step estimate with the full trip bracket.
 CODE_PARTS      = tuple(tuple(range(first, first + 8)) for first in range(0, 32, 8))
@@ -129,9 +130,12 @@ def function(macro, env, figures):
     setting = Setting(code=CENTRE_CODE, vdd=env.vdd)
     powered_low = macro.powerup(POWERUP_C, setting) == 0
 
+    # The release is searched 20 C under the trip, where the bracket may
+    # still move three times its width, so a part with no hysteresis fails.
     try:
         trip = design_trip(macro, setting)
-        release = design_release(macro, setting)
+        release = macro.release(setting, trip - HYSTERESIS_C - RELEASE_BRACKET,
+                                trip - HYSTERESIS_C + RELEASE_BRACKET, widen=NEAR_MOVES).temperature
     except NotBracketed as error:
         figures["works"] = 0
         figures["vce_peak_v"] = macro.vce_peak
@@ -185,7 +189,11 @@ def trim(macro, env, figures):
 
     # test step at the insertion's supply, last
     # No row of the specification reads it, so a search that fails here costs
-    # only this figure. A failed simulation still fails the run.
+    # only this figure. A failed simulation still fails the run. Both of its
+    # searches run at 3.3 V, so a run at a lower supply would only repeat
+    # the 3.6 V run of the same die, and it is left out there.
+    if env.vdd < INSERTION_VDD - 1e-9:
+        return
     try:
         if abs(env.vdd - INSERTION_VDD) < 1e-9:
             normal = untrimmed
@@ -298,7 +306,7 @@ def ripple_edges(time, ots, vdd):
 def ripple(macro, env, figures):
     code = run_trim(macro)
     trimmed = Setting(code=code, vdd=env.vdd)
-    trip = design_trip(macro, trimmed)
+    trip = near_trip(macro, trimmed, TARGET_C, TRIMMED_BRACKET)
     figures["code"] = code
     figures["trip_c"] = trip
 
@@ -345,9 +353,11 @@ def dc_bracket(macro, setting):
 
 
 def comparison(macro, setting, temperature, window):
-    """OTS edges of one tester comparison from untripped."""
+    """OTS edges of one tester comparison from untripped, and the first edge's time."""
     data = macro.run(temperature, setting, False, window)
-    return measure.count_edges(data["time"], data["v(ots)"], setting.vdd)
+    found = measure.edges(data["time"], data["v(ots)"], measure.EDGE_LOW * setting.vdd,
+                          measure.EDGE_HIGH * setting.vdd)
+    return len(found), (found[0][0] if found else None)
 
 
 def narrowed(switches, low, high, spacing):
@@ -361,6 +371,24 @@ def narrowed(switches, low, high, spacing):
     return low, high
 
 
+def predicted_threshold(switched, window):
+    """Temperature whose comparison switches at the end of window, or None.
+
+    COL approaches the first gate in a time k / (T - T0), so the inverse of
+    the first edge's time is linear in temperature. The two switching
+    comparisons nearest the threshold give the line.
+    """
+    nearest = sorted(switched)[:2]
+    if len(nearest) < 2 or nearest[0][0] == nearest[1][0]:
+        return None
+    (low, low_time), (high, high_time) = nearest
+    slope = (1 / high_time - 1 / low_time) / (high - low)
+    if not slope > 0:
+        return None
+    origin = low - 1 / (low_time * slope)
+    return origin + 1 / (window * slope)
+
+
 def most_edges(seen):
     """Largest count of (temperature, edges) pairs and the first temperature that shows it."""
     if not seen:
@@ -372,22 +400,24 @@ def most_edges(seen):
 def edges_in_test_mode(macro, env, figures):
     """Largest OTS edge count of test-mode comparisons across their threshold.
 
-    COL approaches the first gate in a time that grows as the inverse of the
-    distance from the DC threshold, and OTS chattered only where that
-    approach took about 100 us or more (sample 10 at tt). So the threshold is
-    found on the first reading's 40 us window, then on the second reading's
-    160 us window, and the comparisons across it are judged on the second.
+    OTS chattered only where COL approached the first gate slowly, in about
+    100 us or more (sample 10 at tt), so the comparisons across the
+    threshold are judged on the second reading's 160 us window. The
+    threshold is bisected on the 40 us first reading, and the edge times of
+    those comparisons place the second reading's.
     """
     setting = Setting(code=CENTRE_CODE, test=True, vdd=env.vdd)
     low, high, crossing = dc_bracket(macro, setting)
     figures["dc_threshold_c"] = crossing
     first, second = TRIM_WINDOWS
-    seen = []
+    seen, switched = [], []
 
     def switches(window):
         def comparing(temperature):
-            edges = comparison(macro, setting, temperature, window)
+            edges, when = comparison(macro, setting, temperature, window)
             seen.append((temperature, edges))
+            if edges and window == first:
+                switched.append((temperature, when))
             return edges > 0
         return comparing
 
@@ -405,24 +435,49 @@ def edges_in_test_mode(macro, env, figures):
         low, high = high, high + SWEEP_STEP
     low, high = narrowed(switches(first), low, high, COARSE_SPACING)
 
-    # second reading
+    # comparisons across the second reading's threshold
     # Its window holds the first reading's, so it switches at the first
-    # reading's threshold too, and only the lower end may move.
-    low = high - SECOND_SPAN
-    moves = 0
-    while switches(second)(low):
-        if moves == SECOND_MOVES:
-            raise BenchError(f"a 160 us comparison still switches at {low:.6f} C, "
-                             f"{high - low:.4f} C under the first reading's threshold")
-        moves += 1
-        low -= SECOND_SPAN
-    low, high = narrowed(switches(second), low, high, EDGE_SPACING)
-    threshold = 0.5 * (low + high)
-    figures["threshold_c"] = Fine(threshold)
-
-    # comparisons across it
-    for index in range(EDGE_POINTS):
-        switches(second)(threshold + (index - EDGE_POINTS // 2) * EDGE_SPACING)
+    # reading's threshold too. A row of comparisons that does not straddle
+    # the threshold moves it by a bisection on the second window.
+    # A probe on the second window just above the first prediction gives an
+    # edge time near 160 us, and with the nearest first reading places the
+    # threshold to a few tens of uK.
+    centre = predicted_threshold(switched, second)
+    if centre is None or not centre < high:
+        centre = high
+    else:
+        probe = centre + PROBE_SHARE * (high - centre)
+        edges, when = comparison(macro, setting, probe, second)
+        seen.append((probe, edges))
+        if edges:
+            refined = predicted_threshold([(probe, when), min(switched)], second)
+            centre = refined if refined is not None and refined < probe else probe
+        else:
+            centre = probe
+    for attempt in range(2):
+        row = [centre + (index - EDGE_POINTS // 2) * EDGE_SPACING for index in range(EDGE_POINTS)]
+        result = [switches(second)(temperature) for temperature in row]
+        if any(result) and not all(result):
+            break
+        if attempt:
+            raise BenchError("the comparisons of the second reading do not straddle its threshold "
+                             f"at {row[0]:.6f} to {row[-1]:.6f} C after a bisection")
+        if all(result):
+            upper, span = row[0], SECOND_SPAN
+            for _ in range(SECOND_MOVES):
+                if not switches(second)(upper - span):
+                    break
+                span *= 2
+            else:
+                raise BenchError(f"a 160 us comparison still switches at {upper - span:.6f} C")
+            lower = upper - span
+        else:
+            lower, upper = row[-1], high
+        lower, upper = narrowed(switches(second), lower, upper, EDGE_SPACING)
+        centre = 0.5 * (lower + upper)
+    stays = max(temperature for temperature, up in zip(row, result) if not up)
+    figures["threshold_c"] = Fine(0.5 * (stays + min(temperature for temperature, up
+                                                      in zip(row, result) if up and temperature > stays)))
     largest, where = most_edges(seen)
     figures["edges_max"] = largest
     figures["edges_max_at_c"] = Fine(where)

@@ -16,6 +16,7 @@ RIPPLE_POINTS    = 40       # PWL points a period
 PARKED           = 1.0      # s, delay that moves the ripple past any run
 TRIPPED_COL      = 0.5      # V, collector of a tripped part
 VREF_GUESS       = 1.2      # V, node X of the biased V-to-I loop
+RSHUNT           = 1e12     # Ohm, node to ground, for the operating point
 
 VECTORS = ("v(ots)", "v(vdd)", "v(xdut.xsense.nc)")
 
@@ -156,6 +157,12 @@ xdut  vdd 0 vref_pin trim4 trim3 trim2 trim1 trim0 test ots cobalt_trip
 * the operating point could fail to converge near the release. X at VREF
 * guides it to the biased state.
 .nodeset v(xdut.x)={VREF_GUESS:g}
+
+* Every rppd body in the extracted blocks is a node of its own that only
+* capacitance reaches. Near the trip the held operating point then failed
+* to converge (sample 18 at tt, 3.6 V, 155 C); 1 TOhm from every node to
+* ground lets it, and draws under 4 pA beside the 2 uA of the string.
+.option rshunt={RSHUNT:g}
 .save {' '.join(VECTORS)}
 .end
 """

@@ -128,7 +128,7 @@ vref  vref 0 {VREF:g}
 rref  vref vref_pin 10k
 xvtoi   vdd 0 vref_pin x x pg pc pg ct_vtoi
 xmirror vdd pg pc i1 ib_cas 0 ct_mirror
-xoutput vdd 0 pg pc col 0 hys ots ct_output
+xoutput vdd 0 vref_pin pg pc col 0 hys ots ct_output
 vi1   i1 0 {VB_GUESS:g}
 vib   ib_cas 0 1.0
 vcol  col 0 {vdd / 2:g}

@@ -240,7 +240,7 @@ def trim_run(macro, vdd, capsys):
 def test_trim_figures_of_a_known_die(capsys):
     # code 16 trips at 151.1 C in test mode +25.625 C, so code 15 is the
     # highest that trips at 125 C and the trimmed trip is 149.85 C
-    status, printed, err = trim_run(Trimmed(untrimmed=151.1, hysteresis=19.6), 2.7, capsys)
+    status, printed, err = trim_run(Trimmed(untrimmed=151.1, hysteresis=19.6), 3.6, capsys)
     assert status == 0, err
     assert printed["code"] == "15"
     assert float(printed["trip_error_c"]) == pytest.approx(-0.15)
@@ -249,10 +249,19 @@ def test_trim_figures_of_a_known_die(capsys):
     assert float(printed["test_step_c"]) == pytest.approx(25.625)
 
 
+def test_trim_leaves_the_test_step_to_the_higher_supplies(capsys):
+    macro = Trimmed(untrimmed=151.1, hysteresis=19.6)
+    status, printed, err = trim_run(macro, 2.7, capsys)
+    assert status == 0, err
+    assert float(printed["trip_error_c"]) == pytest.approx(-0.15)
+    assert "test_step_c" not in printed and "test_step_c_failed" not in printed
+    assert not any(setting.test for _, setting in macro.searches)
+
+
 def test_trim_figures_stand_when_the_test_step_search_fails(capsys):
     failure = SearchError("3 OTS edges at 126.895 C, so OTS oscillates")
     macro = Trimmed(untrimmed=151.1, hysteresis=19.02, test_failure=failure)
-    status, printed, err = trim_run(macro, 2.7, capsys)
+    status, printed, err = trim_run(macro, 3.6, capsys)
     assert status == 0
     assert float(printed["trip_error_c"]) == pytest.approx(-0.15)
     assert float(printed["hysteresis_c"]) == pytest.approx(19.02)
@@ -300,16 +309,19 @@ def test_figure_is_printed_once_as_it_is_set(capsys):
 class Comparisons:
     """Stands in for the macro in test mode.
 
-    OTS rises at dc in a DC sweep, a 160 us comparison switches from switch
-    upward and a 40 us one from switch + slower upward. chatter(number,
-    temperature) gives the OTS edges of the comparison of that number, or
-    None for a clean one.
+    OTS rises at dc in a DC sweep. A comparison from untripped switches
+    after k / (T - origin), so a 160 us one switches from switch upward and
+    a 40 us one from switch + slower upward. With steady set, every edge
+    comes at 30 us instead. chatter(number, temperature) gives the OTS edges
+    of the comparison of that number, or None for a clean one.
     """
 
     def __init__(self, dc, switch, chatter=lambda number, temperature: None, failure=None,
-                 slower=0.0023):
+                 slower=0.0023, steady=False):
         self.dc, self.switch, self.chatter, self.failure = dc, switch, chatter, failure
-        self.slower = slower
+        self.slower, self.steady = slower, steady
+        self.constant = slower / (1 / 40e-6 - 1 / 160e-6)
+        self.origin = switch - self.constant / 160e-6
         self.comparisons = []
         self.windows = []
 
@@ -318,21 +330,31 @@ class Comparisons:
         temperatures = np.arange(round((high - low) / step) + 1) * step + low
         return temperatures, np.where(temperatures >= self.dc, setting.vdd, 0.0)
 
+    def edge_time(self, temperature, stop):
+        if self.steady:
+            return 30e-6 if temperature >= self.switch + (self.slower if stop == 40e-6 else 0) else None
+        if temperature <= self.origin:
+            return None
+        when = self.constant / (temperature - self.origin)
+        return when if when < stop else None
+
     def run(self, temperature, setting, tripped, stop):
         assert setting.test and setting.code == 16 and not tripped and stop in (40e-6, 160e-6)
         if self.failure:
             raise self.failure
+        first = self.edge_time(temperature, stop)
         edges = self.chatter(len(self.comparisons), temperature)
         if edges is None:
-            edges = int(temperature >= self.switch + (self.slower if stop == 40e-6 else 0.0))
+            edges = int(first is not None)
+        first = first if first is not None else 1e-6
         self.comparisons.append(temperature)
         self.windows.append(stop)
 
-        # levels alternate, one edge a microsecond
-        time = np.linspace(0, stop, 4001)
+        # levels alternate, the first edge at its time and one a microsecond after it
+        time = np.linspace(0, stop, 16001)
         ots = np.zeros_like(time)
         for index in range(edges):
-            ots[time >= (index + 1) * 1e-6] = setting.vdd * ((index + 1) % 2)
+            ots[time >= first + index * 1e-6] = setting.vdd * ((index + 1) % 2)
         return {"time": time, "v(ots)": ots}
 
 
@@ -376,30 +398,50 @@ def test_edges_of_a_clean_part():
     assert figures["dc_threshold_c"] == pytest.approx(124.5)
     assert figures["threshold_c"] == pytest.approx(124.7272, abs=10e-6)
     assert figures["edges_max"] == 1
-    assert figures["comparisons"] == len(macro.comparisons) == 2 + 10 + 1 + 9 + 11
+    assert figures["comparisons"] == len(macro.comparisons) == 2 + 10 + 1 + 5
 
     # bracket ends from the 1 C sweep and the first reading's bisection on
-    # 40 us, then the second reading's on 160 us and 11 comparisons 10 uK
-    # apart centred on its threshold
+    # 40 us, then a probe and 5 comparisons 10 uK apart on 160 us across the
+    # threshold that the edge times place
     assert macro.comparisons[:2] == [124.0, 125.0]
-    assert macro.windows[:12] == [40e-6] * 12 and macro.windows[12:] == [160e-6] * 21
-    across = macro.comparisons[-11:]
-    assert np.diff(across) == pytest.approx(np.full(10, 10e-6), abs=1e-9)
-    assert across[5] == figures["threshold_c"]
+    assert macro.windows == [40e-6] * 12 + [160e-6] * 6
+    across = macro.comparisons[-5:]
+    assert np.diff(across) == pytest.approx(np.full(4, 10e-6), abs=1e-9)
+    assert abs(across[2] - 124.7272) < 5e-6
 
 
-def test_edges_move_the_lower_end_of_a_much_slower_first_reading():
-    # the 40 us comparison switches 9 mK above the 160 us one, so the second
-    # reading's bracket moves down twice
-    macro = Comparisons(dc=124.7242, switch=124.7272, slower=0.009)
+@pytest.mark.parametrize("slower", [0.0005, 0.02])
+def test_edges_place_the_second_reading_from_the_edge_times(slower):
+    macro = Comparisons(dc=124.7242, switch=124.7272, slower=slower)
     figures = edge_run(macro)
     assert figures["threshold_c"] == pytest.approx(124.7272, abs=10e-6)
+    assert macro.windows[-5:] == [160e-6] * 5 and len(macro.comparisons) <= 2 + 10 + 1 + 5
 
 
-def test_edges_fail_when_the_second_reading_switches_far_below_the_first():
-    macro = Comparisons(dc=124.7242, switch=124.7272, slower=0.05)
-    with pytest.raises(BenchError, match="still switches"):
-        edge_run(macro)
+def test_edges_bisect_the_second_reading_when_the_edge_times_mislead():
+    # every edge at 30 us, so the edge times place nothing and the first row
+    # of comparisons switches throughout
+    macro = Comparisons(dc=124.7242, switch=124.7272, slower=0.006, steady=True)
+    figures = edge_run(macro)
+    assert figures["threshold_c"] == pytest.approx(124.7272, abs=10e-6)
+    assert figures["edges_max"] == 1
+
+
+def predicted(switched):
+    return benches.predicted_threshold(switched, 160e-6)
+
+
+def test_prediction_of_a_known_law():
+    # 1/t = (T - 124.0) / 1e-7, so 160 us falls at 124.000625 C
+    law = [(124.0 + 1e-7 / when, when) for when in (20e-6, 39e-6, 10e-6)]
+    assert predicted(law) == pytest.approx(124.000625, abs=1e-9)
+    assert predicted(law[::-1]) == pytest.approx(124.000625, abs=1e-9)
+
+
+@pytest.mark.parametrize("switched", [[], [(124.1, 30e-6)], [(124.1, 30e-6), (124.2, 30e-6)],
+                                      [(124.1, 20e-6), (124.2, 30e-6)]])
+def test_prediction_refuses_a_flat_or_falling_law(switched):
+    assert predicted(switched) is None
 
 
 def test_edges_move_the_upper_end_past_a_slow_comparison():
@@ -409,7 +451,7 @@ def test_edges_move_the_upper_end_past_a_slow_comparison():
     assert figures["threshold_c"] == pytest.approx(125.3, abs=10e-6)
 
 
-@pytest.mark.parametrize("first, second", [(20, 29), (29, 20)])
+@pytest.mark.parametrize("first, second", [(13, 17), (17, 13)])
 def test_edges_pick_the_largest_count_in_either_order(first, second):
     macro = Comparisons(dc=126.89, switch=126.8953,
                         chatter=lambda number, temperature: {first: 3, second: 2}.get(number))

@@ -86,13 +86,14 @@ def test_trim_bench(tmp_path, dvbe, code):
 
 
 def test_trim_bench_at_another_supply(tmp_path):
-    # 5 mV/V of supply in VB: 2.7 V raises the trip by 1.875 C
+    # 5 mV/V of supply in VB: 2.7 V raises the trip by 1.875 C, and the test
+    # step is left to the runs at 3.3 and 3.6 V
     done, figures = bench("trim", tmp_path, vdd=2.7, supply=5.0)
     assert done.returncode == 0, done.stderr
     assert figures["code"] == 16
     assert figures["untrimmed_trip_c"] == pytest.approx(151.875, abs=0.1)
     assert figures["trip_error_c"] == pytest.approx(1.875, abs=0.1)
-    assert figures["test_step_c"] == pytest.approx(25.625, abs=0.2)
+    assert "test_step_c" not in figures
 
 
 def test_supply_bench(tmp_path):
@@ -129,7 +130,7 @@ def test_edges_bench(tmp_path):
     assert figures["dc_threshold_c"] == pytest.approx(124.5)
     assert 124.375 < figures["threshold_c"] < 124.385
     assert figures["edges_max"] == 1
-    assert figures["comparisons"] == figures["transients"] == 33
+    assert figures["comparisons"] == figures["transients"] == 18
 
 
 def test_edges_bench_counts_a_chatter_band(tmp_path):
@@ -162,12 +163,12 @@ def chattering_top(folder, above):
 def test_trim_bench_keeps_its_trimmed_figures_when_the_test_step_fails(tmp_path):
     # The SAR runs at 125 C and sees no chatter. The test-step search
     # brackets 124.375 C +- 1.5 C, and its upper end chatters.
-    done, figures = bench("trim", tmp_path, vdd=2.7, supply=5.0, top=chattering_top(tmp_path, 125.5))
+    done, figures = bench("trim", tmp_path, vdd=3.6, supply=5.0, top=chattering_top(tmp_path, 125.5))
     assert done.returncode == 0, done.stderr
     assert figures["code"] == 16
-    assert figures["trip_error_c"] == pytest.approx(1.875, abs=0.1)
+    assert figures["trip_error_c"] == pytest.approx(-0.9375, abs=0.1)
     assert figures["hysteresis_c"] == pytest.approx(20.0, abs=0.2)
-    assert figures["untrimmed_trip_c"] == pytest.approx(151.875, abs=0.1)
+    assert figures["untrimmed_trip_c"] == pytest.approx(149.0625, abs=0.1)
     assert "test_step_c" not in figures
     assert "test_step_c_failed = 1" in done.stdout.splitlines()
     assert "test_step_c not measured: SearchError" in done.stderr
