@@ -20,9 +20,15 @@ A cascoded PMOS mirror copies that 2 uA into the rppd string (I1) and into
 the collector load of the sense devices (I_load). The base voltage VB is
 therefore VREF times a ratio of like resistors, and does not move with
 temperature. Four npn13G2 devices in parallel turn on when their falling VBE
-at I_load meets VB. The collector then falls, OTS goes high, and HYS opens
-the switch across R2. VB rises by I1 x R2 and holds the trip until the die
-has cooled by about 20 C.
+at I_load meets VB. The collector (COL) then falls through a Schmitt gate,
+OTS goes high, and HYS opens the switch across R2. VB rises by I1 x R2 and
+holds the trip until the die has cooled by about 20 C.
+
+COL moves about 0.47 V/mK near the gate's threshold, and each OTS edge
+kicks it by up to 15 mV. The Schmitt gate's hysteresis of about 0.5 V on
+COL (section 3.9) is worth about 1 mK of die temperature, so it moves
+neither the trip nor the release, but it keeps a test-mode comparison,
+where R2 is shorted and nothing else holds the state, to one OTS edge.
 
 The macro holds no clocked logic. TRIM4 to TRIM0 and TEST are static
 VDD-domain levels from the integrating chip's trim register, and OTS is an
@@ -36,20 +42,21 @@ VDD and VSS reach every block and are left out of the diagram.
 ::
 
              +-----------+  PG, PC  +-----------+   I1
-   VREF ---->|  ct_vtoi  |----+---->| ct_mirror |----------+
-             +-----------+    |     +-----------+          |
-                              |           |                | VB
-                              |         IB_CAS             v
-                              |           v          +-------------+
-                              |     +-----------+ VB |             |<-- TRIM[4:0]
-                              |     | ct_sense  |<---|  ct_string  |
-                              |     +-----------+    |             |<-- TEST
-                              |           |          +-------------+
-                              |          COL                ^
-                              |           v                 | HYS
-                              |     +-----------+           |
-                              +---->| ct_output |-----------+
-                                    +-----------+<-- TEST
+   VREF -+-->|  ct_vtoi  |----+---->| ct_mirror |----------+
+         |   +-----------+    |     +-----------+          |
+         |                    |           |                | VB
+         |                    |         IB_CAS             v
+         |                    |           v          +-------------+
+         |                    |     +-----------+ VB |             |<-- TRIM[4:0]
+         |                    |     | ct_sense  |<---|  ct_string  |
+         |                    |     +-----------+    |             |<-- TEST
+         |                    |           |          +-------------+
+         |                    |          COL                ^
+         |                    |           v                 | HYS
+         |                    |     +-----------+           |
+         |                    +---->|           |-----------+
+         +------------------------->| ct_output |<-- TEST
+                                    +-----------+
                                           |
                                           +--> OTS
 
@@ -73,8 +80,9 @@ The blocks are listed below.
      - R1, R2 with its switch, the test segment, five binary trim segments
        with their switches, 2 pF VB filter
    * - ct_output
-     - Collector load, COL to N1 gate, HYS = NAND(N1, not TEST),
-       slew-limited OTS driver and the power-up hold
+     - Collector load, Schmitt gate from COL to N1, HYS = NAND(N1, not
+       TEST), slew-limited OTS driver, and the power-up hold with its bias
+       detector and supply detector
 
 1.2 Operating modes
 -------------------
@@ -84,14 +92,53 @@ lies at the lower VB. Once OTS is high, R2 is in the string and the release
 lies about 20 C below the trip.
 
 With TEST high, the test segment is added to the string and HYS is held
-high, so R2 stays shorted. The trip then falls by 25 C plus half an LSB and
-the comparison has no hysteresis and no memory. OTS is buffered from N1
+high, so R2 stays shorted. The trip then falls by 25 C plus half an LSB, and
+the comparison has no hysteresis beyond the Schmitt gate's millikelvin and
+keeps nothing from an earlier code. OTS is buffered from N1
 and not from HYS, so OTS shows the comparison in test mode too. TEST must
 be low in the application.
 
-At power-up ct_output holds the collector low until the bias is up, so OTS
-starts high. If the die is below the release, OTS falls once the hold
-ends. Between the release and the trip, and above the trip, OTS stays high.
+1.3 Power-up and supply dips
+----------------------------
+
+At power-up ct_output holds COL low, so OTS starts high. The hold lasts
+until both of its detectors read good and then for a settling delay of 7 to
+9 us. The bias detector compares a copy of PG with a fixed threshold and
+is good once the reference current has passed that threshold, which
+lies below its full 2 uA. The supply detector halves VDD with two like stacks of
+four PMOS, each device in a well on its own source, and compares the half
+with VREF, so it reads good at 2 VREF (about 2.42 V) at every corner. A leg
+of its load that is switched off once the supply is good gives its
+hysteresis. The lower stack's current biases the comparator, so the
+detector reads 'supply low' from VDD = 1 V up without any bias, and a copy
+of PG adds to that current once the bias is up. Section 3.9 gives its
+thresholds.
+
+When the hold ends, OTS falls if the die lies below the release. Between
+the release and the trip, and above the trip, OTS stays high.
+
+A dip of VDD below the supply detector's falling threshold brings the hold
+back. COL is held low again and the OTS pre-driver is pulled low, so OTS
+follows VDD during the dip and a brown-out reads as a shutdown. The
+pre-driver is pulled directly because below 2 V the Schmitt gate reads the
+held COL, one VGS above VSS, as high. HYS follows the held state, so R2 is
+in the string when VDD returns. Inside the hysteresis band OTS therefore
+stays high after the dip until the die cools below the release, and below
+the release OTS falls once the settling delay has run. Section 3.5 gives
+the power-up and brown-out figures.
+
+A dip to 1.0 V at the slow corner and -40 C does not raise OTS during the
+dip. PG then sits only 0.79 V below VDD, the bias is lost, and neither
+detector output falls far enough to reach the hold at that supply. OTS
+rises once VDD is back above about 1.3 V, and the hold then lasts its
+settling delay, so OTS falls 12.2 us after VDD is back (hand decks of the
+brownout bench with 10 us dips, extracted blocks, design note 2.14). Dips
+to 1.1 and 1.2 V at the same corner, and to 1.0 V at the slow corner and
+27 C, raised OTS during the dip.
+
+Until the integrating chip loads its trim register, TRIM4 to TRIM0 read 0.
+Code 0 puts the trip near 130 C (section 3.4), below the trimmed trip, so
+an untrimmed macro shuts down early rather than late.
 
 2. Pins
 =======
@@ -114,8 +161,9 @@ The pins of the macro are given below. The transistor-level subcircuit is
      - Ground and substrate
    * - VREF
      - input
-     - 1.200 V from the chip's bandgap, gate input, source impedance up to
-       10 kOhm
+     - 1.200 V from the chip's bandgap, source impedance up to 10 kOhm.
+       Gate input of the V-to-I converter and of the supply detector, with
+       no DC current. Its rise at power-up is limited (section 3.1).
    * - TRIM4 to TRIM0
      - input
      - Trim code, static VDD-domain levels, TRIM4 the MSB. The trip rises
@@ -129,9 +177,12 @@ The pins of the macro are given below. The transistor-level subcircuit is
    * - OTS
      - output
      - High above the trip, low below the release, VDD-domain CMOS into
-       0.5 pF. High at every power-up until the power-up hold ends (7 to 9
-       us after the bias is up), then low unless the die lies above the
-       release
+       0.5 pF. High at every power-up and supply dip until the power-up
+       hold ends (section 1.3)
+
+Each antenna diode is a P+ diffusion in an n-well on VDD (the kit's
+dpantenna). A TRIM or TEST pin that is driven high while VDD is off
+therefore conducts through its diode into VDD.
 
 3. Electrical characteristics
 =============================
@@ -153,9 +204,11 @@ The conditions under which the macro is specified are listed below.
      - -40 to 170 C
    * - VREF
      - 1.200 V behind up to 10 kOhm (the macro benches use 10 kOhm)
+   * - VREF rise at power-up
+     - From 0 to 1.2 V within 40 us once it starts to rise
    * - TRIM4 to TRIM0, TEST
      - Static levels at VDD or VSS (the macro benches drive them through
-       1 kOhm)
+       1 kOhm), at VSS while VDD is off
    * - OTS load
      - 0.5 pF (as simulated)
 
@@ -171,6 +224,15 @@ gate stress above 3.3 V or above 27 C, so the gate-oxide life at 3.6 V and
 up to 170 C is not characterised. The integrating chip must carry this
 exception in its own reliability assessment. The drain-source breakdown of
 at least 5.3 V (same sections) is not approached.
+
+The limit on the VREF rise is a requirement on the integrating chip. A
+slower VREF can let the hold end before VB has reached its final value, and
+OTS then falls although the die lies inside the hysteresis band or above
+the trip. The late-reference bench on the extracted blocks found the
+longest VREF ramp that keeps OTS high, by bisection at every corner at
+136.5 and 165 C (``make vref_ramp``, recorded in runs/vref_ramp.md). The
+shortest of those ramps, LONGEST_RAMP, lies above the 40 us limit, and the
+row startup_vref_ramp_ots checks the limit itself (section 3.5).
 
 VB is VREF times a ratio of rppd, so a VREF error moves VB in proportion.
 The trim removes a static VREF error that is present at the insertion. A
@@ -661,9 +723,11 @@ The insertion conditions are listed below.
    * - TEST
      - High for the whole search
    * - Time per comparison
-     - 40 us from writing the code to reading OTS
+     - 40 us from writing the code to reading OTS, and 160 us for a
+       second reading
    * - OTS reading
-     - One logic reading per code
+     - One logic reading per code, a second one only when the first is
+       undecided
 
 Power the die and wait at least 50 us, the power-up settling limit of
 section 3.5, before the first comparison.
@@ -675,18 +739,21 @@ whose test-mode trip lies at the temperature that the die is at.
 4.2 Search
 ----------
 
-The search takes these steps:
+A reading is undecided when OTS lies between 10% and 90% of VDD. The
+search takes these steps:
 
 #. Set the code to 0.
 #. For each bit from TRIM4 down to TRIM0, write the code with that bit set,
-   wait 40 us and read OTS. If OTS is high, keep the bit.
+   wait 40 us and read OTS. If the reading is undecided, read OTS again
+   160 us after the code was written. If OTS is high, keep the bit.
 #. If the code is now 31, reject the die.
-#. If the code is now 0, write code 0, wait 40 us and read OTS once more.
-   If OTS is low, reject the die.
+#. If the code is now 0, write code 0 and read OTS once more in the same
+   way. If OTS is low, reject the die.
 #. Otherwise write the code into the trim register and set TEST low.
 
 A die takes five comparisons, or six when the search ends at code 0. The
-first comparison is always at code 16.
+first comparison is always at code 16. A comparison that is undecided on
+both readings rejects the die ('undecided twice').
 
 Keeping the highest code that trips places the test-mode trip up to one
 LSB under 125 C. The extra half LSB in the test step centres the result, so
@@ -705,19 +772,33 @@ for the trim to lower, and is rejected too. From the trim range of section
 132.5 C and 170.3 C (hand estimate). The untrimmed spread of section 3.3
 lies inside that window.
 
-The procedure treats a reading that is not a clear logic level (between
-10% and 90% of VDD) as a failed insertion, and does not retry it. In
-simulation, a comparison with more than one OTS edge, or with an edge count
-that does not match the final level, fails the same way.
+Close to its threshold a part can still be settling when the 40 us window
+ends, because COL approaches the Schmitt gate in a time that grows as the
+inverse of the distance from the threshold. The second reading on 160 us
+decides such a comparison. Only a die that is undecided on both readings of
+one comparison is rejected, and the yield bench counts those dice apart
+from the rail rejections. In simulation, a comparison with more than one OTS
+edge, or with an edge count that does not match the final level, is a
+failed insertion and is not read again.
 
 4.4 Verification
 ----------------
 
 The procedure is cobalt_trip/trim.py. Its tests in tests/ use known dice
-on both sides of each rail and between codes, and a garbled reading, which
-must fail. On the transistors, the trim bench runs each comparison as one
-40 us transient at 125 C and 3.3 V, which starts untripped with the new
-code applied. A change from a tripped code to the next was not simulated.
+on both sides of each rail and between codes, a die that is undecided once
+and then trimmed, a die that is undecided twice and rejected, and a garbled
+reading, which must fail. On the transistors, the trim bench runs each
+comparison as one 40 us transient at 125 C and 3.3 V, which starts
+untripped with the new code applied, and a second reading as a 160 us
+transient from the same start. A change from a tripped code to the next was
+not simulated.
+
+The trim bench prints each figure as soon as it is measured, and searches
+the test step last, because that figure feeds no binding row. A test-step
+search that fails leaves out only its own figure, and the trimmed trip and
+hysteresis of the same run stand. The edge bench judges the test-mode
+comparisons around the threshold on the 160 us window of the second
+reading (section 3.3).
 
 5. Typical curves
 =================
