@@ -1241,13 +1241,25 @@ benches, so above 125 C it inherits their extrapolation (section 3.2).
 8. Layout and abstract
 ======================
 
-8.1 Area
---------
+8.1 Arrangement and area
+------------------------
 
-The areas of the blocks and of the macro are given below. A block's area
-is the bounding box of its GDS from its script in layout/, and the
-macro's is the size of its abstract. The figures come from the Block
-sign-off and Macro sign-off runs.
+The macro is 287 by 388.5 um. The string lies along the bottom, mirrored
+so that its trim switches run in the order of the pins below them. The
+V-to-I converter fills the left side above it, mirrored so that its ports
+face right and R_vi's bars run along y, parallel to the string's bars. VB
+is VREF times a ratio of the two resistors, so package stress that differs
+between x and y would otherwise move it after the trim. The sense block and
+the mirror sit in a row right of the converter's ports, and ct_output
+stands on its side above the sense block, so that COL drops straight onto
+the sense block. Nets between blocks run on Metal3 (vertical) and Metal4
+(horizontal). VREF runs up beside the converter's ports and on along a
+Metal4 band under ct_output to the supply detector.
+
+The areas are given below. A block's area is the bounding box of its GDS
+from its script in layout/, and the macro's is the size of its abstract.
+The block areas are rows of the Sign-off run and the macro's a row of the
+Macro sign-off run.
 
 .. list-table::
    :header-rows: 1
@@ -1257,71 +1269,142 @@ sign-off and Macro sign-off runs.
      - Area
      - Note
    * - ct_sense
-     - 622.93 um2
+     - AREA_SENSE um2
      - four npn13G2, cascodes and their bias
    * - ct_string
-     - 13,147 um2
+     - AREA_STRING um2
      - 72 rppd bars, switches and the 2 pF VB filter
    * - ct_mirror
-     - 2,855.2 um2
+     - AREA_MIRROR um2
      - unit array and its 2 pF and 1 pF bypass caps
    * - ct_vtoi
-     - 29,852 um2
+     - AREA_VTOI um2
      - R_vi, 600 kOhm of 2 um rppd, fills most of it
    * - ct_output
-     - 3,790.2 um2
-     - load, gate chain, driver and hold
+     - AREA_OUTPUT um2
+     - load, Schmitt gate, driver, hold and its two detectors
    * - cobalt_trip
-     - 75,194 um2
-     - 287 by 262 um, straps, pins and wiring between the blocks
+     - AREA_MACRO um2
+     - 287 by 388.5 um, straps, pins and wiring between the blocks
 
 8.2 Pins and abstract
 ---------------------
 
 Every pin is a Metal3 shape 2 um tall on the bottom edge of the macro, in
-the order of the pin table from the left. The table below gives their
-centres. VDD is also the Metal3 strap along the left side, which meets a
-Metal4 strap along the top and a Metal3 strap down the right side. VSS is
-a Metal4 strap along the bottom, 4 to 10 um above the edge, over which the
-pins pass on Metal3. The abstract (build/lef/cobalt_trip.lef, written by
-``make layout``) gives the macro's size, each pin on Metal3, and an
-obstruction on Metal1 to TopMetal1 over the whole macro but the 2.5 um pin
-band on Metal3.
+the order of the pin table from the left. VDD is also the Metal3 strap
+along the left side, which meets a Metal4 strap along the top and a Metal3
+strap down the right side. VSS is a Metal4 strap along the bottom, 4 to
+10 um above the edge, over which the pins pass on Metal3.
+
+The abstract (build/lef/cobalt_trip.lef, written by ``make layout``) gives
+the macro's size, each pin on Metal3, and an obstruction on every metal
+from Metal1 to TopMetal2 over the whole macro but the 2.5 um pin band on
+Metal3. The integrator can therefore route no wire over the macro. VREF is
+an analog pin. The antenna areas are summed from the netlists by the layout
+script, the gate area of every MOS gate that a pin reaches and the area of
+its antenna diode. The table below gives each pin's centre, width and
+antenna areas as the abstract of the CI run of 7d15230 states them.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 30 40
+   :widths: 16 16 12 12 22 22
 
    * - Pin
      - x of its centre
      - Width
+     - Use
+     - Gate area
+     - Diode area
    * - VDD
-     - 3.0 um
+     - 3.000 um
      - 6.0 um
+     - power
+     -
+     -
    * - VSS
-     - 9.0 um
+     - 9.000 um
      - 2.0 um
+     - ground
+     -
+     -
    * - VREF
-     - 12.5 um
+     - 12.500 um
      - 1.0 um
+     - analog
+     - 20.0 um2
+     -
    * - TRIM4
-     - 125.1 um
+     - 125.090 um
      - 1.0 um
+     - signal
+     - 24.0 um2
+     - 0.6084 um2
    * - TRIM3
-     - 130.8 um
+     - 130.790 um
      - 1.0 um
+     - signal
+     - 24.0 um2
+     - 0.6084 um2
    * - TRIM2
-     - 136.5 um
+     - 136.490 um
      - 1.0 um
+     - signal
+     - 24.0 um2
+     - 0.6084 um2
    * - TRIM1
-     - 142.2 um
+     - 142.190 um
      - 1.0 um
+     - signal
+     - 24.0 um2
+     - 0.6084 um2
    * - TRIM0
-     - 147.9 um
+     - 147.890 um
      - 1.0 um
+     - signal
+     - 24.0 um2
+     - 0.6084 um2
    * - TEST
-     - 152.5 um
+     - 152.500 um
      - 1.0 um
+     - signal
+     - 2.2 um2
+     - 0.6084 um2
    * - OTS
-     - 156.0 um
+     - 156.000 um
      - 1.0 um
+     - signal
+     -
+     -
+
+The sign-off checks no antenna rule, and the kit's antenna deck was not
+run on the macro.
+
+8.3 Top metal, fill and cell names
+----------------------------------
+
+Three TopMetal2 plates cover the capacitors whose top plates lie on
+TopMetal1, so that no wire of the integrator's can couple onto them. A
+plate on the string's VSS piece covers the VB filter, one on the sense
+emitters' VSS covers the IB_CAS capacitor, and one on VDD covers the PG and
+PC capacitors, whose bottom plates are on VDD. Each plate is tied through
+TopVia1 and TopVia2 to its capacitor's bottom plate. A plate wider than
+26 um is drawn as strips 2.2 um apart, joined at both ends, because the
+kit allows no TopMetal2 wider than 30 um without slits and no slit over a
+MIM (design note 4.21). The plates are the macro's only TopMetal2.
+
+The kit's no-fill markers keep metal and poly fill off the matched parts.
+Over the string, R_vi and the sense array they include TopMetal1 and
+TopMetal2, and over the mirror array, the converter's input pair and the
+output block's load units they cover GatPoly and Metal1 to Metal5. The
+markers leave Activ out, because Magic reads the Activ marker as an
+obstruction and then extracts no device beneath it.
+
+The sense emitters and the string's grounded end with its VB filter are
+VSS pieces of their own. One Metal4 line joins them and reaches the VSS
+strap alone, so it carries only the string's and the sense devices'
+currents. The emitter band crosses the sense block's substrate ring on
+Metal2 and meets it nowhere (design note 4.20).
+
+Every cell below the top cell carries the prefix ct\_, the kit's PCells
+and its npn13G2 cell included, so the macro's GDS merges by name with
+another KLayout-drawn block without a clash (design note 4.23).
