@@ -102,8 +102,8 @@ be low in the application.
 ----------------------------
 
 At power-up ct_output holds COL low, so OTS starts high. The hold lasts
-until both of its detectors read good and then for a settling delay of 7 to
-9 us. The bias detector compares a copy of PG with a fixed threshold and
+until both of its detectors read good and then for a settling delay, which
+a capacitor charged from a copy of PG sets (section 3.9). The bias detector compares a copy of PG with a fixed threshold and
 is good once the reference current has passed that threshold, which
 lies below its full 2 uA. The supply detector halves VDD with two like stacks of
 four PMOS, each device in a well on its own source, and compares the half
@@ -282,8 +282,10 @@ Each figure below names the netlist it was simulated on and the run that
 made it. "Extracted blocks" means that all five blocks were simulated from
 their drawn layouts, extracted by Magic with wiring capacitance, in the top
 cell's SPICE with the wire loads that the extraction of the whole macro
-gives between the blocks. "Extracted macro" means the flat extraction of
-the whole drawn macro. The runs are listed below.
+gives between the blocks. "Extracted output block" (or another block)
+means one block's own extraction in a bench of its own. "Model" means the
+Verilog-A model of section 7, fitted in the same run to the extracted
+blocks. The runs are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -292,54 +294,71 @@ the whole drawn macro. The runs are listed below.
    * - Run
      - What was run
    * - Sign-off
-     - ``signoff run signoff/cobalt_trip.toml`` in the CI run on a clean
-       clone of commit 053d475, 20 fixed-seed mismatch samples where a
-       row asks for them, the model fitted afresh to the extracted blocks
-       at each corner
-   * - Earlier sign-off
-     - ``signoff run signoff/cobalt_trip.toml`` on commit 3165163, extracted
-       core (ct_sense, ct_string and ct_mirror drawn), ct_vtoi and
-       ct_output as schematics with estimated wire loads
-   * - Block sign-off
-     - ``signoff run`` of signoff/ct_sense.toml, ct_string.toml,
-       ct_mirror.toml, ct_vtoi.toml and ct_output.toml in the same CI run,
-       each on its extracted block, each with zero DRC errors and an LVS
-       match
-   * - Macro sign-off
-     - ``signoff run signoff/cobalt_trip_macro.toml`` in the same CI run:
-       DRC, LVS and the abstract of the whole drawn macro, and the function
-       bench on the extracted macro
+     - CI run of 7d15230: ``signoff run signoff/cobalt_trip.toml`` in
+       ``bash .ci/run`` on a clean clone of commit 7d15230 with an empty
+       HOME, all five blocks extracted, 20 fixed-seed mismatch samples
+       where a row asks for them. It ended in SIGNOFF FAIL
+   * - Earlier CI
+     - ``signoff run signoff/cobalt_trip.toml`` in the CI run of commit
+       053d475, all five blocks extracted, on an earlier circuit without
+       the Schmitt gate and the supply detector and on the earlier layout
+   * - Block, note 2.13
+     - ``signoff run signoff/ct_output.toml`` on the extracted output
+       block with the final supply detector and the Schmitt gate's first,
+       narrower feedback devices, as recorded in design note 2.13
+   * - VREF ramp
+     - ``make vref_ramp`` on VREF_COMMIT, the late-reference bench on the
+       extracted blocks, recorded in runs/vref_ramp.md
    * - Crossings
      - ``make crossings`` on commit 7dd28f4, extracted blocks, recorded in
-       runs/crossings.md. The start-up of ct_vtoi was changed after it
-       (design note 3.14)
+       runs/crossings.md. This is an earlier circuit, without the Schmitt
+       gate and the supply detector, and the start-up of ct_vtoi was
+       changed after it (design note 3.14)
    * - Curves
-     - ``make plots`` on commit 7dd28f4. Its trim and power-up curves come
-       from ``signoff sim`` on the extracted blocks, its thermal cycle from
-       the thermal bench on the model at tt. The layout pictures were drawn
-       again from the GDS of commit b4772cc with
-       ``python3 -m cobalt_trip.plot layout``, the step of ``make plots``
-       that draws them
+     - ``make plots`` on commit 7dd28f4, the same earlier circuit. Its trim
+       and power-up curves come from ``signoff sim`` on the extracted
+       blocks, its thermal cycle from the thermal bench on the model at tt.
+       The layout pictures are drawn by ``python3 -m cobalt_trip.plot
+       layout``, the step of ``make plots`` that draws them, from earlier
+       layouts named in their captions
    * - Yield
-     - ``make yield`` on commit bf83ab2, the yield bench at tt, recorded
+     - ``make yield`` on commit bf83ab2, an earlier circuit and the trim
+       procedure before its second reading, the yield bench at tt, recorded
        in runs/yield.md with every die
+
+The Sign-off run met 54 of its 64 spec items, and the CI job ended with
+exit status 2 after 2,005 s. The items that failed are these:
+
+- The model, thermal and yield benches stopped at every corner before the
+  model was fitted (section 3.8), so the model and thermal rows and the
+  model yield were not measured. The planted fault r2_at_test_resistance
+  failed with them, because model_hysteresis is the row that must catch it
+  and it gave no value without the fault either.
+- One of the 40 mismatch runs of the trim bench stopped, so the trimmed
+  trip and hysteresis under mismatch were not measured (section 3.3).
+- The start-up bench with a 1 ms ramp at the fast corner and -40 C stopped
+  on the time step, so the bias start-up and its VCE row were not measured
+  (sections 3.5 and 3.7).
+- The test-mode edge bench at the slow corner stopped at the end of its
+  bracket, so the test-mode edge row at the corners was not measured
+  (section 3.4).
+
+The CI job runs the configurations in turn and stops at the first that
+fails. The block configurations and signoff/cobalt_trip_macro.toml were
+therefore not run in the CI run of 7d15230. No DRC or LVS result of the
+final layout, no block row and no figure of the flat extracted macro comes
+from it, and this datasheet gives none of the final layout.
 
 3.3 Trip and hysteresis
 -----------------------
-
-The tables of sections 3.3 to 3.7 give the figures of the Earlier sign-off
-run, on the extracted core with ct_vtoi and ct_output as schematics. The
-figures of the final circuit, with all five blocks extracted, are the
-results table of the README from the CI run of commit 053d475, and they
-were not copied into these tables. They lie within the same limits, with
-the release about 0.1 C higher from the bisection's reread of design note
-3.10.
 
 The trimmed trip and hysteresis are given below, with the untrimmed figures
 at code 16 beside them. The trim bench runs the trim procedure of section 4
 at 125 C and 3.3 V and then finds the trip and release at the row's supply.
 The untrimmed hysteresis comes from the function bench of the same run,
-which works at code 16 and the corner's supply.
+which works at code 16 and the corner's supply. A row marked "not
+measured" gave no value in the Sign-off run, and the figures beside it are
+those of the runs of the same row that did finish, read from their logs.
 
 .. list-table::
    :header-rows: 1
@@ -357,52 +376,56 @@ which works at code 16 and the corner's supply.
      - 148.95 to 150.12 C (-1.05 to +0.12 C from 150 C)
      - 146.54 to 155.73 C
      - 150 C ± 3 C (stretch ± 2 C)
-     - extracted core
-     - Earlier sign-off
+     - extracted blocks
+     - Sign-off
    * - Trip
      - 20 mismatch samples, tt, 2.7 and 3.6 V
-     - -1.13 to +1.05 C from 150 C
-     - mean 149.4 C, 3 sigma 11.5 C
+     - Not measured. Sample 18 at 3.6 V stopped on a failed operating
+       point after its search had chosen code 15. The other 39 runs gave
+       -1.52 to +0.43 C from 150 C
+     - 143.91 to 155.79 C in the same 39 runs. The 3 sigma row was not
+       measured
      - 150 C ± 3 C
-     - extracted core
-     - Earlier sign-off
+     - extracted blocks
+     - Sign-off
    * - Hysteresis (trip minus release)
      - All corners at 2.7, 3.3 and 3.6 V
-     - 19.67 to 20.23 C
-     - 19.90 to 20.00 C
+     - 19.67 to 20.14 C
+     - 19.80 to 19.90 C
      - 17 to 23 C
-     - extracted core
-     - Earlier sign-off
+     - extracted blocks
+     - Sign-off
    * - Hysteresis
      - 20 mismatch samples, tt
-     - 19.02 to 20.61 C (2.7 and 3.6 V)
-     - 19.02 to 20.68 C (3.3 V)
+     - Not measured, the same stopped run. The other 39 runs at 2.7 and
+       3.6 V gave 19.02 to 20.70 C
+     - 19.12 to 20.78 C (3.3 V, function bench, every sample)
      - 17 to 23 C
-     - extracted core
-     - Earlier sign-off
+     - extracted blocks
+     - Sign-off
    * - Trip
      - Five corner crossings (section 3.6)
      - -1.06 to -0.04 C from 150 C
      - 146.4 to 155.8 C
      - 150 C ± 3 C
-     - schematic
+     - extracted blocks, earlier circuit
      - Crossings
    * - Hysteresis
      - Five corner crossings
      - 19.48 to 20.23 C
      - 19.61 to 20.20 C
      - 17 to 23 C
-     - schematic
+     - extracted blocks, earlier circuit
      - Crossings
 
-The trim procedure chose code 11 at slow, 16 at tt and 18 at fast in the
-sign-off run, and codes 11 to 19 at the crossings.
+The trim procedure chose code 11 at slow, 16 at tt and 18 at fast, and
+codes 10 to 21 for the mismatch samples, in the Sign-off run.
 
-3.4 Supply, trim range and current
-----------------------------------
+3.4 Supply, trim range, test mode and current
+---------------------------------------------
 
-The supply dependence, the trim range and the supply current are given
-below.
+The supply dependence, the trim range, the test mode and the supply
+current are given below.
 
 .. list-table::
    :header-rows: 1
@@ -418,60 +441,109 @@ below.
      - Code 16, 2.7 to 3.6 V, all corners
      - 0.15 to 0.175 C
      - at most 1 C
-     - extracted core
-     - Earlier sign-off
+     - extracted blocks
+     - Sign-off
    * - Trim range below code 16
      - Trip at code 16 minus trip at code 0, all corners
-     - 19.7 to 19.9 C
+     - 19.71 to 19.90 C
      - at least 16 C
-     - extracted core
-     - Earlier sign-off
+     - extracted blocks
+     - Sign-off
    * - Trim range above code 16
      - Trip at code 31 minus trip at code 16, all corners
-     - 18.15 C
+     - 18.15 to 18.16 C
      - at least 16 C
-     - extracted core
-     - Earlier sign-off
+     - extracted blocks
+     - Sign-off
    * - Trim step
      - Largest trip change between adjacent codes, all corners
-     - 1.25 C
+     - 1.252 to 1.255 C
      - at most 1.5 C
-     - extracted core
-     - Earlier sign-off
+     - extracted blocks
+     - Sign-off
+   * - Trip at code 0
+     - Untrimmed, as before the trim register is loaded, all corners
+     - 126.92 to 135.71 C (130.34 C at tt)
+     - none
+     - extracted blocks
+     - Sign-off
    * - Trim step in VB
      - Largest VB change between adjacent codes at 2 uA, all corners
      - 1.86 to 2.25 mV
      - none
      - extracted string
-     - Earlier sign-off
+     - Sign-off
    * - Test step
-     - Trip at code 16 with TEST low minus trip with TEST high, 3.3 V, all
-       corners (design 25.625 C)
+     - Trip at code 16 with TEST low minus trip with TEST high, both at
+       3.3 V, all corners and supplies of the trim bench (design 25.625 C)
      - 25.30 to 25.58 C
      - none
-     - extracted core
-     - Earlier sign-off
+     - extracted blocks
+     - Sign-off
+   * - Test step
+     - 20 mismatch samples, tt, 2.7 and 3.6 V
+     - Sigma row not measured, the stopped run of section 3.3. The other
+       39 runs gave 24.36 to 26.42 C
+     - none
+     - extracted blocks
+     - Sign-off
+   * - Test-mode edges
+     - Largest OTS edge count of test-mode comparisons 10 uK apart across
+       the threshold of the 160 us reading, code 16, 3.3 V, all corners
+     - Not measured. The slow run stopped because a 160 us comparison
+       still switched 16 mK below the threshold of the 40 us reading, the
+       end of the bench's bracket. 1 at tt and at fast
+     - at most 1
+     - extracted blocks
+     - Sign-off
+   * - Test-mode edges
+     - The same, 20 mismatch samples, tt
+     - 1 in every sample
+     - at most 1
+     - extracted blocks
+     - Sign-off
    * - Supply current
      - tt, 3.3 V, 27 C, code 16, OTS low, mean over 100 to 120 us of a
        transient after a 10 us ramp
-     - 8.48 uA
+     - 8.99 uA
      - at most 25 uA
-     - extracted core
-     - Earlier sign-off
+     - extracted blocks
+     - Sign-off
    * - Reference current I1
      - All corners
-     - 1.84 to 2.15 uA (2.00 uA at tt)
+     - 1.83 to 2.15 uA (2.00 uA at tt)
      - none
-     - extracted mirror, schematic V-to-I
-     - Earlier sign-off
+     - extracted V-to-I and mirror
+     - Sign-off
+   * - OTS rise and fall time
+     - 10% to 90% into 0.5 pF, all corners
+     - 32.5 to 42.5 ns rising, 48.1 to 62.3 ns falling
+     - none
+     - extracted output block
+     - Sign-off
+   * - Supply peak and charge of an OTS edge
+     - tt, 0.5 pF
+     - 208 uA and 12.3 pC rising, 163 uA and 9.2 pC falling
+     - none
+     - schematic output block
+     - hand runs
 
-3.5 Ripple, power-up and start-up
----------------------------------
+The OTS driver's pre-driver is starved and its Miller capacitor sets the
+output slope, so the output pair conducts together during an edge. The
+supply peak and charge of an edge come from hand runs of the output
+bench's stand-ins on the schematic, which the ct_output netlist records,
+and no row of the sign-off checks them.
+
+3.5 Ripple, power-up, supply dips and start-up
+----------------------------------------------
 
 The dynamic figures are given below. The ripple bench trims the part, finds
 its trip, starts untripped 2 C below it, lets VB settle for 10 us and then
 applies the ripple. A control run 2 C above the trip must show exactly one
-OTS edge, or the bench fails.
+OTS edge, or the bench fails. The brown-out bench powers the macro up in
+10 us, lets it settle, and then drops VDD in 2 us to 1.5 V, below the
+supply detector's falling threshold, for 20 us before it returns in 2 us.
+Each run ends 70 us after the supply ramp or the dip.
 
 .. list-table::
    :header-rows: 1
@@ -488,64 +560,112 @@ OTS edge, or the bench fails.
        trimmed trip, all corners
      - 0
      - 0
-     - extracted core
-     - Earlier sign-off
+     - extracted blocks
+     - Sign-off
    * - Power-up settling
      - OTS settled low after the end of a 10 us VDD ramp, -40 C, all
        corners
-     - 11.2 to 25.8 us (15.8 us at tt)
+     - 9.58 to 21.73 us (13.50 us at tt)
      - at most 50 us
-     - extracted core
-     - Earlier sign-off
-   * - Bias start-up
-     - I1 within 1% after the end of a 10 us or 1 ms VDD ramp, -40 and
-       170 C, all corners
-     - at most 17.6 us (slow, 10 us ramp, -40 C). Settled by the end of
-       every 1 ms ramp.
-     - at most 25 us
-     - extracted core
-     - Earlier sign-off
-   * - Late reference
-     - I1 within 1% after VREF arrives 100 us after VDD, -40 and 170 C,
-       all corners
-     - 1.53 to 7.31 us
-     - at most 25 us
-     - extracted core
-     - Earlier sign-off
-   * - OTS with a late reference
-     - OTS held high until VREF arrives, -40 and 170 C, all corners
-     - held
-     - must hold
-     - extracted core
-     - Earlier sign-off
+     - extracted blocks
+     - Sign-off
+   * - Power-up settling, slow ramp
+     - OTS settled low after the end of a 1 ms VDD ramp, -40 C, all
+       corners
+     - 0 us (low before the ramp ends)
+     - at most 50 us
+     - extracted blocks
+     - Sign-off
    * - Power-up inside the hysteresis
      - OTS after power-up midway between release and trip, all corners
      - high
      - must be high
-     - extracted core
-     - Earlier sign-off
+     - extracted blocks
+     - Sign-off
+   * - Power-up in the hysteresis band
+     - OTS 70 us after a 10 us and a 1 ms VDD ramp, 140 C, all corners
+     - high
+     - must be high
+     - extracted blocks
+     - Sign-off
+   * - Power-up above the trip
+     - Lowest OTS over VDD once VDD has passed 2.7 V on a 1 ms ramp,
+       165 C, all corners
+     - 1.00
+     - at least 0.5
+     - extracted blocks
+     - Sign-off
+   * - Brown-out in the hysteresis band
+     - OTS 70 us after the dip, 140 C, all corners
+     - high
+     - must be high
+     - extracted blocks
+     - Sign-off
+   * - Brown-out, cold
+     - OTS raised by the hold during the dip, -40 C, all corners
+     - raised
+     - must be raised
+     - extracted blocks
+     - Sign-off
+   * - Brown-out release, cold
+     - OTS 70 us after the dip, -40 C, all corners
+     - low
+     - must be low
+     - extracted blocks
+     - Sign-off
+   * - Bias start-up
+     - I1 within 1% after the end of a 10 us or 1 ms VDD ramp, -40 and
+       170 C, all corners
+     - Not measured. The 1 ms ramp at fast and -40 C stopped on 'timestep
+       too small' at 680.6 us, at the node behind VREF's source resistor.
+       The other 11 runs gave at most 12.87 us (slow, 10 us ramp, -40 C),
+       and I1 had settled by the end of each of their 1 ms ramps
+     - at most 25 us
+     - extracted blocks
+     - Sign-off
+   * - Late reference
+     - I1 within 1% after VREF arrives 100 us after VDD, -40 and 170 C,
+       all corners
+     - 2.15 to 8.25 us
+     - at most 25 us
+     - extracted blocks
+     - Sign-off
+   * - OTS with a late reference
+     - OTS held high until VREF arrives, -40 and 170 C, all corners
+     - held
+     - must hold
+     - extracted blocks
+     - Sign-off
+   * - OTS with a slow reference
+     - Lowest OTS over VDD from 15 us on, VREF rising from 0 to 1.2 V in
+       40 us from 100 us after VDD, 136.5 and 165 C, all corners
+     - 1.00
+     - at least 0.5
+     - extracted blocks
+     - Sign-off
    * - Hold on start-up current
      - Output block with only the V-to-I start-up current flowing, all
        corners
      - OTS held high
      - must hold
-     - schematic output block
-     - Earlier sign-off
+     - extracted output block
+     - Sign-off
    * - V-to-I phase margin
      - -40, 27 and 170 C, all corners
-     - 77.97 to 94.15 degrees
+     - 68.38 to 86.26 degrees
      - at least 45 degrees
-     - extracted mirror, schematic V-to-I
-     - Earlier sign-off
+     - extracted V-to-I and mirror
+     - Sign-off
    * - Op-amp output headroom
      - To VDD at the follower's gate, -40, 150 and 170 C, all corners
-     - at least 0.489 V (slow, -40 C)
+     - at least 0.497 V (slow, -40 C)
      - at least 0.25 V
-     - extracted mirror, schematic V-to-I
-     - Earlier sign-off
+     - extracted V-to-I and mirror
+     - Sign-off
 
 No response time to a temperature step is given, because every benched
-transient runs at a fixed temperature.
+transient runs at a fixed temperature. Dips deeper than 1.5 V are covered
+only by the hand decks of section 1.3.
 
 3.6 Corner crossings
 --------------------
@@ -554,13 +674,15 @@ Every block bench, and the function and trim benches of the macro, were run
 at five crossings beyond the three corners: slow transistors and passives
 at 2.7 V and 170 C, fast at 2.7 V and 170 C, fast at 3.6 V and -40 C, and
 each transistor corner with the other corner's passives. These runs are on
-the extracted blocks. 61 of the 62 runs gave every figure that their bench
-owes. The start-up bench at ff, bcs, 3.6 V and -40 C stopped on 'timestep
-too small', which led to the change of design note 3.14, and the crossings
-were not run again after it. The macro worked at every crossing, with the
-trimmed trip between -1.06 and -0.04 C of 150 C and the hysteresis between
-19.48 and 20.23 C. The V-to-I phase margin was at least 69.5 degrees, and
-the output block held OTS on start-up current alone.
+the extracted blocks of commit 7dd28f4, an earlier circuit without the
+Schmitt gate and the supply detector. 61 of the 62 runs gave every figure
+that their bench owes. The start-up bench at ff, bcs, 3.6 V and -40 C
+stopped on 'timestep too small', which led to the change of design note
+3.14, and the crossings were not run again after it. The macro worked at
+every crossing, with the trimmed trip between -1.06 and -0.04 C of 150 C
+and the hysteresis between 19.48 and 20.23 C. The V-to-I phase margin was
+at least 69.5 degrees, and the output block held OTS on start-up current
+alone.
 
 3.7 Sense device stress
 -----------------------
@@ -579,25 +701,32 @@ Specification, Rev. 1.2, section 3.1). The limits are the project's own.
      - Netlist
      - Run
    * - Confirming runs around the trip and release, all corners
-     - 0.634 V
+     - 0.676 V
      - at most 1.2 V
-     - extracted core
-     - Earlier sign-off
+     - extracted blocks
+     - Sign-off
    * - 10 us power-up at -40 C, all corners
-     - 0.668 V
+     - 0.631 V
      - at most 1.2 V
-     - extracted core
-     - Earlier sign-off
+     - extracted blocks
+     - Sign-off
    * - 10 us and 1 ms supply ramps at -40 and 170 C, all corners
-     - 0.668 V
+     - Not measured, the stopped run of the bias start-up row. The other
+       11 runs gave at most 0.629 V
      - at most 1.2 V
-     - extracted core
-     - Earlier sign-off
+     - extracted blocks
+     - Sign-off
    * - Settled after power-up at -40 C, 3.6 V, code 31, all corners
-     - 0.651 V
+     - 0.633 V
      - at most 1.0 V
-     - extracted core
-     - Earlier sign-off
+     - extracted blocks
+     - Sign-off
+   * - Brown-out dips and the other power-up runs of section 3.5, -40,
+       140 and 165 C, all corners
+     - 0.656 V (brown-out, fast, -40 C)
+     - none, no row
+     - extracted blocks
+     - Sign-off
 
 3.8 Model agreement, thermal cycle and yield
 --------------------------------------------
@@ -610,8 +739,14 @@ bisection to 0.1 C. The thermal bench trims the model by the procedure of
 section 4 and drives TDIE from a thermal network of 20 K/W and 1 mJ/K at a
 105 C ambient, heated by a 3 W power stage that is cut while OTS is high.
 The yield bench passes 1,000 dice, each with its own process and mismatch
-draw, through the trim procedure on the model in one ngspice session. The
-figures are given below.
+draw, through the trim procedure on the model in one ngspice session.
+
+None of these figures comes from the Sign-off run. Its model, thermal and
+yield benches stopped at every corner before the fit, because the fit's
+deck instantiates ct_output without its VREF port, and ngspice refused the
+deck ('Too few parameters for subcircuit type ct_output'). The figures
+below are therefore those of the Earlier CI run and the Yield run, both on
+earlier circuits, and the rows of the Sign-off run are not measured.
 
 .. list-table::
    :header-rows: 1
@@ -628,37 +763,37 @@ figures are given below.
      - 0.00 to 0.10 C (0.10 C at tt)
      - at most 1 C
      - model against extracted blocks
-     - Sign-off
+     - Earlier CI
    * - Model release minus transistor release, magnitude
      - Code 16, all corners
      - 0.10 C at every corner
      - at most 1 C
      - model against extracted blocks
-     - Sign-off
+     - Earlier CI
    * - Model hysteresis
      - Code 16, all corners
      - 19.71 C
      - 17 to 23 C
      - model
-     - Sign-off
+     - Earlier CI
    * - Peak die temperature minus the model's trip, magnitude
      - Thermal cycle at the trimmed code, all corners, four cycles
      - at most 0.016 C
      - at most 1 C
      - model
-     - Sign-off
+     - Earlier CI
    * - Trough die temperature minus the model's release, magnitude
      - Thermal cycle at the trimmed code, all corners, four cycles
      - at most 0.113 C
      - at most 1 C
      - model
-     - Sign-off
+     - Earlier CI
    * - Cycle period
      - Thermal cycle, all corners
      - 28.0 to 28.5 ms
      - none
      - model
-     - Sign-off
+     - Earlier CI
    * - Trim yield within ± 3 C
      - 1,000 dice at tt, each with its own process and mismatch draw
      - 99.7% (99.3% within ± 2 C), three dice rejected
@@ -667,7 +802,7 @@ figures are given below.
      - Yield
    * - Trimmed trip error, mean and sigma
      - The same 1,000 dice, the rejected dice left out
-     - -0.33 C and 0.66 C, from -2.39 to +1.71 C
+     - -0.32 C and 0.66 C, from -2.39 to +1.71 C
      - none
      - model
      - Yield
@@ -678,20 +813,123 @@ blocks. The first fit read them 80 us after a supply ramp, when I1 was still
 the transistors (design note 5.5). The errors that remain are within the
 0.1 C resolution of the two bisections, plus about 0.07 C on the release
 from R2's temperature coefficient and the base-current ratio, which the
-model holds at their 150 C values. The
-base current of the sense devices is kept in the model as a share of I1
-(0.14% at fast to 0.45% at slow), because it lowers VB by about 1 mV at tt,
-which is 0.7 C on both the trip and the release. The larger base current
-of the saturated sense devices while deeply tripped (design note 2.7) is
-not modelled, because the release already agrees within 0.1 C.
+model holds at their 150 C values. The base current of the sense devices is
+kept in the model as a share of I1 (0.14% at fast to 0.45% at slow),
+because it lowers VB by about 1 mV at tt, which is 0.7 C on both the trip
+and the release. The larger base current of the saturated sense devices
+while deeply tripped (design note 2.7) is not modelled, because the
+release already agrees within 0.1 C.
 
-The die draws of the yield bench come from the trim bench of the Sign-off
-run. A die's process point is drawn with the slow and fast corners taken as
-3 sigma, and its mismatch from the sigmas of the 20 samples at tt and
-3.6 V (3.81 C on the untrimmed trip, 0.37 C on the hysteresis and 0.55 C on
-the test step). The one rejected die left OTS between 10% and 90% of VDD
-at one comparison, which the procedure of section 4 treats as a failed
+The die draws of the yield bench come from the trim bench of the sign-off
+run on commit 3165163, an earlier circuit with ct_vtoi and ct_output as
+schematics. A die's process point is drawn with the slow and fast corners
+taken as 3 sigma, and its mismatch from the sigmas of the 20 samples at tt
+and 3.6 V (3.81 C on the untrimmed trip, 0.37 C on the hysteresis and
+0.55 C on the test step). The Yield run, on commit bf83ab2, also predates
+the Schmitt gate, the supply detector and the second reading of section 4.
+Each of its three rejected dice left OTS between 10% and 90% of VDD at one
+comparison, which the procedure of that commit treated as a failed
 insertion. runs/yield.md lists every die.
+
+3.9 Output block
+----------------
+
+The first gate and the supply detector of ct_output are characterised on
+the block alone by the benches of signoff/ct_output.toml: the Schmitt
+bench ramps COL through the block's own load, the supply bench ramps VDD
+up and down over 8 ms each with the bias off, and the block's brown-out
+bench drops VDD in 2 us to 1.5 V for 20 us with 2 uA into the bias. That
+configuration was not run in the CI run of 7d15230 (section 3.2), so the
+table below gives the latest figures that exist, each with its source, and
+the output bench of the Sign-off run beside them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 26 16 12 11 11
+
+   * - Parameter
+     - Condition
+     - Value
+     - Limit
+     - Netlist
+     - Run
+   * - Schmitt hysteresis on COL
+     - All corners
+     - 0.47 to 0.56 V
+     - at least 0.05 V
+     - extracted output block
+     - hand runs, ct_output netlist
+   * - COL at the Schmitt thresholds
+     - At the trip (falling) and at the release (rising), all corners
+     - 1.33 to 1.94 V falling, 1.83 to 2.49 V rising
+     - none
+     - extracted output block
+     - hand runs, ct_output netlist
+   * - COL sink current at which OTS rises
+     - 2 uA into the bias, DC sweep of the sink, all corners at their own
+       temperature
+     - 2.0035 to 2.0355 uA, with COL at 1.18 to 1.80 V
+     - none
+     - extracted output block
+     - Sign-off, output bench
+   * - Hold end after full bias
+     - From full bias to the hold's release, all corners
+     - 10.89 to 16.61 us
+     - none
+     - extracted output block
+     - Sign-off, output bench
+   * - Supply detector rising threshold
+     - All corners at -40 and 170 C
+     - 2.4176 to 2.4275 V
+     - 2.0 to 2.6 V
+     - extracted output block
+     - Block, note 2.13
+   * - Supply detector hysteresis
+     - All corners at -40 and 170 C
+     - 0.1241 to 0.2085 V
+     - at least 0.05 V
+     - extracted output block
+     - Block, note 2.13
+   * - Block current, bias off
+     - The corner's VDD, all corners at -40 and 170 C
+     - 0.072 to 0.365 uA (0.365 uA at fast and -40 C)
+     - at most 0.5 uA
+     - extracted output block
+     - Block, note 2.13
+   * - Detector current, bias up
+     - ff, 3.6 V, -40 C
+     - about 0.55 uA
+     - none
+     - schematic output block
+     - hand decks, note 2.13
+   * - 'Supply low' margin on a ramp
+     - Half of VDD minus the detector's output, from 1 V up to the
+       threshold, bias off
+     - at least 0.25 V
+     - at least 0.2 V
+     - extracted output block
+     - Block, note 2.13
+   * - Dip response
+     - VDD falling through 2.0 V to the hold request, -40 and 170 C, all
+       corners
+     - 3.83 to 5.35 us
+     - at most 6 us
+     - extracted output block
+     - Block, note 2.13
+
+The Schmitt figures were measured on the extracted block after the
+feedback devices were widened to 1.5 um (design note 3.25) and are
+recorded in the comment of the ct_output netlist, not by a sign-off run.
+The detector figures are those of ``signoff run signoff/ct_output.toml``
+recorded in design note 2.13, made on the block before that widening,
+which does not touch the detector. The same run found OTS at VDD during
+the dip and low again once the hold had ended.
+
+With the bias up, copies of PG add to the detector's current, so it draws
+about 0.55 uA at ff and -40 C (schematic, hand decks of the block's
+brown-out deck, design note 2.13). That is above the 0.5 uA budget of the
+block's current row, which measures the block with the bias off. The
+sign-off holds no row on the detector's current with the bias up.
 
 4. Trim procedure
 =================
@@ -1257,9 +1495,10 @@ the sense block. Nets between blocks run on Metal3 (vertical) and Metal4
 Metal4 band under ct_output to the supply detector.
 
 The areas are given below. A block's area is the bounding box of its GDS
-from its script in layout/, and the macro's is the size of its abstract.
-The block areas are rows of the Sign-off run and the macro's a row of the
-Macro sign-off run.
+from its script in layout/, as the area rows of the Sign-off run measured
+it. The macro's area is the size of the abstract that the same CI run
+wrote, because its own row belongs to the macro configuration, which did
+not run (section 3.2).
 
 .. list-table::
    :header-rows: 1
@@ -1269,22 +1508,22 @@ Macro sign-off run.
      - Area
      - Note
    * - ct_sense
-     - AREA_SENSE um2
+     - 622.93 um2
      - four npn13G2, cascodes and their bias
    * - ct_string
-     - AREA_STRING um2
+     - 13,399 um2
      - 72 rppd bars, switches and the 2 pF VB filter
    * - ct_mirror
-     - AREA_MIRROR um2
+     - 2,911.6 um2
      - unit array and its 2 pF and 1 pF bypass caps
    * - ct_vtoi
-     - AREA_VTOI um2
+     - 29,852 um2
      - R_vi, 600 kOhm of 2 um rppd, fills most of it
    * - ct_output
-     - AREA_OUTPUT um2
+     - 9,177.1 um2
      - load, Schmitt gate, driver, hold and its two detectors
    * - cobalt_trip
-     - AREA_MACRO um2
+     - 111,499.5 um2
      - 287 by 388.5 um, straps, pins and wiring between the blocks
 
 8.2 Pins and abstract
