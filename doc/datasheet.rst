@@ -1326,17 +1326,20 @@ that corner's fitted values from the second table.
      - Supply current
 
 The values below were fitted by ``signoff sim signoff/cobalt_trip.toml
-model --corner X`` while the fit was changed, on the extracted core with
-ct_vtoi and ct_output still schematic; the CI run refits them at each
-corner. A card describes an untrimmed part, so a deck must drive the trim
-pins with the code that the production trim finds for that card: 16 at
-tt, 11 at slow and 18 at fast in the thermal bench of the Sign-off run. I1 and I_load are read from a
-DC operating point of the V-to-I converter, the mirror and the collector
-load, because I1 settles slowly after a supply ramp. The converter also has
-a state without current, so the fit fails unless X lies within 1% of VREF
-at that operating point. vg and eta are fitting constants of VBE(T) over
-110 to 170 C, not the device's band gap. At every fit temperature the VBE
-fit was within 33 uV and the I1 R product at code 16 within 95 ppm.
+model --corner X`` while the fit was changed, on an earlier circuit, the
+extracted core with ct_vtoi and ct_output still schematic. They are the
+latest fitted values that exist. The Sign-off run fitted none, because its
+model bench stopped at every corner before the fit (section 3.8). A card
+describes an untrimmed part, so a deck must drive the trim pins with the
+code that the production trim finds for that card: 16 at tt, 11 at slow
+and 18 at fast in the thermal bench of the Earlier CI run. I1 and I_load
+are read from a DC operating point of the V-to-I converter, the mirror and
+the collector load, because I1 settles slowly after a supply ramp. The
+converter also has a state without current, so the fit fails unless X
+lies within 1% of VREF at that operating point. vg and eta are fitting
+constants of VBE(T) over 110 to 170 C, not the device's band gap. In these
+fits the VBE fit was within 33 uV at every fit temperature and the I1 R
+product at code 16 within 95 ppm.
 
 .. list-table::
    :header-rows: 1
@@ -1463,9 +1466,11 @@ overshoots to 3.62 V at a 10 us step, against 3.34 V with gear.
 
 The model does not contain these parts of the macro:
 
-- The power-up hold. The model has no bias start-up, and its state at time
-  zero is copied from OTS at the operating point, so a deck should set
-  v(ots) with .ic.
+- The power-up hold and its supply detector. The model has no bias
+  start-up and no response to a supply dip, and its state at time zero is
+  copied from OTS at the operating point, so a deck should set v(ots) with
+  .ic.
+- The Schmitt gate's hysteresis on COL, about 1 mK of die temperature.
 - A real supply current. The model draws the constant idd whatever the
   temperature, the output state or the supply.
 - Any supply response. VB does not depend on VDD, so the model shows no
