@@ -1042,21 +1042,24 @@ reading (section 3.3).
 =================
 
 The curves below show the trim range, power-up, the thermal cycle and the
-trim yield. Each caption names its run and netlist.
+trim yield. Each caption names its run and netlist. Every curve is of an
+earlier circuit, without the Schmitt gate and the supply detector, and the
+figures of the final circuit are in section 3.
 
 .. figure:: trim_range_tt.png
    :alt: Rising trip against trim code at tt and 3.3 V
 
    Rising trip at every trim code, tt, 3.3 V, from the trim_range bench
-   (Curves run, extracted core). The trip falls by 19.8 C from code 16 to
-   code 0 and rises by 18.15 C to code 31, and no step exceeds 1.25 C.
+   (Curves run, extracted blocks of commit 7dd28f4). Section 3.4 gives the
+   trim range and step of the Sign-off run.
 
 .. figure:: powerup_slow.png
    :alt: VDD and OTS during a 10 us supply ramp at the slow corner and -40 C
 
    VDD and OTS during a 10 us supply ramp at the slow corner and -40 C,
-   from the powerup bench (Curves run, extracted core). The hold keeps OTS
-   high until the bias is up and releases it 25.8 us after the ramp ends.
+   from the powerup bench (Curves run, extracted blocks of commit 7dd28f4).
+   The hold keeps OTS high until the bias is up and releases it about
+   22 us after the ramp ends.
 
 .. figure:: thermal_cycle.png
    :alt: Die temperature and OTS in a thermal-RC shutdown cycle
@@ -1070,25 +1073,28 @@ trim yield. Each caption names its run and netlist.
    :alt: Histogram of the trimmed trip over 1,000 dice
 
    Trimmed trip of 1,000 dice through the trim procedure, from the yield
-   bench on the Verilog-A model at tt (Yield run, model). 997 dice were
-   trimmed, and the lines mark ± 3 C.
+   bench on the Verilog-A model at tt (Yield run, model, before the second
+   reading of section 4). 997 dice were trimmed, and the lines mark ± 3 C.
 
 The layout pictures below are drawn from the GDS that the scripts in
-layout/ write (the Curves run), and are not simulations. Each block passed
-DRC and LVS in the Block sign-off run, and the macro in the Macro sign-off
-run.
+layout/ wrote on the commits named in the captions, and are not
+simulations. Every one predates the final layout of section 8, and no DRC
+or LVS of the final layout comes from the CI run of 7d15230 (section 3.2).
 
 .. figure:: layout_cobalt_trip.png
    :alt: Layout of the macro
 
-   The whole macro, 287 by 262 um, with its pins on the bottom edge.
+   The whole macro as drawn on commit d15eac6, 287 by 333 um, with its pins
+   on the bottom edge. ct_output was widened after it for the supply
+   detector's bias, and the final macro is 287 by 388.5 um.
 
 .. figure:: layout_ct_sense.png
    :alt: Layout of ct_sense
 
    ct_sense: four npn13G2 at a 7.1 um pitch, their cascodes and the bias
-   diode above them, 0.15 pF cap_cmim and a ptap1 ring (drawn GDS, Curves
-   run).
+   diode above them, 0.15 pF cap_cmim and a ptap1 ring (GDS of commit
+   b4772cc, before the emitter band was parted from the ring and the
+   TopMetal2 plate was added).
 
 .. figure:: layout_ct_string.png
    :alt: Layout of ct_string
@@ -1096,27 +1102,31 @@ run.
    ct_string: one row of 72 rppd bars, 2 um wide at a 2.9 um pitch, with
    dummy bars at both ends. R1 is split across both ends, with R2, the test
    segment and the trim segments between its halves. The switches and the
-   TEST inverter lie below, and the 2 pF cap_cmim beside (drawn GDS, Curves
-   run).
+   TEST inverter lie below, and the 2 pF cap_cmim beside (GDS of commit
+   b4772cc, before the TopMetal2 plate was added).
 
 .. figure:: layout_ct_mirror.png
    :alt: Layout of ct_mirror
 
    ct_mirror: common-centroid row of PG units D A B B A C A B B A D (A
    input, B I1, C IB_CAS, D dummy), PC units above in the same order, 2 pF
-   and 1 pF cap_cmim over and beside the array (drawn GDS, Curves run).
+   and 1 pF cap_cmim over and beside the array (GDS of commit b4772cc,
+   before the TopMetal2 plate was added).
 
 .. figure:: layout_ct_vtoi.png
    :alt: Layout of ct_vtoi
 
    ct_vtoi: device rows and the start-up limiter below, R_vi as 28 bars
-   with dummies above, Miller cap beside the rows, substrate ring.
+   with dummies above, Miller cap beside the rows, substrate ring (GDS of
+   commit b4772cc).
 
 .. figure:: layout_ct_output.png
    :alt: Layout of ct_output
 
    ct_output: load units, gate chain and driver rows around a channel with
-   VSS lines beside COL and PG, caps and the bent hold resistor on the right.
+   VSS lines beside COL and PG, caps and the bent hold resistor on the
+   right (GDS of commit b4772cc, before the Schmitt gate and the supply
+   detector were drawn).
 
 6. Mismatch
 ===========
