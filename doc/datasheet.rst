@@ -230,9 +230,10 @@ slower VREF can let the hold end before VB has reached its final value, and
 OTS then falls although the die lies inside the hysteresis band or above
 the trip. The late-reference bench on the extracted blocks found the
 longest VREF ramp that keeps OTS high, by bisection at every corner at
-136.5 and 165 C (``make vref_ramp``, recorded in runs/vref_ramp.md). The
-shortest of those ramps, LONGEST_RAMP, lies above the 40 us limit, and the
-row startup_vref_ramp_ots checks the limit itself (section 3.5).
+136.5 and 165 C (VREF ramp run, runs/vref_ramp.md). The longest ramp that
+passed in every case was 43.7 us, set by the fast corner at 136.5 C, which
+lies above the 40 us limit. The row startup_vref_ramp_ots of the Sign-off
+run checks the limit itself (section 3.5).
 
 VB is VREF times a ratio of rppd, so a VREF error moves VB in proportion.
 The trim removes a static VREF error that is present at the insertion. A
@@ -307,8 +308,9 @@ blocks. The runs are listed below.
        block with the final supply detector and the Schmitt gate's first,
        narrower feedback devices, as recorded in design note 2.13
    * - VREF ramp
-     - ``make vref_ramp`` on VREF_COMMIT, the late-reference bench on the
-       extracted blocks, recorded in runs/vref_ramp.md
+     - ``make vref_ramp``, the late-reference bench on the extracted
+       blocks at seed 1, recorded in runs/vref_ramp.md as committed with
+       commit 15a155f, before the last top-level wire loads of 8947a45
    * - Crossings
      - ``make crossings`` on commit 7dd28f4, extracted blocks, recorded in
        runs/crossings.md. This is an earlier circuit, without the Schmitt
