@@ -94,25 +94,25 @@ lies about 20 C below the trip.
 With TEST high, the test segment is added to the string and HYS is held
 high, so R2 stays shorted. The trip then falls by 25 C plus half an LSB, and
 the comparison has no hysteresis beyond the Schmitt gate's millikelvin and
-keeps nothing from an earlier code. OTS is buffered from N1
-and not from HYS, so OTS shows the comparison in test mode too. TEST must
-be low in the application.
+keeps nothing from an earlier code. OTS is buffered from N1 and not from
+HYS, so OTS shows the comparison in test mode too. TEST must be low in the
+application.
 
 1.3 Power-up and supply dips
 ----------------------------
 
 At power-up ct_output holds COL low, so OTS starts high. The hold lasts
-until both of its detectors read good and then for a settling delay, which
-a capacitor charged from a copy of PG sets (section 3.9). The bias detector compares a copy of PG with a fixed threshold and
-is good once the reference current has passed that threshold, which
-lies below its full 2 uA. The supply detector halves VDD with two like stacks of
-four PMOS, each device in a well on its own source, and compares the half
-with VREF, so it reads good at 2 VREF (about 2.42 V) at every corner. A leg
-of its load that is switched off once the supply is good gives its
-hysteresis. The lower stack's current biases the comparator, so the
-detector reads 'supply low' from VDD = 1 V up without any bias, and a copy
-of PG adds to that current once the bias is up. Section 3.9 gives its
-thresholds.
+until both of its detectors read good, and then for a settling delay that
+a capacitor charged from a copy of PG sets (section 3.9). The bias
+detector compares a copy of PG with a fixed threshold below the full 2 uA
+and reads good once the reference current has passed it. The supply
+detector halves VDD with two like stacks of four PMOS, each device in a
+well on its own source, and compares the half with VREF, so it reads good
+at 2 VREF (about 2.42 V) at every corner. A leg of its load that is
+switched off once the supply is good gives its hysteresis. The lower
+stack's current biases the comparator, so the detector reads 'supply low'
+from VDD = 1 V up without any bias, and a copy of PG adds to that current
+once the bias is up. Section 3.9 gives its thresholds.
 
 When the hold ends, OTS falls if the die lies below the release. Between
 the release and the trip, and above the trip, OTS stays high.
@@ -120,9 +120,10 @@ the release and the trip, and above the trip, OTS stays high.
 A dip of VDD below the supply detector's falling threshold brings the hold
 back. COL is held low again and the OTS pre-driver is pulled low, so OTS
 follows VDD during the dip and a brown-out reads as a shutdown. The
-pre-driver is pulled directly because below 2 V the Schmitt gate reads the
-held COL, one VGS above VSS, as high. HYS follows the held state, so R2 is
-in the string when VDD returns. Inside the hysteresis band OTS therefore
+pre-driver is pulled low directly, because at a low supply the Schmitt gate
+does not read the held COL, one VGS above VSS, as tripped (design note
+2.14). Once VDD is back, the gate reads the held COL and HYS puts R2 in
+the string before the hold ends. Inside the hysteresis band OTS therefore
 stays high after the dip until the die cools below the release, and below
 the release OTS falls once the settling delay has run. Section 3.5 gives
 the power-up and brown-out figures.
@@ -208,7 +209,7 @@ The conditions under which the macro is specified are listed below.
      - From 0 to 1.2 V within 40 us once it starts to rise
    * - TRIM4 to TRIM0, TEST
      - Static levels at VDD or VSS (the macro benches drive them through
-       1 kOhm), at VSS while VDD is off
+       1 kOhm)
    * - OTS load
      - 0.5 pF (as simulated)
 
@@ -349,7 +350,7 @@ The CI job runs the configurations in turn and stops at the first that
 fails. The block configurations and signoff/cobalt_trip_macro.toml were
 therefore not run in the CI run of 7d15230. No DRC or LVS result of the
 final layout, no block row and no figure of the flat extracted macro comes
-from it, and this datasheet gives none of the final layout.
+from it, so none is given here.
 
 3.3 Trip and hysteresis
 -----------------------
