@@ -857,13 +857,13 @@ the output bench of the Sign-off run beside them.
      - Netlist
      - Run
    * - Schmitt hysteresis on COL
-     - All corners
+     - Rising minus falling threshold
      - 0.47 to 0.56 V
      - at least 0.05 V
      - extracted output block
      - hand runs, ct_output netlist
    * - COL at the Schmitt thresholds
-     - At the trip (falling) and at the release (rising), all corners
+     - At the trip (falling) and at the release (rising)
      - 1.33 to 1.94 V falling, 1.83 to 2.49 V rising
      - none
      - extracted output block
@@ -921,18 +921,19 @@ the output bench of the Sign-off run beside them.
      - Block, note 2.13
 
 The Schmitt figures were measured on the extracted block after the
-feedback devices were widened to 1.5 um (design note 3.25) and are
-recorded in the comment of the ct_output netlist, not by a sign-off run.
+feedback devices were widened to 1.5 um (design note 3.25). They are
+recorded in the comment of the ct_output netlist, which names no corner or
+temperature, and not by a sign-off run.
 The detector figures are those of ``signoff run signoff/ct_output.toml``
 recorded in design note 2.13, made on the block before that widening,
 which does not touch the detector. The same run found OTS at VDD during
 the dip and low again once the hold had ended.
 
-With the bias up, copies of PG add to the detector's current, so it draws
-about 0.55 uA at ff and -40 C (schematic, hand decks of the block's
-brown-out deck, design note 2.13). That is above the 0.5 uA budget of the
-block's current row, which measures the block with the bias off. The
-sign-off holds no row on the detector's current with the bias up.
+With the bias up, copies of PG add 0.13 to 0.19 uA to the detector's
+current (schematic, hand decks of the block's brown-out deck at ff and
+3.6 V, design note 2.13). The detector's current then lies above the
+0.5 uA budget of the block's current row, which measures the block with
+the bias off. No row of the sign-off checks the current with the bias up.
 
 4. Trim procedure
 =================
