@@ -1000,8 +1000,8 @@ both readings rejects the die ('undecided twice').
 Keeping the highest code that trips places the test-mode trip up to one
 LSB under 125 C. The extra half LSB in the test step centres the result, so
 the trimmed trip lies within half an LSB (0.625 C) of 150 C, plus the error
-of the test step and the supply shift. The sign-off run gave -1.05 to
-+0.12 C (section 3.3).
+of the test step and the supply shift. The Sign-off run gave -1.05 to
++0.12 C at the corners (section 3.3).
 
 4.3 Rejection
 -------------
@@ -1040,7 +1040,9 @@ the test step last, because that figure feeds no binding row. A test-step
 search that fails leaves out only its own figure, and the trimmed trip and
 hysteresis of the same run stand. The edge bench judges the test-mode
 comparisons around the threshold on the 160 us window of the second
-reading (section 3.3).
+reading (section 3.4). In the Sign-off run one mismatch run of the trim
+bench stopped on a failed operating point in the simulator (section 3.3),
+which the bench reports as a failed run and not as a rejected die.
 
 5. Typical curves
 =================
