@@ -787,7 +787,7 @@ earlier circuits, and the rows of the Sign-off run are not measured.
      - Earlier CI
    * - Trough die temperature minus the model's release, magnitude
      - Thermal cycle at the trimmed code, all corners, four cycles
-     - at most 0.113 C
+     - at most 0.112 C
      - at most 1 C
      - model
      - Earlier CI
