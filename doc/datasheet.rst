@@ -20,9 +20,15 @@ A cascoded PMOS mirror copies that 2 uA into the rppd string (I1) and into
 the collector load of the sense devices (I_load). The base voltage VB is
 therefore VREF times a ratio of like resistors, and does not move with
 temperature. Four npn13G2 devices in parallel turn on when their falling VBE
-at I_load meets VB. The collector then falls, OTS goes high, and HYS opens
-the switch across R2. VB rises by I1 x R2 and holds the trip until the die
-has cooled by about 20 C.
+at I_load meets VB. The collector (COL) then falls through a Schmitt gate,
+OTS goes high, and HYS opens the switch across R2. VB rises by I1 x R2 and
+holds the trip until the die has cooled by about 20 C.
+
+COL moves about 0.47 V/mK near the gate's threshold, and each OTS edge
+kicks it by up to 15 mV. The Schmitt gate's hysteresis of about 0.5 V on
+COL (section 3.9) is worth about 1 mK of die temperature, so it moves
+neither the trip nor the release, but it keeps a test-mode comparison,
+where R2 is shorted and nothing else holds the state, to one OTS edge.
 
 The macro holds no clocked logic. TRIM4 to TRIM0 and TEST are static
 VDD-domain levels from the integrating chip's trim register, and OTS is an
@@ -36,20 +42,21 @@ VDD and VSS reach every block and are left out of the diagram.
 ::
 
              +-----------+  PG, PC  +-----------+   I1
-   VREF ---->|  ct_vtoi  |----+---->| ct_mirror |----------+
-             +-----------+    |     +-----------+          |
-                              |           |                | VB
-                              |         IB_CAS             v
-                              |           v          +-------------+
-                              |     +-----------+ VB |             |<-- TRIM[4:0]
-                              |     | ct_sense  |<---|  ct_string  |
-                              |     +-----------+    |             |<-- TEST
-                              |           |          +-------------+
-                              |          COL                ^
-                              |           v                 | HYS
-                              |     +-----------+           |
-                              +---->| ct_output |-----------+
-                                    +-----------+<-- TEST
+   VREF -+-->|  ct_vtoi  |----+---->| ct_mirror |----------+
+         |   +-----------+    |     +-----------+          |
+         |                    |           |                | VB
+         |                    |         IB_CAS             v
+         |                    |           v          +-------------+
+         |                    |     +-----------+ VB |             |<-- TRIM[4:0]
+         |                    |     | ct_sense  |<---|  ct_string  |
+         |                    |     +-----------+    |             |<-- TEST
+         |                    |           |          +-------------+
+         |                    |          COL                ^
+         |                    |           v                 | HYS
+         |                    |     +-----------+           |
+         |                    +---->|           |-----------+
+         +------------------------->| ct_output |<-- TEST
+                                    +-----------+
                                           |
                                           +--> OTS
 
@@ -73,8 +80,9 @@ The blocks are listed below.
      - R1, R2 with its switch, the test segment, five binary trim segments
        with their switches, 2 pF VB filter
    * - ct_output
-     - Collector load, COL to N1 gate, HYS = NAND(N1, not TEST),
-       slew-limited OTS driver and the power-up hold
+     - Collector load, Schmitt gate from COL to N1, HYS = NAND(N1, not
+       TEST), slew-limited OTS driver, and the power-up hold with its bias
+       detector and supply detector
 
 1.2 Operating modes
 -------------------
@@ -84,14 +92,54 @@ lies at the lower VB. Once OTS is high, R2 is in the string and the release
 lies about 20 C below the trip.
 
 With TEST high, the test segment is added to the string and HYS is held
-high, so R2 stays shorted. The trip then falls by 25 C plus half an LSB and
-the comparison has no hysteresis and no memory. OTS is buffered from N1
-and not from HYS, so OTS shows the comparison in test mode too. TEST must
-be low in the application.
+high, so R2 stays shorted. The trip then falls by 25 C plus half an LSB, and
+the comparison has no hysteresis beyond the Schmitt gate's millikelvin and
+keeps nothing from an earlier code. OTS is buffered from N1 and not from
+HYS, so OTS shows the comparison in test mode too. TEST must be low in the
+application.
 
-At power-up ct_output holds the collector low until the bias is up, so OTS
-starts high. If the die is below the release, OTS falls once the hold
-ends. Between the release and the trip, and above the trip, OTS stays high.
+1.3 Power-up and supply dips
+----------------------------
+
+At power-up ct_output holds COL low, so OTS starts high. The hold lasts
+until both of its detectors read good, and then for a settling delay that
+a capacitor charged from a copy of PG sets (section 3.9). The bias
+detector compares a copy of PG with a fixed threshold below the full 2 uA
+and reads good once the reference current has passed it. The supply
+detector halves VDD with two like stacks of four PMOS, each device in a
+well on its own source, and compares the half with VREF, so it reads good
+at 2 VREF (about 2.42 V) at every corner. A leg of its load that is
+switched off once the supply is good gives its hysteresis. The lower
+stack's current biases the comparator, so the detector reads 'supply low'
+from VDD = 1 V up without any bias, and a copy of PG adds to that current
+once the bias is up. Section 3.9 gives its thresholds.
+
+When the hold ends, OTS falls if the die lies below the release. Between
+the release and the trip, and above the trip, OTS stays high.
+
+A dip of VDD below the supply detector's falling threshold brings the hold
+back. COL is held low again and the OTS pre-driver is pulled low, so OTS
+follows VDD during the dip and a brown-out reads as a shutdown. The
+pre-driver is pulled low directly, because at a low supply the Schmitt gate
+does not read the held COL, one VGS above VSS, as tripped (design note
+2.14). Once VDD is back, the gate reads the held COL and HYS puts R2 in
+the string before the hold ends. Inside the hysteresis band OTS therefore
+stays high after the dip until the die cools below the release, and below
+the release OTS falls once the settling delay has run. Section 3.5 gives
+the power-up and brown-out figures.
+
+A dip to 1.0 V at the slow corner and -40 C does not raise OTS during the
+dip. PG then sits only 0.79 V below VDD, the bias is lost, and neither
+detector output falls far enough to reach the hold at that supply. OTS
+rises once VDD is back above about 1.3 V, and the hold then lasts its
+settling delay, so OTS falls 12.2 us after VDD is back (hand decks of the
+brownout bench with 10 us dips, extracted blocks, design note 2.14). Dips
+to 1.1 and 1.2 V at the same corner, and to 1.0 V at the slow corner and
+27 C, raised OTS during the dip.
+
+Until the integrating chip loads its trim register, TRIM4 to TRIM0 read 0.
+Code 0 puts the trip near 130 C (section 3.4), below the trimmed trip, so
+an untrimmed macro shuts down early rather than late.
 
 2. Pins
 =======
@@ -114,8 +162,9 @@ The pins of the macro are given below. The transistor-level subcircuit is
      - Ground and substrate
    * - VREF
      - input
-     - 1.200 V from the chip's bandgap, gate input, source impedance up to
-       10 kOhm
+     - 1.200 V from the chip's bandgap, source impedance up to 10 kOhm.
+       Gate input of the V-to-I converter and of the supply detector, with
+       no DC current. Its rise at power-up is limited (section 3.1).
    * - TRIM4 to TRIM0
      - input
      - Trim code, static VDD-domain levels, TRIM4 the MSB. The trip rises
@@ -129,9 +178,12 @@ The pins of the macro are given below. The transistor-level subcircuit is
    * - OTS
      - output
      - High above the trip, low below the release, VDD-domain CMOS into
-       0.5 pF. High at every power-up until the power-up hold ends (7 to 9
-       us after the bias is up), then low unless the die lies above the
-       release
+       0.5 pF. High at every power-up and supply dip until the power-up
+       hold ends (section 1.3)
+
+Each antenna diode is a P+ diffusion in an n-well on VDD (the kit's
+dpantenna). A TRIM or TEST pin that is driven high while VDD is off
+therefore conducts through its diode into VDD.
 
 3. Electrical characteristics
 =============================
@@ -153,6 +205,8 @@ The conditions under which the macro is specified are listed below.
      - -40 to 170 C
    * - VREF
      - 1.200 V behind up to 10 kOhm (the macro benches use 10 kOhm)
+   * - VREF rise at power-up
+     - From 0 to 1.2 V within 40 us once it starts to rise
    * - TRIM4 to TRIM0, TEST
      - Static levels at VDD or VSS (the macro benches drive them through
        1 kOhm)
@@ -171,6 +225,16 @@ gate stress above 3.3 V or above 27 C, so the gate-oxide life at 3.6 V and
 up to 170 C is not characterised. The integrating chip must carry this
 exception in its own reliability assessment. The drain-source breakdown of
 at least 5.3 V (same sections) is not approached.
+
+The limit on the VREF rise is a requirement on the integrating chip. A
+slower VREF can let the hold end before VB has reached its final value, and
+OTS then falls although the die lies inside the hysteresis band or above
+the trip. The late-reference bench on the extracted blocks found the
+longest VREF ramp that keeps OTS high, by bisection at every corner at
+136.5 and 165 C (VREF ramp run, runs/vref_ramp.md). The longest ramp that
+passed in every case was 43.7 us, set by the fast corner at 136.5 C, which
+lies above the 40 us limit. The row startup_vref_ramp_ots of the Sign-off
+run checks the limit itself (section 3.5).
 
 VB is VREF times a ratio of rppd, so a VREF error moves VB in proportion.
 The trim removes a static VREF error that is present at the insertion. A
@@ -220,8 +284,10 @@ Each figure below names the netlist it was simulated on and the run that
 made it. "Extracted blocks" means that all five blocks were simulated from
 their drawn layouts, extracted by Magic with wiring capacitance, in the top
 cell's SPICE with the wire loads that the extraction of the whole macro
-gives between the blocks. "Extracted macro" means the flat extraction of
-the whole drawn macro. The runs are listed below.
+gives between the blocks. "Extracted output block" (or another block)
+means one block's own extraction in a bench of its own. "Model" means the
+Verilog-A model of section 7, fitted in the same run to the extracted
+blocks. The runs are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -230,54 +296,72 @@ the whole drawn macro. The runs are listed below.
    * - Run
      - What was run
    * - Sign-off
-     - ``signoff run signoff/cobalt_trip.toml`` in the CI run on a clean
-       clone of commit 053d475, 20 fixed-seed mismatch samples where a
-       row asks for them, the model fitted afresh to the extracted blocks
-       at each corner
-   * - Earlier sign-off
-     - ``signoff run signoff/cobalt_trip.toml`` on commit 3165163, extracted
-       core (ct_sense, ct_string and ct_mirror drawn), ct_vtoi and
-       ct_output as schematics with estimated wire loads
-   * - Block sign-off
-     - ``signoff run`` of signoff/ct_sense.toml, ct_string.toml,
-       ct_mirror.toml, ct_vtoi.toml and ct_output.toml in the same CI run,
-       each on its extracted block, each with zero DRC errors and an LVS
-       match
-   * - Macro sign-off
-     - ``signoff run signoff/cobalt_trip_macro.toml`` in the same CI run:
-       DRC, LVS and the abstract of the whole drawn macro, and the function
-       bench on the extracted macro
+     - CI run of 7d15230: ``signoff run signoff/cobalt_trip.toml`` in
+       ``bash .ci/run`` on a clean clone of commit 7d15230 with an empty
+       HOME, all five blocks extracted, 20 fixed-seed mismatch samples
+       where a row asks for them. It ended in SIGNOFF FAIL
+   * - Earlier CI
+     - ``signoff run signoff/cobalt_trip.toml`` in the CI run of commit
+       053d475, all five blocks extracted, on an earlier circuit without
+       the Schmitt gate and the supply detector and on the earlier layout
+   * - Block, note 2.13
+     - ``signoff run signoff/ct_output.toml`` on the extracted output
+       block with the final supply detector and the Schmitt gate's first,
+       narrower feedback devices, as recorded in design note 2.13
+   * - VREF ramp
+     - ``make vref_ramp``, the late-reference bench on the extracted
+       blocks at seed 1, recorded in runs/vref_ramp.md as committed with
+       commit 15a155f, before the last top-level wire loads of 8947a45
    * - Crossings
      - ``make crossings`` on commit 7dd28f4, extracted blocks, recorded in
-       runs/crossings.md. The start-up of ct_vtoi was changed after it
-       (design note 3.14)
+       runs/crossings.md. This is an earlier circuit, without the Schmitt
+       gate and the supply detector, and the start-up of ct_vtoi was
+       changed after it (design note 3.14)
    * - Curves
-     - ``make plots`` on commit 7dd28f4. Its trim and power-up curves come
-       from ``signoff sim`` on the extracted blocks, its thermal cycle from
-       the thermal bench on the model at tt. The layout pictures were drawn
-       again from the GDS of commit b4772cc with
-       ``python3 -m cobalt_trip.plot layout``, the step of ``make plots``
-       that draws them
+     - ``make plots`` on commit 7dd28f4, the same earlier circuit. Its trim
+       and power-up curves come from ``signoff sim`` on the extracted
+       blocks, its thermal cycle from the thermal bench on the model at tt.
+       The layout pictures are drawn by ``python3 -m cobalt_trip.plot
+       layout``, the step of ``make plots`` that draws them, from earlier
+       layouts named in their captions
    * - Yield
-     - ``make yield`` on commit bf83ab2, the yield bench at tt, recorded
+     - ``make yield`` on commit bf83ab2, an earlier circuit and the trim
+       procedure before its second reading, the yield bench at tt, recorded
        in runs/yield.md with every die
+
+The Sign-off run met 54 of its 64 spec items, and the CI job ended with
+exit status 2 after 2,005 s. The items that failed are these:
+
+- The model, thermal and yield benches stopped at every corner before the
+  model was fitted (section 3.8), so the model and thermal rows and the
+  model yield were not measured. The planted fault r2_at_test_resistance
+  failed with them, because model_hysteresis is the row that must catch it
+  and it gave no value without the fault either.
+- One of the 40 mismatch runs of the trim bench stopped, so the trimmed
+  trip and hysteresis under mismatch were not measured (section 3.3).
+- The start-up bench with a 1 ms ramp at the fast corner and -40 C stopped
+  on the time step, so the bias start-up and its VCE row were not measured
+  (sections 3.5 and 3.7).
+- The test-mode edge bench at the slow corner stopped at the end of its
+  bracket, so the test-mode edge row at the corners was not measured
+  (section 3.4).
+
+The CI job runs the configurations in turn and stops at the first that
+fails. The block configurations and signoff/cobalt_trip_macro.toml were
+therefore not run in the CI run of 7d15230. No DRC or LVS result of the
+final layout, no block row and no figure of the flat extracted macro comes
+from it, so none is given here.
 
 3.3 Trip and hysteresis
 -----------------------
-
-The tables of sections 3.3 to 3.7 give the figures of the Earlier sign-off
-run, on the extracted core with ct_vtoi and ct_output as schematics. The
-figures of the final circuit, with all five blocks extracted, are the
-results table of the README from the CI run of commit 053d475, and they
-were not copied into these tables. They lie within the same limits, with
-the release about 0.1 C higher from the bisection's reread of design note
-3.10.
 
 The trimmed trip and hysteresis are given below, with the untrimmed figures
 at code 16 beside them. The trim bench runs the trim procedure of section 4
 at 125 C and 3.3 V and then finds the trip and release at the row's supply.
 The untrimmed hysteresis comes from the function bench of the same run,
-which works at code 16 and the corner's supply.
+which works at code 16 and the corner's supply. A row marked "not
+measured" gave no value in the Sign-off run, and the figures beside it are
+those of the runs of the same row that did finish, read from their logs.
 
 .. list-table::
    :header-rows: 1
@@ -295,52 +379,56 @@ which works at code 16 and the corner's supply.
      - 148.95 to 150.12 C (-1.05 to +0.12 C from 150 C)
      - 146.54 to 155.73 C
      - 150 C ± 3 C (stretch ± 2 C)
-     - extracted core
-     - Earlier sign-off
+     - extracted blocks
+     - Sign-off
    * - Trip
      - 20 mismatch samples, tt, 2.7 and 3.6 V
-     - -1.13 to +1.05 C from 150 C
-     - mean 149.4 C, 3 sigma 11.5 C
+     - Not measured. Sample 18 at 3.6 V stopped on a failed operating
+       point after its search had chosen code 15. The other 39 runs gave
+       -1.52 to +0.43 C from 150 C
+     - 143.91 to 155.79 C in the same 39 runs. The 3 sigma row was not
+       measured
      - 150 C ± 3 C
-     - extracted core
-     - Earlier sign-off
+     - extracted blocks
+     - Sign-off
    * - Hysteresis (trip minus release)
      - All corners at 2.7, 3.3 and 3.6 V
-     - 19.67 to 20.23 C
-     - 19.90 to 20.00 C
+     - 19.67 to 20.14 C
+     - 19.80 to 19.90 C
      - 17 to 23 C
-     - extracted core
-     - Earlier sign-off
+     - extracted blocks
+     - Sign-off
    * - Hysteresis
      - 20 mismatch samples, tt
-     - 19.02 to 20.61 C (2.7 and 3.6 V)
-     - 19.02 to 20.68 C (3.3 V)
+     - Not measured, the same stopped run. The other 39 runs at 2.7 and
+       3.6 V gave 19.02 to 20.70 C
+     - 19.12 to 20.78 C (3.3 V, function bench, every sample)
      - 17 to 23 C
-     - extracted core
-     - Earlier sign-off
+     - extracted blocks
+     - Sign-off
    * - Trip
      - Five corner crossings (section 3.6)
      - -1.06 to -0.04 C from 150 C
      - 146.4 to 155.8 C
      - 150 C ± 3 C
-     - schematic
+     - extracted blocks, earlier circuit
      - Crossings
    * - Hysteresis
      - Five corner crossings
      - 19.48 to 20.23 C
      - 19.61 to 20.20 C
      - 17 to 23 C
-     - schematic
+     - extracted blocks, earlier circuit
      - Crossings
 
-The trim procedure chose code 11 at slow, 16 at tt and 18 at fast in the
-sign-off run, and codes 11 to 19 at the crossings.
+The trim procedure chose code 11 at slow, 16 at tt and 18 at fast, and
+codes 10 to 21 for the mismatch samples, in the Sign-off run.
 
-3.4 Supply, trim range and current
-----------------------------------
+3.4 Supply, trim range, test mode and current
+---------------------------------------------
 
-The supply dependence, the trim range and the supply current are given
-below.
+The supply dependence, the trim range, the test mode and the supply
+current are given below.
 
 .. list-table::
    :header-rows: 1
@@ -356,60 +444,109 @@ below.
      - Code 16, 2.7 to 3.6 V, all corners
      - 0.15 to 0.175 C
      - at most 1 C
-     - extracted core
-     - Earlier sign-off
+     - extracted blocks
+     - Sign-off
    * - Trim range below code 16
      - Trip at code 16 minus trip at code 0, all corners
-     - 19.7 to 19.9 C
+     - 19.71 to 19.90 C
      - at least 16 C
-     - extracted core
-     - Earlier sign-off
+     - extracted blocks
+     - Sign-off
    * - Trim range above code 16
      - Trip at code 31 minus trip at code 16, all corners
-     - 18.15 C
+     - 18.15 to 18.16 C
      - at least 16 C
-     - extracted core
-     - Earlier sign-off
+     - extracted blocks
+     - Sign-off
    * - Trim step
      - Largest trip change between adjacent codes, all corners
-     - 1.25 C
+     - 1.252 to 1.255 C
      - at most 1.5 C
-     - extracted core
-     - Earlier sign-off
+     - extracted blocks
+     - Sign-off
+   * - Trip at code 0
+     - Untrimmed, as before the trim register is loaded, all corners
+     - 126.92 to 135.71 C (130.34 C at tt)
+     - none
+     - extracted blocks
+     - Sign-off
    * - Trim step in VB
      - Largest VB change between adjacent codes at 2 uA, all corners
      - 1.86 to 2.25 mV
      - none
      - extracted string
-     - Earlier sign-off
+     - Sign-off
    * - Test step
-     - Trip at code 16 with TEST low minus trip with TEST high, 3.3 V, all
-       corners (design 25.625 C)
+     - Trip at code 16 with TEST low minus trip with TEST high, both at
+       3.3 V, all corners and supplies of the trim bench (design 25.625 C)
      - 25.30 to 25.58 C
      - none
-     - extracted core
-     - Earlier sign-off
+     - extracted blocks
+     - Sign-off
+   * - Test step
+     - 20 mismatch samples, tt, 2.7 and 3.6 V
+     - Sigma row not measured, the stopped run of section 3.3. The other
+       39 runs gave 24.36 to 26.42 C
+     - none
+     - extracted blocks
+     - Sign-off
+   * - Test-mode edges
+     - Largest OTS edge count of test-mode comparisons 10 uK apart across
+       the threshold of the 160 us reading, code 16, 3.3 V, all corners
+     - Not measured. The slow run stopped because a 160 us comparison
+       still switched 16 mK below the threshold of the 40 us reading, the
+       end of the bench's bracket. 1 at tt and at fast
+     - at most 1
+     - extracted blocks
+     - Sign-off
+   * - Test-mode edges
+     - The same, 20 mismatch samples, tt
+     - 1 in every sample
+     - at most 1
+     - extracted blocks
+     - Sign-off
    * - Supply current
      - tt, 3.3 V, 27 C, code 16, OTS low, mean over 100 to 120 us of a
        transient after a 10 us ramp
-     - 8.48 uA
+     - 8.99 uA
      - at most 25 uA
-     - extracted core
-     - Earlier sign-off
+     - extracted blocks
+     - Sign-off
    * - Reference current I1
      - All corners
-     - 1.84 to 2.15 uA (2.00 uA at tt)
+     - 1.83 to 2.15 uA (2.00 uA at tt)
      - none
-     - extracted mirror, schematic V-to-I
-     - Earlier sign-off
+     - extracted V-to-I and mirror
+     - Sign-off
+   * - OTS rise and fall time
+     - 10% to 90% into 0.5 pF, all corners
+     - 32.5 to 42.5 ns rising, 48.1 to 62.3 ns falling
+     - none
+     - extracted output block
+     - Sign-off
+   * - Supply peak and charge of an OTS edge
+     - tt, 0.5 pF
+     - 208 uA and 12.3 pC rising, 163 uA and 9.2 pC falling
+     - none
+     - schematic output block
+     - hand runs
 
-3.5 Ripple, power-up and start-up
----------------------------------
+The OTS driver's pre-driver is starved and its Miller capacitor sets the
+output slope, so the output pair conducts together during an edge. The
+supply peak and charge of an edge come from hand runs of the output
+bench's stand-ins on the schematic, which the ct_output netlist records,
+and no row of the sign-off checks them.
+
+3.5 Ripple, power-up, supply dips and start-up
+----------------------------------------------
 
 The dynamic figures are given below. The ripple bench trims the part, finds
 its trip, starts untripped 2 C below it, lets VB settle for 10 us and then
 applies the ripple. A control run 2 C above the trip must show exactly one
-OTS edge, or the bench fails.
+OTS edge, or the bench fails. The brown-out bench powers the macro up in
+10 us, lets it settle, and then drops VDD in 2 us to 1.5 V, below the
+supply detector's falling threshold, for 20 us before it returns in 2 us.
+Each run ends 70 us after the supply ramp or the dip.
 
 .. list-table::
    :header-rows: 1
@@ -426,64 +563,112 @@ OTS edge, or the bench fails.
        trimmed trip, all corners
      - 0
      - 0
-     - extracted core
-     - Earlier sign-off
+     - extracted blocks
+     - Sign-off
    * - Power-up settling
      - OTS settled low after the end of a 10 us VDD ramp, -40 C, all
        corners
-     - 11.2 to 25.8 us (15.8 us at tt)
+     - 9.58 to 21.73 us (13.50 us at tt)
      - at most 50 us
-     - extracted core
-     - Earlier sign-off
-   * - Bias start-up
-     - I1 within 1% after the end of a 10 us or 1 ms VDD ramp, -40 and
-       170 C, all corners
-     - at most 17.6 us (slow, 10 us ramp, -40 C). Settled by the end of
-       every 1 ms ramp.
-     - at most 25 us
-     - extracted core
-     - Earlier sign-off
-   * - Late reference
-     - I1 within 1% after VREF arrives 100 us after VDD, -40 and 170 C,
-       all corners
-     - 1.53 to 7.31 us
-     - at most 25 us
-     - extracted core
-     - Earlier sign-off
-   * - OTS with a late reference
-     - OTS held high until VREF arrives, -40 and 170 C, all corners
-     - held
-     - must hold
-     - extracted core
-     - Earlier sign-off
+     - extracted blocks
+     - Sign-off
+   * - Power-up settling, slow ramp
+     - OTS settled low after the end of a 1 ms VDD ramp, -40 C, all
+       corners
+     - 0 us (low before the ramp ends)
+     - at most 50 us
+     - extracted blocks
+     - Sign-off
    * - Power-up inside the hysteresis
      - OTS after power-up midway between release and trip, all corners
      - high
      - must be high
-     - extracted core
-     - Earlier sign-off
+     - extracted blocks
+     - Sign-off
+   * - Power-up in the hysteresis band
+     - OTS 70 us after a 10 us and a 1 ms VDD ramp, 140 C, all corners
+     - high
+     - must be high
+     - extracted blocks
+     - Sign-off
+   * - Power-up above the trip
+     - Lowest OTS over VDD once VDD has passed 2.7 V on a 1 ms ramp,
+       165 C, all corners
+     - 1.00
+     - at least 0.5
+     - extracted blocks
+     - Sign-off
+   * - Brown-out in the hysteresis band
+     - OTS 70 us after the dip, 140 C, all corners
+     - high
+     - must be high
+     - extracted blocks
+     - Sign-off
+   * - Brown-out, cold
+     - OTS raised by the hold during the dip, -40 C, all corners
+     - raised
+     - must be raised
+     - extracted blocks
+     - Sign-off
+   * - Brown-out release, cold
+     - OTS 70 us after the dip, -40 C, all corners
+     - low
+     - must be low
+     - extracted blocks
+     - Sign-off
+   * - Bias start-up
+     - I1 within 1% after the end of a 10 us or 1 ms VDD ramp, -40 and
+       170 C, all corners
+     - Not measured. The 1 ms ramp at fast and -40 C stopped on 'timestep
+       too small' at 680.6 us, at the node behind VREF's source resistor.
+       The other 11 runs gave at most 12.87 us (slow, 10 us ramp, -40 C),
+       and I1 had settled by the end of each of their 1 ms ramps
+     - at most 25 us
+     - extracted blocks
+     - Sign-off
+   * - Late reference
+     - I1 within 1% after VREF arrives 100 us after VDD, -40 and 170 C,
+       all corners
+     - 2.15 to 8.25 us
+     - at most 25 us
+     - extracted blocks
+     - Sign-off
+   * - OTS with a late reference
+     - OTS held high until VREF arrives, -40 and 170 C, all corners
+     - held
+     - must hold
+     - extracted blocks
+     - Sign-off
+   * - OTS with a slow reference
+     - Lowest OTS over VDD from 15 us on, VREF rising from 0 to 1.2 V in
+       40 us from 100 us after VDD, 136.5 and 165 C, all corners
+     - 1.00
+     - at least 0.5
+     - extracted blocks
+     - Sign-off
    * - Hold on start-up current
      - Output block with only the V-to-I start-up current flowing, all
        corners
      - OTS held high
      - must hold
-     - schematic output block
-     - Earlier sign-off
+     - extracted output block
+     - Sign-off
    * - V-to-I phase margin
      - -40, 27 and 170 C, all corners
-     - 77.97 to 94.15 degrees
+     - 68.38 to 86.26 degrees
      - at least 45 degrees
-     - extracted mirror, schematic V-to-I
-     - Earlier sign-off
+     - extracted V-to-I and mirror
+     - Sign-off
    * - Op-amp output headroom
      - To VDD at the follower's gate, -40, 150 and 170 C, all corners
-     - at least 0.489 V (slow, -40 C)
+     - at least 0.497 V (slow, -40 C)
      - at least 0.25 V
-     - extracted mirror, schematic V-to-I
-     - Earlier sign-off
+     - extracted V-to-I and mirror
+     - Sign-off
 
 No response time to a temperature step is given, because every benched
-transient runs at a fixed temperature.
+transient runs at a fixed temperature. Dips deeper than 1.5 V are covered
+only by the hand decks of section 1.3.
 
 3.6 Corner crossings
 --------------------
@@ -492,13 +677,15 @@ Every block bench, and the function and trim benches of the macro, were run
 at five crossings beyond the three corners: slow transistors and passives
 at 2.7 V and 170 C, fast at 2.7 V and 170 C, fast at 3.6 V and -40 C, and
 each transistor corner with the other corner's passives. These runs are on
-the extracted blocks. 61 of the 62 runs gave every figure that their bench
-owes. The start-up bench at ff, bcs, 3.6 V and -40 C stopped on 'timestep
-too small', which led to the change of design note 3.14, and the crossings
-were not run again after it. The macro worked at every crossing, with the
-trimmed trip between -1.06 and -0.04 C of 150 C and the hysteresis between
-19.48 and 20.23 C. The V-to-I phase margin was at least 69.5 degrees, and
-the output block held OTS on start-up current alone.
+the extracted blocks of commit 7dd28f4, an earlier circuit without the
+Schmitt gate and the supply detector. 61 of the 62 runs gave every figure
+that their bench owes. The start-up bench at ff, bcs, 3.6 V and -40 C
+stopped on 'timestep too small', which led to the change of design note
+3.14, and the crossings were not run again after it. The macro worked at
+every crossing, with the trimmed trip between -1.06 and -0.04 C of 150 C
+and the hysteresis between 19.48 and 20.23 C. The V-to-I phase margin was
+at least 69.5 degrees, and the output block held OTS on start-up current
+alone.
 
 3.7 Sense device stress
 -----------------------
@@ -517,25 +704,32 @@ Specification, Rev. 1.2, section 3.1). The limits are the project's own.
      - Netlist
      - Run
    * - Confirming runs around the trip and release, all corners
-     - 0.634 V
+     - 0.676 V
      - at most 1.2 V
-     - extracted core
-     - Earlier sign-off
+     - extracted blocks
+     - Sign-off
    * - 10 us power-up at -40 C, all corners
-     - 0.668 V
+     - 0.631 V
      - at most 1.2 V
-     - extracted core
-     - Earlier sign-off
+     - extracted blocks
+     - Sign-off
    * - 10 us and 1 ms supply ramps at -40 and 170 C, all corners
-     - 0.668 V
+     - Not measured, the stopped run of the bias start-up row. The other
+       11 runs gave at most 0.629 V
      - at most 1.2 V
-     - extracted core
-     - Earlier sign-off
+     - extracted blocks
+     - Sign-off
    * - Settled after power-up at -40 C, 3.6 V, code 31, all corners
-     - 0.651 V
+     - 0.633 V
      - at most 1.0 V
-     - extracted core
-     - Earlier sign-off
+     - extracted blocks
+     - Sign-off
+   * - Brown-out dips and the other power-up runs of section 3.5, -40,
+       140 and 165 C, all corners
+     - 0.656 V (brown-out, fast, -40 C)
+     - none, no row
+     - extracted blocks
+     - Sign-off
 
 3.8 Model agreement, thermal cycle and yield
 --------------------------------------------
@@ -548,8 +742,14 @@ bisection to 0.1 C. The thermal bench trims the model by the procedure of
 section 4 and drives TDIE from a thermal network of 20 K/W and 1 mJ/K at a
 105 C ambient, heated by a 3 W power stage that is cut while OTS is high.
 The yield bench passes 1,000 dice, each with its own process and mismatch
-draw, through the trim procedure on the model in one ngspice session. The
-figures are given below.
+draw, through the trim procedure on the model in one ngspice session.
+
+None of these figures comes from the Sign-off run. Its model, thermal and
+yield benches stopped at every corner before the fit, because the fit's
+deck instantiates ct_output without its VREF port, and ngspice refused the
+deck ('Too few parameters for subcircuit type ct_output'). The figures
+below are therefore those of the Earlier CI run and the Yield run, both on
+earlier circuits, and the rows of the Sign-off run are not measured.
 
 .. list-table::
    :header-rows: 1
@@ -566,37 +766,37 @@ figures are given below.
      - 0.00 to 0.10 C (0.10 C at tt)
      - at most 1 C
      - model against extracted blocks
-     - Sign-off
+     - Earlier CI
    * - Model release minus transistor release, magnitude
      - Code 16, all corners
      - 0.10 C at every corner
      - at most 1 C
      - model against extracted blocks
-     - Sign-off
+     - Earlier CI
    * - Model hysteresis
      - Code 16, all corners
      - 19.71 C
      - 17 to 23 C
      - model
-     - Sign-off
+     - Earlier CI
    * - Peak die temperature minus the model's trip, magnitude
      - Thermal cycle at the trimmed code, all corners, four cycles
      - at most 0.016 C
      - at most 1 C
      - model
-     - Sign-off
+     - Earlier CI
    * - Trough die temperature minus the model's release, magnitude
      - Thermal cycle at the trimmed code, all corners, four cycles
-     - at most 0.113 C
+     - at most 0.112 C
      - at most 1 C
      - model
-     - Sign-off
+     - Earlier CI
    * - Cycle period
      - Thermal cycle, all corners
      - 28.0 to 28.5 ms
      - none
      - model
-     - Sign-off
+     - Earlier CI
    * - Trim yield within ± 3 C
      - 1,000 dice at tt, each with its own process and mismatch draw
      - 99.7% (99.3% within ± 2 C), three dice rejected
@@ -605,7 +805,7 @@ figures are given below.
      - Yield
    * - Trimmed trip error, mean and sigma
      - The same 1,000 dice, the rejected dice left out
-     - -0.33 C and 0.66 C, from -2.39 to +1.71 C
+     - -0.32 C and 0.66 C, from -2.39 to +1.71 C
      - none
      - model
      - Yield
@@ -616,20 +816,124 @@ blocks. The first fit read them 80 us after a supply ramp, when I1 was still
 the transistors (design note 5.5). The errors that remain are within the
 0.1 C resolution of the two bisections, plus about 0.07 C on the release
 from R2's temperature coefficient and the base-current ratio, which the
-model holds at their 150 C values. The
-base current of the sense devices is kept in the model as a share of I1
-(0.14% at fast to 0.45% at slow), because it lowers VB by about 1 mV at tt,
-which is 0.7 C on both the trip and the release. The larger base current
-of the saturated sense devices while deeply tripped (design note 2.7) is
-not modelled, because the release already agrees within 0.1 C.
+model holds at their 150 C values. The base current of the sense devices is
+kept in the model as a share of I1 (0.14% at fast to 0.45% at slow),
+because it lowers VB by about 1 mV at tt, which is 0.7 C on both the trip
+and the release. The larger base current of the saturated sense devices
+while deeply tripped (design note 2.7) is not modelled, because the
+release already agrees within 0.1 C.
 
-The die draws of the yield bench come from the trim bench of the Sign-off
-run. A die's process point is drawn with the slow and fast corners taken as
-3 sigma, and its mismatch from the sigmas of the 20 samples at tt and
-3.6 V (3.81 C on the untrimmed trip, 0.37 C on the hysteresis and 0.55 C on
-the test step). The one rejected die left OTS between 10% and 90% of VDD
-at one comparison, which the procedure of section 4 treats as a failed
+The die draws of the yield bench come from the trim bench of the sign-off
+run on commit 3165163, an earlier circuit with ct_vtoi and ct_output as
+schematics. A die's process point is drawn with the slow and fast corners
+taken as 3 sigma, and its mismatch from the sigmas of the 20 samples at tt
+and 3.6 V (3.81 C on the untrimmed trip, 0.37 C on the hysteresis and
+0.55 C on the test step). The Yield run, on commit bf83ab2, also predates
+the Schmitt gate, the supply detector and the second reading of section 4.
+Each of its three rejected dice left OTS between 10% and 90% of VDD at one
+comparison, which the procedure of that commit treated as a failed
 insertion. runs/yield.md lists every die.
+
+3.9 Output block
+----------------
+
+The first gate and the supply detector of ct_output are characterised on
+the block alone by the benches of signoff/ct_output.toml: the Schmitt
+bench ramps COL through the block's own load, the supply bench ramps VDD
+up and down over 8 ms each with the bias off, and the block's brown-out
+bench drops VDD in 2 us to 1.5 V for 20 us with 2 uA into the bias. That
+configuration was not run in the CI run of 7d15230 (section 3.2), so the
+table below gives the latest figures that exist, each with its source, and
+the output bench of the Sign-off run beside them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 26 16 12 11 11
+
+   * - Parameter
+     - Condition
+     - Value
+     - Limit
+     - Netlist
+     - Run
+   * - Schmitt hysteresis on COL
+     - Rising minus falling threshold
+     - 0.47 to 0.56 V
+     - at least 0.05 V
+     - extracted output block
+     - hand runs, ct_output netlist
+   * - COL at the Schmitt thresholds
+     - At the trip (falling) and at the release (rising)
+     - 1.33 to 1.94 V falling, 1.83 to 2.49 V rising
+     - none
+     - extracted output block
+     - hand runs, ct_output netlist
+   * - COL sink current at which OTS rises
+     - 2 uA into the bias, DC sweep of the sink, all corners at their own
+       temperature
+     - 2.0035 to 2.0355 uA, with COL at 1.18 to 1.80 V
+     - none
+     - extracted output block
+     - Sign-off, output bench
+   * - Hold end after full bias
+     - From full bias to the hold's release, all corners
+     - 10.89 to 16.61 us
+     - none
+     - extracted output block
+     - Sign-off, output bench
+   * - Supply detector rising threshold
+     - All corners at -40 and 170 C
+     - 2.4176 to 2.4275 V
+     - 2.0 to 2.6 V
+     - extracted output block
+     - Block, note 2.13
+   * - Supply detector hysteresis
+     - All corners at -40 and 170 C
+     - 0.1241 to 0.2085 V
+     - at least 0.05 V
+     - extracted output block
+     - Block, note 2.13
+   * - Block current, bias off
+     - The corner's VDD, all corners at -40 and 170 C
+     - 0.072 to 0.365 uA (0.365 uA at fast and -40 C)
+     - at most 0.5 uA
+     - extracted output block
+     - Block, note 2.13
+   * - Detector current, bias up
+     - ff, 3.6 V, -40 C
+     - about 0.55 uA
+     - none
+     - schematic output block
+     - hand decks, note 2.13
+   * - 'Supply low' margin on a ramp
+     - Half of VDD minus the detector's output, from 1 V up to the
+       threshold, bias off
+     - at least 0.25 V
+     - at least 0.2 V
+     - extracted output block
+     - Block, note 2.13
+   * - Dip response
+     - VDD falling through 2.0 V to the hold request, -40 and 170 C, all
+       corners
+     - 3.83 to 5.35 us
+     - at most 6 us
+     - extracted output block
+     - Block, note 2.13
+
+The Schmitt figures were measured on the extracted block after the
+feedback devices were widened to 1.5 um (design note 3.25). They are
+recorded in the comment of the ct_output netlist, which names no corner or
+temperature, and not by a sign-off run.
+The detector figures are those of ``signoff run signoff/ct_output.toml``
+recorded in design note 2.13, made on the block before that widening,
+which does not touch the detector. The same run found OTS at VDD during
+the dip and low again once the hold had ended.
+
+With the bias up, copies of PG add 0.13 to 0.19 uA to the detector's
+current (schematic, hand decks of the block's brown-out deck at ff and
+3.6 V, design note 2.13). The detector's current then lies above the
+0.5 uA budget of the block's current row, which measures the block with
+the bias off. No row of the sign-off checks the current with the bias up.
 
 4. Trim procedure
 =================
@@ -661,9 +965,11 @@ The insertion conditions are listed below.
    * - TEST
      - High for the whole search
    * - Time per comparison
-     - 40 us from writing the code to reading OTS
+     - 40 us from writing the code to reading OTS, and 160 us for a
+       second reading
    * - OTS reading
-     - One logic reading per code
+     - One logic reading per code, a second one only when the first is
+       undecided
 
 Power the die and wait at least 50 us, the power-up settling limit of
 section 3.5, before the first comparison.
@@ -675,24 +981,27 @@ whose test-mode trip lies at the temperature that the die is at.
 4.2 Search
 ----------
 
-The search takes these steps:
+A reading is undecided when OTS lies between 10% and 90% of VDD. The
+search takes these steps:
 
 #. Set the code to 0.
 #. For each bit from TRIM4 down to TRIM0, write the code with that bit set,
-   wait 40 us and read OTS. If OTS is high, keep the bit.
+   wait 40 us and read OTS. If the reading is undecided, read OTS again
+   160 us after the code was written. If OTS is high, keep the bit.
 #. If the code is now 31, reject the die.
-#. If the code is now 0, write code 0, wait 40 us and read OTS once more.
-   If OTS is low, reject the die.
+#. If the code is now 0, write code 0 and read OTS once more in the same
+   way. If OTS is low, reject the die.
 #. Otherwise write the code into the trim register and set TEST low.
 
 A die takes five comparisons, or six when the search ends at code 0. The
-first comparison is always at code 16.
+first comparison is always at code 16. A comparison that is undecided on
+both readings rejects the die ('undecided twice').
 
 Keeping the highest code that trips places the test-mode trip up to one
 LSB under 125 C. The extra half LSB in the test step centres the result, so
 the trimmed trip lies within half an LSB (0.625 C) of 150 C, plus the error
-of the test step and the supply shift. The sign-off run gave -1.05 to
-+0.12 C (section 3.3).
+of the test step and the supply shift. The Sign-off run gave -1.05 to
++0.12 C at the corners (section 3.3).
 
 4.3 Rejection
 -------------
@@ -705,39 +1014,58 @@ for the trim to lower, and is rejected too. From the trim range of section
 132.5 C and 170.3 C (hand estimate). The untrimmed spread of section 3.3
 lies inside that window.
 
-The procedure treats a reading that is not a clear logic level (between
-10% and 90% of VDD) as a failed insertion, and does not retry it. In
-simulation, a comparison with more than one OTS edge, or with an edge count
-that does not match the final level, fails the same way.
+Close to its threshold a part can still be settling when the 40 us window
+ends, because COL approaches the Schmitt gate in a time that grows as the
+inverse of the distance from the threshold. The second reading on 160 us
+decides such a comparison. Only a die that is undecided on both readings of
+one comparison is rejected, and the yield bench counts those dice apart
+from the rail rejections. In simulation, a comparison with more than one OTS
+edge, or with an edge count that does not match the final level, is a
+failed insertion and is not read again.
 
 4.4 Verification
 ----------------
 
 The procedure is cobalt_trip/trim.py. Its tests in tests/ use known dice
-on both sides of each rail and between codes, and a garbled reading, which
-must fail. On the transistors, the trim bench runs each comparison as one
-40 us transient at 125 C and 3.3 V, which starts untripped with the new
-code applied. A change from a tripped code to the next was not simulated.
+on both sides of each rail and between codes, a die that is undecided once
+and then trimmed, a die that is undecided twice and rejected, and a garbled
+reading, which must fail. On the transistors, the trim bench runs each
+comparison as one 40 us transient at 125 C and 3.3 V, which starts
+untripped with the new code applied, and a second reading as a 160 us
+transient from the same start. A change from a tripped code to the next was
+not simulated.
+
+The trim bench prints each figure as soon as it is measured, and searches
+the test step last, because that figure feeds no binding row. A test-step
+search that fails leaves out only its own figure, and the trimmed trip and
+hysteresis of the same run stand. The edge bench judges the test-mode
+comparisons around the threshold on the 160 us window of the second
+reading (section 3.4). In the Sign-off run one mismatch run of the trim
+bench stopped on a failed operating point in the simulator (section 3.3),
+which the bench reports as a failed run and not as a rejected die.
 
 5. Typical curves
 =================
 
 The curves below show the trim range, power-up, the thermal cycle and the
-trim yield. Each caption names its run and netlist.
+trim yield. Each caption names its run and netlist. Every curve is of an
+earlier circuit, without the Schmitt gate and the supply detector, and the
+figures of the final circuit are in section 3.
 
 .. figure:: trim_range_tt.png
    :alt: Rising trip against trim code at tt and 3.3 V
 
    Rising trip at every trim code, tt, 3.3 V, from the trim_range bench
-   (Curves run, extracted core). The trip falls by 19.8 C from code 16 to
-   code 0 and rises by 18.15 C to code 31, and no step exceeds 1.25 C.
+   (Curves run, extracted blocks of commit 7dd28f4). Section 3.4 gives the
+   trim range and step of the Sign-off run.
 
 .. figure:: powerup_slow.png
    :alt: VDD and OTS during a 10 us supply ramp at the slow corner and -40 C
 
    VDD and OTS during a 10 us supply ramp at the slow corner and -40 C,
-   from the powerup bench (Curves run, extracted core). The hold keeps OTS
-   high until the bias is up and releases it 25.8 us after the ramp ends.
+   from the powerup bench (Curves run, extracted blocks of commit 7dd28f4).
+   The hold keeps OTS high until the bias is up and releases it about
+   22 us after the ramp ends.
 
 .. figure:: thermal_cycle.png
    :alt: Die temperature and OTS in a thermal-RC shutdown cycle
@@ -751,25 +1079,28 @@ trim yield. Each caption names its run and netlist.
    :alt: Histogram of the trimmed trip over 1,000 dice
 
    Trimmed trip of 1,000 dice through the trim procedure, from the yield
-   bench on the Verilog-A model at tt (Yield run, model). 997 dice were
-   trimmed, and the lines mark ± 3 C.
+   bench on the Verilog-A model at tt (Yield run, model, before the second
+   reading of section 4). 997 dice were trimmed, and the lines mark ± 3 C.
 
 The layout pictures below are drawn from the GDS that the scripts in
-layout/ write (the Curves run), and are not simulations. Each block passed
-DRC and LVS in the Block sign-off run, and the macro in the Macro sign-off
-run.
+layout/ wrote on the commits named in the captions, and are not
+simulations. Every one predates the final layout of section 8, and no DRC
+or LVS of the final layout comes from the CI run of 7d15230 (section 3.2).
 
 .. figure:: layout_cobalt_trip.png
    :alt: Layout of the macro
 
-   The whole macro, 287 by 262 um, with its pins on the bottom edge.
+   The whole macro as drawn on commit d15eac6, 287 by 333 um, with its pins
+   on the bottom edge. ct_output was widened after it for the supply
+   detector's bias, and the final macro is 287 by 388.5 um.
 
 .. figure:: layout_ct_sense.png
    :alt: Layout of ct_sense
 
    ct_sense: four npn13G2 at a 7.1 um pitch, their cascodes and the bias
-   diode above them, 0.15 pF cap_cmim and a ptap1 ring (drawn GDS, Curves
-   run).
+   diode above them, 0.15 pF cap_cmim and a ptap1 ring (GDS of commit
+   b4772cc, before the emitter band was parted from the ring and the
+   TopMetal2 plate was added).
 
 .. figure:: layout_ct_string.png
    :alt: Layout of ct_string
@@ -777,27 +1108,31 @@ run.
    ct_string: one row of 72 rppd bars, 2 um wide at a 2.9 um pitch, with
    dummy bars at both ends. R1 is split across both ends, with R2, the test
    segment and the trim segments between its halves. The switches and the
-   TEST inverter lie below, and the 2 pF cap_cmim beside (drawn GDS, Curves
-   run).
+   TEST inverter lie below, and the 2 pF cap_cmim beside (GDS of commit
+   b4772cc, before the TopMetal2 plate was added).
 
 .. figure:: layout_ct_mirror.png
    :alt: Layout of ct_mirror
 
    ct_mirror: common-centroid row of PG units D A B B A C A B B A D (A
    input, B I1, C IB_CAS, D dummy), PC units above in the same order, 2 pF
-   and 1 pF cap_cmim over and beside the array (drawn GDS, Curves run).
+   and 1 pF cap_cmim over and beside the array (GDS of commit b4772cc,
+   before the TopMetal2 plate was added).
 
 .. figure:: layout_ct_vtoi.png
    :alt: Layout of ct_vtoi
 
    ct_vtoi: device rows and the start-up limiter below, R_vi as 28 bars
-   with dummies above, Miller cap beside the rows, substrate ring.
+   with dummies above, Miller cap beside the rows, substrate ring (GDS of
+   commit b4772cc).
 
 .. figure:: layout_ct_output.png
    :alt: Layout of ct_output
 
    ct_output: load units, gate chain and driver rows around a channel with
-   VSS lines beside COL and PG, caps and the bent hold resistor on the right.
+   VSS lines beside COL and PG, caps and the bent hold resistor on the
+   right (GDS of commit b4772cc, before the Schmitt gate and the supply
+   detector were drawn).
 
 6. Mismatch
 ===========
@@ -1007,17 +1342,20 @@ that corner's fitted values from the second table.
      - Supply current
 
 The values below were fitted by ``signoff sim signoff/cobalt_trip.toml
-model --corner X`` while the fit was changed, on the extracted core with
-ct_vtoi and ct_output still schematic; the CI run refits them at each
-corner. A card describes an untrimmed part, so a deck must drive the trim
-pins with the code that the production trim finds for that card: 16 at
-tt, 11 at slow and 18 at fast in the thermal bench of the Sign-off run. I1 and I_load are read from a
-DC operating point of the V-to-I converter, the mirror and the collector
-load, because I1 settles slowly after a supply ramp. The converter also has
-a state without current, so the fit fails unless X lies within 1% of VREF
-at that operating point. vg and eta are fitting constants of VBE(T) over
-110 to 170 C, not the device's band gap. At every fit temperature the VBE
-fit was within 33 uV and the I1 R product at code 16 within 95 ppm.
+model --corner X`` while the fit was changed, on an earlier circuit, the
+extracted core with ct_vtoi and ct_output still schematic. They are the
+latest fitted values that exist. The Sign-off run fitted none, because its
+model bench stopped at every corner before the fit (section 3.8). A card
+describes an untrimmed part, so a deck must drive the trim pins with the
+code that the production trim finds for that card: 16 at tt, 11 at slow
+and 18 at fast in the thermal bench of the Earlier CI run. I1 and I_load
+are read from a DC operating point of the V-to-I converter, the mirror and
+the collector load, because I1 settles slowly after a supply ramp. The
+converter also has a state without current, so the fit fails unless X
+lies within 1% of VREF at that operating point. vg and eta are fitting
+constants of VBE(T) over 110 to 170 C, not the device's band gap. In these
+fits the VBE fit was within 33 uV at every fit temperature and the I1 R
+product at code 16 within 95 ppm.
 
 .. list-table::
    :header-rows: 1
@@ -1144,9 +1482,11 @@ overshoots to 3.62 V at a 10 us step, against 3.34 V with gear.
 
 The model does not contain these parts of the macro:
 
-- The power-up hold. The model has no bias start-up, and its state at time
-  zero is copied from OTS at the operating point, so a deck should set
-  v(ots) with .ic.
+- The power-up hold and its supply detector. The model has no bias
+  start-up and no response to a supply dip, and its state at time zero is
+  copied from OTS at the operating point, so a deck should set v(ots) with
+  .ic.
+- The Schmitt gate's hysteresis on COL, about 1 mK of die temperature.
 - A real supply current. The model draws the constant idd whatever the
   temperature, the output state or the supply.
 - Any supply response. VB does not depend on VDD, so the model shows no
@@ -1160,13 +1500,26 @@ benches, so above 125 C it inherits their extrapolation (section 3.2).
 8. Layout and abstract
 ======================
 
-8.1 Area
---------
+8.1 Arrangement and area
+------------------------
 
-The areas of the blocks and of the macro are given below. A block's area
-is the bounding box of its GDS from its script in layout/, and the
-macro's is the size of its abstract. The figures come from the Block
-sign-off and Macro sign-off runs.
+The macro is 287 by 388.5 um. The string lies along the bottom, mirrored
+so that its trim switches run in the order of the pins below them. The
+V-to-I converter fills the left side above it, mirrored so that its ports
+face right and R_vi's bars run along y, parallel to the string's bars. VB
+is VREF times a ratio of the two resistors, so package stress that differs
+between x and y would otherwise move it after the trim. The sense block and
+the mirror sit in a row right of the converter's ports, and ct_output
+stands on its side above the sense block, so that COL drops straight onto
+the sense block. Nets between blocks run on Metal3 (vertical) and Metal4
+(horizontal). VREF runs up beside the converter's ports and on along a
+Metal4 band under ct_output to the supply detector.
+
+The areas are given below. A block's area is the bounding box of its GDS
+from its script in layout/, as the area rows of the Sign-off run measured
+it. The macro's area is the size of the abstract that the same CI run
+wrote, because its own row belongs to the macro configuration, which did
+not run (section 3.2).
 
 .. list-table::
    :header-rows: 1
@@ -1179,68 +1532,139 @@ sign-off and Macro sign-off runs.
      - 622.93 um2
      - four npn13G2, cascodes and their bias
    * - ct_string
-     - 13,147 um2
+     - 13,399 um2
      - 72 rppd bars, switches and the 2 pF VB filter
    * - ct_mirror
-     - 2,855.2 um2
+     - 2,911.6 um2
      - unit array and its 2 pF and 1 pF bypass caps
    * - ct_vtoi
      - 29,852 um2
      - R_vi, 600 kOhm of 2 um rppd, fills most of it
    * - ct_output
-     - 3,790.2 um2
-     - load, gate chain, driver and hold
+     - 9,177.1 um2
+     - load, Schmitt gate, driver, hold and its two detectors
    * - cobalt_trip
-     - 75,194 um2
-     - 287 by 262 um, straps, pins and wiring between the blocks
+     - 111,499.5 um2
+     - 287 by 388.5 um, straps, pins and wiring between the blocks
 
 8.2 Pins and abstract
 ---------------------
 
 Every pin is a Metal3 shape 2 um tall on the bottom edge of the macro, in
-the order of the pin table from the left. The table below gives their
-centres. VDD is also the Metal3 strap along the left side, which meets a
-Metal4 strap along the top and a Metal3 strap down the right side. VSS is
-a Metal4 strap along the bottom, 4 to 10 um above the edge, over which the
-pins pass on Metal3. The abstract (build/lef/cobalt_trip.lef, written by
-``make layout``) gives the macro's size, each pin on Metal3, and an
-obstruction on Metal1 to TopMetal1 over the whole macro but the 2.5 um pin
-band on Metal3.
+the order of the pin table from the left. VDD is also the Metal3 strap
+along the left side, which meets a Metal4 strap along the top and a Metal3
+strap down the right side. VSS is a Metal4 strap along the bottom, 4 to
+10 um above the edge, over which the pins pass on Metal3.
+
+The abstract (build/lef/cobalt_trip.lef, written by ``make layout``) gives
+the macro's size, each pin on Metal3, and an obstruction on every metal
+from Metal1 to TopMetal2 over the whole macro but the 2.5 um pin band on
+Metal3. The integrator can therefore route no wire over the macro. VREF is
+an analog pin. The antenna areas are summed from the netlists by the layout
+script, the gate area of every MOS gate that a pin reaches and the area of
+its antenna diode. The table below gives each pin's centre, width and
+antenna areas as the abstract of the CI run of 7d15230 states them.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 30 40
+   :widths: 16 16 12 12 22 22
 
    * - Pin
      - x of its centre
      - Width
+     - Use
+     - Gate area
+     - Diode area
    * - VDD
-     - 3.0 um
+     - 3.000 um
      - 6.0 um
+     - power
+     -
+     -
    * - VSS
-     - 9.0 um
+     - 9.000 um
      - 2.0 um
+     - ground
+     -
+     -
    * - VREF
-     - 12.5 um
+     - 12.500 um
      - 1.0 um
+     - analog
+     - 20.0 um2
+     -
    * - TRIM4
-     - 125.1 um
+     - 125.090 um
      - 1.0 um
+     - signal
+     - 24.0 um2
+     - 0.6084 um2
    * - TRIM3
-     - 130.8 um
+     - 130.790 um
      - 1.0 um
+     - signal
+     - 24.0 um2
+     - 0.6084 um2
    * - TRIM2
-     - 136.5 um
+     - 136.490 um
      - 1.0 um
+     - signal
+     - 24.0 um2
+     - 0.6084 um2
    * - TRIM1
-     - 142.2 um
+     - 142.190 um
      - 1.0 um
+     - signal
+     - 24.0 um2
+     - 0.6084 um2
    * - TRIM0
-     - 147.9 um
+     - 147.890 um
      - 1.0 um
+     - signal
+     - 24.0 um2
+     - 0.6084 um2
    * - TEST
-     - 152.5 um
+     - 152.500 um
      - 1.0 um
+     - signal
+     - 2.2 um2
+     - 0.6084 um2
    * - OTS
-     - 156.0 um
+     - 156.000 um
      - 1.0 um
+     - signal
+     -
+     -
+
+The sign-off checks no antenna rule, and the kit's antenna deck was not
+run on the macro.
+
+8.3 Top metal, fill and cell names
+----------------------------------
+
+Three TopMetal2 plates cover the capacitors whose top plates lie on
+TopMetal1, so that no wire of the integrator's can couple onto them. A
+plate on the string's VSS piece covers the VB filter, one on the sense
+emitters' VSS covers the IB_CAS capacitor, and one on VDD covers the PG and
+PC capacitors, whose bottom plates are on VDD. Each plate is tied through
+TopVia1 and TopVia2 to its capacitor's bottom plate. A plate wider than
+26 um is drawn as strips 2.2 um apart, joined at both ends, because the
+kit allows no TopMetal2 wider than 30 um without slits and no slit over a
+MIM (design note 4.21). The plates are the macro's only TopMetal2.
+
+The kit's no-fill markers keep metal and poly fill off the matched parts.
+Over the string, R_vi and the sense array they include TopMetal1 and
+TopMetal2, and over the mirror array, the converter's input pair and the
+output block's load units they cover GatPoly and Metal1 to Metal5. The
+markers leave Activ out, because Magic reads the Activ marker as an
+obstruction and then extracts no device beneath it.
+
+The sense emitters and the string's grounded end with its VB filter are
+VSS pieces of their own. One Metal4 line joins them and reaches the VSS
+strap alone, so it carries only the string's and the sense devices'
+currents. The emitter band crosses the sense block's substrate ring on
+Metal2 and meets it nowhere (design note 4.20).
+
+Every cell below the top cell carries the prefix ct\_, the kit's PCells
+and its npn13G2 cell included, so the macro's GDS merges by name with
+another KLayout-drawn block without a clash (design note 4.23).
