@@ -77,19 +77,19 @@ edge from the left.
 ## 2 Results
 
 The table below is the spec/table.md of `signoff run signoff/cobalt_trip.toml`
-in the CI run on a clean clone of commit 053d475 (2026-12-25), with a
+in the CI run on a clean clone of commit 20fa46d (2026-12-26), with a
 column added that says what each figure was simulated on. The run ended in
-SIGNOFF OPEN: 53 of the 55 spec items met, both planted circuit faults caught, and the two rows of `signoff/pending` (section 2.6) open. "Extracted blocks" means that all five blocks were simulated from
-their drawn layouts, extracted by Magic with wiring capacitance, in the top
-cell's SPICE with the wire loads that the extraction of the whole macro
-gives between the blocks (section 2.1). The sign-off therefore no longer
-prints "met on the schematic" for the whole-macro rows. "Model" means the
-Verilog-A model of section 2.5, fitted in the same run to the extracted
-blocks. "Device pairs" are the kit devices of the mismatch bench, and
-"drawn GDS" rows are measured on the layout. The npn13G2 and rppd models are
-used above their characterised range (-40 to 125 C) near 150 to 170 C, so
-every trip and release figure, the model's included, relies on the models'
-extrapolation there.
+SIGNOFF PASS: all 65 spec items met, both planted circuit faults caught,
+and `signoff/pending` empty. "Extracted blocks" means that all five blocks
+were simulated from their drawn layouts, extracted by Magic with wiring
+capacitance, in the top cell's SPICE with the wire loads that the
+extraction of the whole macro gives between the blocks (section 2.1).
+"Model" means the Verilog-A model of section 2.5, fitted in the same run to
+the extracted blocks. "Device pairs" are the kit devices of the mismatch
+bench, and "drawn GDS" rows are measured on the layout. The npn13G2 and
+rppd models are used above their characterised range (-40 to 125 C) near
+150 to 170 C, so every trip and release figure, the model's included,
+relies on the models' extrapolation there.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | From | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -97,38 +97,50 @@ extrapolation there.
 | Trips and releases with hysteresis at code 16, every corner | at least 1 | 1 |  | tt | 1 | 1 | extracted blocks | met |
 | Trips and releases with hysteresis at code 16, under mismatch | at least 1 | 1 |  | tt sample 1 | 1 | 1 | extracted blocks | met |
 | Trip after trim minus 150 C, every corner, 2.7 to 3.6 V | at least -3, at most 3 | -1.0547 | C | fast vdd=2.7 | -1.0547 | 0.1172 | extracted blocks | met |
-| Trip after trim minus 150 C, under mismatch, 2.7 and 3.6 V | at least -3, at most 3 |  | C |  |  |  | extracted blocks | not measured |
-| Trip minus release after trim, every corner, 2.7 to 3.6 V | at least 17, at most 23 | 19.672 | C | fast vdd=2.7 | 19.672 | 20.141 | extracted blocks | met |
-| Trip minus release after trim, under mismatch, 2.7 and 3.6 V | at least 17, at most 23 |  | C |  |  |  | extracted blocks | not measured |
+| Trip after trim minus 150 C, under mismatch, 2.7 and 3.6 V | at least -3, at most 3 | -1.5234 | C | tt vdd=2.7 sample 15 | -1.5234 | 0.3516 | extracted blocks | met |
+| Trip minus release after trim, every corner, 2.7 to 3.6 V | at least 17, at most 23 | 19.672 | C | fast vdd=2.7 | 19.672 | 20.234 | extracted blocks | met |
+| Trip minus release after trim, under mismatch, 2.7 and 3.6 V | at least 17, at most 23 | 19.016 | C | tt vdd=2.7 sample 10 | 19.016 | 20.609 | extracted blocks | met |
 | Trip after trim within 2 C, every corner, 2.7 to 3.6 V | at least -2, at most 2 | -1.0547 | C | fast vdd=2.7 | -1.0547 | 0.1172 | extracted blocks | met (stretch) |
 | Trip at code 16 before trim, every corner | no limit | 149.96 | C | tt vdd=2.7 | 146.54 | 155.73 | extracted blocks | measured (stretch) |
-| Trip at code 16 before trim, mean and 3 sigma under mismatch | no limit |  | C |  |  |  | extracted blocks | not measured (stretch) |
+| Trip at code 16 before trim, mean and 3 sigma under mismatch | no limit | 139.97 | C | tt vdd=2.7, 3sigma of 20 samples | 139.97 | 160.73 | extracted blocks | measured (stretch) |
 | Trip shift across 2.7 to 3.6 V, every corner | at most 1 | 0.175 | C | tt | 0.15 | 0.175 | extracted blocks | met |
 | Trip at code 16 minus trip at code 0, every corner | at least 16 | 19.707 | C | fast | 19.707 | 19.902 | extracted blocks | met |
-| Trip at code 31 minus trip at code 16, every corner | at least 16 | 18.155 | C | slow | 18.155 | 18.157 | extracted blocks | met |
+| Trip at code 31 minus trip at code 16, every corner | at least 16 | 18.157 | C | tt | 18.157 | 18.157 | extracted blocks | met |
 | Largest trip change between adjacent codes, every corner | at most 1.5 | 1.257 | C | tt | 1.2523 | 1.257 | extracted blocks | met |
-| Supply current from a transient, typical, 3.3 V, 27 C | at most 25 | 8.6433 | uA | tt | 8.6433 | 8.6433 | extracted blocks | met |
+| Supply current from a transient, typical, 3.3 V, 27 C | at most 25 | 8.9925 | uA | tt | 8.9925 | 8.9925 | extracted blocks | met |
 | Output edges in 2 us of 100 mVpp 10 MHz ripple at 2 C below the trimmed trip, every corner | at most 0 | 0 |  | tt | 0 | 0 | extracted blocks | met |
-| Output settled low after the end of a 10 us supply ramp at -40 C, every corner | at most 50 | 21.155 | us | slow temp=-40 | 9.2022 | 21.155 | extracted blocks | met |
-| Reference current within 1% after the end of the supply ramp, every corner | at most 25 | 12.618 | us | slow ramp_us=10 temp=-40 | 0 | 12.618 | extracted blocks | met |
-| Phase margin of the V-to-I loop, every corner | at least 45 | 68.376 | deg | fast temp=170 | 68.376 | 86.271 | extracted blocks (V-to-I and mirror) | met |
+| Output settled low after the end of a 10 us supply ramp at -40 C, every corner | at most 50 | 21.726 | us | slow temp=-40 | 9.5809 | 21.726 | extracted blocks | met |
+| Reference current within 1% after the end of the supply ramp, every corner | at most 25 | 12.869 | us | slow ramp_us=10 temp=-40 | 0 | 12.869 | extracted blocks | met |
+| Phase margin of the V-to-I loop, every corner | at least 45 | 68.376 | deg | fast temp=170 | 68.376 | 86.263 | extracted blocks (V-to-I and mirror) | met |
 | Model trip minus transistor trip, magnitude, code 16, every corner | at most 1 | 0.0977 | C | tt | 0 | 0.0977 | model against extracted blocks | met |
 | Model release minus transistor release, magnitude, code 16, every corner | at most 1 | 0.0977 | C | tt | 0.0977 | 0.0977 | model against extracted blocks | met |
 | Model trim yield within 3 C over 1,000 dice | at least 99 | 99.7 | % | tt | 99.7 | 99.7 | model | met (stretch) |
 | Area of the sense block | no limit | 622.93 | um2 | the bounding box of ct_sense | 622.93 | 622.93 | drawn GDS | measured (stretch) |
-| Area of the trimmed string | no limit | 13147 | um2 | the bounding box of ct_string | 13147 | 13147 | drawn GDS | measured (stretch) |
-| Area of the mirror | no limit | 2855.2 | um2 | the bounding box of ct_mirror | 2855.2 | 2855.2 | drawn GDS | measured (stretch) |
+| Area of the trimmed string | no limit | 13399 | um2 | the bounding box of ct_string | 13399 | 13399 | drawn GDS | measured (stretch) |
+| Area of the mirror | no limit | 2911.6 | um2 | the bounding box of ct_mirror | 2911.6 | 2911.6 | drawn GDS | measured (stretch) |
+| Trip at code 16 minus its test-mode trip, both at 3.3 V, every corner (design 25.625 C) | no limit | 25.391 | C | tt vdd=3.3 | 25.297 | 25.578 | extracted blocks | measured (stretch) |
+| Trip at code 16 minus its test-mode trip, both at 3.3 V, sigma under mismatch | no limit | 0.56289 | C | tt vdd=3.6, sigma of 20 samples | 0.56289 | 0.56289 | extracted blocks | measured (stretch) |
+| Largest number of OTS edges in test-mode comparisons 10 uK apart across their threshold, code 16, 3.3 V, every corner | at most 1 | 1 |  | tt vdd=3.3 | 1 | 1 | extracted blocks | met |
+| Largest number of OTS edges in test-mode comparisons 10 uK apart across their threshold, code 16, 3.3 V, under mismatch | at most 1 | 1 |  | tt vdd=3.3 sample 1 | 1 | 1 | extracted blocks | met |
 | Model trip minus model release at code 16, fitted to the blocks, every corner | at least 17, at most 23 | 19.707 | C | tt | 19.707 | 19.707 | model | met |
-| Peak die temperature of the model's shutdown cycle minus its trip, magnitude, every corner | at most 1 | 0.0156 | C | tt | 0.0127 | 0.0156 | model | met |
-| Trough die temperature of the model's shutdown cycle minus its release, magnitude, every corner | at most 1 | 0.1123 | C | tt | 0.1011 | 0.1123 | model | met |
-| Period of the model's shutdown cycle, 3 W on 20 K/W and 1 mJ/K from 105 C | no limit | 28.468 | ms | tt | 27.998 | 28.468 | model | measured (stretch) |
-| Sense device VCE after power-up at -40 C, 3.6 V, code 31, every corner | at most 1 | 0.63267 | V | fast | 0.60863 | 0.63267 | extracted blocks | met |
-| Largest sense device VCE in the confirming runs, every corner (BVCEO is 1.4 V minimum) | at most 1.2 | 0.6697 | V | fast | 0.6249 | 0.6697 | extracted blocks | met |
-| Largest sense device VCE during a 10 us power-up at -40 C, every corner | at most 1.2 | 0.63095 | V | fast temp=-40 | 0.602 | 0.63095 | extracted blocks | met |
-| Largest sense device VCE during the supply ramps, every corner | at most 1.2 | 0.64031 | V | fast ramp_us=1000 temp=-40 | 0.48494 | 0.64031 | extracted blocks | met |
+| Peak die temperature of the model's shutdown cycle minus its trip, magnitude, every corner | at most 1 | 0.0177 | C | fast | 0.0074 | 0.0177 | model | met |
+| Trough die temperature of the model's shutdown cycle minus its release, magnitude, every corner | at most 1 | 0.1134 | C | tt | 0.0371 | 0.1134 | model | met |
+| Period of the model's shutdown cycle, 3 W on 20 K/W and 1 mJ/K from 105 C | no limit | 28.471 | ms | tt | 27.979 | 28.471 | model | measured (stretch) |
+| Sense device VCE after power-up at -40 C, 3.6 V, code 31, every corner | at most 1 | 0.63269 | V | fast | 0.60863 | 0.63269 | extracted blocks | met |
+| Largest sense device VCE in the confirming runs, every corner (BVCEO is 1.4 V minimum) | at most 1.2 | 0.6747 | V | fast | 0.6286 | 0.6747 | extracted blocks | met |
+| Largest sense device VCE during a 10 us power-up at -40 C, every corner | at most 1.2 | 0.631 | V | fast temp=-40 | 0.602 | 0.631 | extracted blocks | met |
+| Largest sense device VCE during the supply ramps, every corner | at most 1.2 | 0.64026 | V | fast ramp_us=1000 temp=-40 | 0.48451 | 0.64026 | extracted blocks | met |
 | Power-up between release and trip leaves OTS high, every corner | at least 1 | 1 |  | tt | 1 | 1 | extracted blocks | met |
-| Reference current within 1% after VREF arrives 100 us after VDD, every corner | at most 25 | 8.2271 | us | slow temp=170 | 2.1522 | 8.2271 | extracted blocks | met |
+| Reference current within 1% after VREF arrives 100 us after VDD, every corner | at most 25 | 8.2485 | us | slow temp=170 | 2.1535 | 8.2485 | extracted blocks | met |
 | OTS held high until VREF arrives 100 us after VDD, every corner | at least 1 | 1 |  | tt temp=-40 | 1 | 1 | extracted blocks | met |
+| Lowest OTS over VDD from 15 us on, VREF rising in 40 us from 100 us after VDD, at 136.5 and 165 C, every corner | at least 0.5 | 1 |  | tt temp=136.5 vref_ramp_us=40 | 1 | 1 | extracted blocks | met |
+| OTS high 70 us after a 10 us supply ramp at 140 C, inside the hysteresis band, every corner | at least 1 | 1 |  | tt ramp_us=10 temp=140 | 1 | 1 | extracted blocks | met |
+| OTS high 70 us after a 1 ms supply ramp at 140 C, inside the hysteresis band, tt and slow | at least 1 | 1 |  | tt ramp_us=1000 temp=140 | 1 | 1 | extracted blocks | met |
+| Lowest OTS over VDD once VDD has passed 2.7 V on a 1 ms ramp at 165 C, every corner | at least 0.5 | 1 |  | tt ramp_us=1000 temp=165 | 1 | 1 | extracted blocks | met |
+| Output settled low after the end of a 1 ms supply ramp at -40 C, every corner | at most 50 | 0 | us | tt ramp_us=1000 temp=-40 | 0 | 0 | extracted blocks | met |
+| OTS high 70 us after a 20 us dip of VDD to 1.5 V at 140 C, inside the hysteresis band, every corner | at least 1 | 1 |  | tt temp=140 | 1 | 1 | extracted blocks | met |
+| OTS raised by the power-up hold during a 20 us dip of VDD to 1.5 V at -40 C, every corner | at least 1 | 1 |  | tt temp=-40 | 1 | 1 | extracted blocks | met |
+| OTS low again 70 us after a 20 us dip of VDD to 1.5 V at -40 C, every corner | at most 0 | 0 |  | tt temp=-40 | 0 | 0 | extracted blocks | met |
 | Op-amp output headroom to VDD at the follower's gate, every corner | at least 0.25 | 0.49727 | V | slow temp=-40 | 0.49727 | 1.6482 | extracted blocks (V-to-I and mirror) | met |
 | Reference current I1, every corner | no limit | 1.9985 | uA | tt | 1.8345 | 2.1524 | extracted blocks (V-to-I and mirror) | measured (stretch) |
 | Largest VB step between adjacent codes at 2 uA, every corner | no limit | 2.0495 | mV | tt | 1.8613 | 2.2461 | extracted string | measured (stretch) |
@@ -165,18 +177,25 @@ extrapolation there.
 | Metal1 to Metal5 spaces under 0.6 um where width and run pass 10 um, ct_output, own script on the drawn GDS | at most 0 | 0 |  | tt | 0 | 0 | drawn GDS | met |
 | TopMetal2 spaces under 5 um beside a line wider than 5 um over a run above 50 um, ct_output, own script on the drawn GDS | at most 0 | 0 |  | tt | 0 | 0 | drawn GDS | met |
 | Area of the V-to-I converter | no limit | 29852 | um2 | the bounding box of ct_vtoi | 29852 | 29852 | drawn GDS | measured (stretch) |
-| Area of the output block | no limit | 3790.2 | um2 | the bounding box of ct_output | 3790.2 | 3790.2 | drawn GDS | measured (stretch) |
+| Area of the output block | no limit | 9177.1 | um2 | the bounding box of ct_output | 9177.1 | 9177.1 | drawn GDS | measured (stretch) |
 
-The CI run of commit 053d475 (`bash .ci/run` on a clean clone with an empty
-HOME, on this 8-core machine) exited 0 in 1,257 s of wall time and 8,986 s
-of CPU, within the plan's budgets of 30 minutes and 200 CPU minutes. pytest
-passed 297 tests. The macro's `signoff run` took 1,141 s of wall time and
-8,673 s of CPU, `signoff/cobalt_trip_macro.toml` 67 s (SIGNOFF PASS), and
-each of the five block configurations 5 to 8 s (SIGNOFF PASS). The longest
-serial bench is a trim run with 20 mismatch samples at its end, about 2
-minutes a run; trim_range runs its 32 codes as four parallel ladders. On a
-2-core machine the same CPU time would come to about 75 minutes, an
-estimate that was not run.
+The CI run of commit 20fa46d (`bash .ci/run` on a clean clone with an empty
+HOME, on this 8-core machine) exited 0 in 1,729 s of wall time, within the
+30 minutes that CI aims at. pytest passed 379 tests. `signoff run
+signoff/cobalt_trip.toml` took 1,564 s of wall time and 11,768 s of CPU,
+`signoff/cobalt_trip_macro.toml` 74 s and 227 s of CPU (SIGNOFF PASS), and
+the five block configurations 5 to 26 s each (SIGNOFF PASS), about 12,300
+CPU seconds in all, about 205 CPU minutes against the plan's budget of 200,
+which is therefore exceeded by about 3%. The benches that took the most
+CPU were the trim bench (4,830 s over its 49 runs, up to 145 s a run), the
+function bench (1,689 s over 23 runs), the edge bench of the test-mode
+comparisons (1,478 s over 23 runs) and trim_range (about 1,000 s of wall
+time in its three runs, each running its 32 codes as four parallel
+ladders, the longest serial run at about 5.5 minutes). The first CI run
+with the new rows, on commit 7d15230, took 2,005 s and failed (design
+notes 3.27 to 3.31); its figures are not used here. On a 2-core machine
+the same CPU time would come to about 100 minutes, an estimate that was
+not run.
 
 ### 2.1 Drawn blocks and macro
 
@@ -194,11 +213,11 @@ block.
 
 | Block | Layout | Rows of the block alone | Worst figure | Area |
 |---|---|---|---|---|
-| ct_sense | four npn13G2 at a 7.1 um pitch, their four cascodes and the bias diode above them, 0.15 pF cap_cmim over the cascodes, ptap1 ring; the emitters on a VSS piece of their own | VBE at 2 uA and 150 C, 440 to 475 mV; block VBE minus one npn13G2 at 0.5 uA, within 3 mV | 469.01 mV (slow); -0.006 mV | 622.93 um2 |
-| ct_string | one row of 72 straight 2 um rppd bars at a 2.9 um pitch, dummy bars at both ends and three dummy pieces over the short TRIM1 and TRIM0 bars, R1 split across both ends with R2, the test segment and the trim segments between its halves; switches and TEST inverter below, 2 pF cap_cmim beside; the grounded end and the filter on a VSS piece of their own | VB at code 16, 415 to 510 mV; R2 step, 29 to 36 mV; test step, 37 to 45.5 mV; VB, R2 and test steps in mean LSBs; trim bit weights within 4% | 425.56 mV (fast); 35.43 mV (slow); 44.62 mV (slow); 2.54% (slow) | 13,147 um2 |
-| ct_mirror | common-centroid row of PG units D A B B A C A B B A D (A input, B I1, C IB_CAS, D dummy), PC units above in the same order, 2 pF and 1 pF cap_cmim over and beside the array, ring on VSS | I1 over input current, 0.99 to 1.01 over VB from 0.3 to 0.7 V; IB_CAS 0.49 to 0.51 uA | 1.0009 (fast); 0.50025 uA (fast) | 2,855.2 um2 |
+| ct_sense | four npn13G2 at a 7.1 um pitch, their four cascodes and the bias diode above them, 0.15 pF cap_cmim over the cascodes, ptap1 ring; the emitters on a VSS piece of their own, apart from the ring, under a TopMetal2 plate on that piece | VBE at 2 uA and 150 C, 440 to 475 mV; block VBE minus one npn13G2 at 0.5 uA, within 3 mV | 469.01 mV (slow); -0.006 mV | 622.93 um2 |
+| ct_string | one row of 72 straight 2 um rppd bars at a 2.9 um pitch, dummy bars at both ends and three dummy pieces over the short TRIM1 and TRIM0 bars, R1 split across both ends with R2, the test segment and the trim segments between its halves; switches and TEST inverter below, 2 pF cap_cmim beside under a TopMetal2 plate on its VSS piece; the grounded end and the filter on a VSS piece of their own | VB at code 16, 415 to 510 mV; R2 step, 29 to 36 mV; test step, 37 to 45.5 mV; VB, R2 and test steps in mean LSBs; trim bit weights within 4% | 425.56 mV (fast); 35.43 mV (slow); 44.62 mV (slow); 2.54% (slow) | 13,399 um2 |
+| ct_mirror | common-centroid row of PG units D A B B A C A B B A D (A input, B I1, C IB_CAS, D dummy), PC units above in the same order, 2 pF and 1 pF cap_cmim over and beside the array, ring on VSS, a TopMetal2 plate on VDD over both caps | I1 over input current, 0.99 to 1.01 over VB from 0.3 to 0.7 V; IB_CAS 0.49 to 0.51 uA | 1.0009 (fast); 0.50025 uA (fast) | 2,911.6 um2 |
 | ct_vtoi | input pair as two units a side in the order A B B A with dummies, R_vi as 28 bars of 165.68 um at the string's pitch with dummies at both ends, Miller cap and zero resistor, PC bias, start-up with its 18-device limiter and gate capacitor, ring on VSS | IREF over the current of an R_vi replica at 1.2 V, 0.99 to 1.01 | 0.99997 (tt) | 29,852 um2 |
-| ct_output | load units D A A A A D over their PC units, PMOS and NMOS rows of the gate chain, driver and hold, a channel of Metal1 tracks with VSS lines on both sides of COL and below PG, Miller and hold caps, the 840 um hold rppd drawn with 41 bends, ring on VSS | COL sink current at which OTS rises with 2 uA into the bias, 1.95 to 2.05 uA | 2.0004 uA (fast) | 3,790.2 um2 |
+| ct_output | load units D A A A A D over their PC units, a PMOS row and an NMOS row holding the Schmitt gate, the gate chain, the driver, the hold and the supply detector (its lower stack in an n-well on its own tap), a channel of Metal1 tracks with VSS lines on both sides of COL and below PG, Miller, hold and detector caps, the 840 um hold rppd drawn with 41 bends, ring on VSS | COL sink current at which OTS rises, 1.95 to 2.05 uA; Schmitt hysteresis on COL, at least 0.05 V; supply detector rising threshold 2.0 to 2.6 V, hysteresis at least 0.05 V, current with the bias off at most 0.5 uA, output at least 0.2 V under VDD/2 below its threshold; hold request within 6 us of VDD falling through 2.0 V, OTS raised during and low after a dip to 1.5 V (every corner, the detector and dip rows also at -40 and 170 C) | 2.0006 uA (fast); 0.473 V (slow, 170 C); 2.418 to 2.428 V; 0.124 V (fast, -40 C); 0.365 uA (fast, -40 C); 0.251 V (fast); 5.35 us (slow, 170 C) | 9,177.1 um2 |
 
 The macro is 287 by 388.5 um (111,500 um2), drawn in the picture of
 section 1. The string lies along the bottom, mirrored so that its trim
@@ -316,10 +335,14 @@ no figure from the kit), which over the 25 C from the insertion to the
 trip is 0.005% of VB, 0.02 mV or 0.015 C.
 
 The whole-macro rows under mismatch (trip_trimmed_mismatch and
-hysteresis_mismatch, 20 samples at 2.7 and 3.6 V on the extracted core)
-hold every device's draw at once. The trimmed trip lay between -1.13 and
-+1.05 C of 150 C and the hysteresis between 19.02 and 20.61 C. The
-untrimmed trip at code 16 had a mean of 149.4 C and a 3 sigma of 11.5 C.
+hysteresis_mismatch, 20 samples at 2.7 and 3.6 V on the extracted blocks)
+hold every device's draw at once. In the CI run of section 2 the trimmed
+trip lay between -1.52 and +0.35 C of 150 C and the hysteresis between
+19.02 and 20.61 C, every one of the 40 runs measured. The untrimmed trip
+at code 16 had a mean of 150.3 C at 2.7 V and 150.4 C at 3.6 V with a 3
+sigma of 10.3 C, and the test step a sigma of 0.56 C. Sample 10 at 2.7 V,
+whose test-mode comparison chattered before the first gate had hysteresis,
+trimmed to -1.21 C with a hysteresis of 19.02 C.
 
 ### 2.3 Corner crossings
 
@@ -400,8 +423,8 @@ The thermal bench trims the model by the production procedure at 125 C,
 then puts it on a die thermal network of 20 K/W and 1 mJ/K at a 105 C
 ambient with a 3 W power stage that OTS switches off. In the CI run it
 chose codes 16, 11 and 18 at tt, slow and fast, ran four shutdown cycles of
-28.0 to 28.5 ms, and every peak lay within 0.016 C of the model's trip and
-every trough within 0.113 C of its release.
+28.0 to 28.5 ms, and every peak lay within 0.018 C of the model's trip and
+every trough within 0.114 C of its release.
 
 ![Shutdown cycle on the model](doc/thermal_cycle.png)
 
@@ -434,16 +457,15 @@ patched copy gave 4.9 to 6.3 degrees at -40, 27 and 170 C, and LVS of the
 patched ct_vtoi still matched. The layout fault of section 2.1 is the
 third.
 
-`signoff/pending` lists the open items. It holds two rows at this commit:
-trip_trimmed_mismatch and hysteresis_mismatch, because one of the 40
-mismatch trim runs (sample 10 at 2.7 V) stops on 3 OTS edges in one
-test-mode comparison near its threshold, which the bisection refuses as an
-oscillation. The other 39 runs meet both rows (trimmed trip -1.37 to +0.74
-C of 150 C, hysteresis 19.11 to 20.61 C). Three recorded attempts to remove
-this chatter are in runs/attempts/ (design note 4.11). The remedy that was
-not built is a first gate with hysteresis of its own on COL, since a
-test-mode comparison has none. The sign-off therefore ends in SIGNOFF
-OPEN, not SIGNOFF PASS.
+`signoff/pending` lists the open items, and it is empty at this commit.
+The two mismatch rows that it held before (trip_trimmed_mismatch and
+hysteresis_mismatch) were open because sample 10 at 2.7 V stopped on 3 OTS
+edges in one test-mode comparison near its threshold. With the Schmitt
+first gate every one of the 40 mismatch trim runs measured both rows, and
+the rows test_mode_edges and test_mode_edges_mismatch counted at most one
+edge in the comparisons across the test-mode threshold at every corner and
+in every sample. The three attempts recorded for that chatter stay in
+runs/attempts/. The sign-off therefore ends in SIGNOFF PASS.
 
 ### 2.7 The whole extracted macro
 
@@ -459,9 +481,9 @@ that resolution.
 
 | Corner | Macro trip (C) | Blocks trip (C) | Macro release (C) | Blocks release (C) | Trip difference (C) | Release difference (C) |
 |---|---|---|---|---|---|---|
-| tt | 150.15 | 150.15 | 130.24 | 130.24 | 0.00 | 0.00 |
-| slow | 155.62 | 155.62 | 135.71 | 135.71 | 0.00 | 0.00 |
-| fast | 146.63 | 146.63 | 126.83 | 126.83 | 0.00 | 0.00 |
+| tt | 150.15 | 150.15 | 130.19 | 130.19 | 0.00 | 0.00 |
+| slow | 155.62 | 155.62 | 135.66 | 135.66 | 0.00 | 0.00 |
+| fast | 146.63 | 146.63 | 126.77 | 126.77 | 0.00 | 0.00 |
 
 The flat extracted macro and the five extracted blocks give the same trip
 and release at every corner, well within the 0.5 C expected.
