@@ -309,7 +309,7 @@ finding of that review with its fix and the test or row that covers it.
        of hysteresis) still gave 3 edges at tt, because each OTS edge also
        moves PG by 0.2 mV and VB by 0.2 to 0.3 mV for about a microsecond
        (design note 3.25). Its feedback devices were made five times
-       stronger
+       stronger, for 0.47 to 0.56 V of hysteresis on the extracted block
      - Rows ``test_mode_edges`` and ``test_mode_edges_mismatch`` (at most
        one OTS edge in test-mode comparisons 10 uK apart across the
        threshold, 3.3 V, every corner and 20 samples), and the block rows
@@ -332,11 +332,13 @@ finding of that review with its fix and the test or row that covers it.
      - A supply detector compares half of VDD with VREF (rising threshold
        at 2 VREF) and joins the bias detector ahead of the settling delay.
        A dip below it holds COL low again
-     - Rows ``powerup_band_ots`` (140 C, 10 us and 1 ms ramps),
+     - Rows ``powerup_band_ots`` (140 C, 10 us ramp, every corner),
+       ``powerup_band_ots_slow_ramp`` (140 C, 1 ms ramp, tt and slow),
        ``powerup_hot_ots`` (165 C, 1 ms), ``powerup_slow_ramp_settle``
        (-40 C, 1 ms) and the brown-out rows ``brownout_band_ots``,
        ``brownout_cold_hold`` and ``brownout_cold_release``. The block
-       rows ``supply_detect_*`` of ``signoff/ct_output.toml``
+       rows ``supply_detect_*`` and ``supply_dip_*`` of
+       ``signoff/ct_output.toml``
    * - A slowly rising VREF ended the hold early: a 50 us VREF ramp at
        136.5 C (slow) left OTS low
      - serious
@@ -396,11 +398,13 @@ finding of that review with its fix and the test or row that covers it.
    * - The plan's CPU count was stale and left out the new ramp cases and
        the warning searches
      - moderate
-     - The count was redone from the recorded CI run, and the case to cut
-       first is named beside the power-up rows (the 1 ms ramps at 140 C,
-       to tt and slow)
-     - The CI's wall and CPU time and its longest bench beside the README's
-       results table
+     - The count was redone from two recorded CI runs. The case to cut
+       first was named beside the power-up rows (the 1 ms ramp at 140 C, to
+       tt and slow) and was taken, and the benches were made cheaper
+       (design notes 3.30 and 3.31). The CI run of 20fa46d took 1,729 s of
+       wall time and about 205 CPU minutes, 3% over the plan's 200
+     - The CI's wall and CPU time and its heaviest benches beside the
+       README's results table
    * - Smaller findings: datasheet tables from a run before two blocks
        were drawn, the open sign-off not said where its figures stand, the
        yield's run misstated, a floating 60 fF piece in ct_output's
