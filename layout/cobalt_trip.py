@@ -95,6 +95,16 @@ def run(top, layer, points, width=LINE):
     wire(top, layer, points, width)
 
 
+def step(top, start, end, across):
+    """Metal3 from start to the height across, Metal4 along it, Metal3 on to end."""
+    (x0, y0), (x1, y1) = start, end
+    run(top, "Metal3", [(x0, y0), (x0, across)])
+    via(top, x0, across, "Metal3", "Metal4")
+    run(top, "Metal4", [(x0, across), (x1, across)])
+    via(top, x1, across, "Metal3", "Metal4")
+    run(top, "Metal3", [(x1, across), (x1, y1)])
+
+
 def hop(top, x, y, lower, upper):
     """Via stack with area-safe pads from metal lower to metal upper."""
     stack(top, x, y, lower, upper)
@@ -168,11 +178,7 @@ def draw_macro(layout):
     # VREF on up to the output block's supply detector, across the band
     # under the block's lower edge
     _, out_vref_x, out_vref_y = output.port("VREF")
-    run(top, "Metal3", [(vref_up, vref_y), (vref_up, VREF_JOG)])
-    via(top, vref_up, VREF_JOG, "Metal3", "Metal4")
-    run(top, "Metal4", [(vref_up, VREF_JOG), (out_vref_x, VREF_JOG)])
-    via(top, out_vref_x, VREF_JOG, "Metal3", "Metal4")
-    run(top, "Metal3", [(out_vref_x, VREF_JOG), (out_vref_x, out_vref_y)])
+    step(top, (vref_up, vref_y), (out_vref_x, out_vref_y), VREF_JOG)
     hop(top, out_vref_x, out_vref_y, "Metal2", "Metal3")
 
     # VDD up beside the block to the top strap
@@ -216,11 +222,7 @@ def draw_macro(layout):
     _, sense_x, sense_y = sense.port("COL")
     land_x = sense_x + 0.3
     hop(top, x, y, "Metal2", "Metal3")
-    run(top, "Metal3", [(x, y), (x, COL_JOG)])
-    via(top, x, COL_JOG, "Metal3", "Metal4")
-    run(top, "Metal4", [(x, COL_JOG), (land_x, COL_JOG)])
-    via(top, land_x, COL_JOG, "Metal3", "Metal4")
-    run(top, "Metal3", [(land_x, COL_JOG), (land_x, sense_y)])
+    step(top, (x, y), (land_x, sense_y), COL_JOG)
     hop(top, land_x, sense_y, "Metal2", "Metal3")
 
     # HYS down to the gap, along it to the R2 switch, then down over the string
