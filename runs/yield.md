@@ -2,7 +2,7 @@
 
 # Trim yield of the model over 1,000 dice
 
-`make yield` ran the yield bench (`signoff sim signoff/cobalt_trip.toml yield --corner tt`) on commit bf83ab2. The Verilog-A model was fitted afresh to the block benches at tt on the extracted blocks, and each die was trimmed by the production procedure at the 125 C insertion and its trip measured by bisection on the model. The dice were drawn with seed 1225 (numpy default_rng).
+`make yield` ran the yield bench (`signoff sim signoff/cobalt_trip.toml yield --corner tt`) on commit 8480a85. The Verilog-A model was fitted afresh to the block benches at tt on the extracted blocks, and each die was trimmed by the production procedure at the 125 C insertion and its trip measured by bisection on the model. The dice were drawn with seed 1225 (numpy default_rng).
 
 Every die carries a process point, with the slow and fast corners taken as 3 sigma, and its own mismatch. The spread below was measured by `signoff run` on commit 3165163 on the extracted core (ct_sense, ct_string and ct_mirror drawn), trim bench.
 
@@ -21,7 +21,8 @@ The results of the run are listed below.
 | Dice | 1000 |
 | Trimmed trip within 3 C of 150 C | 99.7 % |
 | Trimmed trip within 2 C of 150 C | 99.3 % |
-| Rejected by the trim procedure | 3 |
+| Rejected by the trim procedure | 0 |
+| Rejected as undecided at both readings of one comparison | 3 |
 | Trip measurement failed | 0 |
 | Mean trimmed error (C) | -0.324 |
 | Sigma of the trimmed error (C) | 0.661 |
@@ -192,7 +193,7 @@ Each die's draw and result follow, failures and rejections included.
 | 130 | -1.13916 | -3.4738 | 0.1790 | 0.3400 | 19 | 150.3295 | trimmed |
 | 131 | -0.93482 | 0.2872 | -0.3499 | -0.0681 | 15 | 149.1914 | trimmed |
 | 132 | 0.44766 | 3.4818 | 0.0434 | -0.0630 | 13 | 149.9322 | trimmed |
-| 133 | -1.54892 | -0.1106 | -0.3484 | 0.1672 | 16 | 150.0167 | trimmed |
+| 133 | -1.54892 | -0.1106 | -0.3484 | 0.1672 | 16 | 150.0166 | trimmed |
 | 134 | -0.34940 | 2.3741 | 0.1158 | -1.3706 | 13 | 148.8278 | trimmed |
 | 135 | 0.65583 | -1.4079 | -0.1931 | 0.3319 | 17 | 149.9453 | trimmed |
 | 136 | -0.98353 | -0.9116 | -0.1372 | 0.1765 | 17 | 150.4398 | trimmed |
@@ -222,7 +223,7 @@ Each die's draw and result follow, failures and rejections included.
 | 160 | 0.14616 | -1.4218 | 0.0198 | 0.0058 | 17 | 149.9315 | trimmed |
 | 161 | -1.28593 | 3.1019 | -0.3001 | -0.2228 | 13 | 149.5535 | trimmed |
 | 162 | -3.21847 | -0.7425 | -0.4881 | 0.1627 | 16 | 149.3869 | trimmed |
-| 163 | -0.81330 | -4.9008 | 0.4796 | -0.1841 | -1 | nan | rejected: code 20: OTS undecided at the insertion: 1.048 V lies between 0.1 and 0.9 of 3.3 V |
+| 163 | -0.81330 | -4.9008 | 0.4796 | -0.1841 | -1 | nan | undecided: code 20: OTS undecided twice at the insertion: 1.049 V lies between 0.1 and 0.9 of 3.3 V |
 | 164 | 0.50184 | 2.8320 | 0.0706 | 0.2507 | 14 | 150.5059 | trimmed |
 | 165 | 1.58828 | 4.6099 | 0.2197 | -0.4403 | 12 | 149.8349 | trimmed |
 | 166 | 0.19449 | 5.2877 | -0.1343 | 0.1889 | 11 | 149.2887 | trimmed |
@@ -245,7 +246,7 @@ Each die's draw and result follow, failures and rejections included.
 | 183 | 1.06238 | 0.0290 | -0.1549 | -0.2985 | 15 | 148.9339 | trimmed |
 | 184 | -1.41904 | -2.8099 | -0.0952 | -0.2471 | 18 | 149.7697 | trimmed |
 | 185 | 0.44935 | 2.3526 | 0.2920 | 0.6129 | 14 | 150.0284 | trimmed |
-| 186 | -0.79740 | -4.2575 | -0.0352 | -0.3816 | 19 | 149.5486 | trimmed |
+| 186 | -0.79740 | -4.2575 | -0.0352 | -0.3816 | 19 | 149.5485 | trimmed |
 | 187 | -0.42854 | -1.3314 | -0.6873 | 0.0892 | 17 | 150.0216 | trimmed |
 | 188 | 0.23883 | 4.0729 | 0.1127 | 0.3219 | 13 | 150.5209 | trimmed |
 | 189 | 1.86499 | 1.5574 | 0.2466 | 0.6930 | 15 | 150.4572 | trimmed |
@@ -536,7 +537,7 @@ Each die's draw and result follow, failures and rejections included.
 | 474 | -0.49052 | 7.0506 | 0.3239 | 0.1525 | 10 | 149.8242 | trimmed |
 | 475 | 0.42336 | -1.2982 | 0.1805 | -0.3049 | 16 | 148.8326 | trimmed |
 | 476 | 0.98091 | -0.3263 | 0.1754 | -0.5410 | 15 | 148.5795 | trimmed |
-| 477 | -0.64917 | -4.3350 | -0.3350 | -0.5733 | 19 | 149.4713 | trimmed |
+| 477 | -0.64917 | -4.3350 | -0.3350 | -0.5733 | 19 | 149.4712 | trimmed |
 | 478 | -1.53228 | 1.2891 | 0.1293 | -0.0596 | 15 | 150.1900 | trimmed |
 | 479 | 0.04521 | 1.3002 | -0.5838 | -0.6613 | 14 | 148.9793 | trimmed |
 | 480 | 0.57652 | 0.7855 | 0.0483 | -0.4648 | 15 | 149.6882 | trimmed |
@@ -598,7 +599,7 @@ Each die's draw and result follow, failures and rejections included.
 | 536 | 0.18107 | 1.6387 | 0.0503 | -0.9161 | 14 | 149.3168 | trimmed |
 | 537 | -0.86784 | 5.6176 | 0.1883 | 0.1039 | 11 | 149.6176 | trimmed |
 | 538 | 1.62418 | 8.6663 | 0.5437 | -0.6328 | 8 | 148.9910 | trimmed |
-| 539 | -0.01218 | -2.3930 | -0.3153 | -0.1267 | -1 | nan | rejected: code 18: OTS undecided at the insertion: 1.298 V lies between 0.1 and 0.9 of 3.3 V |
+| 539 | -0.01218 | -2.3930 | -0.3153 | -0.1267 | -1 | nan | undecided: code 18: OTS undecided twice at the insertion: 1.299 V lies between 0.1 and 0.9 of 3.3 V |
 | 540 | 1.05820 | -0.9872 | 0.0801 | 0.3705 | 17 | 150.3645 | trimmed |
 | 541 | 0.58019 | 1.8456 | 0.3619 | -0.1968 | 14 | 149.5230 | trimmed |
 | 542 | 0.26082 | 10.5589 | -0.0514 | -0.5156 | 7 | 149.6559 | trimmed |
@@ -843,7 +844,7 @@ Each die's draw and result follow, failures and rejections included.
 | 781 | 0.02342 | -3.2433 | -0.1270 | 0.9045 | 19 | 150.5591 | trimmed |
 | 782 | -0.39023 | -2.3789 | -0.2523 | -0.3738 | 17 | 148.9773 | trimmed |
 | 783 | -0.45450 | 6.0557 | -0.2994 | -1.0311 | 10 | 148.8322 | trimmed |
-| 784 | 0.08322 | -1.3234 | 0.3422 | -0.6261 | 16 | 148.8076 | trimmed |
+| 784 | 0.08322 | -1.3234 | 0.3422 | -0.6261 | 16 | 148.8075 | trimmed |
 | 785 | -0.10232 | 2.4086 | -0.3559 | 0.7988 | 14 | 150.0842 | trimmed |
 | 786 | -0.67944 | 1.4150 | -0.3094 | -0.5636 | 14 | 149.0938 | trimmed |
 | 787 | -0.48956 | -3.0446 | -0.1131 | 0.2506 | 18 | 149.5357 | trimmed |
@@ -978,7 +979,7 @@ Each die's draw and result follow, failures and rejections included.
 | 916 | -1.57213 | -8.6379 | 0.2195 | 0.4339 | 23 | 150.0693 | trimmed |
 | 917 | 1.79234 | 4.8966 | -0.2805 | -0.5189 | 11 | 148.8987 | trimmed |
 | 918 | -2.29596 | -6.4631 | -0.1287 | -0.2487 | 21 | 149.7936 | trimmed |
-| 919 | -0.82636 | -9.3980 | -0.1093 | 0.2256 | -1 | nan | rejected: code 24: OTS undecided at the insertion: 2.098 V lies between 0.1 and 0.9 of 3.3 V |
+| 919 | -0.82636 | -9.3980 | -0.1093 | 0.2256 | -1 | nan | undecided: code 24: OTS undecided twice at the insertion: 2.099 V lies between 0.1 and 0.9 of 3.3 V |
 | 920 | -1.57654 | -0.4415 | -0.6697 | 0.0180 | 16 | 149.6869 | trimmed |
 | 921 | 1.87100 | -1.3036 | 0.2094 | 0.6922 | 17 | 150.0493 | trimmed |
 | 922 | -0.87338 | -5.7932 | -0.7324 | 0.2338 | 21 | 150.4611 | trimmed |
@@ -1045,7 +1046,7 @@ Each die's draw and result follow, failures and rejections included.
 | 983 | 0.05065 | 2.6336 | -0.4521 | -0.2580 | 13 | 149.0866 | trimmed |
 | 984 | -0.45083 | -3.5155 | 0.0654 | 0.2056 | 19 | 150.2880 | trimmed |
 | 985 | -0.30520 | 0.2795 | 0.1936 | 0.0300 | 15 | 149.1837 | trimmed |
-| 986 | -0.18094 | -2.6077 | 0.6377 | -0.9010 | 17 | 148.7491 | trimmed |
+| 986 | -0.18094 | -2.6077 | 0.6377 | -0.9010 | 17 | 148.7490 | trimmed |
 | 987 | -2.69496 | 0.5040 | 0.4000 | -0.3803 | 15 | 149.4075 | trimmed |
 | 988 | -1.99671 | 0.7048 | -0.1871 | 0.2584 | 15 | 149.6078 | trimmed |
 | 989 | 0.42622 | 3.5322 | 0.1210 | -0.5475 | 12 | 148.7604 | trimmed |
