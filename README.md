@@ -433,9 +433,15 @@ point between the corners and its own mismatch, from the spread that the
 trim bench measured on commit 3165163. It trims each die on the model with
 the production procedure and measures its trip. `make yield` records the
 run in runs/yield.md, every die included, and draws the histogram below.
-In the run on commit bf83ab2 (the circuit of the CI run), 99.7% of the dice were trimmed within 3 C of
-150 C and 99.3% within 2 C, and three dice were rejected because OTS was
-undecided at one comparison.
+In the run on commit 8480a85 (the circuit of the CI run of section 2),
+99.7% of the dice were trimmed within 3 C of 150 C and 99.3% within 2 C.
+No die was rejected by the trim procedure's rails, and three dice were
+rejected as undecided at both readings of one comparison. The second
+reading on the 160 us window rescued none of them, because the model has
+no hysteresis in test mode and settles mid-way within a few uV of its
+threshold, while the transistors resolve such a comparison in their
+Schmitt first gate, which the model leaves out (design note 5.7). The
+spread of the dice is still the one measured on commit 3165163.
 
 ![Trimmed trip of 1,000 dice](doc/yield_histogram.png)
 
