@@ -70,8 +70,8 @@ edge from the left.
 | VDD | supply | 2.7 to 3.6 V |
 | VSS | ground | substrate |
 | VREF | input | 1.200 V from the chip's bandgap, gate input of the V-to-I converter and the supply detector, source impedance up to 10 kOhm, must rise from 0 to 1.2 V within 40 us once it starts to rise |
-| TRIM4 to TRIM0 | input | trim code, VDD-domain levels, TRIM4 the MSB, the trip rises with the code, 16 is the centre |
-| TEST | input | high lowers the trip by 25 C plus half an LSB and holds the R2 switch closed |
+| TRIM4 to TRIM0 | input | trim code, VDD-domain levels, TRIM4 the MSB, the trip rises with the code, 16 is the centre; code 0, as read before the trim register is loaded, puts the trip near 130 C (126.9 to 135.7 C over the corners); each pin carries a P+ antenna diode to VDD, which conducts if the pin is driven while VDD is off |
+| TEST | input | high lowers the trip by 25 C plus half an LSB and holds the R2 switch closed; its antenna diode to VDD conducts if TEST is driven while VDD is off |
 | OTS | output | high above the trip, low below the release, CMOS into 0.5 pF, high at every power-up and supply dip until the hold ends |
 
 ## 2 Results
