@@ -6,7 +6,6 @@ startup testbench
 * default for runs by hand; the value that signoff writes after the deck wins
 .param ramp_us=10
 .csparam tstop={(ramp_us+60)*1u}
-.csparam tmax={ramp_us > 100 ? 0.1u : 0.2u}
 
 vdd vdd 0 pwl(0 0 {ramp_us*1u} {vdd})
 vref vref 0 1.2
@@ -26,13 +25,13 @@ set noaskquit
 save v(vdd) v(xdut.x) v(xdut.xsense.nc)
 
 * ramp, then 60 us to settle
-* The step is held to 0.2 us. With ngspice's default of tstop/50, and
+* The step is held to 0.1 us. With ngspice's default of tstop/50, and
 * with 1 us, ramps stopped on 'timestep too small' in the start-up of
-* ct_vtoi (1 ms at slow and 170 C, 10 us at ff, bcs, 3.6 V and -40 C).
-* A 1 ms ramp runs on 0.1 us, because at 0.2 us it stopped where the
-* supply detector switches (fast, -40 C).
+* ct_vtoi (1 ms at slow and 170 C, 10 us at ff, bcs, 3.6 V and -40 C), and
+* at 0.2 us where the supply detector switches (1 ms, fast, -40 C) and in
+* the sense devices (10 us, ss with bcs passives, 2.7 V, -40 C).
 let tstep = tstop/2000
-tran $&tstep $&tstop 0 $&tmax
+tran $&tstep $&tstop 0 0.1u
 
 * settling record for the post script
 set wr_singlescale
