@@ -367,14 +367,14 @@ own rows (largest trim bit weight error 3.28%, mirror ratio 1.000 to
 ### 2.4 Curves
 
 The curves below were made by `make plots` with `signoff sim` on commit
-7dd28f4 (extracted blocks). The first is the rising trip at every code from
-the trim_range bench at tt and 3.3 V (19.9 C down from code 16 to code 0,
-18.16 C up to code 31, every step 1.26 C or less). The second is a power-up
-at the slow corner and -40 C, where the hold keeps OTS high until the bias
-is up and then releases it 21.8 us after the ramp ends. The start-up of
-ct_vtoi and the channel of ct_output were changed after that commit, and
-the curves were not made again; the CI run's figures of section 2 are those
-of the final circuit.
+8c4ed2b (extracted blocks, the circuit of the CI run of section 2), which
+also drew the layout pictures of section 2.1 and the thermal cycle of
+section 2.5. The first is the rising trip at every code from the trim_range
+bench at tt and 3.3 V (19.9 C down from code 16 to code 0, 18.16 C up to
+code 31, every step 1.26 C or less). The second is a power-up at the slow
+corner and -40 C, where the hold keeps OTS high until VDD has passed the
+supply detector and the bias is up, and then releases it 21.7 us after
+the ramp ends.
 
 ![Trip against trim code](doc/trim_range_tt.png)
 
