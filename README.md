@@ -348,21 +348,24 @@ trimmed to -1.21 C with a hysteresis of 19.02 C.
 
 Every block bench, and the function and trim benches of the macro, ran
 once outside CI at five corner crossings with `make crossings` on commit
-7dd28f4: slow transistors and passives at 2.7 V and 170 C, fast at 2.7 V and
-170 C, fast at 3.6 V and -40 C, and each transistor corner with the other
-corner's passives. These runs simulate the extracted netlists of all five
-blocks (`make extracted`) in the top cell with its extracted wire loads.
-61 of the 62 runs finished with every figure that their bench owes. The
-start-up bench at fast transistors and passives, 3.6 V and -40 C stopped on
-'timestep too small' in the start-up of ct_vtoi. Its time step was then
-held to 0.2 us, with which a hand run of the same deck finished (VCE peak
-0.629 V); the crossings were not run again after that change. The macro
-worked at every crossing, the trimmed trip lay between -1.06 and -0.04 C
-of 150 C and the hysteresis between 19.48 and 20.23 C. The V-to-I phase
-margin was at least 69.5 degrees, the output block held OTS on start-up
-current alone at every crossing, and the drawn-block benches kept their
-own rows (largest trim bit weight error 3.28%, mirror ratio 1.000 to
-1.001). The recorded table is runs/crossings.md, failure included.
+a75238f (the circuit of the CI run): slow transistors and passives at 2.7 V
+and 170 C, fast at 2.7 V and 170 C, fast at 3.6 V and -40 C, and each
+transistor corner with the other corner's passives. These runs simulate
+the extracted netlists of all five blocks (`make extracted`) in the top
+cell with its extracted wire loads, and now include the brown-out deck and
+the output block's Schmitt and dip decks. All 77 runs finished with every
+figure that their bench owes. A first pass on commit 8480a85 stopped the
+start-up bench with ss transistors, bcs passives, 2.7 V and -40 C on
+'timestep too small', and the start-up deck's step was held to 0.1 us for
+every ramp (design note 3.29). The macro worked at every crossing, the
+trimmed trip lay between -1.06 and -0.04 C of 150 C and the hysteresis
+between 19.48 and 20.23 C. The V-to-I phase margin was at least 68.3
+degrees, the output block held OTS on start-up current alone, its Schmitt
+hysteresis was 0.45 to 0.56 V and its hold request came 3.8 to 5.4 us after
+VDD fell through 2.0 V, OTS was raised during every supply dip, and the
+drawn-block benches kept their own rows (largest trim bit weight error
+3.28%, mirror ratio 1.000 to 1.001). The recorded table is
+runs/crossings.md.
 
 ### 2.4 Curves
 
