@@ -354,7 +354,7 @@ transistor corner with the other corner's passives. These runs simulate
 the extracted netlists of all five blocks (`make extracted`) in the top
 cell with its extracted wire loads, and now include the brown-out deck and
 the output block's Schmitt and dip decks. All 77 runs finished with every
-figure that their bench owes. A first pass on commit 8480a85 stopped the
+figure that their bench owes. A first pass on the same circuit stopped the
 start-up bench with ss transistors, bcs passives, 2.7 V and -40 C on
 'timestep too small', and the start-up deck's step was held to 0.1 us for
 every ramp (design note 3.29). The macro worked at every crossing, the
