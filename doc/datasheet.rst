@@ -285,9 +285,11 @@ made it. "Extracted blocks" means that all five blocks were simulated from
 their drawn layouts, extracted by Magic with wiring capacitance, in the top
 cell's SPICE with the wire loads that the extraction of the whole macro
 gives between the blocks. "Extracted output block" (or another block)
-means one block's own extraction in a bench of its own. "Model" means the
-Verilog-A model of section 7, fitted in the same run to the extracted
-blocks. The runs are listed below.
+means one block's own extraction in a bench of its own. "Extracted macro"
+means the whole macro extracted flat by Magic from its GDS, with wiring
+capacitance and wire resistance. "Model" means the Verilog-A model of
+section 7, fitted in the same run to the extracted blocks. The runs are
+listed below.
 
 .. list-table::
    :header-rows: 1
@@ -296,18 +298,14 @@ blocks. The runs are listed below.
    * - Run
      - What was run
    * - Sign-off
-     - CI run of 7d15230: ``signoff run signoff/cobalt_trip.toml`` in
-       ``bash .ci/run`` on a clean clone of commit 7d15230 with an empty
-       HOME, all five blocks extracted, 20 fixed-seed mismatch samples
-       where a row asks for them. It ended in SIGNOFF FAIL
-   * - Earlier CI
-     - ``signoff run signoff/cobalt_trip.toml`` in the CI run of commit
-       053d475, all five blocks extracted, on an earlier circuit without
-       the Schmitt gate and the supply detector and on the earlier layout
-   * - Block, note 2.13
-     - ``signoff run signoff/ct_output.toml`` on the extracted output
-       block with the final supply detector and the Schmitt gate's first,
-       narrower feedback devices, as recorded in design note 2.13
+     - CI run of 20fa46d: ``bash .ci/run`` on a clean clone of commit
+       20fa46d with an empty HOME. It ran ``signoff run
+       signoff/cobalt_trip.toml`` on the extracted blocks and the model,
+       with 20 fixed-seed mismatch samples where a row asks for them, then
+       signoff/cobalt_trip_macro.toml on the extracted macro and the five
+       block configurations (ct_mirror, ct_output, ct_sense, ct_string and
+       ct_vtoi) on each block's own extraction. Its circuit and layout are
+       those of commit be0947e. Every configuration ended in SIGNOFF PASS
    * - VREF ramp
      - ``make vref_ramp``, the late-reference bench on the extracted
        blocks at seed 1, recorded in runs/vref_ramp.md as committed with
@@ -329,28 +327,62 @@ blocks. The runs are listed below.
        procedure before its second reading, the yield bench at tt, recorded
        in runs/yield.md with every die
 
-The Sign-off run met 54 of its 64 spec items, and the CI job ended with
-exit status 2 after 2,005 s. The items that failed are these:
+The Sign-off run met all 65 spec items of signoff/cobalt_trip.toml and
+caught both of its planted faults: miller_cap_tenth by the V-to-I phase
+margin and r2_at_test_resistance by the model hysteresis. The macro
+configuration met its 7 spec items and passed the kit's DRC with no
+violation, LVS with 262 devices and 10 ports matched, the extraction
+(3,198 fF and 111 resistors of wiring) and the check of its abstract
+(10 pins, 287 by 388.5 um, no metal outside a pin or an obstruction).
+Every block configuration passed DRC, LVS and its own spec items, and the
+planted fault missing_trim_via of ct_string was caught by LVS. The kit's
+antenna rules were not run (section 8.2).
 
-- The model, thermal and yield benches stopped at every corner before the
-  model was fitted (section 3.8), so the model and thermal rows and the
-  model yield were not measured. The planted fault r2_at_test_resistance
-  failed with them, because model_hysteresis is the row that must catch it
-  and it gave no value without the fault either.
-- One of the 40 mismatch runs of the trim bench stopped, so the trimmed
-  trip and hysteresis under mismatch were not measured (section 3.3).
-- The start-up bench with a 1 ms ramp at the fast corner and -40 C stopped
-  on the time step, so the bias start-up and its VCE row were not measured
-  (sections 3.5 and 3.7).
-- The test-mode edge bench at the slow corner stopped at the end of its
-  bracket, so the test-mode edge row at the corners was not measured
-  (section 3.4).
+The time of the Sign-off run is given below. The whole job includes the
+379 tests of pytest, which passed, the layout and the extractions. A
+bench's CPU time is the sum of the figures that its runs print in their
+command.log.
 
-The CI job runs the configurations in turn and stops at the first that
-fails. The block configurations and signoff/cobalt_trip_macro.toml were
-therefore not run in the CI run of 7d15230. No DRC or LVS result of the
-final layout, no block row and no figure of the flat extracted macro comes
-from it, so none is given here.
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - Step
+     - Runs
+     - Wall time
+     - CPU time
+   * - ``bash .ci/run``, whole job
+     -
+     - 1,729 s
+     -
+   * - signoff/cobalt_trip.toml
+     -
+     - 1,564 s
+     - 11,768 s
+   * - Trim bench
+     - 49
+     -
+     - 4,830 s
+   * - Function bench
+     - 23
+     -
+     - 1,689 s
+   * - Test-mode edge bench
+     - 23
+     -
+     - 1,478 s
+   * - signoff/cobalt_trip_macro.toml
+     -
+     - 74 s
+     - 228 s
+   * - signoff/ct_output.toml
+     -
+     - 26 s
+     - 181 s
+   * - The other four block configurations, each
+     -
+     - 5 to 8 s
+     - 13 to 18 s
 
 3.3 Trip and hysteresis
 -----------------------
