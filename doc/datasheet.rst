@@ -391,9 +391,7 @@ The trimmed trip and hysteresis are given below, with the untrimmed figures
 at code 16 beside them. The trim bench runs the trim procedure of section 4
 at 125 C and 3.3 V and then finds the trip and release at the row's supply.
 The untrimmed hysteresis comes from the function bench of the same run,
-which works at code 16 and the corner's supply. A row marked "not
-measured" gave no value in the Sign-off run, and the figures beside it are
-those of the runs of the same row that did finish, read from their logs.
+which works at code 16 and the corner's supply.
 
 .. list-table::
    :header-rows: 1
@@ -415,26 +413,22 @@ those of the runs of the same row that did finish, read from their logs.
      - Sign-off
    * - Trip
      - 20 mismatch samples, tt, 2.7 and 3.6 V
-     - Not measured. Sample 18 at 3.6 V stopped on a failed operating
-       point after its search had chosen code 15. The other 39 runs gave
-       -1.52 to +0.43 C from 150 C
-     - 143.91 to 155.79 C in the same 39 runs. The 3 sigma row was not
-       measured
+     - -1.52 to +0.35 C from 150 C
+     - 143.85 to 155.79 C. Mean ± 3 sigma spans 139.97 to 160.73 C
      - 150 C ± 3 C
      - extracted blocks
      - Sign-off
    * - Hysteresis (trip minus release)
      - All corners at 2.7, 3.3 and 3.6 V
-     - 19.67 to 20.14 C
-     - 19.80 to 19.90 C
+     - 19.67 to 20.23 C
+     - 19.86 to 19.95 C
      - 17 to 23 C
      - extracted blocks
      - Sign-off
    * - Hysteresis
      - 20 mismatch samples, tt
-     - Not measured, the same stopped run. The other 39 runs at 2.7 and
-       3.6 V gave 19.02 to 20.70 C
-     - 19.12 to 20.78 C (3.3 V, function bench, every sample)
+     - 19.02 to 20.61 C (2.7 and 3.6 V)
+     - 19.11 to 20.80 C (3.3 V, function bench)
      - 17 to 23 C
      - extracted blocks
      - Sign-off
@@ -455,6 +449,37 @@ those of the runs of the same row that did finish, read from their logs.
 
 The trim procedure chose code 11 at slow, 16 at tt and 18 at fast, and
 codes 10 to 21 for the mismatch samples, in the Sign-off run.
+
+The macro configuration finds the trip and release at code 16 on the
+extracted macro with the bench of the function rows. Its figures are given
+below, and at every corner they equal those of the function bench on the
+extracted blocks of the same run. No trim was simulated on the extracted
+macro.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Corner
+     - Trip, code 16
+     - Release, code 16
+     - Hysteresis
+     - Run
+   * - tt
+     - 150.15 C
+     - 130.19 C
+     - 19.95 C
+     - Sign-off
+   * - slow
+     - 155.62 C
+     - 135.66 C
+     - 19.95 C
+     - Sign-off
+   * - fast
+     - 146.63 C
+     - 126.77 C
+     - 19.86 C
+     - Sign-off
 
 3.4 Supply, trim range, test mode and current
 ---------------------------------------------
