@@ -511,19 +511,19 @@ current are given below.
      - Sign-off
    * - Trim range above code 16
      - Trip at code 31 minus trip at code 16, all corners
-     - 18.15 to 18.16 C
+     - 18.16 C at every corner
      - at least 16 C
      - extracted blocks
      - Sign-off
    * - Trim step
      - Largest trip change between adjacent codes, all corners
-     - 1.252 to 1.255 C
+     - 1.252 to 1.257 C
      - at most 1.5 C
      - extracted blocks
      - Sign-off
    * - Trip at code 0
      - Untrimmed, as before the trim register is loaded, all corners
-     - 126.92 to 135.71 C (130.34 C at tt)
+     - 126.92 to 135.71 C (130.24 C at tt)
      - none
      - extracted blocks
      - Sign-off
@@ -535,24 +535,23 @@ current are given below.
      - Sign-off
    * - Test step
      - Trip at code 16 with TEST low minus trip with TEST high, both at
-       3.3 V, all corners and supplies of the trim bench (design 25.625 C)
+       3.3 V, in the trim runs at 3.3 and 3.6 V, all corners (design
+       25.625 C)
      - 25.30 to 25.58 C
      - none
      - extracted blocks
      - Sign-off
    * - Test step
-     - 20 mismatch samples, tt, 2.7 and 3.6 V
-     - Sigma row not measured, the stopped run of section 3.3. The other
-       39 runs gave 24.36 to 26.42 C
+     - The same, 20 mismatch samples, tt, trim runs at 3.6 V
+     - 24.36 to 26.42 C, sigma 0.56 C
      - none
      - extracted blocks
      - Sign-off
    * - Test-mode edges
-     - Largest OTS edge count of test-mode comparisons 10 uK apart across
-       the threshold of the 160 us reading, code 16, 3.3 V, all corners
-     - Not measured. The slow run stopped because a 160 us comparison
-       still switched 16 mK below the threshold of the 40 us reading, the
-       end of the bench's bracket. 1 at tt and at fast
+     - Largest OTS edge count of five test-mode comparisons 10 uK apart,
+       placed across the threshold of the 160 us reading from a time-law
+       prediction and a probe, code 16, 3.3 V, all corners
+     - 1 at every corner
      - at most 1
      - extracted blocks
      - Sign-off
