@@ -770,9 +770,14 @@ Specification, Rev. 1.2, section 3.1). The limits are the project's own.
      - Netlist
      - Run
    * - Confirming runs around the trip and release, all corners
-     - 0.676 V
+     - 0.675 V
      - at most 1.2 V
      - extracted blocks
+     - Sign-off
+   * - The same runs of the macro configuration, all corners
+     - 0.683 V (fast)
+     - none, no row
+     - extracted macro
      - Sign-off
    * - 10 us power-up at -40 C, all corners
      - 0.631 V
@@ -780,8 +785,7 @@ Specification, Rev. 1.2, section 3.1). The limits are the project's own.
      - extracted blocks
      - Sign-off
    * - 10 us and 1 ms supply ramps at -40 and 170 C, all corners
-     - Not measured, the stopped run of the bias start-up row. The other
-       11 runs gave at most 0.629 V
+     - 0.640 V (fast, 1 ms ramp, -40 C)
      - at most 1.2 V
      - extracted blocks
      - Sign-off
