@@ -814,12 +814,8 @@ section 4 and drives TDIE from a thermal network of 20 K/W and 1 mJ/K at a
 The yield bench passes 1,000 dice, each with its own process and mismatch
 draw, through the trim procedure on the model in one ngspice session.
 
-None of these figures comes from the Sign-off run. Its model, thermal and
-yield benches stopped at every corner before the fit, because the fit's
-deck instantiates ct_output without its VREF port, and ngspice refused the
-deck ('Too few parameters for subcircuit type ct_output'). The figures
-below are therefore those of the Earlier CI run and the Yield run, both on
-earlier circuits, and the rows of the Sign-off run are not measured.
+The figures of the Sign-off run are given below. The thermal bench trimmed
+the model to code 16 at tt, 11 at slow and 18 at fast.
 
 .. list-table::
    :header-rows: 1
@@ -836,49 +832,50 @@ earlier circuits, and the rows of the Sign-off run are not measured.
      - 0.00 to 0.10 C (0.10 C at tt)
      - at most 1 C
      - model against extracted blocks
-     - Earlier CI
+     - Sign-off
    * - Model release minus transistor release, magnitude
      - Code 16, all corners
      - 0.10 C at every corner
      - at most 1 C
      - model against extracted blocks
-     - Earlier CI
+     - Sign-off
    * - Model hysteresis
      - Code 16, all corners
-     - 19.71 C
+     - 19.71 C at every corner
      - 17 to 23 C
      - model
-     - Earlier CI
+     - Sign-off
    * - Peak die temperature minus the model's trip, magnitude
      - Thermal cycle at the trimmed code, all corners, four cycles
-     - at most 0.016 C
+     - 0.007 to 0.018 C
      - at most 1 C
      - model
-     - Earlier CI
+     - Sign-off
    * - Trough die temperature minus the model's release, magnitude
      - Thermal cycle at the trimmed code, all corners, four cycles
-     - at most 0.112 C
+     - 0.037 to 0.113 C
      - at most 1 C
      - model
-     - Earlier CI
+     - Sign-off
    * - Cycle period
      - Thermal cycle, all corners
-     - 28.0 to 28.5 ms
+     - 27.98 to 28.47 ms
      - none
      - model
-     - Earlier CI
+     - Sign-off
    * - Trim yield within ± 3 C
      - 1,000 dice at tt, each with its own process and mismatch draw
-     - 99.7% (99.3% within ± 2 C), three dice rejected
+     - 99.7% (99.3% within ± 2 C). No die was rejected at a rail, and
+       three were undecided twice
      - at least 99% (stretch)
      - model
-     - Yield
+     - Sign-off
    * - Trimmed trip error, mean and sigma
-     - The same 1,000 dice, the rejected dice left out
+     - The 997 trimmed dice of the same bench
      - -0.32 C and 0.66 C, from -2.39 to +1.71 C
      - none
      - model
-     - Yield
+     - Sign-off
 
 The model's I1 and I_load come from a DC operating point of the bias
 blocks. The first fit read them 80 us after a supply ramp, when I1 was still
@@ -899,10 +896,13 @@ schematics. A die's process point is drawn with the slow and fast corners
 taken as 3 sigma, and its mismatch from the sigmas of the 20 samples at tt
 and 3.6 V (3.81 C on the untrimmed trip, 0.37 C on the hysteresis and
 0.55 C on the test step). The Yield run, on commit bf83ab2, also predates
-the Schmitt gate, the supply detector and the second reading of section 4.
-Each of its three rejected dice left OTS between 10% and 90% of VDD at one
-comparison, which the procedure of that commit treated as a failed
-insertion. runs/yield.md lists every die.
+the Schmitt gate, the supply detector and the second reading of section 4,
+and gave the same yield, mean and sigma. Each of its three rejected dice
+left OTS between 10% and 90% of VDD at one comparison, which the procedure
+of that commit treated as a failed insertion. runs/yield.md lists every die.
+In the Sign-off run the same three dice (163, 539 and 919) stayed between
+10% and 90% of VDD on both readings of one comparison, at codes 20, 18
+and 24, and were rejected as undecided twice.
 
 3.9 Output block
 ----------------
