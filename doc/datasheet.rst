@@ -911,10 +911,10 @@ The first gate and the supply detector of ct_output are characterised on
 the block alone by the benches of signoff/ct_output.toml: the Schmitt
 bench ramps COL through the block's own load, the supply bench ramps VDD
 up and down over 8 ms each with the bias off, and the block's brown-out
-bench drops VDD in 2 us to 1.5 V for 20 us with 2 uA into the bias. That
-configuration was not run in the CI run of 7d15230 (section 3.2), so the
-table below gives the latest figures that exist, each with its source, and
-the output bench of the Sign-off run beside them.
+bench drops VDD in 2 us to 1.5 V for 20 us with 2 uA into the bias. The
+table below gives the figures of that configuration in the Sign-off run,
+with the output bench of signoff/cobalt_trip.toml beside them. A corner
+without a temperature runs at its own temperature.
 
 .. list-table::
    :header-rows: 1
@@ -926,21 +926,35 @@ the output bench of the Sign-off run beside them.
      - Limit
      - Netlist
      - Run
+   * - Schmitt swing
+     - OTS low, high and low again as COL is ramped down and up through
+       the first gate, all corners
+     - as required
+     - must swing
+     - extracted output block
+     - Sign-off, ct_output
    * - Schmitt hysteresis on COL
-     - Rising minus falling threshold
+     - Rising minus falling threshold, all corners at their own
+       temperature and at -40 and 170 C
      - 0.47 to 0.56 V
      - at least 0.05 V
      - extracted output block
-     - hand runs, ct_output netlist
+     - Sign-off, ct_output
    * - COL at the Schmitt thresholds
-     - At the trip (falling) and at the release (rising)
+     - At the trip (falling) and at the release (rising), the same runs
      - 1.33 to 1.94 V falling, 1.83 to 2.49 V rising
      - none
      - extracted output block
-     - hand runs, ct_output netlist
+     - Sign-off, ct_output
    * - COL sink current at which OTS rises
-     - 2 uA into the bias, DC sweep of the sink, all corners at their own
-       temperature
+     - 2 uA into the bias, DC sweep of a sink through an NMOS mirror,
+       all corners
+     - 2.0000 to 2.0006 uA, with COL at 1.18 to 1.79 V
+     - 1.95 to 2.05 uA
+     - extracted output block
+     - Sign-off, ct_output
+   * - COL sink current at which OTS rises
+     - 2 uA into the bias, DC sweep of the sink, all corners
      - 2.0035 to 2.0355 uA, with COL at 1.18 to 1.80 V
      - none
      - extracted output block
@@ -952,23 +966,29 @@ the output bench of the Sign-off run beside them.
      - extracted output block
      - Sign-off, output bench
    * - Supply detector rising threshold
-     - All corners at -40 and 170 C
+     - All corners at -40 and 170 C, and tt at 27 C
      - 2.4176 to 2.4275 V
      - 2.0 to 2.6 V
      - extracted output block
-     - Block, note 2.13
+     - Sign-off, ct_output
    * - Supply detector hysteresis
-     - All corners at -40 and 170 C
+     - All corners at -40 and 170 C, and tt at 27 C
      - 0.1241 to 0.2085 V
      - at least 0.05 V
      - extracted output block
-     - Block, note 2.13
+     - Sign-off, ct_output
+   * - Compared node over VDD
+     - Top of the ramp, all corners
+     - 0.50002 to 0.50003
+     - none
+     - extracted output block
+     - Sign-off, ct_output
    * - Block current, bias off
-     - The corner's VDD, all corners at -40 and 170 C
+     - The corner's VDD, all corners at -40 and 170 C, and tt at 27 C
      - 0.072 to 0.365 uA (0.365 uA at fast and -40 C)
      - at most 0.5 uA
      - extracted output block
-     - Block, note 2.13
+     - Sign-off, ct_output
    * - Detector current, bias up
      - ff, 3.6 V, -40 C
      - about 0.55 uA
@@ -977,33 +997,126 @@ the output bench of the Sign-off run beside them.
      - hand decks, note 2.13
    * - 'Supply low' margin on a ramp
      - Half of VDD minus the detector's output, from 1 V up to the
-       threshold, bias off
-     - at least 0.25 V
+       threshold, bias off, all corners at -40, 27 and 170 C
+     - 0.251 to 0.495 V (0.251 V at fast and 27 C)
      - at least 0.2 V
      - extracted output block
-     - Block, note 2.13
+     - Sign-off, ct_output
    * - Dip response
      - VDD falling through 2.0 V to the hold request, -40 and 170 C, all
        corners
      - 3.83 to 5.35 us
      - at most 6 us
      - extracted output block
-     - Block, note 2.13
+     - Sign-off, ct_output
+   * - OTS during a dip
+     - Lowest OTS over VDD in the last 12 us of the dip, -40 and 170 C,
+       all corners
+     - 1.00
+     - at least 0.9
+     - extracted output block
+     - Sign-off, ct_output
+   * - OTS after a dip
+     - OTS over VDD 46 us after the dip, the hold ended, -40 and 170 C,
+       all corners
+     - at most 1.1e-6
+     - at most 0.1
+     - extracted output block
+     - Sign-off, ct_output
 
-The Schmitt figures were measured on the extracted block after the
-feedback devices were widened to 1.5 um (design note 3.25). They are
-recorded in the comment of the ct_output netlist, which names no corner or
-temperature, and not by a sign-off run.
-The detector figures are those of ``signoff run signoff/ct_output.toml``
-recorded in design note 2.13, made on the block before that widening,
-which does not touch the detector. The same run found OTS at VDD during
-the dip and low again once the hold had ended.
+The two sink-current rows differ in their bias and sink. The block's own
+bench drives 2 uA into PG and sweeps the source of an NMOS mirror that
+sinks COL, and the output bench biases the block from a stand-in of the
+bias blocks and sinks COL from a behavioural source. The Schmitt figures were measured on the block with the feedback
+devices widened to 1.5 um (design note 3.25).
 
 With the bias up, copies of PG add 0.13 to 0.19 uA to the detector's
 current (schematic, hand decks of the block's brown-out deck at ff and
 3.6 V, design note 2.13). The detector's current then lies above the
 0.5 uA budget of the block's current row, which measures the block with
 the bias off. No row of the sign-off checks the current with the bias up.
+
+3.10 Blocks
+-----------
+
+The other four block configurations check each block on its own
+extraction. Their rows in the Sign-off run are given below, all at every
+corner. DRC found no violation in any block, and LVS matched 76 devices
+and 8 ports of ct_vtoi, 20 and 6 of ct_mirror, 10 and 4 of ct_sense, 80
+and 10 of ct_string and 70 and 9 of ct_output.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 36 22 18 12
+
+   * - Block
+     - Parameter
+     - Value
+     - Limit
+     - Run
+   * - ct_vtoi
+     - Current at IREF over the current of an R_vi replica at 1.2 V
+     - 0.99997 to 0.99998
+     - 0.99 to 1.01
+     - Sign-off
+   * - ct_mirror
+     - I1 over the input current, VB from 0.3 to 0.7 V
+     - 1.00002 to 1.00087
+     - 0.99 to 1.01
+     - Sign-off
+   * - ct_mirror
+     - Sense cascode bias current IB_CAS at 1.0 V
+     - 0.50001 to 0.50025 uA
+     - 0.49 to 0.51 uA
+     - Sign-off
+   * - ct_sense
+     - VBE of the block at 2 uA and 150 C
+     - 448.74 to 469.01 mV (457.54 mV at tt)
+     - 440 to 475 mV
+     - Sign-off
+   * - ct_sense
+     - Block VBE at 2 uA minus one npn13G2's VBE at 0.5 uA, 150 C
+     - -0.0060 to -0.0034 mV
+     - ± 3 mV
+     - Sign-off
+   * - ct_string
+     - VB at code 16 with R2 shorted, 2 uA
+     - 425.56 to 498.48 mV (457.79 mV at tt)
+     - 415 to 510 mV
+     - Sign-off
+   * - ct_string
+     - VB step when the R2 switch opens, code 16
+     - 29.76 to 35.43 mV
+     - 29 to 36 mV
+     - Sign-off
+   * - ct_string
+     - VB step when TEST opens the test segment, code 16
+     - 37.96 to 44.62 mV
+     - 37 to 45.5 mV
+     - Sign-off
+   * - ct_string
+     - VB at code 16 in mean LSBs
+     - 227.63 to 229.15
+     - 226 to 231
+     - Sign-off
+   * - ct_string
+     - Hysteresis step in mean LSBs
+     - 16.02 to 16.18
+     - 15.8 to 16.4
+     - Sign-off
+   * - ct_string
+     - Test step in mean LSBs
+     - 20.37 to 20.44
+     - 20.1 to 20.7
+     - Sign-off
+   * - ct_string
+     - Largest error of a trim bit's weight against its binary value
+     - 0.18 to 2.54%
+     - at most 4%
+     - Sign-off
+
+The ct_sense configuration simulates Magic's own netlist of the block,
+without the selft=0 that the macro's netlist adds (design note 4.1).
 
 4. Trim procedure
 =================
