@@ -1223,9 +1223,13 @@ the test step last, because that figure feeds no binding row. A test-step
 search that fails leaves out only its own figure, and the trimmed trip and
 hysteresis of the same run stand. The edge bench judges the test-mode
 comparisons around the threshold on the 160 us window of the second
-reading (section 3.4). In the Sign-off run one mismatch run of the trim
-bench stopped on a failed operating point in the simulator (section 3.3),
-which the bench reports as a failed run and not as a rejected die.
+reading (section 3.4). The test step is searched only in the trim runs at
+3.3 and 3.6 V, because both of its searches run at 3.3 V and a run at 2.7 V
+would repeat the 3.6 V search of the same die. A run that the simulator
+cannot converge is reported as a failed run and not as a rejected die. The
+macro benches' deck sets rshunt to 1 TOhm, which draws under 4 pA from any
+node, so that the operating point converges near the trip (design note
+3.28). Every one of the 49 trim runs of the Sign-off run finished.
 
 5. Typical curves
 =================
@@ -1267,8 +1271,8 @@ figures of the final circuit are in section 3.
 
 The layout pictures below are drawn from the GDS that the scripts in
 layout/ wrote on the commits named in the captions, and are not
-simulations. Every one predates the final layout of section 8, and no DRC
-or LVS of the final layout comes from the CI run of 7d15230 (section 3.2).
+simulations. Every one predates the final layout of section 8, whose DRC
+and LVS passed in the Sign-off run (section 3.2).
 
 .. figure:: layout_cobalt_trip.png
    :alt: Layout of the macro
@@ -1524,21 +1528,19 @@ that corner's fitted values from the second table.
      - A
      - Supply current
 
-The values below were fitted by ``signoff sim signoff/cobalt_trip.toml
-model --corner X`` while the fit was changed, on an earlier circuit, the
-extracted core with ct_vtoi and ct_output still schematic. They are the
-latest fitted values that exist. The Sign-off run fitted none, because its
-model bench stopped at every corner before the fit (section 3.8). A card
-describes an untrimmed part, so a deck must drive the trim pins with the
-code that the production trim finds for that card: 16 at tt, 11 at slow
-and 18 at fast in the thermal bench of the Earlier CI run. I1 and I_load
-are read from a DC operating point of the V-to-I converter, the mirror and
-the collector load, because I1 settles slowly after a supply ramp. The
-converter also has a state without current, so the fit fails unless X
-lies within 1% of VREF at that operating point. vg and eta are fitting
-constants of VBE(T) over 110 to 170 C, not the device's band gap. In these
-fits the VBE fit was within 33 uV at every fit temperature and the I1 R
-product at code 16 within 95 ppm.
+The values below were fitted by the model bench of the Sign-off run at
+each corner, on the extracted blocks, and are given as its command.log
+prints them. The bench prints I1 at VREF = 1.2 V, and g1 is that current
+over 1.2 V. A card describes an untrimmed part, so a deck must drive the
+trim pins with the code that the production trim finds for that card: 16
+at tt, 11 at slow and 18 at fast in the thermal bench of the same run. I1
+and I_load are read from a DC operating point of the V-to-I converter, the
+mirror and the collector load, because I1 settles slowly after a supply
+ramp. The converter also has a state without current, so the fit fails
+unless X lies within 1% of VREF at that operating point. vg and eta are
+fitting constants of VBE(T) over 110 to 170 C, not the device's band gap.
+In these fits the VBE fit was within 32.2 uV at every fit temperature and
+the I1 R product at code 16 within 95.8 ppm.
 
 .. list-table::
    :header-rows: 1
@@ -1551,9 +1553,9 @@ product at code 16 within 95 ppm.
      - fast
    * - vbe_ref
      - mV
-     - 456.49
-     - 464.33
-     - 451.70
+     - 456.4922
+     - 464.3305
+     - 451.7012
    * - vg
      - V
      - 0.9054
@@ -1561,54 +1563,63 @@ product at code 16 within 95 ppm.
      - 0.9094
    * - eta
      -
-     - 6.553
-     - 6.657
-     - 6.445
+     - 6.5538
+     - 6.6578
+     - 6.4456
+   * - I1 (g1 x 1.2 V)
+     - uA
+     - 1.9468
+     - 1.7699
+     - 2.1630
    * - g1
      - uS
      - 1.6223
      - 1.4749
-     - 1.8026
+     - 1.8025
    * - tc_g1
      - ppm/K
-     - -246
-     - -248
-     - -244
+     - -245.8233
+     - -247.6960
+     - -244.5182
    * - ib_ratio
      - %
-     - 0.253
-     - 0.447
-     - 0.138
+     - 0.2527
+     - 0.4469
+     - 0.1376
    * - r16
      - kOhm
-     - 235.00
-     - 258.43
-     - 211.66
+     - 235.0007
+     - 258.4252
+     - 211.6579
    * - r_lsb
      - Ohm
-     - 1026.2
-     - 1126.8
-     - 924.6
+     - 1026.2356
+     - 1126.7825
+     - 924.6181
    * - r_hys
      - kOhm
-     - 16.446
-     - 17.999
-     - 14.828
+     - 16.4459
+     - 17.9989
+     - 14.8275
    * - r_test
      - kOhm
-     - 20.977
-     - 23.056
-     - 18.893
+     - 20.9772
+     - 23.0559
+     - 18.8931
    * - tc_r
      - ppm/K
-     - 259
-     - 262
-     - 257
+     - 259.1202
+     - 261.5300
+     - 257.3680
    * - tc2_r
      - ppm/K2
-     - 0.386
-     - 0.388
-     - 0.382
+     - 0.3863
+     - 0.3881
+     - 0.3823
+
+The card that the bench writes also sets t_ref to 150 C and dvbe, k_hys
+and k_test to 0, 1 and 1, and leaves v_w, tau, r_out, v_logic and idd at
+their defaults in the model file.
 
 7.3 Use in ngspice
 ------------------
@@ -1699,10 +1710,8 @@ the sense block. Nets between blocks run on Metal3 (vertical) and Metal4
 Metal4 band under ct_output to the supply detector.
 
 The areas are given below. A block's area is the bounding box of its GDS
-from its script in layout/, as the area rows of the Sign-off run measured
-it. The macro's area is the size of the abstract that the same CI run
-wrote, because its own row belongs to the macro configuration, which did
-not run (section 3.2).
+from its script in layout/, and the macro's area is the size of its
+abstract, as the area rows of the Sign-off run measured them.
 
 .. list-table::
    :header-rows: 1
@@ -1746,7 +1755,7 @@ Metal3. The integrator can therefore route no wire over the macro. VREF is
 an analog pin. The antenna areas are summed from the netlists by the layout
 script, the gate area of every MOS gate that a pin reaches and the area of
 its antenna diode. The table below gives each pin's centre, width and
-antenna areas as the abstract of the CI run of 7d15230 states them.
+antenna areas as the abstract of the Sign-off run states them.
 
 .. list-table::
    :header-rows: 1
