@@ -229,12 +229,57 @@ at least 5.3 V (same sections) is not approached.
 The limit on the VREF rise is a requirement on the integrating chip. A
 slower VREF can let the hold end before VB has reached its final value, and
 OTS then falls although the die lies inside the hysteresis band or above
-the trip. The late-reference bench on the extracted blocks found the
-longest VREF ramp that keeps OTS high, by bisection at every corner at
-136.5 and 165 C (VREF ramp run, runs/vref_ramp.md). The longest ramp that
-passed in every case was 43.7 us, set by the fast corner at 136.5 C, which
-lies above the 40 us limit. The row startup_vref_ramp_ots of the Sign-off
-run checks the limit itself (section 3.5).
+the trip. The late-reference bench finds the longest VREF ramp that keeps
+OTS high, by bisection on a logarithmic scale at every corner at 136.5 and
+165 C. VDD ramps in 10 us, VREF stays at 0 V for 100 us and then ramps to
+1.2 V, and a ramp passes while OTS stays above half of VDD from 15 us to
+the end of the run. Its results are given below (VREF ramp run, extracted
+blocks).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 20 22 22 20
+
+   * - Corner
+     - Temperature
+     - Longest passing ramp
+     - Shortest failing ramp
+     - Runs
+   * - tt
+     - 136.5 C
+     - 48.7 us
+     - 51.4 us
+     - 9
+   * - tt
+     - 165 C
+     - 75 us
+     - 79.1 us
+     - 9
+   * - slow
+     - 136.5 C
+     - 48.7 us
+     - 51.4 us
+     - 9
+   * - slow
+     - 165 C
+     - 75 us
+     - 79.1 us
+     - 9
+   * - fast
+     - 136.5 C
+     - 43.7 us
+     - 46.1 us
+     - 9
+   * - fast
+     - 165 C
+     - 71 us
+     - 75 us
+     - 9
+
+The longest ramp that passed in every case was 43.7 us, set by the fast
+corner at 136.5 C, so the required rise within 40 us keeps a margin of
+3.7 us. The row startup_vref_ramp_ots of the Sign-off run checks the 40 us
+ramp itself at every corner at 136.5 and 165 C (section 3.5).
 
 VB is VREF times a ratio of rppd, so a VREF error moves VB in proportion.
 The trim removes a static VREF error that is present at the insertion. A
@@ -307,9 +352,9 @@ listed below.
        ct_vtoi) on each block's own extraction. Its circuit and layout are
        those of commit be0947e. Every configuration ended in SIGNOFF PASS
    * - VREF ramp
-     - ``make vref_ramp``, the late-reference bench on the extracted
-       blocks at seed 1, recorded in runs/vref_ramp.md as committed with
-       commit 15a155f, before the last top-level wire loads of 8947a45
+     - ``make vref_ramp`` on commit be0947e, the circuit of the Sign-off
+       run, the late-reference bench on the extracted blocks at seed 1,
+       recorded in runs/vref_ramp.md
    * - Crossings
      - ``make crossings`` on commit 7dd28f4, extracted blocks, recorded in
        runs/crossings.md. This is an earlier circuit, without the Schmitt
