@@ -368,9 +368,14 @@ listed below.
        layout``, the step of ``make plots`` that draws them, from earlier
        layouts named in their captions
    * - Yield
+     - ``make yield`` on commit 8480a85, the yield bench at tt, recorded in
+       runs/yield.md with every die. Its circuit is that of be0947e and the
+       Sign-off run. The commits after be0947e change the README, the
+       design review and the macro's layout script, where two wire steps
+       were moved into a helper that draws the same shapes
+   * - Earlier yield
      - ``make yield`` on commit bf83ab2, an earlier circuit and the trim
-       procedure before its second reading, the yield bench at tt, recorded
-       in runs/yield.md with every die
+       procedure before its second reading, the yield bench at tt
 
 The Sign-off run met all 65 spec items of signoff/cobalt_trip.toml and
 caught both of its planted faults: miller_cap_tenth by the V-to-I phase
@@ -940,14 +945,17 @@ run on commit 3165163, an earlier circuit with ct_vtoi and ct_output as
 schematics. A die's process point is drawn with the slow and fast corners
 taken as 3 sigma, and its mismatch from the sigmas of the 20 samples at tt
 and 3.6 V (3.81 C on the untrimmed trip, 0.37 C on the hysteresis and
-0.55 C on the test step). The Yield run, on commit bf83ab2, also predates
-the Schmitt gate, the supply detector and the second reading of section 4,
-and gave the same yield, mean and sigma. Each of its three rejected dice
-left OTS between 10% and 90% of VDD at one comparison, which the procedure
-of that commit treated as a failed insertion. runs/yield.md lists every die.
-In the Sign-off run the same three dice (163, 539 and 919) stayed between
-10% and 90% of VDD on both readings of one comparison, at codes 20, 18
-and 24, and were rejected as undecided twice.
+0.55 C on the test step). Three dice (163, 539 and 919) stayed between
+10% and 90% of VDD on both readings of one comparison, at codes 20, 18 and
+24, and were rejected as undecided twice. No die was rejected at a rail and
+no trip measurement failed.
+
+The Yield run on the same circuit gave exactly the figures of the table
+above: 99.7% within ± 3 C and 99.3% within ± 2 C, the same three dice
+undecided twice, and a trimmed error of -0.324 C mean and 0.661 C sigma,
+from -2.392 to +1.710 C. runs/yield.md lists every die. The Earlier yield
+run, without the second reading, gave the same yield and rejected the same
+three dice as failed insertions.
 
 3.9 Output block
 ----------------
@@ -1311,8 +1319,9 @@ figures of the final circuit are in section 3.
    :alt: Histogram of the trimmed trip over 1,000 dice
 
    Trimmed trip of 1,000 dice through the trim procedure, from the yield
-   bench on the Verilog-A model at tt (Yield run, model, before the second
-   reading of section 4). 997 dice were trimmed, and the lines mark ± 3 C.
+   bench on the Verilog-A model at tt (Earlier yield run, model, before
+   the second reading of section 4). 997 dice were trimmed, and the lines
+   mark ± 3 C.
 
 The layout pictures below are drawn from the GDS that the scripts in
 layout/ wrote on the commits named in the captions, and are not
