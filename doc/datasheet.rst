@@ -955,7 +955,7 @@ above: 99.7% within ± 3 C and 99.3% within ± 2 C, the same three dice
 undecided twice, and a trimmed error of -0.324 C mean and 0.661 C sigma,
 from -2.392 to +1.710 C. runs/yield.md lists every die. The Earlier yield
 run, without the second reading, gave the same yield and rejected the same
-three dice as failed insertions.
+three dice after a single undecided reading.
 
 3.9 Output block
 ----------------
