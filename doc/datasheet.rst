@@ -1288,9 +1288,10 @@ node, so that the operating point converges near the trip (design note
 =================
 
 The curves below show the trim range, power-up, the thermal cycle and the
-trim yield. Each caption names its run and netlist. Every curve is of an
-earlier circuit, without the Schmitt gate and the supply detector, and the
-figures of the final circuit are in section 3.
+trim yield. Each caption names its run and netlist. The trim range,
+power-up and thermal-cycle curves are of an earlier circuit, without the
+Schmitt gate and the supply detector, and the figures of the final circuit
+are in section 3. The yield histogram is of the final circuit.
 
 .. figure:: trim_range_tt.png
    :alt: Rising trip against trim code at tt and 3.3 V
@@ -1319,9 +1320,8 @@ figures of the final circuit are in section 3.
    :alt: Histogram of the trimmed trip over 1,000 dice
 
    Trimmed trip of 1,000 dice through the trim procedure, from the yield
-   bench on the Verilog-A model at tt (Earlier yield run, model, before
-   the second reading of section 4). 997 dice were trimmed, and the lines
-   mark ± 3 C.
+   bench on the Verilog-A model at tt (Yield run, model). 997 dice were
+   trimmed and three were undecided twice, and the lines mark ± 3 C.
 
 The layout pictures below are drawn from the GDS that the scripts in
 layout/ wrote on the commits named in the captions, and are not
