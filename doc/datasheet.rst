@@ -1080,8 +1080,9 @@ without a temperature runs at its own temperature.
 The two sink-current rows differ in their bias and sink. The block's own
 bench drives 2 uA into PG and sweeps the source of an NMOS mirror that
 sinks COL, and the output bench biases the block from a stand-in of the
-bias blocks and sinks COL from a behavioural source. The Schmitt figures were measured on the block with the feedback
-devices widened to 1.5 um (design note 3.25).
+bias blocks and sinks COL from a behavioural source. The Schmitt figures
+were measured on the block with the feedback devices widened to 1.5 um
+(design note 3.25).
 
 With the bias up, copies of PG add 0.13 to 0.19 uA to the detector's
 current (schematic, hand decks of the block's brown-out deck at ff and
