@@ -356,10 +356,9 @@ listed below.
        run, the late-reference bench on the extracted blocks at seed 1,
        recorded in runs/vref_ramp.md
    * - Crossings
-     - ``make crossings`` on commit 7dd28f4, extracted blocks, recorded in
-       runs/crossings.md. This is an earlier circuit, without the Schmitt
-       gate and the supply detector, and the start-up of ct_vtoi was
-       changed after it (design note 3.14)
+     - ``make crossings`` on the circuit of be0947e and the Sign-off run,
+       with the checkout at commit 8480a85, extracted blocks, recorded in
+       runs/crossings.md. Its benches are those of the Sign-off run
    * - Curves
      - ``make plots`` on commit 7dd28f4, the same earlier circuit. Its trim
        and power-up curves come from ``signoff sim`` on the extracted
@@ -484,17 +483,17 @@ which works at code 16 and the corner's supply.
      - Sign-off
    * - Trip
      - Five corner crossings (section 3.6)
-     - -1.06 to -0.04 C from 150 C
+     - -1.055 to -0.039 C from 150 C
      - 146.4 to 155.8 C
      - 150 C ± 3 C
-     - extracted blocks, earlier circuit
+     - extracted blocks
      - Crossings
    * - Hysteresis
      - Five corner crossings
      - 19.48 to 20.23 C
-     - 19.61 to 20.20 C
+     - 19.58 to 20.14 C
      - 17 to 23 C
-     - extracted blocks, earlier circuit
+     - extracted blocks
      - Crossings
 
 The trim procedure chose code 11 at slow, 16 at tt and 18 at fast, and
@@ -789,19 +788,26 @@ only by the hand decks of section 1.3.
 3.6 Corner crossings
 --------------------
 
-Every block bench, and the function and trim benches of the macro, were run
-at five crossings beyond the three corners: slow transistors and passives
-at 2.7 V and 170 C, fast at 2.7 V and 170 C, fast at 3.6 V and -40 C, and
-each transistor corner with the other corner's passives. These runs are on
-the extracted blocks of commit 7dd28f4, an earlier circuit without the
-Schmitt gate and the supply detector. 61 of the 62 runs gave every figure
-that their bench owes. The start-up bench at ff, bcs, 3.6 V and -40 C
-stopped on 'timestep too small', which led to the change of design note
-3.14, and the crossings were not run again after it. The macro worked at
-every crossing, with the trimmed trip between -1.06 and -0.04 C of 150 C
-and the hysteresis between 19.48 and 20.23 C. The V-to-I phase margin was
-at least 69.5 degrees, and the output block held OTS on start-up current
-alone.
+Every block bench, and the function, trim, start-up, late-reference and
+brown-out benches of the macro, were run at five crossings beyond the three
+corners: slow transistors and passives at 2.7 V and 170 C, fast at 2.7 V
+and 170 C, fast at 3.6 V and -40 C, and each transistor corner with the
+other corner's passives (ss with bcs at 2.7 V and -40 C, ff with wcs at
+3.6 V and 170 C). The power-up bench ran at the two crossings at -40 C.
+These runs are the Crossings run on the extracted blocks of the final
+circuit. 76 of the 77 runs gave every figure that their bench owes. The
+start-up bench with a 10 us ramp at ss transistors, bcs passives, 2.7 V
+and -40 C stopped on 'timestep too small' at 26.0 us, in a sense device,
+with the time step held to 0.2 us as in the Sign-off run. The start-up
+deck was then given a 0.1 us step for every ramp, and the crossings were
+not run again after that change.
+
+The macro worked at every crossing, with the trimmed trip between -1.055
+and -0.039 C of 150 C and the hysteresis between 19.48 and 20.23 C. The
+V-to-I phase margin was at least 68.32 degrees, and the output block held
+OTS on start-up current alone. The Schmitt hysteresis on COL lay between
+0.447 and 0.563 V, and the dip response of the output block between 3.83
+and 5.35 us.
 
 3.7 Sense device stress
 -----------------------
