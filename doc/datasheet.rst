@@ -788,9 +788,11 @@ only by the hand decks of section 1.3.
 3.6 Corner crossings
 --------------------
 
-Every block bench, and the function, trim, start-up, late-reference and
-brown-out benches of the macro, were run at five crossings beyond the three
-corners: slow transistors and passives at 2.7 V and 170 C, fast at 2.7 V
+The function, trim, start-up, late-reference, brown-out, V-to-I,
+stability, output, sense and string benches of signoff/cobalt_trip.toml,
+and the block benches of the mirror, the sense block, the string and the
+output block's Schmitt gate and brown-out, were run at five crossings
+beyond the three corners: slow transistors and passives at 2.7 V and 170 C, fast at 2.7 V
 and 170 C, fast at 3.6 V and -40 C, and each transistor corner with the
 other corner's passives (ss with bcs at 2.7 V and -40 C, ff with wcs at
 3.6 V and 170 C). The power-up bench ran at the two crossings at -40 C.
