@@ -788,21 +788,21 @@ only by the hand decks of section 1.3.
 3.6 Corner crossings
 --------------------
 
-The function, trim, start-up, late-reference, brown-out, V-to-I,
-stability, output, sense and string benches of signoff/cobalt_trip.toml,
-and the block benches of the mirror, the sense block, the string and the
-output block's Schmitt gate and brown-out, were run at five crossings
-beyond the three corners: slow transistors and passives at 2.7 V and 170 C, fast at 2.7 V
+The function, trim, start-up, late-reference, brown-out, V-to-I, stability,
+output, sense and string benches of signoff/cobalt_trip.toml, and the block
+benches of the mirror, the sense block, the string and the output block's
+Schmitt gate and brown-out, were run at five crossings beyond the three
+corners: slow transistors and passives at 2.7 V and 170 C, fast at 2.7 V
 and 170 C, fast at 3.6 V and -40 C, and each transistor corner with the
-other corner's passives (ss with bcs at 2.7 V and -40 C, ff with wcs at
-3.6 V and 170 C). The power-up bench ran at the two crossings at -40 C.
-These runs are the Crossings run on the extracted blocks of the final
-circuit. 76 of the 77 runs gave every figure that their bench owes. The
-start-up bench with a 10 us ramp at ss transistors, bcs passives, 2.7 V
-and -40 C stopped on 'timestep too small' at 26.0 us, in a sense device,
-with the time step held to 0.2 us as in the Sign-off run. The start-up
-deck was then given a 0.1 us step for every ramp, and the crossings were
-not run again after that change.
+other corner's passives (ss with bcs at 2.7 V and -40 C, ff with wcs at 3.6
+V and 170 C). The power-up bench ran at the two crossings at -40 C. These
+runs are the Crossings run on the extracted blocks of the final circuit. 76
+of the 77 runs gave every figure that their bench owes. The start-up bench
+with a 10 us ramp at ss transistors, bcs passives, 2.7 V and -40 C stopped
+on 'timestep too small' at 26.0 us, in a sense device, with the time step
+held to 0.2 us as in the Sign-off run. The start-up deck was then given a
+0.1 us step for every ramp, and the crossings were not run again after that
+change.
 
 The macro worked at every crossing, with the trimmed trip between -1.055
 and -0.039 C of 150 C and the hysteresis between 19.48 and 20.23 C. The
