@@ -360,12 +360,11 @@ listed below.
        with the checkout at commit 8480a85, extracted blocks, recorded in
        runs/crossings.md. Its benches are those of the Sign-off run
    * - Curves
-     - ``make plots`` on commit 7dd28f4, the same earlier circuit. Its trim
-       and power-up curves come from ``signoff sim`` on the extracted
-       blocks, its thermal cycle from the thermal bench on the model at tt.
-       The layout pictures are drawn by ``python3 -m cobalt_trip.plot
-       layout``, the step of ``make plots`` that draws them, from earlier
-       layouts named in their captions
+     - ``make plots`` on the circuit and layout of be0947e and the
+       Sign-off run, with the checkout at commit 8c4ed2b. Its trim and
+       power-up curves come from ``signoff sim`` on the extracted blocks,
+       its thermal cycle from the thermal bench on the model at tt, and
+       its layout pictures from the GDS that ``make layout`` writes
    * - Yield
      - ``make yield`` on commit 8480a85, the yield bench at tt, recorded in
        runs/yield.md with every die. Its circuit is that of be0947e and the
@@ -1297,33 +1296,32 @@ node, so that the operating point converges near the trip (design note
 =================
 
 The curves below show the trim range, power-up, the thermal cycle and the
-trim yield. Each caption names its run and netlist. The trim range,
-power-up and thermal-cycle curves are of an earlier circuit, without the
-Schmitt gate and the supply detector, and the figures of the final circuit
-are in section 3. The yield histogram is of the final circuit.
+trim yield. Each caption names its run and netlist. Every curve is of the
+final circuit.
 
 .. figure:: trim_range_tt.png
    :alt: Rising trip against trim code at tt and 3.3 V
 
    Rising trip at every trim code, tt, 3.3 V, from the trim_range bench
-   (Curves run, extracted blocks of commit 7dd28f4). Section 3.4 gives the
-   trim range and step of the Sign-off run.
+   (Curves run, extracted blocks). The trip runs from 130.24 C at code 0
+   to 168.30 C at code 31, and section 3.4 gives the trim range and step
+   at every corner.
 
 .. figure:: powerup_slow.png
    :alt: VDD and OTS during a 10 us supply ramp at the slow corner and -40 C
 
    VDD and OTS during a 10 us supply ramp at the slow corner and -40 C,
-   from the powerup bench (Curves run, extracted blocks of commit 7dd28f4).
-   The hold keeps OTS high until the bias is up and releases it about
-   22 us after the ramp ends.
+   from the powerup bench (Curves run, extracted blocks). The hold keeps
+   OTS high until the bias is up, and OTS has settled low 21.73 us after
+   the ramp ends.
 
 .. figure:: thermal_cycle.png
    :alt: Die temperature and OTS in a thermal-RC shutdown cycle
 
    Die temperature and OTS in a thermal-RC shutdown cycle, from the thermal
    bench on the Verilog-A model at tt, trimmed to code 16 (Curves run,
-   model). Each peak lies within 0.02 C of the model's trip and each
-   trough within 0.11 C of its release.
+   model). Each peak lies within 0.011 C of the model's trip and each
+   trough within 0.113 C of its release, and the period is 28.47 ms.
 
 .. figure:: yield_histogram.png
    :alt: Histogram of the trimmed trip over 1,000 dice
@@ -1333,24 +1331,21 @@ are in section 3. The yield histogram is of the final circuit.
    trimmed and three were undecided twice, and the lines mark ± 3 C.
 
 The layout pictures below are drawn from the GDS that the scripts in
-layout/ wrote on the commits named in the captions, and are not
-simulations. Every one predates the final layout of section 8, whose DRC
-and LVS passed in the Sign-off run (section 3.2).
+layout/ write (Curves run), and are not simulations. They show the final
+layout of section 8, whose DRC and LVS passed in the Sign-off run
+(section 3.2).
 
 .. figure:: layout_cobalt_trip.png
    :alt: Layout of the macro
 
-   The whole macro as drawn on commit d15eac6, 287 by 333 um, with its pins
-   on the bottom edge. ct_output was widened after it for the supply
-   detector's bias, and the final macro is 287 by 388.5 um.
+   The whole macro, 287 by 388.5 um, with its pins on the bottom edge.
 
 .. figure:: layout_ct_sense.png
    :alt: Layout of ct_sense
 
    ct_sense: four npn13G2 at a 7.1 um pitch, their cascodes and the bias
-   diode above them, 0.15 pF cap_cmim and a ptap1 ring (GDS of commit
-   b4772cc, before the emitter band was parted from the ring and the
-   TopMetal2 plate was added).
+   diode above them, 0.15 pF cap_cmim under its TopMetal2 plate and a
+   ptap1 ring.
 
 .. figure:: layout_ct_string.png
    :alt: Layout of ct_string
@@ -1358,31 +1353,30 @@ and LVS passed in the Sign-off run (section 3.2).
    ct_string: one row of 72 rppd bars, 2 um wide at a 2.9 um pitch, with
    dummy bars at both ends. R1 is split across both ends, with R2, the test
    segment and the trim segments between its halves. The switches and the
-   TEST inverter lie below, and the 2 pF cap_cmim beside (GDS of commit
-   b4772cc, before the TopMetal2 plate was added).
+   TEST inverter lie below, and the 2 pF cap_cmim beside under its
+   TopMetal2 plate.
 
 .. figure:: layout_ct_mirror.png
    :alt: Layout of ct_mirror
 
    ct_mirror: common-centroid row of PG units D A B B A C A B B A D (A
    input, B I1, C IB_CAS, D dummy), PC units above in the same order, 2 pF
-   and 1 pF cap_cmim over and beside the array (GDS of commit b4772cc,
-   before the TopMetal2 plate was added).
+   and 1 pF cap_cmim over and beside the array under their TopMetal2
+   plate.
 
 .. figure:: layout_ct_vtoi.png
    :alt: Layout of ct_vtoi
 
    ct_vtoi: device rows and the start-up limiter below, R_vi as 28 bars
-   with dummies above, Miller cap beside the rows, substrate ring (GDS of
-   commit b4772cc).
+   with dummies above, Miller cap beside the rows, substrate ring.
 
 .. figure:: layout_ct_output.png
    :alt: Layout of ct_output
 
    ct_output: load units, gate chain and driver rows around a channel with
    VSS lines beside COL and PG, caps and the bent hold resistor on the
-   right (GDS of commit b4772cc, before the Schmitt gate and the supply
-   detector were drawn).
+   right. The Schmitt gate and both detectors of the hold lie in the
+   rows.
 
 6. Mismatch
 ===========
