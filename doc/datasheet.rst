@@ -361,10 +361,12 @@ listed below.
        runs/crossings.md. Its benches are those of the Sign-off run
    * - Curves
      - ``make plots`` on the circuit and layout of be0947e and the
-       Sign-off run, with the checkout at commit 8c4ed2b. Its trim and
-       power-up curves come from ``signoff sim`` on the extracted blocks,
-       its thermal cycle from the thermal bench on the model at tt, and
-       its layout pictures from the GDS that ``make layout`` writes
+       Sign-off run. The checkout was at commit 8c4ed2b and then a75238f
+       during the run, and neither changes a cell or a bench that it runs.
+       Its trim and power-up curves come from ``signoff sim`` on the
+       extracted blocks, its thermal cycle from the thermal bench on the
+       model at tt, and its layout pictures from the GDS that ``make
+       layout`` writes
    * - Yield
      - ``make yield`` on commit 8480a85, the yield bench at tt, recorded in
        runs/yield.md with every die. Its circuit is that of be0947e and the
