@@ -357,8 +357,9 @@ listed below.
        recorded in runs/vref_ramp.md
    * - Crossings
      - ``make crossings`` on the circuit of be0947e and the Sign-off run,
-       with the checkout at commit 8480a85, extracted blocks, recorded in
-       runs/crossings.md. Its benches are those of the Sign-off run
+       with the checkout at commit a75238f, extracted blocks, recorded in
+       runs/crossings.md. Its benches are those of the Sign-off run but
+       for the start-up deck's time step (section 3.6)
    * - Curves
      - ``make plots`` on the circuit and layout of be0947e and the
        Sign-off run. The checkout was at commit 8c4ed2b and then a75238f
@@ -795,22 +796,27 @@ benches of the mirror, the sense block, the string and the output block's
 Schmitt gate and brown-out, were run at five crossings beyond the three
 corners: slow transistors and passives at 2.7 V and 170 C, fast at 2.7 V
 and 170 C, fast at 3.6 V and -40 C, and each transistor corner with the
-other corner's passives (ss with bcs at 2.7 V and -40 C, ff with wcs at 3.6
-V and 170 C). The power-up bench ran at the two crossings at -40 C. These
-runs are the Crossings run on the extracted blocks of the final circuit. 76
-of the 77 runs gave every figure that their bench owes. The start-up bench
-with a 10 us ramp at ss transistors, bcs passives, 2.7 V and -40 C stopped
-on 'timestep too small' at 26.0 us, in a sense device, with the time step
-held to 0.2 us as in the Sign-off run. The start-up deck was then given a
-0.1 us step for every ramp, and the crossings were not run again after that
-change.
+other corner's passives (ss with bcs at 2.7 V and -40 C, ff with wcs at
+3.6 V and 170 C). The power-up bench ran at the two crossings at -40 C.
+These runs are the Crossings run on the extracted blocks of the final
+circuit, and all 77 gave every figure that their bench owes.
+
+An earlier run of the same record, with the start-up deck of the Sign-off
+run, stopped the 10 us ramp at ss transistors, bcs passives, 2.7 V and
+-40 C on 'timestep too small' at 26.0 us, in a sense device
+(runs/crossings.md as committed with a75238f). That deck held the step to
+0.2 us on ramps up to 100 us. The deck now holds it to 0.1 us on every
+ramp, and the Crossings run used it. The start-up rows of the Sign-off run
+(section 3.5) were made with the earlier deck, which finished at all
+three corners.
 
 The macro worked at every crossing, with the trimmed trip between -1.055
 and -0.039 C of 150 C and the hysteresis between 19.48 and 20.23 C. The
-V-to-I phase margin was at least 68.32 degrees, and the output block held
-OTS on start-up current alone. The Schmitt hysteresis on COL lay between
-0.447 and 0.563 V, and the dip response of the output block between 3.83
-and 5.35 us.
+V-to-I phase margin was at least 68.32 degrees, I1 was within 1% at most
+10.36 us after the end of a 10 us ramp, and the output block held OTS on
+start-up current alone.
+The Schmitt hysteresis on COL lay between 0.447 and 0.563 V, and the dip
+response of the output block between 3.83 and 5.35 us.
 
 3.7 Sense device stress
 -----------------------
