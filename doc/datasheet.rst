@@ -229,12 +229,57 @@ at least 5.3 V (same sections) is not approached.
 The limit on the VREF rise is a requirement on the integrating chip. A
 slower VREF can let the hold end before VB has reached its final value, and
 OTS then falls although the die lies inside the hysteresis band or above
-the trip. The late-reference bench on the extracted blocks found the
-longest VREF ramp that keeps OTS high, by bisection at every corner at
-136.5 and 165 C (VREF ramp run, runs/vref_ramp.md). The longest ramp that
-passed in every case was 43.7 us, set by the fast corner at 136.5 C, which
-lies above the 40 us limit. The row startup_vref_ramp_ots of the Sign-off
-run checks the limit itself (section 3.5).
+the trip. The late-reference bench finds the longest VREF ramp that keeps
+OTS high, by bisection on a logarithmic scale at every corner at 136.5 and
+165 C. VDD ramps in 10 us, VREF stays at 0 V for 100 us and then ramps to
+1.2 V, and a ramp passes while OTS stays above half of VDD from 15 us to
+the end of the run. Its results are given below (VREF ramp run, extracted
+blocks).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 20 22 22 20
+
+   * - Corner
+     - Temperature
+     - Longest passing ramp
+     - Shortest failing ramp
+     - Runs
+   * - tt
+     - 136.5 C
+     - 48.7 us
+     - 51.4 us
+     - 9
+   * - tt
+     - 165 C
+     - 75 us
+     - 79.1 us
+     - 9
+   * - slow
+     - 136.5 C
+     - 48.7 us
+     - 51.4 us
+     - 9
+   * - slow
+     - 165 C
+     - 75 us
+     - 79.1 us
+     - 9
+   * - fast
+     - 136.5 C
+     - 43.7 us
+     - 46.1 us
+     - 9
+   * - fast
+     - 165 C
+     - 71 us
+     - 75 us
+     - 9
+
+The longest ramp that passed in every case was 43.7 us, set by the fast
+corner at 136.5 C, so the required rise within 40 us keeps a margin of
+3.7 us. The row startup_vref_ramp_ots of the Sign-off run checks the 40 us
+ramp itself at every corner at 136.5 and 165 C (section 3.5).
 
 VB is VREF times a ratio of rppd, so a VREF error moves VB in proportion.
 The trim removes a static VREF error that is present at the insertion. A
@@ -285,9 +330,11 @@ made it. "Extracted blocks" means that all five blocks were simulated from
 their drawn layouts, extracted by Magic with wiring capacitance, in the top
 cell's SPICE with the wire loads that the extraction of the whole macro
 gives between the blocks. "Extracted output block" (or another block)
-means one block's own extraction in a bench of its own. "Model" means the
-Verilog-A model of section 7, fitted in the same run to the extracted
-blocks. The runs are listed below.
+means one block's own extraction in a bench of its own. "Extracted macro"
+means the whole macro extracted flat by Magic from its GDS, with wiring
+capacitance and wire resistance. "Model" means the Verilog-A model of
+section 7, fitted in the same run to the extracted blocks. The runs are
+listed below.
 
 .. list-table::
    :header-rows: 1
@@ -296,61 +343,97 @@ blocks. The runs are listed below.
    * - Run
      - What was run
    * - Sign-off
-     - CI run of 7d15230: ``signoff run signoff/cobalt_trip.toml`` in
-       ``bash .ci/run`` on a clean clone of commit 7d15230 with an empty
-       HOME, all five blocks extracted, 20 fixed-seed mismatch samples
-       where a row asks for them. It ended in SIGNOFF FAIL
-   * - Earlier CI
-     - ``signoff run signoff/cobalt_trip.toml`` in the CI run of commit
-       053d475, all five blocks extracted, on an earlier circuit without
-       the Schmitt gate and the supply detector and on the earlier layout
-   * - Block, note 2.13
-     - ``signoff run signoff/ct_output.toml`` on the extracted output
-       block with the final supply detector and the Schmitt gate's first,
-       narrower feedback devices, as recorded in design note 2.13
+     - CI run of 20fa46d: ``bash .ci/run`` on a clean clone of commit
+       20fa46d with an empty HOME. It ran ``signoff run
+       signoff/cobalt_trip.toml`` on the extracted blocks and the model,
+       with 20 fixed-seed mismatch samples where a row asks for them, then
+       signoff/cobalt_trip_macro.toml on the extracted macro and the five
+       block configurations (ct_mirror, ct_output, ct_sense, ct_string and
+       ct_vtoi) on each block's own extraction. Its circuit and layout are
+       those of commit be0947e. Every configuration ended in SIGNOFF PASS
    * - VREF ramp
-     - ``make vref_ramp``, the late-reference bench on the extracted
-       blocks at seed 1, recorded in runs/vref_ramp.md as committed with
-       commit 15a155f, before the last top-level wire loads of 8947a45
+     - ``make vref_ramp`` on commit be0947e, the circuit of the Sign-off
+       run, the late-reference bench on the extracted blocks at seed 1,
+       recorded in runs/vref_ramp.md
    * - Crossings
-     - ``make crossings`` on commit 7dd28f4, extracted blocks, recorded in
-       runs/crossings.md. This is an earlier circuit, without the Schmitt
-       gate and the supply detector, and the start-up of ct_vtoi was
-       changed after it (design note 3.14)
+     - ``make crossings`` on the circuit of be0947e and the Sign-off run,
+       with the checkout at commit a75238f, extracted blocks, recorded in
+       runs/crossings.md. Its benches are those of the Sign-off run but
+       for the start-up deck's time step (section 3.6)
    * - Curves
-     - ``make plots`` on commit 7dd28f4, the same earlier circuit. Its trim
-       and power-up curves come from ``signoff sim`` on the extracted
-       blocks, its thermal cycle from the thermal bench on the model at tt.
-       The layout pictures are drawn by ``python3 -m cobalt_trip.plot
-       layout``, the step of ``make plots`` that draws them, from earlier
-       layouts named in their captions
+     - ``make plots`` on the circuit and layout of be0947e and the
+       Sign-off run. The checkout was at commit 8c4ed2b and then a75238f
+       during the run, and neither changes a cell or a bench that it runs.
+       Its trim and power-up curves come from ``signoff sim`` on the
+       extracted blocks, its thermal cycle from the thermal bench on the
+       model at tt, and its layout pictures from the GDS that ``make
+       layout`` writes
    * - Yield
+     - ``make yield`` on commit 8480a85, the yield bench at tt, recorded in
+       runs/yield.md with every die. Its circuit is that of be0947e and the
+       Sign-off run. The commits after be0947e change the README, the
+       design review and the macro's layout script, where two wire steps
+       were moved into a helper that draws the same shapes
+   * - Earlier yield
      - ``make yield`` on commit bf83ab2, an earlier circuit and the trim
-       procedure before its second reading, the yield bench at tt, recorded
-       in runs/yield.md with every die
+       procedure before its second reading, the yield bench at tt
 
-The Sign-off run met 54 of its 64 spec items, and the CI job ended with
-exit status 2 after 2,005 s. The items that failed are these:
+The Sign-off run met all 65 spec items of signoff/cobalt_trip.toml and
+caught both of its planted faults: miller_cap_tenth by the V-to-I phase
+margin and r2_at_test_resistance by the model hysteresis. The macro
+configuration met its 7 spec items and passed the kit's DRC with no
+violation, LVS with 262 devices and 10 ports matched, the extraction
+(3,198 fF and 111 resistors of wiring) and the check of its abstract
+(10 pins, 287 by 388.5 um, no metal outside a pin or an obstruction).
+Every block configuration passed DRC, LVS and its own spec items, and the
+planted fault missing_trim_via of ct_string was caught by LVS. The kit's
+antenna rules were not run (section 8.2).
 
-- The model, thermal and yield benches stopped at every corner before the
-  model was fitted (section 3.8), so the model and thermal rows and the
-  model yield were not measured. The planted fault r2_at_test_resistance
-  failed with them, because model_hysteresis is the row that must catch it
-  and it gave no value without the fault either.
-- One of the 40 mismatch runs of the trim bench stopped, so the trimmed
-  trip and hysteresis under mismatch were not measured (section 3.3).
-- The start-up bench with a 1 ms ramp at the fast corner and -40 C stopped
-  on the time step, so the bias start-up and its VCE row were not measured
-  (sections 3.5 and 3.7).
-- The test-mode edge bench at the slow corner stopped at the end of its
-  bracket, so the test-mode edge row at the corners was not measured
-  (section 3.4).
+The time of the Sign-off run is given below. The whole job includes the
+379 tests of pytest, which passed, the layout and the extractions. A
+bench's CPU time is the sum of the figures that its runs print in their
+command.log.
 
-The CI job runs the configurations in turn and stops at the first that
-fails. The block configurations and signoff/cobalt_trip_macro.toml were
-therefore not run in the CI run of 7d15230. No DRC or LVS result of the
-final layout, no block row and no figure of the flat extracted macro comes
-from it, so none is given here.
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - Step
+     - Runs
+     - Wall time
+     - CPU time
+   * - ``bash .ci/run``, whole job
+     -
+     - 1,729 s
+     -
+   * - signoff/cobalt_trip.toml
+     -
+     - 1,564 s
+     - 11,768 s
+   * - Trim bench
+     - 49
+     -
+     - 4,830 s
+   * - Function bench
+     - 23
+     -
+     - 1,689 s
+   * - Test-mode edge bench
+     - 23
+     -
+     - 1,478 s
+   * - signoff/cobalt_trip_macro.toml
+     -
+     - 74 s
+     - 228 s
+   * - signoff/ct_output.toml
+     -
+     - 26 s
+     - 181 s
+   * - The other four block configurations, each
+     -
+     - 5 to 8 s
+     - 13 to 18 s
 
 3.3 Trip and hysteresis
 -----------------------
@@ -359,9 +442,7 @@ The trimmed trip and hysteresis are given below, with the untrimmed figures
 at code 16 beside them. The trim bench runs the trim procedure of section 4
 at 125 C and 3.3 V and then finds the trip and release at the row's supply.
 The untrimmed hysteresis comes from the function bench of the same run,
-which works at code 16 and the corner's supply. A row marked "not
-measured" gave no value in the Sign-off run, and the figures beside it are
-those of the runs of the same row that did finish, read from their logs.
+which works at code 16 and the corner's supply.
 
 .. list-table::
    :header-rows: 1
@@ -383,46 +464,73 @@ those of the runs of the same row that did finish, read from their logs.
      - Sign-off
    * - Trip
      - 20 mismatch samples, tt, 2.7 and 3.6 V
-     - Not measured. Sample 18 at 3.6 V stopped on a failed operating
-       point after its search had chosen code 15. The other 39 runs gave
-       -1.52 to +0.43 C from 150 C
-     - 143.91 to 155.79 C in the same 39 runs. The 3 sigma row was not
-       measured
+     - -1.52 to +0.35 C from 150 C
+     - 143.85 to 155.79 C. Mean ± 3 sigma spans 139.97 to 160.73 C
      - 150 C ± 3 C
      - extracted blocks
      - Sign-off
    * - Hysteresis (trip minus release)
      - All corners at 2.7, 3.3 and 3.6 V
-     - 19.67 to 20.14 C
-     - 19.80 to 19.90 C
+     - 19.67 to 20.23 C
+     - 19.86 to 19.95 C
      - 17 to 23 C
      - extracted blocks
      - Sign-off
    * - Hysteresis
      - 20 mismatch samples, tt
-     - Not measured, the same stopped run. The other 39 runs at 2.7 and
-       3.6 V gave 19.02 to 20.70 C
-     - 19.12 to 20.78 C (3.3 V, function bench, every sample)
+     - 19.02 to 20.61 C (2.7 and 3.6 V)
+     - 19.11 to 20.80 C (3.3 V, function bench)
      - 17 to 23 C
      - extracted blocks
      - Sign-off
    * - Trip
      - Five corner crossings (section 3.6)
-     - -1.06 to -0.04 C from 150 C
+     - -1.055 to -0.039 C from 150 C
      - 146.4 to 155.8 C
      - 150 C ± 3 C
-     - extracted blocks, earlier circuit
+     - extracted blocks
      - Crossings
    * - Hysteresis
      - Five corner crossings
      - 19.48 to 20.23 C
-     - 19.61 to 20.20 C
+     - 19.58 to 20.14 C
      - 17 to 23 C
-     - extracted blocks, earlier circuit
+     - extracted blocks
      - Crossings
 
 The trim procedure chose code 11 at slow, 16 at tt and 18 at fast, and
 codes 10 to 21 for the mismatch samples, in the Sign-off run.
+
+The macro configuration finds the trip and release at code 16 on the
+extracted macro with the bench of the function rows. Its figures are given
+below, and at every corner they equal those of the function bench on the
+extracted blocks of the same run. No trim was simulated on the extracted
+macro.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Corner
+     - Trip, code 16
+     - Release, code 16
+     - Hysteresis
+     - Run
+   * - tt
+     - 150.15 C
+     - 130.19 C
+     - 19.95 C
+     - Sign-off
+   * - slow
+     - 155.62 C
+     - 135.66 C
+     - 19.95 C
+     - Sign-off
+   * - fast
+     - 146.63 C
+     - 126.77 C
+     - 19.86 C
+     - Sign-off
 
 3.4 Supply, trim range, test mode and current
 ---------------------------------------------
@@ -454,19 +562,19 @@ current are given below.
      - Sign-off
    * - Trim range above code 16
      - Trip at code 31 minus trip at code 16, all corners
-     - 18.15 to 18.16 C
+     - 18.16 C at every corner
      - at least 16 C
      - extracted blocks
      - Sign-off
    * - Trim step
      - Largest trip change between adjacent codes, all corners
-     - 1.252 to 1.255 C
+     - 1.252 to 1.257 C
      - at most 1.5 C
      - extracted blocks
      - Sign-off
    * - Trip at code 0
      - Untrimmed, as before the trim register is loaded, all corners
-     - 126.92 to 135.71 C (130.34 C at tt)
+     - 126.92 to 135.71 C (130.24 C at tt)
      - none
      - extracted blocks
      - Sign-off
@@ -478,24 +586,23 @@ current are given below.
      - Sign-off
    * - Test step
      - Trip at code 16 with TEST low minus trip with TEST high, both at
-       3.3 V, all corners and supplies of the trim bench (design 25.625 C)
+       3.3 V, in the trim runs at 3.3 and 3.6 V, all corners (design
+       25.625 C)
      - 25.30 to 25.58 C
      - none
      - extracted blocks
      - Sign-off
    * - Test step
-     - 20 mismatch samples, tt, 2.7 and 3.6 V
-     - Sigma row not measured, the stopped run of section 3.3. The other
-       39 runs gave 24.36 to 26.42 C
+     - The same, 20 mismatch samples, tt, trim runs at 3.6 V
+     - 24.36 to 26.42 C, sigma 0.56 C
      - none
      - extracted blocks
      - Sign-off
    * - Test-mode edges
-     - Largest OTS edge count of test-mode comparisons 10 uK apart across
-       the threshold of the 160 us reading, code 16, 3.3 V, all corners
-     - Not measured. The slow run stopped because a 160 us comparison
-       still switched 16 mK below the threshold of the 40 us reading, the
-       end of the bench's bracket. 1 at tt and at fast
+     - Largest OTS edge count of five test-mode comparisons 10 uK apart,
+       placed across the threshold of the 160 us reading from a time-law
+       prediction and a probe, code 16, 3.3 V, all corners
+     - 1 at every corner
      - at most 1
      - extracted blocks
      - Sign-off
@@ -586,7 +693,13 @@ Each run ends 70 us after the supply ramp or the dip.
      - extracted blocks
      - Sign-off
    * - Power-up in the hysteresis band
-     - OTS 70 us after a 10 us and a 1 ms VDD ramp, 140 C, all corners
+     - OTS 70 us after a 10 us VDD ramp, 140 C, all corners
+     - high
+     - must be high
+     - extracted blocks
+     - Sign-off
+   * - Power-up in the hysteresis band, slow ramp
+     - OTS 70 us after a 1 ms VDD ramp, 140 C, tt and slow
      - high
      - must be high
      - extracted blocks
@@ -619,10 +732,8 @@ Each run ends 70 us after the supply ramp or the dip.
    * - Bias start-up
      - I1 within 1% after the end of a 10 us or 1 ms VDD ramp, -40 and
        170 C, all corners
-     - Not measured. The 1 ms ramp at fast and -40 C stopped on 'timestep
-       too small' at 680.6 us, at the node behind VREF's source resistor.
-       The other 11 runs gave at most 12.87 us (slow, 10 us ramp, -40 C),
-       and I1 had settled by the end of each of their 1 ms ramps
+     - At most 12.87 us (slow, 10 us ramp, -40 C). I1 had settled by the
+       end of every 1 ms ramp
      - at most 25 us
      - extracted blocks
      - Sign-off
@@ -666,6 +777,12 @@ Each run ends 70 us after the supply ramp or the dip.
      - extracted V-to-I and mirror
      - Sign-off
 
+The 1 ms ramp at 140 C was run at tt and slow only, and the fast corner of
+that case was not simulated. It is the cut that the configuration names
+beside the row in advance, to keep the sign-off within its CPU budget, and
+slow is kept because it carries the lowest supply and the least margin of
+the supply detector. The 10 us ramp at 140 C ran at every corner.
+
 No response time to a temperature step is given, because every benched
 transient runs at a fixed temperature. Dips deeper than 1.5 V are covered
 only by the hand decks of section 1.3.
@@ -673,19 +790,33 @@ only by the hand decks of section 1.3.
 3.6 Corner crossings
 --------------------
 
-Every block bench, and the function and trim benches of the macro, were run
-at five crossings beyond the three corners: slow transistors and passives
-at 2.7 V and 170 C, fast at 2.7 V and 170 C, fast at 3.6 V and -40 C, and
-each transistor corner with the other corner's passives. These runs are on
-the extracted blocks of commit 7dd28f4, an earlier circuit without the
-Schmitt gate and the supply detector. 61 of the 62 runs gave every figure
-that their bench owes. The start-up bench at ff, bcs, 3.6 V and -40 C
-stopped on 'timestep too small', which led to the change of design note
-3.14, and the crossings were not run again after it. The macro worked at
-every crossing, with the trimmed trip between -1.06 and -0.04 C of 150 C
-and the hysteresis between 19.48 and 20.23 C. The V-to-I phase margin was
-at least 69.5 degrees, and the output block held OTS on start-up current
-alone.
+The function, trim, start-up, late-reference, brown-out, V-to-I, stability,
+output, sense and string benches of signoff/cobalt_trip.toml, and the block
+benches of the mirror, the sense block, the string and the output block's
+Schmitt gate and brown-out, were run at five crossings beyond the three
+corners: slow transistors and passives at 2.7 V and 170 C, fast at 2.7 V
+and 170 C, fast at 3.6 V and -40 C, and each transistor corner with the
+other corner's passives (ss with bcs at 2.7 V and -40 C, ff with wcs at
+3.6 V and 170 C). The power-up bench ran at the two crossings at -40 C.
+These runs are the Crossings run on the extracted blocks of the final
+circuit, and all 77 gave every figure that their bench owes.
+
+An earlier run of the same record, with the start-up deck of the Sign-off
+run, stopped the 10 us ramp at ss transistors, bcs passives, 2.7 V and
+-40 C on 'timestep too small' at 26.0 us, in a sense device
+(runs/crossings.md as committed with a75238f). That deck held the step to
+0.2 us on ramps up to 100 us. The deck now holds it to 0.1 us on every
+ramp, and the Crossings run used it. The start-up rows of the Sign-off run
+(section 3.5) were made with the earlier deck, which finished at all
+three corners.
+
+The macro worked at every crossing, with the trimmed trip between -1.055
+and -0.039 C of 150 C and the hysteresis between 19.48 and 20.23 C. The
+V-to-I phase margin was at least 68.32 degrees, I1 was within 1% at most
+10.36 us after the end of a 10 us ramp, and the output block held OTS on
+start-up current alone.
+The Schmitt hysteresis on COL lay between 0.447 and 0.563 V, and the dip
+response of the output block between 3.83 and 5.35 us.
 
 3.7 Sense device stress
 -----------------------
@@ -704,9 +835,14 @@ Specification, Rev. 1.2, section 3.1). The limits are the project's own.
      - Netlist
      - Run
    * - Confirming runs around the trip and release, all corners
-     - 0.676 V
+     - 0.675 V
      - at most 1.2 V
      - extracted blocks
+     - Sign-off
+   * - The same runs of the macro configuration, all corners
+     - 0.683 V (fast)
+     - none, no row
+     - extracted macro
      - Sign-off
    * - 10 us power-up at -40 C, all corners
      - 0.631 V
@@ -714,8 +850,7 @@ Specification, Rev. 1.2, section 3.1). The limits are the project's own.
      - extracted blocks
      - Sign-off
    * - 10 us and 1 ms supply ramps at -40 and 170 C, all corners
-     - Not measured, the stopped run of the bias start-up row. The other
-       11 runs gave at most 0.629 V
+     - 0.640 V (fast, 1 ms ramp, -40 C)
      - at most 1.2 V
      - extracted blocks
      - Sign-off
@@ -744,12 +879,8 @@ section 4 and drives TDIE from a thermal network of 20 K/W and 1 mJ/K at a
 The yield bench passes 1,000 dice, each with its own process and mismatch
 draw, through the trim procedure on the model in one ngspice session.
 
-None of these figures comes from the Sign-off run. Its model, thermal and
-yield benches stopped at every corner before the fit, because the fit's
-deck instantiates ct_output without its VREF port, and ngspice refused the
-deck ('Too few parameters for subcircuit type ct_output'). The figures
-below are therefore those of the Earlier CI run and the Yield run, both on
-earlier circuits, and the rows of the Sign-off run are not measured.
+The figures of the Sign-off run are given below. The thermal bench trimmed
+the model to code 16 at tt, 11 at slow and 18 at fast.
 
 .. list-table::
    :header-rows: 1
@@ -766,49 +897,50 @@ earlier circuits, and the rows of the Sign-off run are not measured.
      - 0.00 to 0.10 C (0.10 C at tt)
      - at most 1 C
      - model against extracted blocks
-     - Earlier CI
+     - Sign-off
    * - Model release minus transistor release, magnitude
      - Code 16, all corners
      - 0.10 C at every corner
      - at most 1 C
      - model against extracted blocks
-     - Earlier CI
+     - Sign-off
    * - Model hysteresis
      - Code 16, all corners
-     - 19.71 C
+     - 19.71 C at every corner
      - 17 to 23 C
      - model
-     - Earlier CI
+     - Sign-off
    * - Peak die temperature minus the model's trip, magnitude
      - Thermal cycle at the trimmed code, all corners, four cycles
-     - at most 0.016 C
+     - 0.007 to 0.018 C
      - at most 1 C
      - model
-     - Earlier CI
+     - Sign-off
    * - Trough die temperature minus the model's release, magnitude
      - Thermal cycle at the trimmed code, all corners, four cycles
-     - at most 0.112 C
+     - 0.037 to 0.113 C
      - at most 1 C
      - model
-     - Earlier CI
+     - Sign-off
    * - Cycle period
      - Thermal cycle, all corners
-     - 28.0 to 28.5 ms
+     - 27.98 to 28.47 ms
      - none
      - model
-     - Earlier CI
+     - Sign-off
    * - Trim yield within ± 3 C
      - 1,000 dice at tt, each with its own process and mismatch draw
-     - 99.7% (99.3% within ± 2 C), three dice rejected
+     - 99.7% (99.3% within ± 2 C). No die was rejected at a rail, and
+       three were undecided twice
      - at least 99% (stretch)
      - model
-     - Yield
+     - Sign-off
    * - Trimmed trip error, mean and sigma
-     - The same 1,000 dice, the rejected dice left out
+     - The 997 trimmed dice of the same bench
      - -0.32 C and 0.66 C, from -2.39 to +1.71 C
      - none
      - model
-     - Yield
+     - Sign-off
 
 The model's I1 and I_load come from a DC operating point of the bias
 blocks. The first fit read them 80 us after a supply ramp, when I1 was still
@@ -828,11 +960,17 @@ run on commit 3165163, an earlier circuit with ct_vtoi and ct_output as
 schematics. A die's process point is drawn with the slow and fast corners
 taken as 3 sigma, and its mismatch from the sigmas of the 20 samples at tt
 and 3.6 V (3.81 C on the untrimmed trip, 0.37 C on the hysteresis and
-0.55 C on the test step). The Yield run, on commit bf83ab2, also predates
-the Schmitt gate, the supply detector and the second reading of section 4.
-Each of its three rejected dice left OTS between 10% and 90% of VDD at one
-comparison, which the procedure of that commit treated as a failed
-insertion. runs/yield.md lists every die.
+0.55 C on the test step). Three dice (163, 539 and 919) stayed between
+10% and 90% of VDD on both readings of one comparison, at codes 20, 18 and
+24, and were rejected as undecided twice. No die was rejected at a rail and
+no trip measurement failed.
+
+The Yield run on the same circuit gave exactly the figures of the table
+above: 99.7% within ± 3 C and 99.3% within ± 2 C, the same three dice
+undecided twice, and a trimmed error of -0.324 C mean and 0.661 C sigma,
+from -2.392 to +1.710 C. runs/yield.md lists every die. The Earlier yield
+run, without the second reading, gave the same yield and rejected the same
+three dice after a single undecided reading.
 
 3.9 Output block
 ----------------
@@ -841,10 +979,10 @@ The first gate and the supply detector of ct_output are characterised on
 the block alone by the benches of signoff/ct_output.toml: the Schmitt
 bench ramps COL through the block's own load, the supply bench ramps VDD
 up and down over 8 ms each with the bias off, and the block's brown-out
-bench drops VDD in 2 us to 1.5 V for 20 us with 2 uA into the bias. That
-configuration was not run in the CI run of 7d15230 (section 3.2), so the
-table below gives the latest figures that exist, each with its source, and
-the output bench of the Sign-off run beside them.
+bench drops VDD in 2 us to 1.5 V for 20 us with 2 uA into the bias. The
+table below gives the figures of that configuration in the Sign-off run,
+with the output bench of signoff/cobalt_trip.toml beside them. A corner
+without a temperature runs at its own temperature.
 
 .. list-table::
    :header-rows: 1
@@ -856,21 +994,35 @@ the output bench of the Sign-off run beside them.
      - Limit
      - Netlist
      - Run
+   * - Schmitt swing
+     - OTS low, high and low again as COL is ramped down and up through
+       the first gate, all corners
+     - as required
+     - must swing
+     - extracted output block
+     - Sign-off, ct_output
    * - Schmitt hysteresis on COL
-     - Rising minus falling threshold
+     - Rising minus falling threshold, all corners at their own
+       temperature and at -40 and 170 C
      - 0.47 to 0.56 V
      - at least 0.05 V
      - extracted output block
-     - hand runs, ct_output netlist
+     - Sign-off, ct_output
    * - COL at the Schmitt thresholds
-     - At the trip (falling) and at the release (rising)
+     - At the trip (falling) and at the release (rising), the same runs
      - 1.33 to 1.94 V falling, 1.83 to 2.49 V rising
      - none
      - extracted output block
-     - hand runs, ct_output netlist
+     - Sign-off, ct_output
    * - COL sink current at which OTS rises
-     - 2 uA into the bias, DC sweep of the sink, all corners at their own
-       temperature
+     - 2 uA into the bias, DC sweep of a sink through an NMOS mirror,
+       all corners
+     - 2.0000 to 2.0006 uA, with COL at 1.18 to 1.79 V
+     - 1.95 to 2.05 uA
+     - extracted output block
+     - Sign-off, ct_output
+   * - COL sink current at which OTS rises
+     - 2 uA into the bias, DC sweep of the sink, all corners
      - 2.0035 to 2.0355 uA, with COL at 1.18 to 1.80 V
      - none
      - extracted output block
@@ -882,23 +1034,29 @@ the output bench of the Sign-off run beside them.
      - extracted output block
      - Sign-off, output bench
    * - Supply detector rising threshold
-     - All corners at -40 and 170 C
+     - All corners at -40 and 170 C, and tt at 27 C
      - 2.4176 to 2.4275 V
      - 2.0 to 2.6 V
      - extracted output block
-     - Block, note 2.13
+     - Sign-off, ct_output
    * - Supply detector hysteresis
-     - All corners at -40 and 170 C
+     - All corners at -40 and 170 C, and tt at 27 C
      - 0.1241 to 0.2085 V
      - at least 0.05 V
      - extracted output block
-     - Block, note 2.13
+     - Sign-off, ct_output
+   * - Compared node over VDD
+     - Top of the ramp, all corners
+     - 0.50002 to 0.50003
+     - none
+     - extracted output block
+     - Sign-off, ct_output
    * - Block current, bias off
-     - The corner's VDD, all corners at -40 and 170 C
+     - The corner's VDD, all corners at -40 and 170 C, and tt at 27 C
      - 0.072 to 0.365 uA (0.365 uA at fast and -40 C)
      - at most 0.5 uA
      - extracted output block
-     - Block, note 2.13
+     - Sign-off, ct_output
    * - Detector current, bias up
      - ff, 3.6 V, -40 C
      - about 0.55 uA
@@ -907,33 +1065,127 @@ the output bench of the Sign-off run beside them.
      - hand decks, note 2.13
    * - 'Supply low' margin on a ramp
      - Half of VDD minus the detector's output, from 1 V up to the
-       threshold, bias off
-     - at least 0.25 V
+       threshold, bias off, all corners at -40, 27 and 170 C
+     - 0.251 to 0.495 V (0.251 V at fast and 27 C)
      - at least 0.2 V
      - extracted output block
-     - Block, note 2.13
+     - Sign-off, ct_output
    * - Dip response
      - VDD falling through 2.0 V to the hold request, -40 and 170 C, all
        corners
      - 3.83 to 5.35 us
      - at most 6 us
      - extracted output block
-     - Block, note 2.13
+     - Sign-off, ct_output
+   * - OTS during a dip
+     - Lowest OTS over VDD in the last 12 us of the dip, -40 and 170 C,
+       all corners
+     - 1.00
+     - at least 0.9
+     - extracted output block
+     - Sign-off, ct_output
+   * - OTS after a dip
+     - OTS over VDD 46 us after the dip, the hold ended, -40 and 170 C,
+       all corners
+     - at most 1.1e-6
+     - at most 0.1
+     - extracted output block
+     - Sign-off, ct_output
 
-The Schmitt figures were measured on the extracted block after the
-feedback devices were widened to 1.5 um (design note 3.25). They are
-recorded in the comment of the ct_output netlist, which names no corner or
-temperature, and not by a sign-off run.
-The detector figures are those of ``signoff run signoff/ct_output.toml``
-recorded in design note 2.13, made on the block before that widening,
-which does not touch the detector. The same run found OTS at VDD during
-the dip and low again once the hold had ended.
+The two sink-current rows differ in their bias and sink. The block's own
+bench drives 2 uA into PG and sweeps the source of an NMOS mirror that
+sinks COL, and the output bench biases the block from a stand-in of the
+bias blocks and sinks COL from a behavioural source. The Schmitt figures
+were measured on the block with the feedback devices widened to 1.5 um
+(design note 3.25).
 
 With the bias up, copies of PG add 0.13 to 0.19 uA to the detector's
 current (schematic, hand decks of the block's brown-out deck at ff and
 3.6 V, design note 2.13). The detector's current then lies above the
 0.5 uA budget of the block's current row, which measures the block with
 the bias off. No row of the sign-off checks the current with the bias up.
+
+3.10 Blocks
+-----------
+
+The other four block configurations check each block on its own
+extraction. Their rows in the Sign-off run are given below, all at every
+corner. DRC found no violation in any block, and LVS matched 76 devices
+and 8 ports of ct_vtoi, 20 and 6 of ct_mirror, 10 and 4 of ct_sense, 80
+and 10 of ct_string and 70 and 9 of ct_output.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 36 22 18 12
+
+   * - Block
+     - Parameter
+     - Value
+     - Limit
+     - Run
+   * - ct_vtoi
+     - Current at IREF over the current of an R_vi replica at 1.2 V
+     - 0.99997 to 0.99998
+     - 0.99 to 1.01
+     - Sign-off
+   * - ct_mirror
+     - I1 over the input current, VB from 0.3 to 0.7 V
+     - 1.00002 to 1.00087
+     - 0.99 to 1.01
+     - Sign-off
+   * - ct_mirror
+     - Sense cascode bias current IB_CAS at 1.0 V
+     - 0.50001 to 0.50025 uA
+     - 0.49 to 0.51 uA
+     - Sign-off
+   * - ct_sense
+     - VBE of the block at 2 uA and 150 C
+     - 448.74 to 469.01 mV (457.54 mV at tt)
+     - 440 to 475 mV
+     - Sign-off
+   * - ct_sense
+     - Block VBE at 2 uA minus one npn13G2's VBE at 0.5 uA, 150 C
+     - -0.0060 to -0.0034 mV
+     - ± 3 mV
+     - Sign-off
+   * - ct_string
+     - VB at code 16 with R2 shorted, 2 uA
+     - 425.56 to 498.48 mV (457.79 mV at tt)
+     - 415 to 510 mV
+     - Sign-off
+   * - ct_string
+     - VB step when the R2 switch opens, code 16
+     - 29.76 to 35.43 mV
+     - 29 to 36 mV
+     - Sign-off
+   * - ct_string
+     - VB step when TEST opens the test segment, code 16
+     - 37.96 to 44.62 mV
+     - 37 to 45.5 mV
+     - Sign-off
+   * - ct_string
+     - VB at code 16 in mean LSBs
+     - 227.63 to 229.15
+     - 226 to 231
+     - Sign-off
+   * - ct_string
+     - Hysteresis step in mean LSBs
+     - 16.02 to 16.18
+     - 15.8 to 16.4
+     - Sign-off
+   * - ct_string
+     - Test step in mean LSBs
+     - 20.37 to 20.44
+     - 20.1 to 20.7
+     - Sign-off
+   * - ct_string
+     - Largest error of a trim bit's weight against its binary value
+     - 0.18 to 2.54%
+     - at most 4%
+     - Sign-off
+
+The ct_sense configuration simulates Magic's own netlist of the block,
+without the selft=0 that the macro's netlist adds (design note 4.1).
 
 4. Trim procedure
 =================
@@ -1040,67 +1292,68 @@ the test step last, because that figure feeds no binding row. A test-step
 search that fails leaves out only its own figure, and the trimmed trip and
 hysteresis of the same run stand. The edge bench judges the test-mode
 comparisons around the threshold on the 160 us window of the second
-reading (section 3.4). In the Sign-off run one mismatch run of the trim
-bench stopped on a failed operating point in the simulator (section 3.3),
-which the bench reports as a failed run and not as a rejected die.
+reading (section 3.4). The test step is searched only in the trim runs at
+3.3 and 3.6 V, because both of its searches run at 3.3 V and a run at 2.7 V
+would repeat the 3.6 V search of the same die. A run that the simulator
+cannot converge is reported as a failed run and not as a rejected die. The
+macro benches' deck sets rshunt to 1 TOhm, which draws under 4 pA from any
+node, so that the operating point converges near the trip (design note
+3.28). Every one of the 49 trim runs of the Sign-off run finished.
 
 5. Typical curves
 =================
 
 The curves below show the trim range, power-up, the thermal cycle and the
-trim yield. Each caption names its run and netlist. Every curve is of an
-earlier circuit, without the Schmitt gate and the supply detector, and the
-figures of the final circuit are in section 3.
+trim yield. Each caption names its run and netlist. Every curve is of the
+final circuit.
 
 .. figure:: trim_range_tt.png
    :alt: Rising trip against trim code at tt and 3.3 V
 
    Rising trip at every trim code, tt, 3.3 V, from the trim_range bench
-   (Curves run, extracted blocks of commit 7dd28f4). Section 3.4 gives the
-   trim range and step of the Sign-off run.
+   (Curves run, extracted blocks). The trip runs from 130.24 C at code 0
+   to 168.30 C at code 31, and section 3.4 gives the trim range and step
+   at every corner.
 
 .. figure:: powerup_slow.png
    :alt: VDD and OTS during a 10 us supply ramp at the slow corner and -40 C
 
    VDD and OTS during a 10 us supply ramp at the slow corner and -40 C,
-   from the powerup bench (Curves run, extracted blocks of commit 7dd28f4).
-   The hold keeps OTS high until the bias is up and releases it about
-   22 us after the ramp ends.
+   from the powerup bench (Curves run, extracted blocks). The hold keeps
+   OTS high until the bias is up, and OTS has settled low 21.73 us after
+   the ramp ends.
 
 .. figure:: thermal_cycle.png
    :alt: Die temperature and OTS in a thermal-RC shutdown cycle
 
    Die temperature and OTS in a thermal-RC shutdown cycle, from the thermal
    bench on the Verilog-A model at tt, trimmed to code 16 (Curves run,
-   model). Each peak lies within 0.02 C of the model's trip and each
-   trough within 0.11 C of its release.
+   model). Each peak lies within 0.011 C of the model's trip and each
+   trough within 0.113 C of its release, and the period is 28.47 ms.
 
 .. figure:: yield_histogram.png
    :alt: Histogram of the trimmed trip over 1,000 dice
 
    Trimmed trip of 1,000 dice through the trim procedure, from the yield
-   bench on the Verilog-A model at tt (Yield run, model, before the second
-   reading of section 4). 997 dice were trimmed, and the lines mark ± 3 C.
+   bench on the Verilog-A model at tt (Yield run, model). 997 dice were
+   trimmed and three were undecided twice, and the lines mark ± 3 C.
 
 The layout pictures below are drawn from the GDS that the scripts in
-layout/ wrote on the commits named in the captions, and are not
-simulations. Every one predates the final layout of section 8, and no DRC
-or LVS of the final layout comes from the CI run of 7d15230 (section 3.2).
+layout/ write (Curves run), and are not simulations. They show the final
+layout of section 8, whose DRC and LVS passed in the Sign-off run
+(section 3.2).
 
 .. figure:: layout_cobalt_trip.png
    :alt: Layout of the macro
 
-   The whole macro as drawn on commit d15eac6, 287 by 333 um, with its pins
-   on the bottom edge. ct_output was widened after it for the supply
-   detector's bias, and the final macro is 287 by 388.5 um.
+   The whole macro, 287 by 388.5 um, with its pins on the bottom edge.
 
 .. figure:: layout_ct_sense.png
    :alt: Layout of ct_sense
 
    ct_sense: four npn13G2 at a 7.1 um pitch, their cascodes and the bias
-   diode above them, 0.15 pF cap_cmim and a ptap1 ring (GDS of commit
-   b4772cc, before the emitter band was parted from the ring and the
-   TopMetal2 plate was added).
+   diode above them, 0.15 pF cap_cmim under its TopMetal2 plate and a
+   ptap1 ring.
 
 .. figure:: layout_ct_string.png
    :alt: Layout of ct_string
@@ -1108,31 +1361,30 @@ or LVS of the final layout comes from the CI run of 7d15230 (section 3.2).
    ct_string: one row of 72 rppd bars, 2 um wide at a 2.9 um pitch, with
    dummy bars at both ends. R1 is split across both ends, with R2, the test
    segment and the trim segments between its halves. The switches and the
-   TEST inverter lie below, and the 2 pF cap_cmim beside (GDS of commit
-   b4772cc, before the TopMetal2 plate was added).
+   TEST inverter lie below, and the 2 pF cap_cmim beside under its
+   TopMetal2 plate.
 
 .. figure:: layout_ct_mirror.png
    :alt: Layout of ct_mirror
 
    ct_mirror: common-centroid row of PG units D A B B A C A B B A D (A
    input, B I1, C IB_CAS, D dummy), PC units above in the same order, 2 pF
-   and 1 pF cap_cmim over and beside the array (GDS of commit b4772cc,
-   before the TopMetal2 plate was added).
+   and 1 pF cap_cmim over and beside the array under their TopMetal2
+   plate.
 
 .. figure:: layout_ct_vtoi.png
    :alt: Layout of ct_vtoi
 
    ct_vtoi: device rows and the start-up limiter below, R_vi as 28 bars
-   with dummies above, Miller cap beside the rows, substrate ring (GDS of
-   commit b4772cc).
+   with dummies above, Miller cap beside the rows, substrate ring.
 
 .. figure:: layout_ct_output.png
    :alt: Layout of ct_output
 
    ct_output: load units, gate chain and driver rows around a channel with
    VSS lines beside COL and PG, caps and the bent hold resistor on the
-   right (GDS of commit b4772cc, before the Schmitt gate and the supply
-   detector were drawn).
+   right. The Schmitt gate and both detectors of the hold lie in the
+   rows.
 
 6. Mismatch
 ===========
@@ -1341,21 +1593,19 @@ that corner's fitted values from the second table.
      - A
      - Supply current
 
-The values below were fitted by ``signoff sim signoff/cobalt_trip.toml
-model --corner X`` while the fit was changed, on an earlier circuit, the
-extracted core with ct_vtoi and ct_output still schematic. They are the
-latest fitted values that exist. The Sign-off run fitted none, because its
-model bench stopped at every corner before the fit (section 3.8). A card
-describes an untrimmed part, so a deck must drive the trim pins with the
-code that the production trim finds for that card: 16 at tt, 11 at slow
-and 18 at fast in the thermal bench of the Earlier CI run. I1 and I_load
-are read from a DC operating point of the V-to-I converter, the mirror and
-the collector load, because I1 settles slowly after a supply ramp. The
-converter also has a state without current, so the fit fails unless X
-lies within 1% of VREF at that operating point. vg and eta are fitting
-constants of VBE(T) over 110 to 170 C, not the device's band gap. In these
-fits the VBE fit was within 33 uV at every fit temperature and the I1 R
-product at code 16 within 95 ppm.
+The values below were fitted by the model bench of the Sign-off run at
+each corner, on the extracted blocks, and are given as its command.log
+prints them. The bench prints I1 at VREF = 1.2 V, and g1 is that current
+over 1.2 V. A card describes an untrimmed part, so a deck must drive the
+trim pins with the code that the production trim finds for that card: 16
+at tt, 11 at slow and 18 at fast in the thermal bench of the same run. I1
+and I_load are read from a DC operating point of the V-to-I converter, the
+mirror and the collector load, because I1 settles slowly after a supply
+ramp. The converter also has a state without current, so the fit fails
+unless X lies within 1% of VREF at that operating point. vg and eta are
+fitting constants of VBE(T) over 110 to 170 C, not the device's band gap.
+In these fits the VBE fit was within 32.2 uV at every fit temperature and
+the I1 R product at code 16 within 95.8 ppm.
 
 .. list-table::
    :header-rows: 1
@@ -1368,9 +1618,9 @@ product at code 16 within 95 ppm.
      - fast
    * - vbe_ref
      - mV
-     - 456.49
-     - 464.33
-     - 451.70
+     - 456.4922
+     - 464.3305
+     - 451.7012
    * - vg
      - V
      - 0.9054
@@ -1378,54 +1628,63 @@ product at code 16 within 95 ppm.
      - 0.9094
    * - eta
      -
-     - 6.553
-     - 6.657
-     - 6.445
+     - 6.5538
+     - 6.6578
+     - 6.4456
+   * - I1 (g1 x 1.2 V)
+     - uA
+     - 1.9468
+     - 1.7699
+     - 2.1630
    * - g1
      - uS
      - 1.6223
      - 1.4749
-     - 1.8026
+     - 1.8025
    * - tc_g1
      - ppm/K
-     - -246
-     - -248
-     - -244
+     - -245.8233
+     - -247.6960
+     - -244.5182
    * - ib_ratio
      - %
-     - 0.253
-     - 0.447
-     - 0.138
+     - 0.2527
+     - 0.4469
+     - 0.1376
    * - r16
      - kOhm
-     - 235.00
-     - 258.43
-     - 211.66
+     - 235.0007
+     - 258.4252
+     - 211.6579
    * - r_lsb
      - Ohm
-     - 1026.2
-     - 1126.8
-     - 924.6
+     - 1026.2356
+     - 1126.7825
+     - 924.6181
    * - r_hys
      - kOhm
-     - 16.446
-     - 17.999
-     - 14.828
+     - 16.4459
+     - 17.9989
+     - 14.8275
    * - r_test
      - kOhm
-     - 20.977
-     - 23.056
-     - 18.893
+     - 20.9772
+     - 23.0559
+     - 18.8931
    * - tc_r
      - ppm/K
-     - 259
-     - 262
-     - 257
+     - 259.1202
+     - 261.5300
+     - 257.3680
    * - tc2_r
      - ppm/K2
-     - 0.386
-     - 0.388
-     - 0.382
+     - 0.3863
+     - 0.3881
+     - 0.3823
+
+The card that the bench writes also sets t_ref to 150 C and dvbe, k_hys
+and k_test to 0, 1 and 1, and leaves v_w, tau, r_out, v_logic and idd at
+their defaults in the model file.
 
 7.3 Use in ngspice
 ------------------
@@ -1516,10 +1775,8 @@ the sense block. Nets between blocks run on Metal3 (vertical) and Metal4
 Metal4 band under ct_output to the supply detector.
 
 The areas are given below. A block's area is the bounding box of its GDS
-from its script in layout/, as the area rows of the Sign-off run measured
-it. The macro's area is the size of the abstract that the same CI run
-wrote, because its own row belongs to the macro configuration, which did
-not run (section 3.2).
+from its script in layout/, and the macro's area is the size of its
+abstract, as the area rows of the Sign-off run measured them.
 
 .. list-table::
    :header-rows: 1
@@ -1563,7 +1820,7 @@ Metal3. The integrator can therefore route no wire over the macro. VREF is
 an analog pin. The antenna areas are summed from the netlists by the layout
 script, the gate area of every MOS gate that a pin reaches and the area of
 its antenna diode. The table below gives each pin's centre, width and
-antenna areas as the abstract of the CI run of 7d15230 states them.
+antenna areas as the abstract of the Sign-off run states them.
 
 .. list-table::
    :header-rows: 1
