@@ -29,9 +29,9 @@ xcl4  COL      PC       load     VDD      sg13_hv_pmos w=2.5u l=1u    ; PC unit
 * shorted) oscillate, and the PG kick of each OTS edge then carried COL on
 * by 0.2 V. The feedback pair gives 0.47 to 0.56 V of hysteresis, about
 * 1 mK. With COL ramped through the block's own load (output_schmitt bench,
-* extracted block, every corner at -40, 27 and 170 C) COL falls through 1.33
-* to 1.94 V at the trip and rises through 1.83 to 2.49 V at the release,
-* clear of the tripped COL.
+* extracted block, every corner at its own temperature and at -40 and
+* 170 C) COL falls through 1.33 to 1.94 V at the trip and rises through
+* 1.83 to 2.49 V at the release, clear of the tripped COL.
 xp1a  y        COL      VDD      VDD      sg13_hv_pmos w=0.8u l=2u    ; sets the falling threshold against xpf
 xp1b  n1       COL      y        VDD      sg13_hv_pmos w=0.8u l=2u    ; series pair
 xn1b  n1       COL      x        VSS      sg13_hv_nmos w=0.3u l=5u    ; series pair
