@@ -463,8 +463,8 @@ schematic and in the layout script, whose plate contacts follow that width,
 so the extracted ct_vtoi carries the small capacitor too. vi_phase_margin
 must catch it. A hand `signoff sim` of the stability bench at tt on a
 patched copy gave 4.9 to 6.3 degrees at -40, 27 and 170 C, and LVS of the
-patched ct_vtoi still matched. The layout fault of section 2.1 is the
-third.
+patched ct_vtoi still matched. Both were caught in the CI run of section
+2. The layout fault of section 2.1 is the third.
 
 `signoff/pending` lists the open items, and it is empty at this commit.
 The two mismatch rows that it held before (trip_trimmed_mismatch and
