@@ -62,31 +62,13 @@ test: setup model pytest extracted signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# The smaller configurations run on two cores beside the main one, whose
-# last long runs leave cores idle. Each writes a log of its own, printed in
-# order once all have ended, and any that fails fails the target.
-MAIN   ?= signoff/cobalt_trip.toml
-OTHERS := $(filter-out $(MAIN),$(CONFIGS))
-TIMED  := /usr/bin/time -f "cpu_s = %U user + %S system, wall_s = %e"
-
 signoff: pending
-	@mkdir -p build/logs; rm -f build/logs/*.log build/logs/*.status; \
-	for config in $(MAIN) $(OTHERS); do \
-	  name=build/logs/$$(basename $$config .toml); \
-	  if [ "$$config" = "$(MAIN)" ]; then cores=""; else cores="-j 2"; fi; \
-	  ( start=$$(date +%s); \
-	    if $(TIMED) signoff run $$cores $$config > $$name.log 2>&1; then echo 0; else echo 1; fi > $$name.status; \
-	    echo "wall time $$(( $$(date +%s) - start )) s" >> $$name.log ) & \
-	  if [ "$$config" != "$(MAIN)" ]; then wait $$!; fi; \
-	done; \
-	wait; \
-	failed=0; \
-	for config in $(MAIN) $(OTHERS); do \
-	  name=build/logs/$$(basename $$config .toml); \
-	  echo "== signoff run $$config"; cat $$name.log; \
-	  [ "$$(cat $$name.status 2>/dev/null)" = 0 ] || { echo "== $$config failed"; failed=1; }; \
-	done; \
-	exit $$failed
+	@set -e; for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  start=$$(date +%s); \
+	  /usr/bin/time -f "cpu_s = %U user + %S system, wall_s = %e" signoff run $$config; \
+	  echo "wall time $$(( $$(date +%s) - start )) s"; \
+	done
 
 # trim yield of the model over 1,000 dice, recorded in runs/yield.md
 yield: setup extracted model
