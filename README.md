@@ -193,7 +193,12 @@ comparisons (1,478 s over 23 runs) and trim_range (about 1,000 s of wall
 time in its three runs, each running its 32 codes as four parallel
 ladders, the longest serial run at about 5.5 minutes). The first CI run
 with the new rows, on commit 7d15230, took 2,005 s and failed (design
-notes 3.27 to 3.31); its figures are not used here. On a 2-core machine
+notes 3.27 to 3.31); its figures are not used here. Two later CI runs
+passed as well: one of ea11ab1 (the start-up deck on a 0.1 us step for
+every ramp) in 1,817 s, and one of 0dd90cc, which ran the smaller
+configurations beside the main one, in 1,915 s, a change that was then
+taken back. The CI's wall time therefore sits at the 30 minutes that it
+aims at, between 29 and 32 minutes in these runs, with no margin. On a 2-core machine
 the same CPU time would come to about 100 minutes, an estimate that was
 not run.
 
