@@ -80,7 +80,7 @@ The table below is the spec/table.md of `signoff run signoff/cobalt_trip.toml`
 in the CI run on a clean clone of commit 20fa46d (2026-12-26), with a
 column added that says what each figure was simulated on. The run ended in
 SIGNOFF PASS: all 65 spec items met, both planted circuit faults caught,
-and `signoff/pending` empty. "Extracted blocks" means that all five blocks
+and no row of `signoff/pending` failing. "Extracted blocks" means that all five blocks
 were simulated from their drawn layouts, extracted by Magic with wiring
 capacitance, in the top cell's SPICE with the wire loads that the
 extraction of the whole macro gives between the blocks (section 2.1).
@@ -471,7 +471,9 @@ patched copy gave 4.9 to 6.3 degrees at -40, 27 and 170 C, and LVS of the
 patched ct_vtoi still matched. Both were caught in the CI run of section
 2. The layout fault of section 2.1 is the third.
 
-`signoff/pending` lists the open items, and it is empty at this commit.
+`signoff/pending` lists the open items. It holds one row of the project's
+own at this commit, the warning flag of the specification's later work,
+which is not built yet and gates no check.
 The two mismatch rows that it held before (trip_trimmed_mismatch and
 hysteresis_mismatch) were open because sample 10 at 2.7 V stopped on 3 OTS
 edges in one test-mode comparison near its threshold. With the Schmitt
