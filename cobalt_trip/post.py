@@ -101,42 +101,41 @@ def powerup(names, columns):
     return {"settle_us": settle * 1e6}
 
 
-def powerup_hold(names, columns):
-    """OTS at the end of the record, and its lowest share of VDD once VDD is in range.
+def supply_range(time, vdd):
+    """The floor that VDD must reach, and the first sample at or above it.
 
     Where the run's supply lies at the floor itself, VDD is taken to be in
     range from the end of its ramp.
     """
-    time = columns["time"]
-    vdd, ots = column(names, columns, 1), column(names, columns, 2)
     time, vdd = measure.waveform(time, vdd)
     final = vdd[-1]
     if final < (1 - RAMP_TOLERANCE) * SUPPLY_FLOOR:
         raise PostError(f"VDD ends at {final:.4g} V, below the {SUPPLY_FLOOR:g} V floor")
     floor = min(SUPPLY_FLOOR, (1 - RAMP_TOLERANCE) * final)
-    first = np.nonzero(vdd >= floor)[0][0]
-    return {"ots_end_high": measure.level(ots[-1], final),
+    return floor, int(np.nonzero(vdd >= floor)[0][0])
+
+
+def powerup_hold(names, columns):
+    """OTS at the end of the record, and its lowest share of VDD once VDD is in range."""
+    vdd, ots = column(names, columns, 1), column(names, columns, 2)
+    _, first = supply_range(columns["time"], vdd)
+    return {"ots_end_high": measure.level(ots[-1], vdd[-1]),
             "ots_min_ratio": float(np.min(ots[first:] / vdd[first:]))}
 
 
 def brownout(names, columns):
     """OTS during a supply dip below the floor after power-up, and at the end.
 
-    The dip is the stretch after VDD first reaches its floor in which VDD
-    lies below it again.
+    The dip is every sample after VDD first reaches its floor at which VDD
+    lies below it again, and VDD must be back in range at the end.
     """
-    figures = powerup_hold(names, columns)
-    time = columns["time"]
     vdd, ots = column(names, columns, 1), column(names, columns, 2)
-    floor = min(SUPPLY_FLOOR, (1 - RAMP_TOLERANCE) * vdd[-1])
-    first = np.nonzero(vdd >= floor)[0][0]
+    floor, first = supply_range(columns["time"], vdd)
     dip = np.nonzero(vdd[first:] < floor)[0] + first
     if dip.size == 0:
         raise PostError(f"VDD never dips below {floor:.4g} V after the power-up")
-    if not np.all(vdd[dip[-1] + 1:] >= floor) or dip[-1] + 1 >= time.size:
-        raise PostError("VDD does not return to its range after the dip")
-    figures["dip_raised"] = int(bool(np.max(ots[dip] / vdd[dip]) > measure.CLEAR_HIGH))
-    return figures
+    return {"ots_end_high": measure.level(ots[-1], vdd[-1]),
+            "dip_raised": int(bool(np.max(ots[dip] / vdd[dip]) > measure.CLEAR_HIGH))}
 
 
 def startup_vref(names, columns, supply):
