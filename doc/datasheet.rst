@@ -27,8 +27,11 @@ holds the trip until the die has cooled by about 20 C.
 COL moves about 0.47 V/mK near the gate's threshold, and each OTS edge
 kicks it by up to 15 mV. The Schmitt gate's hysteresis of about 0.5 V on
 COL (section 3.9) is worth about 1 mK of die temperature, so it moves
-neither the trip nor the release, but it keeps a test-mode comparison,
-where R2 is shorted and nothing else holds the state, to one OTS edge.
+neither the trip nor the release. In a test-mode comparison R2 is shorted
+and nothing else holds the state. In noiseless simulation this keeps a
+test-mode comparison to one OTS edge. Device noise is far larger than this
+hysteresis, so within a fraction of a degree of the threshold OTS can
+toggle, and the search reads a level (section 4.2).
 
 The macro holds no clocked logic. TRIM4 to TRIM0 and TEST are static
 VDD-domain levels from the integrating chip's trim register, and OTS is an
@@ -115,7 +118,8 @@ from VDD = 1 V up without any bias, and a copy of PG adds to that current
 once the bias is up. Section 3.9 gives its thresholds.
 
 When the hold ends, OTS falls if the die lies below the release. Between
-the release and the trip, and above the trip, OTS stays high.
+the release and the trip, and above the trip, OTS stays high when VREF has
+settled before the hold ends (section 3.1).
 
 A dip of VDD below the supply detector's falling threshold brings the hold
 back. COL is held low again and the OTS pre-driver is pulled low, so OTS
@@ -124,9 +128,13 @@ pre-driver is pulled low directly, because at a low supply the Schmitt gate
 does not read the held COL, one VGS above VSS, as tripped (design note
 2.14). Once VDD is back, the gate reads the held COL and HYS puts R2 in
 the string before the hold ends. Inside the hysteresis band OTS therefore
-stays high after the dip until the die cools below the release, and below
-the release OTS falls once the settling delay has run. Section 3.5 gives
-the power-up and brown-out figures.
+stays high after the dip until the die cools below the release, with VREF
+at 1.2 V through the dip. A VREF that falls in the dip and takes 40 us to
+return lets OTS fall inside the band at 2.7 V. In the Low-supply VREF runs
+at typical and at the fast corner, 136.5 C, with VREF falling to 0.9 V in
+a 20 us dip to 1.5 V, OTS was low 70 us after the dip. Below the release
+OTS falls once the settling delay has run. Section 3.5 gives the power-up
+and brown-out figures.
 
 A dip to 1.0 V at the slow corner and -40 C does not raise OTS during the
 dip. PG then sits only 0.79 V below VDD, the bias is lost, and neither
@@ -206,7 +214,11 @@ The conditions under which the macro is specified are listed below.
    * - VREF
      - 1.200 V behind up to 10 kOhm (the macro benches use 10 kOhm)
    * - VREF rise at power-up
-     - From 0 to 1.2 V within 40 us once it starts to rise
+     - From 0 to 1.2 V within 40 us once it starts to rise. The limit and
+       its margin hold at each corner's own supply. At 2.7 and 3.0 V at
+       the fast corner, and at 2.7 V at typical with VREF rising from the
+       start of the VDD ramp, a 40 us rise lets OTS fall inside the
+       hysteresis band
    * - TRIM4 to TRIM0, TEST
      - Static levels at VDD or VSS (the macro benches drive them through
        1 kOhm)
@@ -231,7 +243,8 @@ slower VREF can let the hold end before VB has reached its final value, and
 OTS then falls although the die lies inside the hysteresis band or above
 the trip. The late-reference bench finds the longest VREF ramp that keeps
 OTS high, by bisection on a logarithmic scale at every corner at 136.5 and
-165 C. VDD ramps in 10 us, VREF stays at 0 V for 100 us and then ramps to
+165 C, each corner at its own supply (2.7 V at slow, 3.3 V at tt and 3.6 V
+at fast). VDD ramps in 10 us, VREF stays at 0 V for 100 us and then ramps to
 1.2 V, and a ramp passes while OTS stays above half of VDD from 15 us to
 the end of the run. Its results are given below (VREF ramp run, extracted
 blocks).
@@ -278,8 +291,23 @@ blocks).
 
 The longest ramp that passed in every case was 43.7 us, set by the fast
 corner at 136.5 C, so the required rise within 40 us keeps a margin of
-3.7 us. The row startup_vref_ramp_ots of the Sign-off run checks the 40 us
-ramp itself at every corner at 136.5 and 165 C (section 3.5).
+3.7 us at each corner's own supply. The row startup_vref_ramp_ots of the
+Sign-off run checks the 40 us ramp itself at every corner at 136.5 and
+165 C, again at each corner's own supply (section 3.5).
+
+At 2.7 and 3.0 V at the fast corner, and at 2.7 V at typical with VREF
+rising from the start of the VDD ramp, a 40 us rise lets OTS fall inside
+the hysteresis band. These cases failed in the Low-supply VREF runs. At the
+fast corner, 2.7 V and 136.5 C, with VREF starting 100 us after VDD, OTS
+fell once the hold ended and stayed low (lowest OTS 0.00 against at least
+0.5). It fell in the same way at 132 and 140 C and at 3.0 V, and at
+typical, 2.7 V and 136.5 C when VREF started its 40 us rise with the VDD
+ramp. At the fast corner OTS stayed high at 3.3 and 3.6 V, at 145 and
+165 C, and with 20 and 30 us rises. The settling delay of the hold is a
+capacitor charged to about half of VDD, so it ends sooner at a low supply,
+and nothing in the hold waits for VREF itself. The hold then ends while VB
+is still short of its final value, the sense devices cannot sink the
+collector load, and OTS falls.
 
 VB is VREF times a ratio of rppd, so a VREF error moves VB in proportion.
 The trim removes a static VREF error that is present at the insertion. A
@@ -377,6 +405,13 @@ listed below.
    * - Earlier yield
      - ``make yield`` on commit bf83ab2, an earlier circuit and the trim
        procedure before its second reading, the yield bench at tt
+   * - Low-supply VREF
+     - ``signoff sim`` of the late-reference and brown-out benches on
+       commit 786613e, the circuit of the Sign-off run, extracted blocks,
+       code 16, with ``--at`` setting VDD, the temperature and the VREF
+       rise. For a VREF that starts with the VDD ramp, or falls to 0.9 V in
+       the dip and returns in 40 us, the VREF source of the written run
+       deck was edited and the deck run again by ngspice in its own folder
 
 The Sign-off run met all 65 spec items of signoff/cobalt_trip.toml and
 caught both of its planted faults: miller_cap_tenth by the V-to-I phase
@@ -638,6 +673,9 @@ current are given below.
      - schematic output block
      - hand runs
 
+The test-mode edge counts come from noiseless transients, because the
+devices of ngspice make no noise in a transient (section 1).
+
 The OTS driver's pre-driver is starved and its Miller capacitor sets the
 output slope, so the output pair conducts together during an edge. The
 supply peak and charge of an edge come from hand runs of the output
@@ -653,6 +691,7 @@ applies the ripple. A control run 2 C above the trip must show exactly one
 OTS edge, or the bench fails. The brown-out bench powers the macro up in
 10 us, lets it settle, and then drops VDD in 2 us to 1.5 V, below the
 supply detector's falling threshold, for 20 us before it returns in 2 us.
+VREF stays at 1.2 V through the dip.
 Each run ends 70 us after the supply ramp or the dip.
 
 .. list-table::
@@ -673,15 +712,15 @@ Each run ends 70 us after the supply ramp or the dip.
      - extracted blocks
      - Sign-off
    * - Power-up settling
-     - OTS settled low after the end of a 10 us VDD ramp, -40 C, all
-       corners
+     - OTS settled low after the end of a 10 us VDD ramp, VREF at 1.2 V
+       from the start of the ramp, -40 C, all corners
      - 9.58 to 21.73 us (13.50 us at tt)
      - at most 50 us
      - extracted blocks
      - Sign-off
    * - Power-up settling, slow ramp
-     - OTS settled low after the end of a 1 ms VDD ramp, -40 C, all
-       corners
+     - OTS settled low after the end of a 1 ms VDD ramp, VREF at 1.2 V
+       from the start of the ramp, -40 C, all corners
      - 0 us (low before the ramp ends)
      - at most 50 us
      - extracted blocks
@@ -752,11 +791,13 @@ Each run ends 70 us after the supply ramp or the dip.
      - Sign-off
    * - OTS with a slow reference
      - Lowest OTS over VDD from 15 us on, VREF rising from 0 to 1.2 V in
-       40 us from 100 us after VDD, 136.5 and 165 C, all corners
-     - 1.00
+       40 us from 100 us after VDD, 136.5 and 165 C, all corners, each at
+       its own supply
+     - 1.00. Fails at the fast corner at 2.7 V and 136.5 C (0.00, section
+       3.1)
      - at least 0.5
      - extracted blocks
-     - Sign-off
+     - Sign-off, and Low-supply VREF at 2.7 V
    * - Hold on start-up current
      - Output block with only the V-to-I start-up current flowing, all
        corners
