@@ -27,11 +27,11 @@ holds the trip until the die has cooled by about 20 C.
 COL moves about 0.47 V/mK near the gate's threshold, and each OTS edge
 kicks it by up to 15 mV. The Schmitt gate's hysteresis of about 0.5 V on
 COL (section 3.9) is worth about 1 mK of die temperature, so it moves
-neither the trip nor the release. In a test-mode comparison R2 is shorted
-and nothing else holds the state. In noiseless simulation this keeps a
-test-mode comparison to one OTS edge. Device noise is far larger than this
-hysteresis, so within a fraction of a degree of the threshold OTS can
-toggle, and the search reads a level (section 4.2).
+neither the trip nor the release. In a test-mode comparison, where R2 is
+shorted and nothing else holds the state, this hysteresis keeps the
+comparison to one OTS edge in noiseless simulation. Device noise is far
+larger than this hysteresis, so within a fraction of a degree of the
+threshold OTS can toggle, and the search reads a level (section 4.2).
 
 The macro holds no clocked logic. TRIM4 to TRIM0 and TEST are static
 VDD-domain levels from the integrating chip's trim register, and OTS is an

@@ -31,7 +31,8 @@ rising) and the bias is up, and then for a settling delay of 7 to 9 us.
 Inside the hysteresis band OTS stays high when VREF has settled before
 the hold ends. A 40 us VREF rise lets OTS fall there at 2.7 and
 3.0 V at the fast corner, and at 2.7 V at typical when VREF rises with VDD
-(datasheet, section 3.1). A dip of VDD below the detector holds the
+(hand runs of `signoff sim` on the extracted blocks, datasheet, section
+3.1). A dip of VDD below the detector holds the
 collector low again, so a brown-out reads as a shutdown. Inside the band
 OTS then stays high until the die cools below the release if VREF stays at
 1.2 V through the dip, and falls at 2.7 V if VREF dips too and takes 40 us
