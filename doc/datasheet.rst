@@ -215,10 +215,14 @@ The conditions under which the macro is specified are listed below.
      - 1.200 V behind up to 10 kOhm (the macro benches use 10 kOhm)
    * - VREF rise at power-up
      - From 0 to 1.2 V within 40 us once it starts to rise. The limit and
-       its margin hold at each corner's own supply. At 2.7 and 3.0 V at
-       the fast corner, and at 2.7 V at typical with VREF rising from the
-       start of the VDD ramp, a 40 us rise lets OTS fall inside the
-       hysteresis band
+       its margin hold at each corner's own supply for a VREF that starts
+       to rise 100 us after VDD. At 2.7 and 3.0 V at the fast corner, a
+       40 us rise lets OTS fall inside the hysteresis band. A VREF that
+       starts its 40 us rise with the VDD ramp lets OTS fall inside the
+       band at typical at 2.7 and 3.3 V, at the fast corner at 3.6 V and
+       at the slow corner at 2.7 V near the release, and at 2.7 V at
+       typical and at the fast corner it lets OTS fall for a few
+       microseconds above the trip before VREF arrives
    * - TRIM4 to TRIM0, TEST
      - Static levels at VDD or VSS (the macro benches drive them through
        1 kOhm)
@@ -291,23 +295,60 @@ blocks).
 
 The longest ramp that passed in every case was 43.7 us, set by the fast
 corner at 136.5 C, so the required rise within 40 us keeps a margin of
-3.7 us at each corner's own supply. The row startup_vref_ramp_ots of the
-Sign-off run checks the 40 us ramp itself at every corner at 136.5 and
-165 C, again at each corner's own supply (section 3.5).
+3.7 us at each corner's own supply for a VREF that starts to rise 100 us
+after VDD. The row startup_vref_ramp_ots of the Sign-off run checks the
+40 us ramp itself at every corner at 136.5 and 165 C, again at each
+corner's own supply and with VREF starting 100 us after VDD (section 3.5).
 
-At 2.7 and 3.0 V at the fast corner, and at 2.7 V at typical with VREF
-rising from the start of the VDD ramp, a 40 us rise lets OTS fall inside
-the hysteresis band. These cases failed in the Low-supply VREF runs. At the
-fast corner, 2.7 V and 136.5 C, with VREF starting 100 us after VDD, OTS
-fell once the hold ended and stayed low (lowest OTS 0.00 against at least
-0.5). It fell in the same way at 132 and 140 C and at 3.0 V, and at
-typical, 2.7 V and 136.5 C when VREF started its 40 us rise with the VDD
-ramp. At the fast corner OTS stayed high at 3.3 and 3.6 V, at 145 and
-165 C, and with 20 and 30 us rises. The settling delay of the hold is a
-capacitor charged to about half of VDD, so it ends sooner at a low supply,
-and nothing in the hold waits for VREF itself. The hold then ends while VB
-is still short of its final value, the sense devices cannot sink the
-collector load, and OTS falls.
+At 2.7 and 3.0 V at the fast corner, a 40 us rise lets OTS fall inside the
+hysteresis band. A VREF that starts its 40 us rise with the VDD ramp lets
+OTS fall inside the band at typical at 2.7 and 3.3 V, at the fast corner
+at 3.6 V and at the slow corner at 2.7 V near the release, and at 2.7 V at
+typical and at the fast corner it lets OTS fall for a few microseconds
+above the trip before VREF arrives. These cases failed in the Low-supply
+VREF runs, each with the lowest OTS over VDD from 15 us on at 0.00 against
+at least 0.5:
+
+* VREF starting 100 us after VDD, fast corner, code 16: at 2.7 V and 132,
+  136.5 and 140 C, and at 3.0 V and 136.5 C, OTS fell once the hold ended
+  and stayed low.
+* VREF rising in 40 us from the start of the VDD ramp, inside the band:
+  OTS fell 35 to 41 us after the start of the ramp and stayed low at
+  typical at 2.7 and 3.3 V (136.5 C, code 16), at the fast corner at 3.6 V
+  (136.5 C at code 18, its trimmed code, and 132 C at code 16) and at the
+  slow corner at 2.7 V (136.5 C at code 16, where the release at 3.3 V is
+  135.66 C, section 3.3, and where OTS stayed high with VREF starting
+  100 us after VDD).
+* The same VREF above the trip at 2.7 V, at typical (code 16, 151 and
+  152 C) and at the fast corner (code 18, 151 and 155 C): OTS fell 35 to
+  36 us after the start of the ramp, with VREF at 1.06 to 1.09 V, and was
+  high again 40 to 42 us after the start, once VREF had arrived. It then
+  stayed high.
+
+In the same runs OTS stayed high in these cases:
+
+* VREF starting 100 us after VDD, fast corner, code 16: at 3.3 and 3.6 V
+  (136.5 C), at 2.7 V and 145 and 165 C, and at 2.7 V with 20 and 30 us
+  rises.
+* VREF rising in 40 us from the start of the VDD ramp, inside the band:
+  at typical at 3.6 V and at the fast corner at 3.6 V and code 16
+  (136.5 C), at the slow corner at code 11 at 2.7 and 3.6 V (136.5 C),
+  and at the slow corner at code 16 at 2.7 V and 140 and 145 C. At one
+  corner, supply and code, the falls inside the band lay at the lower
+  temperatures of the band.
+* VREF rising in 10, 20 and 30 us from the start of the VDD ramp, at
+  typical at 3.3 V (code 16) and at the fast corner at 3.6 V (code 18),
+  136.5 C.
+* The 40 us VREF from the start of the VDD ramp above the trip, 151 C: at
+  3.3 V at typical (code 16) and at the fast corner (code 18), and at the
+  slow corner at 2.7 V (code 11).
+
+The settling delay of the hold is a capacitor charged to about half of VDD,
+so it ends sooner at a low supply, and nothing in the hold waits for VREF
+itself. The hold then ends while VB is still short of its final value, the
+sense devices cannot sink the collector load, and OTS falls. Inside the
+band the hysteresis then keeps OTS low. Above the trip OTS rises again once
+VB arrives.
 
 VB is VREF times a ratio of rppd, so a VREF error moves VB in proportion.
 The trim removes a static VREF error that is present at the insertion. A
@@ -407,11 +448,12 @@ listed below.
        procedure before its second reading, the yield bench at tt
    * - Low-supply VREF
      - ``signoff sim`` of the late-reference and brown-out benches on
-       commit 786613e, the circuit of the Sign-off run, extracted blocks,
-       code 16, with ``--at`` setting VDD, the temperature and the VREF
-       rise. For a VREF that starts with the VDD ramp, or falls to 0.9 V in
-       the dip and returns in 40 us, the VREF source of the written run
-       deck was edited and the deck run again by ngspice in its own folder
+       commits 786613e and 2535093, the circuit of the Sign-off run,
+       extracted blocks, with ``--at`` setting VDD, the temperature and the
+       VREF rise. For a VREF that starts with the VDD ramp, or falls to
+       0.9 V in the dip and returns in 40 us, the VREF source of the
+       written run deck was edited, for a code other than 16 its TRIM
+       resistors too, and the deck run again by ngspice in its own folder
 
 The Sign-off run met all 65 spec items of signoff/cobalt_trip.toml and
 caught both of its planted faults: miller_cap_tenth by the V-to-I phase

@@ -425,8 +425,9 @@ finding of that review with its fix and the test or row that covers it.
      - ``test_top_metal_fill_is_kept_off_the_matched_parts``,
        ``test_antenna_areas_follow_the_hierarchy``; the datasheet's run
        table
-   * - The datasheet stated the 40 us VREF rise, the band state after
-       dips and one test-mode edge beyond the conditions simulated
+   * - The datasheet stated the 40 us VREF rise, also with VREF rising
+       with VDD, the band state after dips and one test-mode edge beyond
+       the simulated conditions
      - moderate
-     - The conditions and the failing cases are stated
-     - The datasheet's Low-supply VREF runs (no row)
+     - The conditions and failing cases are stated
+     - Low-supply VREF runs (no row)

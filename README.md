@@ -30,9 +30,10 @@ until VDD has passed a supply detector (half of VDD against VREF, 2.42 V
 rising) and the bias is up, and then for a settling delay of 7 to 9 us.
 Inside the hysteresis band OTS stays high when VREF has settled before
 the hold ends. A 40 us VREF rise lets OTS fall there at 2.7 and
-3.0 V at the fast corner, and at 2.7 V at typical when VREF rises with VDD
-(hand runs of `signoff sim` on the extracted blocks, datasheet, section
-3.1). A dip of VDD below the detector holds the
+3.0 V at the fast corner, and at every corner at some supply when VREF
+rises with VDD; at typical and the fast corner at 2.7 V such a VREF also
+lets OTS fall for a few microseconds above the trip (hand runs of `signoff sim` on the extracted
+blocks, datasheet, section 3.1). A dip of VDD below the detector holds the
 collector low again, so a brown-out reads as a shutdown. Inside the band
 OTS then stays high until the die cools below the release if VREF stays at
 1.2 V through the dip, and falls at 2.7 V if VREF dips too and takes 40 us
@@ -77,7 +78,7 @@ edge from the left.
 |---|---|---|
 | VDD | supply | 2.7 to 3.6 V |
 | VSS | ground | substrate |
-| VREF | input | 1.200 V from the chip's bandgap, gate input of the V-to-I converter and the supply detector, source impedance up to 10 kOhm, must rise from 0 to 1.2 V within 40 us once it starts to rise; this limit holds at each corner's own supply, and at 2.7 and 3.0 V at the fast corner a 40 us rise lets OTS fall inside the hysteresis band |
+| VREF | input | 1.200 V from the chip's bandgap, gate input of the V-to-I converter and the supply detector, source impedance up to 10 kOhm, must rise from 0 to 1.2 V within 40 us once it starts to rise; this limit holds at each corner's own supply for a VREF that starts 100 us after VDD, and a 40 us rise lets OTS fall inside the hysteresis band at 2.7 and 3.0 V at the fast corner, and at typical, at the fast corner and at the slow corner near the release when VREF rises with VDD, and then at typical and the fast corner at 2.7 V briefly also above the trip |
 | TRIM4 to TRIM0 | input | trim code, VDD-domain levels, TRIM4 the MSB, the trip rises with the code, 16 is the centre; code 0, as read before the trim register is loaded, puts the trip near 130 C (126.9 to 135.7 C over the corners); each pin carries a P+ antenna diode to VDD, which conducts if the pin is driven while VDD is off |
 | TEST | input | high lowers the trip by 25 C plus half an LSB and holds the R2 switch closed; its antenna diode to VDD conducts if TEST is driven while VDD is off |
 | OTS | output | high above the trip, low below the release, CMOS into 0.5 pF, high at every power-up and supply dip until the hold ends |
@@ -553,7 +554,7 @@ runs the 1,000-die trim yield on the model and records it in
 runs/yield.md. `make plots` remakes the curves and the layout pictures in
 doc/, `make crossings` the corner-crossing record, and `make vref_ramp`
 bisects the VREF ramp that the power-up hold tolerates at every corner, at
-the corner's own supply, and records it in runs/vref_ramp.md. CI runs
+the corner's own supply with VREF starting 100 us after VDD, and records it in runs/vref_ramp.md. CI runs
 `.ci/run`, which installs what it needs and calls `make test`. The datasheet is
 doc/datasheet.rst.
 
