@@ -29,15 +29,15 @@ At power-up the output block holds the collector low, so OTS starts high,
 until VDD has passed a supply detector (half of VDD against VREF, 2.42 V
 rising) and the bias is up, and then for a settling delay of 7 to 9 us.
 Inside the hysteresis band OTS stays high when VREF has settled before
-the hold ends. A 40 us VREF rise lets OTS fall there at 2.7 and
-3.0 V at the fast corner, and at every corner at some supply when VREF
-rises with VDD; at typical and the fast corner at 2.7 V such a VREF also
-lets OTS fall for a few microseconds above the trip (hand runs of `signoff sim` on the extracted
-blocks, datasheet, section 3.1). A dip of VDD below the detector holds the
-collector low again, so a brown-out reads as a shutdown. Inside the band
-OTS then stays high until the die cools below the release if VREF stays at
-1.2 V through the dip, and falls at 2.7 V if VREF dips too and takes 40 us
-to return.
+the hold ends. A 40 us VREF rise lets OTS fall there at 2.7 and 3.0 V at
+the fast corner, and at every corner at some supply when VREF rises with
+VDD; at typical and the fast corner at 2.7 V such a VREF also lets OTS
+fall for a few microseconds above the trip (hand runs of `signoff sim` on
+the extracted blocks, datasheet, section 3.1). A dip of VDD below the
+detector holds the collector low again, so a brown-out reads as a
+shutdown. Inside the band OTS then stays high until the die cools below
+the release if VREF stays at 1.2 V through the dip, and falls at 2.7 V if
+VREF dips too and takes 40 us to return.
 
 ```
                VDD
@@ -554,9 +554,9 @@ runs the 1,000-die trim yield on the model and records it in
 runs/yield.md. `make plots` remakes the curves and the layout pictures in
 doc/, `make crossings` the corner-crossing record, and `make vref_ramp`
 bisects the VREF ramp that the power-up hold tolerates at every corner, at
-the corner's own supply with VREF starting 100 us after VDD, and records it in runs/vref_ramp.md. CI runs
-`.ci/run`, which installs what it needs and calls `make test`. The datasheet is
-doc/datasheet.rst.
+the corner's own supply with VREF starting 100 us after VDD, and records it
+in runs/vref_ramp.md. CI runs `.ci/run`, which installs what it needs and
+calls `make test`. The datasheet is doc/datasheet.rst.
 
 The sign-off command `signoff` is a required tool and comes with the
 machine image, as do ngspice 45 (with libngspice), OpenVAF, Magic, KLayout
